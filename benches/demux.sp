@@ -1,0 +1,135 @@
+rx_demux8 bit order with the lane dividers at 8 Gb/s
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
+.temp 25
+.include cells/clk_split.sp
+.include cells/clk_div2.sp
+.include cells/rx_demux2.sp
+.include netlist/rx_demux8.sp
+
+vdd vdd 0 {vdd}
+vdm vdm 0 {vdd}
+
+* 8 GHz clock through a source resistance, splitter and dividers as in the lane
+vclk src 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
+rclk src cin {100*rscale}
+xsplit cin ck ckb vdd 0 clk_split
+vrb rb 0 pwl(0 0 300p 0 320p {vdd})
+xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
+xdiv2 ck4 ck4b rb ck2 ck2b vdd 0 clk_div2
+xdiv1 ck2 ck2b rb ck1 ck1b vdd 0 clk_div2
+
+* Interleaved PRBS6 at 8 Gb/s with edges near the clock falling edge, as the odd slicer launches them
+vdat dsrc 0 pwl(0 {vdd*0} 480p {vdd*0} 490p {vdd*1} 605p {vdd*1}
++ 615p {vdd*0} 855p {vdd*0} 865p {vdd*1} 980p {vdd*1}
++ 990p {vdd*0} 1355p {vdd*0} 1365p {vdd*1} 1730p {vdd*1}
++ 1740p {vdd*0} 1855p {vdd*0} 1865p {vdd*1} 2105p {vdd*1}
++ 2115p {vdd*0} 2480p {vdd*0} 2490p {vdd*1} 3105p {vdd*1}
++ 3115p {vdd*0} 3230p {vdd*0} 3240p {vdd*1} 3480p {vdd*1}
++ 3490p {vdd*0} 3605p {vdd*0} 3615p {vdd*1} 3730p {vdd*1}
++ 3740p {vdd*0} 4230p {vdd*0} 4240p {vdd*1} 4355p {vdd*1}
++ 4365p {vdd*0} 4480p {vdd*0} 4490p {vdd*1} 4605p {vdd*1}
++ 4615p {vdd*0} 4730p {vdd*0} 4740p {vdd*1} 5230p {vdd*1}
++ 5240p {vdd*0} 5730p {vdd*0} 5740p {vdd*1} 5980p {vdd*1}
++ 5990p {vdd*0} 6355p {vdd*0} 6365p {vdd*1} 6480p {vdd*1}
++ 6490p {vdd*0} 6605p {vdd*0} 6615p {vdd*1} 6730p {vdd*1}
++ 6740p {vdd*0} 6980p {vdd*0} 6990p {vdd*1} 7105p {vdd*1}
++ 7115p {vdd*0} 7355p {vdd*0} 7365p {vdd*1} 7480p {vdd*1}
++ 7490p {vdd*0} 7730p {vdd*0} 7740p {vdd*1} 7855p {vdd*1}
++ 7865p {vdd*0} 8230p {vdd*0} 8240p {vdd*1} 8605p {vdd*1}
++ 8615p {vdd*0} 8730p {vdd*0} 8740p {vdd*1} 9105p {vdd*1}
++ 9115p {vdd*0} 9355p {vdd*0} 9365p {vdd*1})
+Ndp1 db dsrc vdd vdd pmos_lvt l=20n nfin=2
+Ndn1 db dsrc 0 0 nmos_lvt l=20n nfin=2
+Ndp2 d db vdd vdd pmos_lvt l=20n nfin=2
+Ndn2 d db 0 0 nmos_lvt l=20n nfin=2
+
+xdut d ck4 ck4b ck2 ck2b ck1 ck1b q0 q1 q2 q3 q4 q5 q6 q7 vdm 0 rx_demux8
+.param cload=0.5f
+cq0 q0 0 {cload*cscale}
+cq1 q1 0 {cload*cscale}
+cq2 q2 0 {cload*cscale}
+cq3 q3 0 {cload*cscale}
+cq4 q4 0 {cload*cscale}
+cq5 q5 0 {cload*cscale}
+cq6 q6 0 {cload*cscale}
+cq7 q7 0 {cload*cscale}
+
+.option rshunt=1e9
+.tran 1p 8.6n
+
+.control
+run
+compose bits values 0 0 0 1 0 0 1 0 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 1 1 0 1 0 0 0 0 1 0 1 0 1 1 1 1 0 0 0 0 1 1 0 0 0 1 0 1 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 1 1 1 0 0 1 1
+let tbit0 = 110e-12 + 10e-12
+let half = v(vdd)[0] / 2
+* sample every output at six ck1 rising edges and find the input bit each one holds
+let lags = vector(8)
+let ok = 1
+let i = 0
+while i < 8
+  let found = -1
+  let count = 0
+  let lag = 0
+  while lag < 48
+    let match = 1
+    let m = 0
+    while m < 6
+      let edge = m + 3
+      meas tran tck when v(ck1)=$&half rise=$&edge
+      let n = floor((tck - tbit0) / 125e-12)
+      let k = n - lag
+      if k < 0
+        let match = 0
+      else
+        meas tran qv find v(q$&i) at=$&tck
+        let qb = qv gt half
+        if qb ne bits[k]
+          let match = 0
+        end
+      end
+      let m = m + 1
+    end
+    if match eq 1
+      let found = lag
+      let count = count + 1
+    end
+    let lag = lag + 1
+  end
+  let lags[i] = found
+  if count ne 1
+    let ok = 0
+  end
+  let i = i + 1
+end
+let oldest = 0
+let i = 1
+while i < 8
+  if lags[i] gt lags[oldest]
+    let oldest = i
+  end
+  let i = i + 1
+end
+let lv = lags[0]
+echo q0_lag_bits = $&lv
+let lv = lags[1]
+echo q1_lag_bits = $&lv
+let lv = lags[2]
+echo q2_lag_bits = $&lv
+let lv = lags[3]
+echo q3_lag_bits = $&lv
+let lv = lags[4]
+echo q4_lag_bits = $&lv
+let lv = lags[5]
+echo q5_lag_bits = $&lv
+let lv = lags[6]
+echo q6_lag_bits = $&lv
+let lv = lags[7]
+echo q7_lag_bits = $&lv
+echo first_bit_output = $&oldest
+echo order_found = $&ok
+meas tran idemux avg i(vdm) from=2n to=8n
+let demux_power_uw = -idemux * v(vdd)[0] * 1e6
+echo demux_power_uw = $&demux_power_uw
+.endc
+.end

@@ -1,0 +1,3 @@
+from .errors import MeasurementError
+
+__all__ = ["MeasurementError"]

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A measurement input is missing, garbled or from a failed run."""

@@ -1,0 +1,200 @@
+import hashlib
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+
+SIGMA_ONE_FIN = 0.010
+COMMENT = re.compile(r"(^|\s)[$;].*$")
+BRACES = re.compile(r"\{[^}]*\}")
+
+
+def _statements(path):
+    statements = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = COMMENT.sub("", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise MeasurementError(f"{path}:{number}: continuation line with nothing to continue")
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
+        else:
+            statements.append((number, line))
+    return statements
+
+
+def _tokens(line):
+    line = BRACES.sub(lambda match: re.sub(r"\s+", "", match.group(0)), line.lower())
+    return re.sub(r"\s*=\s*", "=", line).split()
+
+
+def _nfin(tokens, where):
+    for token in tokens:
+        if token.startswith("nfin="):
+            try:
+                value = float(token[5:])
+            except ValueError:
+                raise MeasurementError(f"{where}: nfin is not a number ({token})") from None
+            if value < 1 or value != int(value):
+                raise MeasurementError(f"{where}: nfin must be a whole count ({token})")
+            return int(value)
+    raise MeasurementError(f"{where}: transistor has no nfin")
+
+
+def parse_subcircuits(files):
+    subcircuits = {}
+    for path in files:
+        if not Path(path).is_file():
+            raise MeasurementError(f"netlist not found: {path}")
+        current = None
+        for number, line in _statements(path):
+            tokens = _tokens(line)
+            where = f"{path}:{number}"
+            keyword = tokens[0]
+            if keyword == ".subckt":
+                if current is not None:
+                    raise MeasurementError(f"{where}: nested .subckt is not supported")
+                if len(tokens) < 2:
+                    raise MeasurementError(f"{where}: .subckt without a name")
+                if tokens[1] in subcircuits:
+                    raise MeasurementError(f"{where}: subcircuit {tokens[1]} is defined twice")
+                current = subcircuits[tokens[1]] = {"devices": {}, "instances": {}, "where": where}
+            elif keyword == ".ends":
+                if current is None:
+                    raise MeasurementError(f"{where}: .ends without .subckt")
+                current = None
+            elif current is None or keyword.startswith("."):
+                continue
+            elif keyword[0] in "xnm":
+                if keyword in current["devices"] or keyword in current["instances"]:
+                    raise MeasurementError(f"{where}: instance {keyword} is named twice")
+                if keyword[0] == "x":
+                    words = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+                    if not words:
+                        raise MeasurementError(f"{where}: instance {keyword} names no subcircuit")
+                    current["instances"][keyword] = words[-1]
+                else:
+                    current["devices"][keyword] = _nfin(tokens, where)
+        if current is not None:
+            raise MeasurementError(f"{path}: .subckt without .ends")
+    return subcircuits
+
+
+def transistors(top, files, instance=None):
+    subcircuits = parse_subcircuits(files)
+    top = top.lower()
+    prefix = ("x" + top if instance is None else instance).lower()
+    found = {}
+
+    def walk(name, path, parents):
+        if name not in subcircuits:
+            raise MeasurementError(f"subcircuit {name} (at {path or 'top'}) is not defined in the given files")
+        if name in parents:
+            raise MeasurementError(f"subcircuit {name} instantiates itself")
+        body = subcircuits[name]
+        for device, nfin in body["devices"].items():
+            found[f"{path}.{device}" if path else device] = nfin
+        for child, subcircuit in body["instances"].items():
+            walk(subcircuit, f"{path}.{child}" if path else child, parents + (name,))
+
+    walk(top, prefix, ())
+    if not found:
+        raise MeasurementError(f"subcircuit {top} holds no transistor")
+    return dict(sorted(found.items()))
+
+
+def draw(seed, path, nfin):
+    digest = hashlib.sha256(f"{seed}:{path}".encode()).digest()
+    generator = np.random.default_rng(int.from_bytes(digest[:16], "little"))
+    # rounded to the printed precision so that a table read back from its file is identical
+    return float(f"{generator.normal(0.0, SIGMA_ONE_FIN / math.sqrt(nfin)):.6e}")
+
+
+def table(seed, paths):
+    return {path: draw(seed, path, nfin) for path, nfin in sorted(paths.items())}
+
+
+def write_table(seed, top, files, out, instance=None):
+    values = table(seed, transistors(top, files, instance))
+    lines = [f"* generated by benches.lanekit.mismatch: seed {seed}, top {top.lower()}, "
+             f"delvtrand sigma {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin)"]
+    lines += [f"{path} {value:.6e}" for path, value in values.items()]
+    Path(out).write_text("\n".join(lines) + "\n")
+    return values
+
+
+def read_table(path):
+    if not Path(path).is_file():
+        raise MeasurementError(f"mismatch table not found: {path}")
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("* generated by benches.lanekit.mismatch"):
+        raise MeasurementError(f"{path}: not a mismatch table written by benches.lanekit.mismatch")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: expected 'path value', got {line!r}") from None
+    if not values:
+        raise MeasurementError(f"{path}: mismatch table is empty")
+    return values
+
+
+def _mapped(path, prefix_map):
+    if prefix_map is None:
+        return path
+    matches = [prefix for prefix in prefix_map if path.startswith(prefix)]
+    if not matches:
+        return None
+    prefix = max(matches, key=len)
+    return prefix_map[prefix] + path[len(prefix):]
+
+
+def map_table(values, prefix_map=None):
+    for prefix in prefix_map or {}:
+        if not prefix.endswith("."):
+            raise MeasurementError(f"prefix {prefix!r} must end with a dot")
+        if not any(path.startswith(prefix) for path in values):
+            raise MeasurementError(f"no table entry lies under prefix {prefix!r}")
+    mapped = {}
+    for path, value in values.items():
+        target = _mapped(path, prefix_map)
+        if target is None:
+            continue
+        if target in mapped:
+            raise MeasurementError(f"two table entries map to {target}")
+        mapped[target] = value
+    return mapped
+
+
+def alter_lines(values, prefix_map=None):
+    lines = []
+    for path, value in map_table(values, prefix_map).items():
+        # ngspice names a device inside a subcircuit by its type letter and the full path
+        letter = path.rsplit(".", 1)[-1][0]
+        lines.append(f"alter @{letter}.{path}[delvtrand]={value:.6e}")
+    return lines
+
+
+def check_block_against_lane(seed, files, lane_top, block_top, prefix_map,
+                             lane_instance=None, block_instance="xdut"):
+    lane_paths = transistors(lane_top, files, lane_instance)
+    block_paths = transistors(block_top, files, block_instance)
+    mapped_nfin = map_table(lane_paths, prefix_map)
+
+    only_lane = sorted(set(mapped_nfin) - set(block_paths))
+    only_block = sorted(set(block_paths) - set(mapped_nfin))
+    if only_lane or only_block:
+        raise MeasurementError(
+            f"block deck and mapped lane differ: only in lane {only_lane[:5]}, only in block {only_block[:5]}")
+    differing = [path for path in block_paths if block_paths[path] != mapped_nfin[path]]
+    if differing:
+        raise MeasurementError(f"nfin differs between block deck and lane at {differing[:5]}")
+    return alter_lines(table(seed, lane_paths), prefix_map)

@@ -1,0 +1,53 @@
+import numpy as np
+
+from .errors import MeasurementError
+
+PERIOD = 127
+
+
+def prbs7(count, seed=0x7F):
+    if not 0 < seed < 128:
+        raise ValueError(f"prbs7 seed must be a non-zero 7-bit state, got {seed}")
+    state = seed
+    bits = np.empty(count, dtype=np.uint8)
+    for k in range(count):
+        # new bit is b[k-7] xor b[k-6] (taps x^7 and x^6)
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[k] = bit
+    return bits
+
+
+def _as_bits(values, name):
+    bits = np.asarray(values)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError(f"{name} must be a one-dimensional stream of 0 and 1")
+    return bits.astype(np.uint8)
+
+
+def align(sent, received, max_shift, min_compared=127):
+    sent = _as_bits(sent, "sent")
+    received = _as_bits(received, "received")
+    if max_shift < 0:
+        raise ValueError("max_shift must not be negative")
+
+    # every shift is scored on the same bits so that their error counts compare
+    common = min(len(received), len(sent) - max_shift)
+    if common < min_compared:
+        raise MeasurementError(
+            f"only {max(common, 0)} bits can be compared at every shift up to {max_shift}, "
+            f"{min_compared} needed")
+    scores = np.array([
+        np.count_nonzero(received[:common] != sent[shift:shift + common])
+        for shift in range(max_shift + 1)
+    ])
+    order = np.argsort(scores, kind="stable")
+    best = int(order[0])
+    if len(scores) > 1 and scores[order[1]] == scores[best]:
+        raise MeasurementError(
+            f"alignment is ambiguous: shifts {best} and {int(order[1])} both give "
+            f"{scores[best]} errors in {common} bits")
+
+    compared = min(len(received), len(sent) - best)
+    errors = int(np.count_nonzero(received[:compared] != sent[best:best + compared]))
+    return best, compared, errors

@@ -1,0 +1,49 @@
+# overtia
+
+overtia is the data and clock slice of a die-to-die link between chiplets on a silicon interposer. One data lane
+carries 16 Gb/s single-ended NRZ beside a forwarded 8 GHz half-rate clock, and sixteen data lanes share one clock lane
+to form a group. The circuits are hand-written ngspice subcircuits on the ASAP7 0.7 V FinFET models.
+
+The receiver termination is a shunt-feedback NMOS transimpedance amplifier with active bias, after Park and Chan
+Carusone, A 20-Gb/s Coaxial Cable Receiver Analog Front-End in 90-nm CMOS Technology, Section III.A. Each slicer phase
+compares the TIA output with a quarter-size replica whose bias code is that phase's offset trim, so the trim adds no
+node to the signal path. The clock is received by a copy of the data receiver, so skew and latency come from matched
+circuits rather than a CDR.
+
+## Block diagram
+
+```
+ d0..d7 (2 GHz) ─► tx_serializer 8:1 ─► tx_driver ─► pad ═ 3 mm interposer ═ pad ─► rx_tia ─┬─► rx_s2d ─► rx_slicer ─► rx_demux8 ─► even word
+                     ▲ ck8, ck8b (bench)                                                  │   ▲ rx_replica (even code)  ▲ ck
+                     │                                                                    └─► rx_s2d ─► rx_slicer ─► rx_demux8 ─► odd word
+                     │                                                                        ▲ rx_replica (odd code)   ▲ ckb
+ run ─► clock_serializer ─► tx_driver ─► pad ═ 3 mm interposer ═ pad ─► rx_tia ─► rx_s2d ─► rx_clk2cmos ─► spine ─► rx_deskew ─► clk_split
+                                                                        ▲ rx_replica (clock code)        (16 lanes)            └─► clk_div2 x3
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make lane CORNER=tt` | runs the lane bench at one corner (tt when CORNER is not given) and prints bits sent, compared and in error, the eye, the energy and the other figures below |
+| `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
+
+`make check` needs the `signoff` command, which is installed on the project's machines and is the project's
+sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item stands in `signoff/pending` with its reason. The tools used are ngspice 45 with the ASAP7 BSIM-CMG OSDI model
+under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest in `.venv`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf blocks, one subcircuit a file, with the reason for each size beside the device |
+| netlist/ | parent levels: tx_serializer, clock_serializer, rx_frontend, rx_demux8, rx_lane, clock_lane, slice |
+| benches/ | ngspice decks, the interposer model, the lane bench and its measurement package `lanekit` |
+| signoff/ | `overtia.toml`, the copied limits, `pending` |
+| tests/ | pytest, tests/cases |
+| doc/ | datasheet, design review, design failures, plots |
