@@ -127,7 +127,7 @@ class Bench:
             self.corner = corner
             values = CORNERS[corner]
             self.vdd = values["vdd"]
-            self.folder = Path(folder or f"/tmp/overtia/runs/lane/{corner}").resolve()
+            self.folder = Path(folder or ROOT / "build" / "lane" / corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text("\n".join([
@@ -726,7 +726,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="whole transistor lane at one corner")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--netlist", help="file holding the 13 cells (default cells/*.sp)")
-    parser.add_argument("--folder", help="run folder (default /tmp/overtia/runs/lane/CORNER)")
+    parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -745,7 +745,7 @@ def main(argv=None):
         stimulus = Stimulus(bench.vdd)
         bench.run("lane", lane_deck(bench, values, codes, deskew, stimulus))
         report(bench, bench.raw("lane.raw", stimulus.stop()), stimulus, data_delay)
-    except LaneError as error:
+    except (LaneError, MeasurementError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -26,3 +26,120 @@ Transmitter
 Measure thresholds from other measures
    ``benches/tx.sp`` aborted with "Cannot compute substitute", because a trig or targ ``val=`` cannot use an earlier
    measure's result. Edge rates are measured between the fixed levels 0.28 V and 0.42 V.
+
+Receiver front end
+------------------
+
+M1 cut off in a zero
+   The first rx_tia had M1's gate on the pad and fell from 6.55 mA to 0.20 mA in a zero at tt. M1's current swing
+   is about 2.3 times the line current, and the zero-level pad (0.15 to 0.17 V) lies below the slvt threshold. The
+   gate now sits about 90 mV above the pad through a 200 ohm resistor carrying 0.45 mA from pb, and the load is a
+   PMOS current source. M1 keeps 2.2 mA (tt), 1.7 mA (ss) and 4.0 mA (ff) in a zero in ``benches/frontend.sp``.
+
+R_in needed a gain near -2.5 with the gate at the pad
+   At a gate voltage of 0.35 V the slvt gm/Id is about 8 /V, so 45 ohm needed an output resistance near 35 ohm.
+   The level shift above raises vgs to about 0.43 V, and R_F of 125 ohm gives R_in of 44 ohm at tt.
+
+Standby legs coupled into R_in
+   R_in rose from 42 to 44.5 ohm between 10 MHz and 1 GHz, because out and in drove the standby-switched mirror
+   gates through about 30 kohm pass gates. The pass gates were widened and nb and pb decoupled.
+
+Slow wake
+   TIA and replica outputs took 11 to 14 ns to settle after standby, because mirror gates held at the rails shared
+   charge with nb and pb, and pb was the reference's own core node. Decoupling moved to the shared side and
+   bias_gen drives nb and pb from their own diodes, and wake settles in 1.5 ns (TIA) at tt.
+
+Start-up device left on
+   The bias_gen start-up sensed a core node at 0.27 V, too low to overcome its weak pull-up, so it kept
+   injecting current. It senses nb.
+
+Reference current hardly set by its resistor
+   With a strong-inversion core, channel-length modulation and not Rs set the loop (7% for a 40% change of Rs).
+   The core is a low-density slvt pair (8 and 32 fins) with 2 kohm.
+
+R_in out of range at ss (open)
+   R_in is 66 ohm at ss against 36 to 54 ohm, and 69 ohm at ff with rscale 1.2. The mid-level pad voltage misses
+   vdd/2 by an amount that changes with corner and rscale, and the resulting line current through R_F moves the
+   TIA output about 2.5 times as far, out of the window where both M1 and the PMOS load saturate. No fix yet. A slow
+   servo on the active-bias current that holds the output level is the first candidate. Return loss at 8 GHz is
+   still 10.9 dB at ss in ``benches/frontend.sp``.
+
+Replica trim centre moves with corner (open)
+   The code that matches the TIA at mid is 33 at tt, 47 at ss and 30 at ff, and 63 at ss with rscale 0.8, so the
+   trim range is used up before mismatch. The cause is the same as above, because the replica carries no line
+   current. The servo would fix both, or the trim range must widen.
+
+Replica step short of 3 mV
+   One lvt fin gave 2.0 mV a code, pad-referred. The code legs use slvt fins, which give 2.6 to 2.8 mV.
+
+Active bias no longer lifts the output
+   Any lift of the TIA output above about 0.35 V put the PMOS load in triode at ss, so the active-bias sink only
+   returns the level-shift current and the output sits near the pad level. rx_s2d uses a 96-fin slvt pair to work
+   from that input level. This departs from the reference topology, in which I_B times R_F sets the output level.
+
+Receiver clocking
+-----------------
+
+Deskew clock lost at ss
+   A first rx_deskew with 32 stages lost the 8 GHz clock at code 63 at ss, with a 4.4 ps step, because each node
+   carried too much load. It has 64 stages with at most two steps of load a node.
+
+Deskew binary bits out of proportion
+   Code 1 gave 3 ps at tt, because the wire load and switch resistance swamp the small binary capacitors. Every
+   load is one unit cell, and the thermometer capacitors carry the wire loads that the others miss.
+
+Deskew gate-capacitance loads
+   With MOS gate capacitors the code-0 delay was 200 ps and the range 78 ps at tt, because the off-state
+   capacitance is a large part of the on-state value. The loads are ideal capacitors switched by NMOS.
+
+Deskew operating point
+   Decks holding rx_deskew failed their operating point ("timestep too small"), because the switched capacitors
+   float while their switch is off. Every such deck carries ``.option rshunt=1e9``. A DC path in the cell would
+   remove the need.
+
+Deskew first edges after a stop
+   The first edge after a stop is up to 31 ps late at code 127 (tt), because resting capacitors charge to vdd
+   while running ones only reach vdd minus a threshold. Benches measure the fourth edge, and the wake sequence must
+   discard the first edges after the clock restarts.
+
+Clock converter duty cycle
+   rx_clk2cmos gave 34% duty at 50 mV input, because its mirror-load output centred below the inverter threshold.
+   The tail and mirror were doubled and the first inverter's NMOS widened, giving 48% at tt and 44% at ss.
+
+Slicer too slow at ss
+   The StrongARM took 55 ps at ss with a 0.55 V common mode. The tail and input pair were doubled to 8 fins, and
+   it resolves in 46 ps.
+
+Lane
+----
+
+Clock reference search at the trip point
+   The clock search deck failed its operating point (nan on every node) at codes near the trip point, because
+   rx_clk2cmos is a gain chain of several thousand and sits in its linear region there. gmin and source stepping,
+   gear integration and tighter tolerances did not help. The deck starts from a zero at the pad, moves the driver
+   to mid in a short transient and reads the static output 0.8 ns later.
+
+Receive dividers released while the clock starts
+   With rb released at 0.6 ns the lane transient stalled ("timestep too small", node rb_rx), because the first,
+   partly formed forwarded clock pulses drove the clk_div2 latches near metastability. rb is released at 1.1 ns,
+   after the forwarded clock runs cleanly.
+
+Lane transient aborts at ff (open)
+   At ff the lane transient stops at 1.38 ns with "timestep too small, trouble with node rb_rx", 280 ps after the
+   receive dividers leave reset. Driving rb_rx with no source resistance made the operating point fail instead.
+
+Deskew code step settles slowly
+   After a code step the sampling clock edge settles in about three periods at tt and still creeps about 1 ps a
+   period seven periods later at ss, because the switched capacitors reach their periodic level over many cycles.
+   The delay deck measures the last three of ten periods. Training must allow for this after every deskew code
+   change.
+
+Reference off the eye centre
+   At tt the slicer input carries ones at +152 mV or more and zeros at -400 mV or less, so the reference set at the
+   mid level lies about 124 mV from the centre of the inner eye. The TIA is not linear between its two levels
+   (M1 at 10.1 mA in a one and 2.1 mA in a zero). The smaller side, not half the eye, is the voltage margin.
+
+Lane CPU time
+   The lane costs about 4.4 CPU seconds a simulated bit at tt and 5.2 at ss, four to five times the figure
+   expected, because 1,942 BSIM-CMG devices cost about 25 ms a Newton iteration. The two rx_demux8 (378 devices
+   each), tx_serializer (296) and rx_deskew (293) are the largest. No fix yet.
