@@ -1,7 +1,12 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lanekit.prbs import lfsr  # noqa: E402
 
 BIT_TIME = 62.5e-12
 SEEDS = {"left": 0x2A5B, "right": 0x6D13}
@@ -9,16 +14,10 @@ SOURCE_RESISTANCE = 50
 
 
 def prbs15(count, seed):
-    # x^15 + x^14 + 1, one bit per shift
     state = seed & 0x7FFF
     if state == 0:
         raise ValueError("a PRBS15 seed must be nonzero in its low 15 bits")
-    bits = np.empty(count, dtype=np.int8)
-    for i in range(count):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits[i] = bit
-    return bits
+    return lfsr(count, 15, state).astype(np.int8)
 
 
 def pwl_points(bits, edge, vdd, bit_time=BIT_TIME, start=0.0):

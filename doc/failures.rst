@@ -143,3 +143,9 @@ Lane CPU time
    The lane costs about 4.4 CPU seconds a simulated bit at tt and 5.2 at ss, four to five times the figure
    expected, because 1,942 BSIM-CMG devices cost about 25 ms a Newton iteration. The two rx_demux8 (378 devices
    each), tx_serializer (296) and rx_deskew (293) are the largest. No fix yet.
+
+Gear integration tried for the ff stall
+   With ``method=gear`` in every lane deck, the ff lane deck passed the 1.38 ns stall in a shortened run, but the tt
+   lane deck then failed its operating point ("initial timepoint, trouble with node rb_rx"). Releasing rb_rx at
+   0.85 ns or with a 60 ps edge left the ff stall at 1.38 ns, now named on node ck8, so the release time is not its
+   cause. Trapezoidal integration is kept, and ff stays open.

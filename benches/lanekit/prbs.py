@@ -5,17 +5,21 @@ from .errors import MeasurementError
 PERIOD = 127
 
 
+def lfsr(count, order, state):
+    # x^order + x^(order-1) + 1: new bit is b[k-order] xor b[k-order+1]
+    mask = (1 << order) - 1
+    bits = np.empty(count, dtype=np.uint8)
+    for k in range(count):
+        bit = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | bit) & mask
+        bits[k] = bit
+    return bits
+
+
 def prbs7(count, seed=0x7F):
     if not 0 < seed < 128:
         raise ValueError(f"prbs7 seed must be a non-zero 7-bit state, got {seed}")
-    state = seed
-    bits = np.empty(count, dtype=np.uint8)
-    for k in range(count):
-        # new bit is b[k-7] xor b[k-6] (taps x^7 and x^6)
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits[k] = bit
-    return bits
+    return lfsr(count, 7, seed)
 
 
 def _as_bits(values, name):

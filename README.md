@@ -23,7 +23,27 @@ circuits rather than a CDR.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic transistor simulation in ngspice with mismatch seed 1, made by the lane bench
+(`benches/lane.py`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named. The specification's
+limit is given where it has one. No figure is from the link model, which does not exist yet.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| PRBS7 bits compared at 16 Gb/s | 139 | 134 | aborts | at least 127 |
+| bit errors | 0 | 0 | aborts | 0 |
+| slicer-input eye height (mV, differential) | 580.9 | 497.7 | | 80 at ss |
+| slicer-input eye width (UI) | 0.939 | 0.807 | | 0.55 at ss |
+| sampling point to eye edges, left and right (ps) | 29.2, 24.4 | 25.9, 21.7 | | |
+| energy (pJ/bit) | 0.702 | 0.615 | | 1.0 at tt |
+| TIA M1 current in a one and a zero (mA) | 10.07, 2.14 | 8.74, 2.23 | | |
+| lane CPU time (CPU s a simulated bit) | 4.0 | 4.7 | | |
+
+At ff the lane transient stops at 1.38 ns with "timestep too small", so no bit is compared there. The channel's loss
+at 8 GHz is 2.55 dB (bench model, `channel` deck, limit 2.5 to 2.6 dB). The lane costs four to five times the one
+CPU second a bit that was planned, and a whole `make check` took about 21 minutes of wall time on 8 cores.
+Every unmet row of the specification and every part not built yet is listed in `signoff/pending`.
+
+![slicer-input eye at tt](doc/eye_tt.png)
 
 ## Use
 
