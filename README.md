@@ -43,13 +43,16 @@ at 8 GHz is 2.55 dB (bench model, `channel` deck, limit 2.5 to 2.6 dB). The lane
 CPU second a bit that was planned, and a whole `make check` took about 21 minutes of wall time on 8 cores.
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`.
 
+The eye below was drawn by `benches/plot_eye.py` from a tt run of `benches/lane.py` outside the sign-off tool,
+which gave the same figures as the tt column.
+
 ![slicer-input eye at tt](doc/eye_tt.png)
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | runs the lane bench at one corner (tt when CORNER is not given) and prints bits sent, compared and in error, the eye, the energy and the other figures below |
+| `make lane CORNER=tt` | runs the lane bench at one corner (tt when CORNER is not given) and prints bits sent, compared and in error, the eye, the energy and the other figures above |
 | `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
 
 `make check` needs the `signoff` command, which is installed on the project's machines and is the project's
