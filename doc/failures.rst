@@ -149,3 +149,17 @@ Gear integration tried for the ff stall
    lane deck then failed its operating point ("initial timepoint, trouble with node rb_rx"). Releasing rb_rx at
    0.85 ns or with a 60 ps edge left the ff stall at 1.38 ns, now named on node ck8, so the release time is not its
    cause. Trapezoidal integration is kept, and ff stays open.
+
+Looser tolerance tried for the ff stall
+   A shortened ff lane deck at ``reltol=2e-3`` ran past 1.38 ns, and so did ``trtol=1`` and a 1 ps maximum step,
+   while ``abstol=1e-10`` with ``vntol=1e-5`` and ``xmu=0.4`` stalled at 1.38 ns and 1.07 ns. With
+   ``reltol=2e-3`` in every deck of the lane bench, the ff delay deck stalled instead, at 0.46 ns on node stby.
+   The stall moves with the step sequence, which points at a discontinuity in a device's evaluation rather than at
+   the reset timing.
+
+Clock delay measurement depends on the solver tolerance
+   With ``reltol=2e-3`` in every deck, the ss clock delay measured by the delay deck came out at 646 ps instead of
+   672 ps, so the bench chose deskew code 59 instead of 71. The sampling point then lay 5.5 ps outside the eye, and
+   the ss lane made 8 errors in 136 bits. The slow settling of the deskew line after a code step is the likely
+   cause. The delay deck keeps the default tolerance, and the sensitivity stays open for the deskew bench and the
+   model, which must place the sampling point from these delays.
