@@ -163,3 +163,10 @@ Clock delay measurement depends on the solver tolerance
    the ss lane made 8 errors in 136 bits. The slow settling of the deskew line after a code step is the likely
    cause. The delay deck keeps the default tolerance, and the sensitivity stays open for the deskew bench and the
    model, which must place the sampling point from these delays.
+
+Lane deck alone at a looser tolerance (open)
+   With ``reltol=2e-3`` in the lane deck only, the ff lane ran to the end and compared 140 PRBS7 bits with no error
+   (codes 19, 22, 28, deskew 72), and tt gave the same figures as at the default. The bench still failed at ff,
+   because the eye measurement found no bit start whose folded eye is closed at the slot boundary. The ff eye is
+   open over nearly the whole UI, so no phase of the 64-point grid falls inside a crossing. The eye measurement must
+   accept an eye whose boundary phases are open, or fold on a finer grid, before this tolerance can be taken.

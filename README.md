@@ -38,7 +38,9 @@ limit is given where it has one. No figure is from the link model, which does no
 | TIA M1 current in a one and a zero (mA) | 10.07, 2.14 | 8.74, 2.23 | | |
 | lane CPU time (CPU s a simulated bit) | 4.0 | 4.7 | | |
 
-At ff the lane transient stops at 1.38 ns with "timestep too small", so no bit is compared there. The channel's loss
+At ff the lane transient stops at 1.38 ns with "timestep too small", so no bit is compared there. With a looser
+solver tolerance in the lane deck alone, ff compared 140 bits with no error, but the eye measurement then failed
+(see `doc/failures.rst`), so that run is not the sign-off figure. The channel's loss
 at 8 GHz is 2.55 dB (bench model, `channel` deck, limit 2.5 to 2.6 dB). The lane costs four to five times the one
 CPU second a bit that was planned, and a whole `make check` took about 21 minutes of wall time on 8 cores.
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`.
