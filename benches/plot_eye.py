@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the slicer-input eye folded by the lane bench")
-    parser.add_argument("--eye", type=Path, default=Path("build/signoff/overtia.sim.lane/spec/lane/tt/eye.npz"))
+    parser.add_argument("--eye", type=Path, default=ROOT / "build" / "signoff" / "overtia.sim.lane" / "spec" / "lane" / "tt" / "eye.npz")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "eye_tt.png")
     arguments = parser.parse_args(argv)
 
