@@ -5,9 +5,10 @@ CORNER ?= tt
 
 venv: .venv/installed
 
-.venv/installed: requirements.txt
+.venv/installed: requirements.txt pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	.venv/bin/pip install --no-cache-dir --quiet --no-build-isolation -e .
 	touch $@
 
 test: venv

@@ -8,12 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from overtia import energy, eye, mismatch, neighbours, prbs, rawfile, words
+from overtia.errors import MeasurementError
 
-from benches import neighbours  # noqa: E402
-from benches.lanekit import energy, eye, mismatch, prbs, rawfile, words  # noqa: E402
-from benches.lanekit.errors import MeasurementError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI

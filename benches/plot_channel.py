@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-import channel_check  # noqa: E402
+from overtia import channel as channel_check  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 

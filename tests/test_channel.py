@@ -1,15 +1,13 @@
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-sys.path.insert(0, str(BENCHES))
+from overtia import channel as channel_check
+from overtia.channel import ChannelCheckError
 
-import channel_check  # noqa: E402
-from channel_check import ChannelCheckError  # noqa: E402
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 TAU = 20e-12
 

@@ -2,8 +2,10 @@ import re
 
 import pytest
 
-from benches import lane
-from benches.lanekit import mismatch
+from conftest import load_bench
+from overtia import mismatch
+
+lane = load_bench("lane")
 
 ALTER = re.compile(r"^alter @n\.(\S+)\[delvtrand\]=(\S+)$")
 

@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import neighbours  # noqa: E402
+from overtia import neighbours
 
 
 def crossings(points, level):

@@ -6,7 +6,7 @@ from . import mismatch
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m benches.lanekit")
+    parser = argparse.ArgumentParser(prog="python -m overtia")
     commands = parser.add_subparsers(dest="command", required=True)
     table = commands.add_parser("mismatch", help="write the delvtrand table of one seed")
     table.add_argument("--seed", type=int, required=True)

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-BENCH_DIR = Path(__file__).resolve().parent
-MODEL = BENCH_DIR / "interposer.sp"
+MODEL = Path(__file__).resolve().parents[2] / "benches" / "interposer.sp"
 LENGTH_MM = 3.0
 BIT_TIME = 62.5e-12
 

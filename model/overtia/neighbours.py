@@ -1,12 +1,9 @@
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from benches.lanekit.prbs import lfsr  # noqa: E402
+from .prbs import lfsr
 
 BIT_TIME = 62.5e-12
 SEEDS = {"left": 0x2A5B, "right": 0x6D13}

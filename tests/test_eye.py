@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.lanekit import MeasurementError
-from benches.lanekit.eye import edge_distances, find_bit_start, measure_eye
-from benches.lanekit.prbs import prbs7
+from overtia import MeasurementError
+from overtia.eye import edge_distances, find_bit_start, measure_eye
+from overtia.prbs import prbs7
 
 UI = 62.5e-12
 T0 = 200e-12

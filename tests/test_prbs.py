@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.lanekit import MeasurementError
-from benches.lanekit.prbs import align, prbs7
+from overtia import MeasurementError
+from overtia.prbs import align, prbs7
 
 
 def test_prbs7_recurrence_and_period():

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.lanekit import MeasurementError
-from benches.lanekit.words import rising_edges, serial_stream
+from overtia import MeasurementError
+from overtia.words import rising_edges, serial_stream
 
 RISES = np.array([100e-12, 1100e-12, 2100e-12])
 FALLS = np.array([600e-12, 1600e-12, 2600e-12])

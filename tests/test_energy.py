@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.lanekit import MeasurementError
-from benches.lanekit.energy import CLOCK_GROUPS, DATA_GROUPS, average_power_mw, lane_energy
+from overtia import MeasurementError
+from overtia.energy import CLOCK_GROUPS, DATA_GROUPS, average_power_mw, lane_energy
 
 # uneven steps so that a plain mean of the samples would differ from the integral
 TIME = np.sort(np.concatenate([np.linspace(0, 10e-9, 50), np.linspace(4e-9, 5e-9, 400)]))

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.lanekit import MeasurementError
-from benches.lanekit.rawfile import check_log, read_raw
+from overtia import MeasurementError
+from overtia.rawfile import check_log, read_raw
 
 RC_DECK = """rc step
 vin a 0 pulse(0 0.7 10p 5p 5p 100p 200p)

@@ -1,0 +1,117 @@
+import json
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+
+UI = 62.5e-12
+SLICERS = ("even", "odd", "clock")
+CROSSTALK = ("left_rise", "left_fall", "right_rise", "right_fall")
+ARRAYS = ("rise", "fall")
+
+
+@dataclass
+class LinkParameters:
+    """What the block simulations of one corner give the model, in SI units.
+
+    Time zero of every response and delay is the 50% crossing at the input of the driver that launches it.
+    Voltages are differential at the even slicer input (the S2D output) with the replica at code_reference.
+    A slicer decides 1 when that voltage lies above threshold(code) = offset + (code - code_reference) * replica_step.
+    """
+
+    corner: str
+    vdd: float
+    step: float
+    rise: np.ndarray
+    fall: np.ndarray
+    crosstalk: dict
+    noise_rms: float
+    code_reference: int
+    replica_step: float
+    offsets: dict
+    mid_level: float
+    gain: float
+    deskew_codes: list
+    ck_delay: list
+    ckb_delay: list
+    duty_ck: float
+    duty_ckb: float
+    demux_delay: float
+    settle_time: float
+    drift: dict
+    slicer_sensitivity: float
+    slicer_aperture: float
+    ui: float = UI
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.rise = np.asarray(self.rise, dtype=float)
+        self.fall = np.asarray(self.fall, dtype=float)
+        self.crosstalk = {name: np.asarray(value, dtype=float) for name, value in self.crosstalk.items()}
+        self.check()
+
+    def check(self):
+        if not self.step > 0 or not self.ui > 0:
+            raise MeasurementError("response step and unit interval must be positive")
+        for name in ARRAYS:
+            values = getattr(self, name)
+            if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+                raise MeasurementError(f"{name} response must be a finite sampled waveform")
+        if len(self.rise) != len(self.fall):
+            raise MeasurementError("rise and fall responses differ in length")
+        missing = [name for name in CROSSTALK if name not in self.crosstalk]
+        if missing:
+            raise MeasurementError(f"crosstalk responses missing: {', '.join(missing)}")
+        missing = [name for name in SLICERS if name not in self.offsets]
+        if missing:
+            raise MeasurementError(f"offsets missing: {', '.join(missing)}")
+        if not (len(self.deskew_codes) == len(self.ck_delay) == len(self.ckb_delay)) or len(self.deskew_codes) < 9:
+            raise MeasurementError("clock delays need at least 9 deskew codes, each with a ck and ckb delay")
+        if list(self.deskew_codes) != sorted(set(self.deskew_codes)):
+            raise MeasurementError("deskew codes must rise")
+        for name in ("temp_10c", "supply_1pct"):
+            if name not in self.drift:
+                raise MeasurementError(f"drift term {name} missing")
+
+    @property
+    def level_low(self):
+        return float(self.rise[0])
+
+    @property
+    def level_high(self):
+        return float(self.rise[-1])
+
+    def threshold(self, slicer, code):
+        return self.offsets[slicer] + (code - self.code_reference) * self.replica_step
+
+    def clock_delay(self, clock, code):
+        delays = self.ck_delay if clock == "ck" else self.ckb_delay
+        return float(np.interp(code, self.deskew_codes, delays))
+
+    def to_json(self):
+        record = asdict(self)
+        record["rise"] = self.rise.tolist()
+        record["fall"] = self.fall.tolist()
+        record["crosstalk"] = {name: value.tolist() for name, value in self.crosstalk.items()}
+        return json.dumps(record, indent=1)
+
+    def write(self, path):
+        Path(path).write_text(self.to_json() + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"model parameters not found: {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not a parameter file ({error})") from None
+    names = {item.name for item in fields(LinkParameters)}
+    missing = sorted(name for name in names if name not in record and name not in ("ui", "notes"))
+    unknown = sorted(set(record) - names)
+    if missing or unknown:
+        raise MeasurementError(f"{path}: fields missing {missing}, unknown {unknown}")
+    return LinkParameters(**record)

@@ -68,7 +68,8 @@ under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy, matplotlib and p
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file, with the reason for each size beside the device |
 | netlist/ | parent levels: tx_serializer, clock_serializer, rx_frontend, rx_demux8, rx_lane, clock_lane, slice |
-| benches/ | ngspice decks, the interposer model, the lane bench and its measurement package `lanekit` |
+| benches/ | ngspice decks, the interposer model and the lane bench |
+| model/ | the `overtia` Python package: link model and the project's measurements, installed into `.venv` |
 | signoff/ | `overtia.toml`, the copied limits, `pending` |
 | tests/ | pytest, tests/cases |
 | doc/ | datasheet, design review, design failures, plots |
