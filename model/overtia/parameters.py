@@ -19,6 +19,9 @@ class LinkParameters:
     Time zero of every response and delay is the 50% crossing at the input of the driver that launches it.
     Voltages are differential at the even slicer input (the S2D output) with the replica at code_reference.
     A slicer decides 1 when that voltage lies above threshold(code) = offset + (code - code_reference) * replica_step.
+    serializer_delay runs from the 2 GHz edge on which the serializer inputs change to the driver input crossing
+    of their first bit; demux_delay from the slicer clock edge that decides the first bit of a word to the word
+    clock edge on which the word register takes that word.
     """
 
     corner: str
@@ -38,6 +41,7 @@ class LinkParameters:
     ckb_delay: list
     duty_ck: float
     duty_ckb: float
+    serializer_delay: float
     demux_delay: float
     settle_time: float
     drift: dict
