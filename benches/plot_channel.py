@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from overtia import channel as channel_check  # noqa: E402
+from overtia import channel  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,8 +21,8 @@ def main(argv=None):
 
     with tempfile.TemporaryDirectory(prefix="channel_plot_") as folder:
         try:
-            freq, s21 = channel_check.sweep_s21(folder, "plot", channel_check.model_lines(), 401, 20e9)
-        except channel_check.ChannelCheckError as error:
+            freq, s21 = channel.sweep_s21(folder, "plot", channel.model_lines(), 401, 20e9)
+        except channel.ChannelCheckError as error:
             print(f"channel plot failed: {error}", file=sys.stderr)
             return 1
 

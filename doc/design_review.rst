@@ -75,7 +75,7 @@ Findings on the plan
      - delvtrand drawn in netlist order gives a device one value in a block deck and another in the lane deck.
      - moderate
      - One table per named seed, keyed by instance path, drawn from the seed and the path alone.
-     - ``tests/test_lanekit_mismatch.py`` and ``tests/test_lane_mismatch.py``.
+     - ``tests/test_mismatch.py`` and ``tests/test_lane_mismatch.py``.
    * - DR-10
      - A stop or restart entering the clock-lane mux from clk_word logic can straddle the 8 GHz latch window and
        shift every word by 2 bits.
