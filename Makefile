@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: venv test lane check plots
+.PHONY: venv test lane lane-seed2 budget logic check plots
 
 venv: .venv/installed
 
@@ -16,6 +16,16 @@ test: venv
 
 lane: venv
 	signoff sim signoff/overtia.toml lane --corner $(CORNER)
+
+# the tt lane of design review finding DR-13, with mismatch seed 2 and other neighbour patterns
+lane-seed2: venv
+	$(PYTHON) benches/lane.py --corner tt --seed 2 --neighbour-seed 2 --folder build/lane/tt-seed2
+
+budget: venv
+	signoff sim signoff/overtia.toml model --corner $(CORNER)
+
+logic: venv
+	$(PYTHON) tb/run.py cases
 
 check: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,54 +1,41 @@
 import argparse
+import hashlib
+import json
 import os
-import re
-import resource
 import subprocess
 import sys
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
 
-from overtia import energy, eye, mismatch, neighbours, prbs, rawfile, words
+from overtia import blocks, budget, energy, eye, mismatch, neighbours, prbs, spice, words
+from overtia.compare import model_error_pct, pattern_eye
 from overtia.errors import MeasurementError
+from overtia.spice import SimulationError, bits as _bits, channel as _channel, code_nodes as _code_nodes
+from overtia.spice import sources as _sources
 
 ROOT = Path(__file__).resolve().parents[1]
+TRAIN = ROOT / "tb" / "run.py"
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 8 * CLOCK_PERIOD
 SEED = 1
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
-CORNERS = {
-    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss": {"process": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.2, "cscale": 1.2},
-    "ff": {"process": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
-}
-CWIRE = 0.15e-15
-CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_demux2", "clk_div2",
+CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "rx_demux2", "clk_div2",
          "rx_deskew", "clk_split", "clk_buf", "rx_clk2cmos", "bias_gen")
-PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clock_lane", "rx_lane", "slice")
 
 # serial order out of tx_serializer q and out of each rx_demux8, earliest bit first
 TX_ORDER = ("d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7")
 DEMUX_ORDER = ("q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7")
-# The first demux rank samples both slicers a divider delay after ck rises. The odd bit taken on the
-# ck falling edge before is then stable, while the even slicer has not yet launched the bit of that
-# same ck edge, so each word pairs an even bit with the odd bit that follows it.
+# The first demux rank samples a divider delay after ck rises. It then holds the even bit of the ck edge
+# before, which rx_retime passed on at the ck falling edge, and the odd bit of that falling edge, so each
+# word pairs an even bit with the odd bit that follows it.
 ODD_FIRST = False
 
 SOURCE_EDGE = 20e-12
 DRIVER_EDGE = 20e-12
 NEIGHBOUR_SEEDS = {"data_left": 0x2A5B, "data_right": 0x6D13, "clock_left": 0x1C47, "clock_right": 0x5E29}
-MAJORITY = 5
-CLOCK_SETTLE = 0.8e-9
-DESKEW_CODES = (0, 42, 85, 127)
-DELAY_START = 100e-12
-DELAY_TOGGLE = DELAY_START + 4 * CLOCK_PERIOD
-# The clock receiver follows the toggling only about 400 ps after the long high, and after a code step
-# the deskew loads settle in about three periods at tt but still creep by 1 ps a period after seven at ss.
-DELAY_FIRST = 8 * CLOCK_PERIOD
-DELAY_SEGMENT = 10 * CLOCK_PERIOD
-DELAY_STOP = DELAY_TOGGLE + DELAY_FIRST + (len(DESKEW_CODES) - 1) * DELAY_SEGMENT
 
 # gearbox stand-in and resets: the words change 50 ps after ck2 rises, which follows the bench ck8 edge
 # at 350 ps out of reset, and the receive dividers leave reset once the forwarded clock runs cleanly
@@ -69,33 +56,6 @@ SHUNT = ".option rshunt=1e9"
 # not in the default 100 ns, or it fails as well.
 OPTRAN = "optran 1 1 1 5p 2n 0"
 
-# lane instance paths and the names of the same blocks in the block decks
-COMMON_PREFIXES = {
-    "xslice.xbias.": "xbias.",
-    "xslice.xlane.xfront.": "xfront.",
-    "xslice.xlane.xclock_buffer.": "xclock_buffer.",
-    "xslice.xlane.xsplit.": "xsplit.",
-    "xslice.xlane.xslicer_even.": "xslicer_even.",
-    "xslice.xlane.xslicer_odd.": "xslicer_odd.",
-}
-DATA_SEARCH_PREFIXES = COMMON_PREFIXES | {"xslice.xdriver.": "xdriver."}
-CLOCK_SEARCH_PREFIXES = {
-    "xslice.xbias.": "xbias.",
-    "xslice.xclock_driver.": "xclock_driver.",
-    "xslice.xclock.xtia.": "xclock_tia.",
-    "xslice.xclock.xreplica.": "xclock_replica.",
-    "xslice.xclock.xs2d.": "xclock_s2d.",
-    "xslice.xclock.xs2d_load.": "xclock_s2d_load.",
-    "xslice.xclock.xcmos.": "xclock_cmos.",
-    "xslice.xclock.xspine_pre.": "xclock_spine_pre.",
-}
-DELAY_PREFIXES = COMMON_PREFIXES | {
-    "xslice.xdriver.": "xdriver.",
-    "xslice.xclock_driver.": "xclock_driver.",
-    "xslice.xclock.": "xclock.",
-    "xslice.xlane.xdeskew.": "xdeskew.",
-    "xslice.xlane.xdiv4.": "xdiv4.",
-}
 SUPPLIES = {
     "driver": "vdd_driver", "serializer": "vdd_serializer", "front_end": "vdd_front", "slicers": "vdd_slicers",
     "demux": "vdd_demux", "lane_clock": "vdd_clocking", "bias": "vdd_bias", "clock_driver": "vdd_clock_driver",
@@ -112,128 +72,31 @@ class LaneError(Exception):
     pass
 
 
-class Bench:
-    def __init__(self, corner="tt", netlist=None, folder=None):
-        if "SIGNOFF_HEADER" in os.environ:
-            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.environment = dict(os.environ)
-        else:
-            self.corner = corner
-            values = CORNERS[corner]
-            self.vdd = values["vdd"]
-            self.folder = Path(folder or ROOT / "build" / "lane" / corner).resolve()
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = self.folder / "header.spice"
-            self.header.write_text("\n".join([
-                f".include {PDK}/ngspice/7nm_{values['process']}.pm",
-                f".temp {values['temp']}",
-                f".param vdd={values['vdd']}",
-                f".param rscale={values['rscale']} cscale={values['cscale']} cwire={CWIRE}",
-            ]) + "\n")
-            (self.folder / ".spiceinit").write_text(
-                f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/osdi/bsimcmg.osdi\n")
-            self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
-            if netlist:
-                self.netlist = Path(netlist).resolve()
-            else:
-                missing = [cell for cell in CELLS if not (ROOT / "cells" / f"{cell}.sp").is_file()]
-                if missing:
-                    raise LaneError(f"cells missing: {', '.join(missing)} (give --netlist for other cell files)")
-                self.netlist = self.folder / "cells.spice"
-                self.netlist.write_text("".join(f".include {ROOT}/cells/{cell}.sp\n" for cell in CELLS))
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.parents = [ROOT / "netlist" / f"{name}.sp" for name in PARENTS]
-        missing = [str(path) for path in self.parents if not path.is_file()]
-        if missing:
-            raise LaneError(f"parent netlists missing: {', '.join(missing)}")
-        self.channel = ROOT / "benches" / "interposer.sp"
-        self.cpu_seconds = {}
+def neighbour_seeds(seed=None):
+    # seed None keeps the fixed set; any other number draws four nonzero PRBS15 seeds from it
+    if seed is None:
+        return dict(NEIGHBOUR_SEEDS)
+    drawn = {}
+    for name in NEIGHBOUR_SEEDS:
+        digest = hashlib.sha256(f"neighbour:{seed}:{name}".encode()).digest()
+        drawn[name] = int.from_bytes(digest[:4], "little") % 0x7FFF + 1
+    return drawn
 
-    def includes(self):
-        files = [self.header, self.netlist, *self.parents, self.channel]
-        return "\n".join(f".include {path}" for path in files) + "\n"
 
-    def subcircuit_files(self):
-        flat = self.folder / "cells_flat.sp"
-        flat.write_text(_flatten(self.netlist))
-        return [flat, *self.parents]
-
-    def run(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        log = self.folder / f"{name}.log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                                  stdout=handle, stderr=subprocess.STDOUT, check=False)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + used
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise LaneError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+class Bench(spice.Setup):
+    def __init__(self, corner="tt", netlist=None, folder=None, seed=SEED, neighbour_seed=None):
+        self.seed = seed
+        self.neighbour_seeds = neighbour_seeds(neighbour_seed)
         try:
-            rawfile.check_log(text)
-        except MeasurementError as error:
-            raise LaneError(f"{deck.name}: {error}, see {log}") from None
-
-    def raw(self, name, stop=None):
-        try:
-            return rawfile.read_raw(self.folder / name, stop)
-        except MeasurementError as error:
+            super().__init__(corner, netlist, folder, "build/lane", CELLS, ROOT)
+        except SimulationError as error:
             raise LaneError(str(error)) from None
 
 
-def _flatten(path, depth=0):
-    if depth > 8:
-        raise LaneError(f"includes nested too deep at {path}")
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
-        if match:
-            target = Path(match.group(1))
-            if not target.is_absolute():
-                target = Path(path).parent / target
-            lines.append(_flatten(target, depth + 1))
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def _bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def _code_nodes(name, width):
-    return [f"{name}{bit}" for bit in reversed(range(width))]
-
-
-def _sources(prefix, nodes, levels, vdd):
-    lines = []
-    for node, level in zip(nodes, levels):
-        lines.append(f"v{prefix}_{node} {node}_src 0 {vdd * level:g}")
-        lines.append(f"r{prefix}_{node} {node}_src {node} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def _channel(name, pad, receiver):
-    return (f"X{name}_channel {name}_left_in {pad} {name}_right_in {name}_left_out {receiver} {name}_right_out "
-            "interposer\n")
-
-
-def _quiet_neighbours(name):
-    return "".join(f"r{name}_{side}_{end} {name}_{side}_{end} 0 50\n"
-                   for side in ("left", "right") for end in ("in", "out"))
-
-
-def _neighbour_sources(name, count, vdd):
+def _neighbour_sources(name, count, vdd, seeds=NEIGHBOUR_SEEDS):
     lines = []
     for side in ("left", "right"):
-        bits = neighbours.prbs15(count, NEIGHBOUR_SEEDS[f"{name}_{side}"])
+        bits = neighbours.prbs15(count, seeds[f"{name}_{side}"])
         points = neighbours.pwl_points(bits, DRIVER_EDGE, vdd)
         lines.append(f"v{name}_{side} {name}_{side}_bits 0 {neighbours.pwl_text(points)}")
         lines.append(f"r{name}_{side}_source {name}_{side}_bits {name}_{side}_in {neighbours.SOURCE_RESISTANCE}")
@@ -248,9 +111,9 @@ def _control(alters, analyses):
 # mismatch
 
 def mismatch_table(bench):
-    table_path = bench.folder / f"mismatch_seed{SEED}.txt"
+    table_path = bench.folder / f"mismatch_seed{bench.seed}.txt"
     try:
-        values = mismatch.write_table(SEED, "slice", bench.subcircuit_files(), table_path, instance="xslice")
+        values = mismatch.write_table(bench.seed, "slice", bench.subcircuit_files(), table_path, instance="xslice")
         if mismatch.read_table(table_path) != values:
             raise LaneError(f"{table_path} does not read back as written")
     except MeasurementError as error:
@@ -258,260 +121,67 @@ def mismatch_table(bench):
     return values
 
 
-def block_alters(values, prefixes):
-    # a behavioural cell given by --netlist holds no transistor, so its prefix has nothing to map
-    present = {lane: block for lane, block in prefixes.items() if any(path.startswith(lane) for path in values)}
+# block simulations, the model and its budget
+
+def block_parameters(bench, values, workers=spice.WORKERS):
+    start = monotonic()
     try:
-        return mismatch.alter_lines(values, present)
+        measured = blocks.measure(bench, values, serial_order(), workers)
+    except (SimulationError, MeasurementError) as error:
+        raise LaneError(f"block simulations: {error}") from None
+    wall = monotonic() - start
+    path = bench.folder / "parameters.json"
+    measured.parameters.write(path)
+    for name, value in measured.figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in measured.assumptions.items():
+        print(f"assumed_{name} = {value:.6g}")
+    print(f"blocks_retried_with_gear = {len(bench.retried)}")
+    if bench.retried:
+        print(f"retried with gear integration: {', '.join(bench.retried)}")
+    print(f"blocks_cpu_s = {sum(bench.cpu_seconds.values()):.0f}")
+    print(f"blocks_wall_s = {wall:.0f}")
+    return measured, path
+
+
+def model_budget(parameters):
+    try:
+        voltage = budget.voltage_budget(parameters)
     except MeasurementError as error:
-        raise LaneError(f"mismatch table: {error}") from None
+        raise LaneError(f"voltage budget: {error}") from None
+    try:
+        timing = budget.timing_budget(parameters)
+    except MeasurementError as error:
+        # A closed eye at the threshold is a result, not a failed run: the voltage budget still stands, and the
+        # timing row fails for want of its figure.
+        print(f"timing budget not made: {error}")
+        print(f"voltage_margin_mv = {voltage.margin * 1e3:.2f}")
+        for term in voltage.terms:
+            print(f"voltage_{term.figure}_mv = {term.value * 1e3:.2f}")
+        return False
+    print(budget.format_budget(parameters, voltage, timing))
+    return True
 
 
-# reference codes
-
-def data_search_deck(bench, values, codes):
-    names = _code_nodes("codee", 6) + _code_nodes("codeo", 6)
-    stop = 50e-12 + (MAJORITY + 1.5) * CLOCK_PERIOD
-    pulse = f"pulse(0 {{vdd}} 50p {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g})"
-    return f"""slicer reference search at the mid level
-{bench.includes()}
-vsupply vdd 0 {{vdd}}
-{_sources("ctl", ["stby", "driver_d"], [0, 0], bench.vdd)}
-{_sources("ctl", ["mid", "oe"], [1, 1], bench.vdd)}
-{_sources("code", names, _bits(codes[0], 6) + _bits(codes[1], 6), bench.vdd)}
-Xbias nb pb stby vdd 0 bias_gen
-
-* data driver at mid through its channel
-Xdriver driver_d mid oe data_pad vdd 0 tx_driver
-{_channel("data", "data_pad", "data_in")}{_quiet_neighbours("data")}
-Xfront data_in nb pb stby {" ".join(names)} evenp evenn oddp oddn vdd 0 rx_frontend
-
-* slicers on a bench 8 GHz clock through the lane clock buffer and splitter
-vck ck_src 0 {pulse}
-rck ck_src clock 50
-Xclock_buffer clock buffered vdd 0 clk_buf
-Xsplit buffered ck ckb vdd 0 clk_split
-Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
-Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
-
-{_control(block_alters(values, DATA_SEARCH_PREFIXES),
-          [f"tran {TIME_STEP} {stop:g}", "write data_search.raw v(qeven) v(qodd) v(ck) v(ckb)"])}"""
-
-
-def clock_search_deck(bench, values, code):
-    names = _code_nodes("codec", 6)
-    return f"""clock reference search at the mid level
-{bench.includes()}
-vsupply vdd 0 {{vdd}}
-{_sources("ctl", ["stby", "hold", "driver_d"], [0, 0, 0], bench.vdd)}
-{_sources("ctl", ["oe"], [1], bench.vdd)}
-{_sources("code", names, _bits(code, 6), bench.vdd)}
-Xbias nb pb stby vdd 0 bias_gen
-
-* The receiver sits at its trip point with the driver at mid, where its operating point does not
-* converge, so the deck starts from a zero at the pad and goes to mid at 20 ps.
-vmid mid_src 0 pwl(0 0 20p 0 {20e-12 + SOURCE_EDGE:g} {{vdd}})
-rmid mid_src mid 1k
-Xclock_driver driver_d mid oe clock_pad vdd 0 tx_driver
-{_channel("clock", "clock_pad", "clock_in")}{_quiet_neighbours("clock")}
-
-* clock receiver up to the spine input
-Xclock_tia clock_in clock_tia nb pb stby vdd 0 rx_tia
-Xclock_replica clock_replica {" ".join(names)} nb pb stby vdd 0 rx_replica
-Xclock_s2d clock_replica clock_tia clock_outp clock_outn nb stby vdd 0 rx_s2d
-Xclock_s2d_load clock_replica clock_tia clock_loadp clock_loadn nb vdd vdd 0 rx_s2d
-Xclock_cmos clock_outp clock_outn hold clock_cmos stby vdd 0 rx_clk2cmos
-Xclock_spine_pre clock_cmos clock_spine_in vdd 0 clk_buf
-
-{_control(block_alters(values, CLOCK_SEARCH_PREFIXES),
-          [f"tran {TIME_STEP} {CLOCK_SETTLE:g}", "write clock_search.raw v(clock_cmos)"])}"""
-
-
-def data_decisions(bench, data):
-    time = data["time"]
-    half = bench.vdd / 2
-    result = []
-    for clock, output in (("v(ck)", "v(qeven)"), ("v(ckb)", "v(qodd)")):
-        edges = words.rising_edges(time, data[clock], half)
-        edges = edges[edges > 50e-12 + CLOCK_PERIOD][:MAJORITY]
-        if len(edges) < MAJORITY:
-            raise LaneError(f"reference search: only {len(edges)} slicer clock edges on {clock}")
-        ones = int(np.sum(words.sample(time, data[output], edges + 0.45 * CLOCK_PERIOD) > half))
-        result.append(1 if ones > MAJORITY // 2 else 0)
-    return result
-
-
-def clock_decision(bench, data):
-    level = data["v(clock_cmos)"][-1]
-    half = bench.vdd / 2
-    if half * 0.4 < level < half * 1.6:
-        raise LaneError(f"reference search: clock receiver output sits at {level:.3f} V, not at a rail")
-    return 1 if level > half else 0
-
-
-def reference_codes(bench, values):
-    # a 1 means the replica sits above the tia output, so that bit of the code is cleared
-    data, clock = [0, 0], 0
-    for bit in reversed(range(6)):
-        trial = [code | (1 << bit) for code in data]
-        bench.run("data_search", data_search_deck(bench, values, trial))
-        decided = data_decisions(bench, bench.raw("data_search.raw"))
-        data = [trial[k] if decided[k] == 0 else data[k] for k in range(2)]
-    for bit in reversed(range(6)):
-        trial = clock | (1 << bit)
-        bench.run("clock_search", clock_search_deck(bench, values, trial))
-        if clock_decision(bench, bench.raw("clock_search.raw")) == 0:
-            clock = trial
-    return data[0], data[1], clock
-
-
-# deskew code
-
-def _step_pattern(vdd, codes=None):
-    # one rising step, a held high, then 1010 at 16 Gb/s; or each deskew code bit held for its segment
-    if codes is None:
-        points = [(0, 0), (DELAY_START, 0), (DELAY_START + SOURCE_EDGE / 0.8, vdd)]
-        time, level = DELAY_TOGGLE, vdd
-        while time < DELAY_STOP:
-            points += [(time, level), (time + SOURCE_EDGE / 0.8, vdd - level)]
-            time, level = time + UI, vdd - level
-    else:
-        points = [(0, vdd * codes[0])]
-        for segment, bit in enumerate(codes[1:], 1):
-            change = DELAY_TOGGLE + DELAY_FIRST + (segment - 1) * DELAY_SEGMENT
-            points += [(change, vdd * codes[segment - 1]), (change + SOURCE_EDGE, vdd * bit)]
-    return neighbours.pwl_text(points)
-
-
-def delay_deck(bench, values, codes):
-    names = _code_nodes("codee", 6) + _code_nodes("codeo", 6) + _code_nodes("codec", 6)
-    levels = _bits(codes[0], 6) + _bits(codes[1], 6) + _bits(codes[2], 6)
-    deskew = _code_nodes("deskew", 7)
-    # The deskew code steps during the one run, because an operating point with many loads switched in
-    # does not always converge.
-    steps = []
-    for position, node in enumerate(deskew):
-        bits = [_bits(code, 7)[position] for code in DESKEW_CODES]
-        steps.append(f"vcode_{node} {node}_src 0 {_step_pattern(bench.vdd, bits)}")
-        steps.append(f"rcode_{node} {node}_src {node} 1k")
-    return f"""clock and data delays from the receiver pads
-{bench.includes()}
-vsupply vdd 0 {{vdd}}
-{_sources("ctl", ["stby", "hold", "mid"], [0, 0, 0], bench.vdd)}
-{_sources("ctl", ["oe", "rb"], [1, 1], bench.vdd)}
-{_sources("code", names, levels, bench.vdd)}
-{chr(10).join(steps)}
-Xbias nb pb stby vdd 0 bias_gen
-
-* both drivers step high, hold, then send 1010 with their edges together
-vclock_d clock_d_src 0 {_step_pattern(bench.vdd)}
-rclock_d clock_d_src clock_d 200
-vdata_d data_d_src 0 {_step_pattern(bench.vdd)}
-rdata_d data_d_src data_d 200
-Xdriver data_d mid oe data_pad vdd 0 tx_driver
-{_channel("data", "data_pad", "data_in")}{_quiet_neighbours("data")}
-Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
-{_channel("clock", "clock_pad", "clock_in")}{_quiet_neighbours("clock")}
-
-Xfront data_in nb pb stby {" ".join(names[:12])} evenp evenn oddp oddn vdd 0 rx_frontend
-Xclock clock_in {" ".join(names[12:])} nb pb stby hold spine vdd 0 clock_lane
-
-* lane clocking with its slicer and divider loads
-Xclock_buffer spine buffered vdd 0 clk_buf
-Xdeskew buffered delayed {" ".join(deskew)} vdd 0 rx_deskew
-Xsplit delayed ck ckb vdd 0 clk_split
-Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
-Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
-Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
-
-{_control(block_alters(values, DELAY_PREFIXES), [f"tran {TIME_STEP} {DELAY_STOP:g}",
-          "write delay.raw v(clock_in) v(data_in) v(ck) v(ckb) v(evenp) v(evenn) v(oddp) v(oddn)"])}"""
-
-
-def _crossings(time, v, level):
-    v = np.asarray(v) - level
-    index = np.nonzero((np.sign(v[:-1]) != np.sign(v[1:])) & (v[:-1] != v[1:]))[0]
-    fraction = -v[index] / (v[index + 1] - v[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), v[index + 1] > v[index]
-
-
-def _first_after(events, time, what):
-    later = events[events > time]
-    if not len(later):
-        raise LaneError(f"{what}: no edge after {time * 1e12:.0f} ps")
-    return float(later[0])
-
-
-def _phase(source, target, window, period, what):
-    # delay modulo one period, from far-end edges in the window against the pad edges before them
-    target = target[(target > window[0]) & (target < window[1])]
-    if len(target) < 2:
-        raise LaneError(f"{what}: only {len(target)} edges in the window")
-    index = np.searchsorted(source, target) - 1
-    if index.min() < 0:
-        raise LaneError(f"{what}: an edge arrives before any pad edge")
-    delays = (target - source[index]) % period
-    angle = np.exp(2j * np.pi * delays / period)
-    if abs(np.mean(angle)) < 0.97:
-        raise LaneError(f"{what}: delays spread from {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps")
-    return float(np.angle(np.mean(angle)) % (2 * np.pi) * period / (2 * np.pi))
-
-
-def _wrap(value, period):
-    return (value + period / 2) % period - period / 2
-
-
-def measure_delays(bench, data):
-    time = data["time"]
-    half = bench.vdd / 2
-    settled = (time > DELAY_TOGGLE - 2 * UI) & (time < DELAY_TOGGLE)
-    clock_mid = (data["v(clock_in)"][settled].max() + data["v(clock_in)"][time < DELAY_START].min()) / 2
-    data_mid = (data["v(data_in)"][settled].max() + data["v(data_in)"][time < DELAY_START].min()) / 2
-    pad, rising = _crossings(time, data["v(clock_in)"], clock_mid)
-    data_pad, _ = _crossings(time, data["v(data_in)"], data_mid)
-    ck = words.rising_edges(time, data["v(ck)"], half)
-    ckb = words.rising_edges(time, data["v(ckb)"], half)
-
-    # the lone step fixes whole periods, the running clock the delay of every code segment within a period
-    step = _first_after(pad[rising], DELAY_START, "clock pad step")
-    data_step = _first_after(data_pad, DELAY_START, "data pad step")
-    delays = {}
-    for name in ("even", "odd"):
-        slicer, _ = _crossings(time, data[f"v({name}p)"] - data[f"v({name}n)"], 0.0)
-        delays[name] = _first_after(slicer, data_step, f"{name} slicer input after the step") - data_step
-    estimate = _first_after(ck, step, "ck after the step") - step
-    for clock, events, edges in (("ck", pad[rising], ck), ("ckb", pad[~rising], ckb)):
-        phases = []
-        for segment in range(len(DESKEW_CODES)):
-            if segment == 0:
-                window = (DELAY_TOGGLE + DELAY_FIRST - 3 * CLOCK_PERIOD, DELAY_TOGGLE + DELAY_FIRST)
-            else:
-                begin = DELAY_TOGGLE + DELAY_FIRST + (segment - 1) * DELAY_SEGMENT
-                window = (begin + DELAY_SEGMENT - 3 * CLOCK_PERIOD, begin + DELAY_SEGMENT)
-            phases.append(_phase(events, edges, window, CLOCK_PERIOD, f"clock pad to {clock}, segment {segment}"))
-        delays[clock] = [phases[0] + CLOCK_PERIOD * round((estimate - phases[0]) / CLOCK_PERIOD)]
-        # each code segment adds less than one period, so the absolute delays unwrap in order
-        for segment in range(1, len(DESKEW_CODES)):
-            delays[clock].append(delays[clock][-1] + (phases[segment] - phases[segment - 1]) % CLOCK_PERIOD)
-    return delays
-
-
-def deskew_code(bench, values, codes):
-    bench.run("delay", delay_deck(bench, values, codes))
-    delays = measure_delays(bench, bench.raw("delay.raw", DELAY_STOP))
-
-    # each slicer samples best half a UI after the data transitions at its input
-    grid = np.arange(128)
-    ck = np.interp(grid, DESKEW_CODES, delays["ck"])
-    ckb = np.interp(grid, DESKEW_CODES, delays["ckb"])
-    error = (_wrap(ck - delays["even"] - UI / 2, UI) + _wrap(ckb - delays["odd"] - UI / 2, UI)) / 2
-    centred = [code if abs(error[code]) <= abs(error[code + 1]) else code + 1
-               for code in grid[:-1] if error[code] < 0 <= error[code + 1] and error[code + 1] - error[code] < UI / 4]
-    if not centred:
-        centred = [int(np.argmin(np.abs(error)))]
-    # of the centred codes, the one nearest mid range leaves room for drift either way
-    code = int(min(centred, key=lambda candidate: abs(candidate - 64)))
-    return code, float(ck[code]), delays["even"]
+def trained_codes(bench, parameters_path):
+    # the real logic trains the group on the model of this corner and hands back lane 0's codes
+    out = bench.folder / "codes.json"
+    command = [sys.executable, str(TRAIN), "train", "--parameters", str(parameters_path), "--seed", str(bench.seed),
+               "--out", str(out)]
+    environment = dict(os.environ, SIGNOFF_DIR=str(bench.folder))
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, check=False)
+    (bench.folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LaneError(f"training on the model failed (exit {done.returncode}), see {bench.folder / 'train.log'}")
+    try:
+        record = json.loads(out.read_text())
+        codes = tuple(int(record[name]) for name in ("code_even", "code_odd", "code_clock"))
+        deskew = int(record["deskew"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LaneError(f"training wrote no usable codes to {out} ({error})") from None
+    if not all(0 <= code < 64 for code in codes) or not 0 <= deskew < 128:
+        raise LaneError(f"training returned codes out of range: {record}")
+    return codes, deskew
 
 
 # lane
@@ -594,7 +264,7 @@ Xslice d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b run rb_tx mid_data oe_data mid_clock oe_
 {"".join(f"cload_{node} {node} 0 1f{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
 * channels with their neighbours
 {_channel("data", "data_pad", "data_in")}{_channel("clock", "clock_pad", "clock_in")}
-{_neighbour_sources("data", int(stop / UI) + 2, vdd)}{_neighbour_sources("clock", int(stop / UI) + 2, vdd)}
+{_neighbour_sources("data", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}{_neighbour_sources("clock", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}
 {_control(_lane_alters(values), [f"save {' '.join(saves)}", f"tran {TIME_STEP} {stop:g}", "write lane.raw"])}"""
 
 
@@ -639,11 +309,10 @@ def compare(stimulus, received):
     return index[inside], errors
 
 
-def fold_eye(time, v, bits, start):
+def bit_start(time, v, bits, start):
     # the compared bits reach the slicer input within two nanoseconds of entering the serializer
     try:
-        offset = eye.find_bit_start(time, v, bits, start + EYE_SEARCH, EYE_SEARCH)
-        return offset, eye.measure_eye(time, v, offset, bits)
+        return eye.find_bit_start(time, v, bits, start + EYE_SEARCH, EYE_SEARCH)
     except MeasurementError as error:
         raise LaneError(f"eye: {error}") from None
 
@@ -657,7 +326,7 @@ def sampling_phase(time, clock, offset, count, vdd):
     return float(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * UI / (2 * np.pi))
 
 
-def report(bench, data, stimulus, data_delay):
+def report(bench, data, stimulus, measured, codes):
     time = data["time"]
     _, received = received_stream(bench, data)
     index, errors = compare(stimulus, received)
@@ -669,25 +338,38 @@ def report(bench, data, stimulus, data_delay):
     print(f"bits_compared = {len(index)}")
     print(f"bit_errors = {errors}")
 
-    # eyes at both slicer inputs, searched from the time the first compared bit enters the serializer
+    # eyes at both slicer inputs at the slicer threshold (zero), sampled where each slicer clock rises
     start = stimulus.change(first // 8)
     eyes = {}
-    for name in ("even", "odd"):
+    for name, clock_node in (("even", "ck"), ("odd", "ckb")):
         v = data[f"v(xslice.xlane.{name}p)"] - data[f"v(xslice.xlane.{name}n)"]
-        eyes[name] = fold_eye(time, v, bits, start)
-    print(f"eye_height_mv = {min(measured.height_mv for _, measured in eyes.values()):.1f}")
-    print(f"eye_width_ui = {min(measured.width_ui for _, measured in eyes.values()):.3f}")
-
-    margins = []
-    for name, clock in (("even", "ck"), ("odd", "ckb")):
-        offset, measured = eyes[name]
-        phase = sampling_phase(time, data[f"v(xslice.xlane.{clock})"], offset, len(bits), bench.vdd)
+        offset = bit_start(time, v, bits, start)
+        phase = sampling_phase(time, data[f"v(xslice.xlane.{clock_node})"], offset, len(bits), bench.vdd)
         try:
-            margins.append(eye.edge_distances(phase, measured.opening_mv))
+            eyes[name] = offset, eye.measure_eye(time, v, offset, bits, threshold=0.0, sample_phase=phase)
         except MeasurementError as error:
             raise LaneError(f"{name} eye: {error}") from None
-    print(f"margin_left_ps = {min(left for left, _ in margins):.1f}")
-    print(f"margin_right_ps = {min(right for _, right in margins):.1f}")
+    measures = [measured_eye for _, measured_eye in eyes.values()]
+    print(f"eye_height_mv = {min(item.height_mv for item in measures):.1f}")
+    print(f"eye_width_ui = {min(item.width_ui for item in measures):.3f}")
+    print(f"margin_high_mv = {min(item.margin_high_mv for item in measures):.1f}")
+    print(f"margin_low_mv = {min(item.margin_low_mv for item in measures):.1f}")
+    print(f"margin_left_ps = {min(item.margin_left_ps for item in measures):.1f}")
+    print(f"margin_right_ps = {min(item.margin_right_ps for item in measures):.1f}")
+
+    # the model over the same bits, at the threshold that maps onto the even slicer's zero
+    parameters = measured.parameters
+    threshold = parameters.threshold("even", codes[0]) - measured.figures["slicer_trip_even_mv"] * 1e-3
+    try:
+        model_eye = pattern_eye(parameters, bits, stimulus.serial[:first], threshold)
+        error = model_error_pct(model_eye, eyes["even"][1])
+    except MeasurementError as problem:
+        raise LaneError(f"model eye: {problem}") from None
+    print(f"model_eye_height_mv = {model_eye.height_mv:.1f}")
+    print(f"model_eye_width_ui = {model_eye.width_ui:.3f}")
+    print(f"transistor_even_eye_height_mv = {eyes['even'][1].height_mv:.1f}")
+    print(f"transistor_even_eye_width_ui = {eyes['even'][1].width_ui:.3f}")
+    print(f"model_error_pct = {error:.1f}")
 
     # energy while the compared bits cross the slicer input
     offset = eyes["even"][0]
@@ -702,7 +384,7 @@ def report(bench, data, stimulus, data_delay):
 
     # tia M1 current in the middle of three equal bits, timed at the receiver pad
     current = data[f"i(@n.{tia_path(bench)}.nm1[ids])"]
-    centre = offset + (np.arange(len(bits)) + 0.5) * UI - data_delay
+    centre = offset + (np.arange(len(bits)) + 0.5) * UI - measured.figures["pad_to_slicer_ps"] * 1e-12
     middle = np.zeros(len(bits), dtype=bool)
     middle[1:-1] = (bits[:-2] == bits[1:-1]) & (bits[1:-1] == bits[2:])
     for level, name in ((1, "tia_m1_one_ma"), (0, "tia_m1_zero_ma")):
@@ -721,29 +403,39 @@ def report(bench, data, stimulus, data_delay):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="whole transistor lane at one corner")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--netlist", help="file holding the 13 cells (default cells/*.sp)")
+    parser = argparse.ArgumentParser(description="block simulations, link model and budget at one corner, then "
+                                                 "with --lane the whole transistor lane on the trained codes")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), default="tt")
+    parser.add_argument("--lane", action="store_true", help="train on the model and run the transistor lane")
+    parser.add_argument("--netlist", help="file holding the cells (default cells/*.sp)")
     parser.add_argument("--folder", help="run folder (default build/lane/CORNER)")
+    parser.add_argument("--seed", type=int, default=SEED, help=f"mismatch seed (default {SEED})")
+    parser.add_argument("--neighbour-seed", type=int,
+                        help="draw the four neighbour PRBS15 seeds from this number (default the fixed set)")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS, help="parallel block simulations")
     arguments = parser.parse_args(argv)
 
     try:
-        bench = Bench(arguments.corner, arguments.netlist, arguments.folder)
+        bench = Bench(arguments.corner, arguments.netlist, arguments.folder, arguments.seed,
+                      arguments.neighbour_seed)
+        print(f"mismatch_seed = {bench.seed}")
         values = mismatch_table(bench)
+        measured, path = block_parameters(bench, values, arguments.workers)
+        model_budget(measured.parameters)
+        if not arguments.lane:
+            return 0
 
-        codes = reference_codes(bench, values)
+        codes, deskew = trained_codes(bench, path)
         for name, code in zip(("code_even", "code_odd", "code_clock"), codes):
             print(f"{name} = {code}")
-
-        deskew, clock_delay, data_delay = deskew_code(bench, values, codes)
         print(f"deskew_code = {deskew}")
-        print(f"clock_delay_ps = {clock_delay * 1e12:.1f}")
-        print(f"data_delay_ps = {data_delay * 1e12:.1f}")
+        print(f"clock_delay_ps = {measured.parameters.clock_delay('ck', deskew) * 1e12:.1f}")
+        print(f"data_delay_ps = {measured.figures['data_delay_even_ps']:.1f}")
 
         stimulus = Stimulus(bench.vdd)
         bench.run("lane", lane_deck(bench, values, codes, deskew, stimulus))
-        report(bench, bench.raw("lane.raw", stimulus.stop()), stimulus, data_delay)
-    except (LaneError, MeasurementError) as error:
+        report(bench, bench.raw(bench.folder / "lane.raw", stimulus.stop()), stimulus, measured, codes)
+    except (LaneError, MeasurementError, SimulationError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -78,6 +78,337 @@ Slice ports
      - supply
      - clock lane supply groups, shared by 16 lanes
 
+Group logic
+-----------
+
+The logic of a group is ``overtia_group`` in ``rtl/``, written in SystemVerilog. It serves sixteen data lanes and
+the clock lane, trains the receive codes, moves user words, and puts the slice into idle and back. The register map
+and the status codes are defined once in ``overtia_pkg``, which the testbench reads as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - frequency
+     - use
+   * - clk_i
+     - 1 GHz
+     - word clock of the logic, registers and user data
+   * - clk_2g_i
+     - 2 GHz, rises with every clk_i rise
+     - transmit bits and driver controls
+   * - rx_word_clk_i[i]
+     - 1 GHz, any phase
+     - lane i's divided forwarded clock, receive word register
+
+Each lane loads a transmit word register every word clock with user data, its PRBS generator, the alignment
+marker or zero filler. The gearbox starts every word at the 2 GHz edge in the middle of the word clock and sends
+bits 7 to 0 of the word first, bit 0 first on the line. clock_run_o, tx_mid_o, tx_oe_o, clock_mid_o and clock_oe_o
+change at that same edge, so the forwarded clock starts and stops at word boundaries. The path from clk_i to clk_2g_i
+is timed as a synchronous path, and both clocks must rise together.
+
+Each lane registers rx_word_i on its rx_word_clk_i and writes the word into a 4-word FIFO whose write pointer
+crosses into clk_i in Gray code through a synchroniser. Until the FIFO locks, its read pointer follows the
+synchronised write pointer and reads the entry written one to two word clocks earlier. The FIFO locks when the
+clock starts in step 3, and after that the read pointer only counts, so a late synchroniser sample can never
+repeat or drop a word. It stops for exactly the word clocks that the clock lane is stopped in idle. The read offset
+(0 or 1) reads one entry further back. The word delivered on rx_data_o is taken from the last two FIFO words at the
+lane's bit slip (0 to 15). The PRBS checker reads the FIFO words before the slip, and the slicer search counts bit 0,
+2, 4 and so on as even samples and the others as odd.
+
+PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. The checker predicts every bit from the bits it has received,
+so it needs no seed and counts each line error up to three times.
+
+Registers
+~~~~~~~~~
+
+Addresses are 32-bit word addresses on reg_addr_i. Read data appears on reg_rdata_o in the cycle after reg_re_i. A
+write is refused when any field of the register would take a value outside its legal range, or when the address is
+read-only or unused. A refused write changes nothing and sets Refused, which a write of Clear resets. Bits not listed
+read as zero. Lane fields repeat for lanes 0 to 15 at consecutive addresses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - address
+     - bits
+     - reset
+     - legal range
+     - access
+   * - Train
+     - 0
+     - 0
+     - 0
+     -
+     - w1
+   * - Sleep
+     - 0
+     - 1
+     - 0
+     - 0 to 1
+     - rw
+   * - Pattern
+     - 0
+     - 5:4
+     - 0
+     - 0 to 2
+     - rw
+   * - Clear
+     - 0
+     - 8
+     - 0
+     -
+     - w1
+   * - CurrentStep
+     - 1
+     - 3:0
+     - 0
+     -
+     - ro
+   * - Busy
+     - 1
+     - 4
+     - 1
+     -
+     - ro
+   * - Done
+     - 1
+     - 5
+     - 0
+     -
+     - ro
+   * - Failed
+     - 1
+     - 6
+     - 0
+     -
+     - ro
+   * - Refused
+     - 1
+     - 7
+     - 0
+     -
+     - ro
+   * - Reason
+     - 1
+     - 10:8
+     - 0
+     -
+     - ro
+   * - FailStep
+     - 1
+     - 15:12
+     - 0
+     -
+     - ro
+   * - FailSlicer
+     - 1
+     - 17:16
+     - 3
+     -
+     - ro
+   * - FailLane
+     - 1
+     - 24:20
+     - 31
+     -
+     - ro
+   * - Settle
+     - 2
+     - 15:0
+     - 12
+     - 1 to 4095
+     - rw
+   * - CodeClock
+     - 3
+     - 7:0
+     - 32
+     - 0 to 63
+     - rw
+   * - DcClock
+     - 3
+     - 15:8
+     - 32
+     - 0 to 63
+     - rw
+   * - Latency
+     - 4
+     - 4:0
+     - 0
+     -
+     - ro
+   * - CodeEven
+     - 16 + lane
+     - 7:0
+     - 32
+     - 0 to 63
+     - rw
+   * - CodeOdd
+     - 16 + lane
+     - 15:8
+     - 32
+     - 0 to 63
+     - rw
+   * - Deskew
+     - 16 + lane
+     - 23:16
+     - 64
+     - 0 to 127
+     - rw
+   * - DcCode
+     - 16 + lane
+     - 31:24
+     - 32
+     - 0 to 63
+     - rw
+   * - Slip
+     - 32 + lane
+     - 3:0
+     - 0
+     -
+     - ro
+   * - ReadOffset
+     - 32 + lane
+     - 4
+     - 0
+     -
+     - ro
+   * - Locked
+     - 32 + lane
+     - 8
+     - 0
+     -
+     - ro
+   * - Errors
+     - 48 + lane
+     - 23:0
+     - 0
+     -
+     - ro
+
+Access w1 means that writing a one acts once and the field reads as zero. Train starts training from step 1 in any
+state. Sleep set enters idle from data, and Sleep cleared wakes the slice. Pattern selects user data (0), PRBS7 (1)
+or PRBS31 (2) while data flows. Clear resets Refused and every error count. Settle is the bias settling time in word
+clocks, used in step 1 and at wake. Its reset value of 12 is the settling allowance of the wake budget, and it must
+cover the settling from standby at the slow corner (1.5 ns for the TIA at tt). Latency is the number of word clocks
+from the transmit word register to the aligned receive word, found in step 5. Locked shows that the lane's FIFO has
+seen its word clock and holds its read pointer. Errors counts checker errors, saturating, while a PRBS pattern flows
+and once 8 words plus the latency have passed since the pattern changed.
+
+DcClock and DcCode are reserved for a held DC point code of each front end. They are kept through idle like every
+other code and drive nothing yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CurrentStep, FailStep
+     - step
+   * - 0
+     - reset
+   * - 1 to 5
+     - training steps 1 to 5 (table below)
+   * - 6
+     - data
+   * - 7
+     - idle entry
+   * - 8
+     - idle
+   * - 9
+     - wake
+   * - 10
+     - DC point (reserved)
+   * - 11
+     - failed
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reason
+     - meaning
+   * - 0
+     - none
+   * - 1
+     - time-out of the step
+   * - 2
+     - search out of range
+   * - 3
+     - no eye in the deskew sweep
+   * - 4
+     - word alignment failed
+
+FailSlicer is 0 for even, 1 for odd, 2 for the clock slicer and 3 for none. FailLane is the lane number, 16 for
+the clock lane and 31 when no lane is at fault.
+
+Training
+~~~~~~~~
+
+Training runs after reset and whenever Train is written. Every code change, bias-on and clock start is followed by 8
+discarded words, because the demux, word register and FIFO still hold words from before. A decision is the majority
+of 64 samples, and a slicer decision of 1 means that the replica code is too high, so that search step clears the
+code bit. A binary search is out of range only when it ends at code 0 with the decision there still 1, or at code 63
+with the decision there still 0. The end code is measured once more to find this. Each step has a time-out counted
+from its first word clock. A time-out, a search out of range, a sweep with no eye or a failed alignment ends training
+at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the drivers and codes stay as they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - action
+     - word clocks (Settle 12)
+     - time-out (word clocks)
+   * - 1 bias
+     - standby off, every driver on at mid level, receive dividers in reset, hold asserted. Wait Settle, discard 8,
+       release hold.
+     - 20
+     - 8192
+   * - 10 DC point
+     - reserved for the held DC point code, passes in one word clock
+     - 1
+     - 64
+   * - 2 clock reference
+     - binary search of CodeClock on the synchronised clock_static_i, clock driver at mid level
+     - 511
+     - 1024
+   * - 3 slicer search
+     - clock lane low for 8 words, dividers out of reset, clock started and every FIFO locked, then all 32 slicer
+       codes searched at once, each decision over 8 words of 8 samples
+     - about 150
+     - 1024
+   * - 4 deskew sweep
+     - PRBS7 on every lane for 32 words, then each Deskew code from 0 to 127 for 64 counted words. Among the
+       error-free runs with errors at both ends, the centre of the first one at least three quarters as wide as the
+       widest is taken. A widest run shorter than 8 codes is no eye.
+     - 9377
+     - 16384
+   * - 5 word alignment
+     - marker on every lane. The slip is taken after four equal marker positions, the word number of the marker
+       sets each read offset to the latest lane, then 8 words are checked.
+     - about 40
+     - 512
+
+The sweep prefers the first eye to the widest one because eyes repeat every UI with the same width in time, and a
+code step that varies along the line would otherwise let lanes settle on eyes several UI apart, more than the read
+offset can absorb.
+
+The marker word carries ones in bits 7 to 0, a zero in bit 8, the low six bits of the transmit word count in bits
+14 to 9 and a zero in bit 15. Its eight ones are the only such run in the marker stream, so they fix the slip, and the
+count tells which transmit word arrived. Lanes whose latency differs by one word clock are brought to the latest with
+a read offset of 1. A larger spread fails the step.
+
+Idle and wake
+~~~~~~~~~~~~~
+
+Idle is entered from data when Sleep is set. tx_ready_o falls, zero filler marked not valid is sent with the clock
+running until every valid word has left rx_data_o, and then the clock lane stops at a word boundary. After 8 more
+words hold_o is asserted, 2 words later every driver turns off, and 2 words after that stby_o is asserted. Every
+code, the receive divider state and the FIFO pointers are kept. The whole entry has a time-out of 256 word clocks.
+
+Wake starts when Sleep is cleared. stby_o falls and the drivers turn on with the clock lane low and the data lanes
+sending zeros. After Settle word clocks hold_o is released, one word later the clock restarts at a word boundary,
+and 2 words later tx_ready_o rises. No training runs. The wake has a time-out of 8192 word clocks.
+
 Block figures
 -------------
 

@@ -42,20 +42,23 @@ Findings on the plan
        mostly stale and a search ends about 27 mV off.
      - serious
      - 8 words are discarded after every code change, bias-on and clock start. The model carries the real latency.
-     - Pending with the logic bench (trip point between codes 39 and 40) and the offset bench.
+     - Logic bench case ``test_trip_between_codes``: every slicer of the group with its trip point at 39.5 ends on
+       39 or 40 (with one discarded word it ends on 48). The offset bench is pending.
    * - DR-5
      - A 6-step binary search always ends on time, so an unreachable offset ends at code 63 unflagged. A sweep with
        no error-free code centres on an empty run.
      - serious
      - Bracket check at the end of every search, and a minimum error-free run of 8 codes.
-     - Pending with the logic bench (logic_unreachable_trim and the no-eye case).
+     - Logic bench cases ``test_trim_out_of_range`` and ``test_clock_trim_out_of_range`` (logic_unreachable_trim)
+       and ``test_no_eye_in_sweep``.
    * - DR-6
      - A 127 ps range at tt becomes 70 to 81 ps at ff, too short to hold a whole eye (1 UI plus the eye width).
      - serious
      - rx_deskew sized for at least 127 ps at ff (two UI plus two steps, see R2-4 below), step at most 4 ps at ss.
        The sweep accepts only a run with errors at both ends.
-     - ``benches/deskew.sp`` prints delays against code. The deskew rows and the straddling case of the logic bench
-       are pending.
+     - ``benches/deskew.sp`` prints delays against code, and the deskew rows are pending. The logic bench case
+       ``test_phase_sweep`` spreads the lanes' skews over 1 UI and checks each lane's code against the centre of the
+       model's widest error-free run.
    * - DR-7
      - About 1,700 BSIM-CMG devices over 16 ns is estimated at 17 minutes a corner.
      - serious
@@ -112,28 +115,119 @@ Second reading of the plan
      - serious
      - rx_clk2cmos has a hold input, asserted before the drivers turn off and released only after they drive low
        and the receiver has settled. Wake is judged against known, aligned words.
-     - The hold port is in the cell. The sequence and its check are pending with the logic and wake benches.
+     - The hold port is in the cell. The logic bench case ``test_idle_and_wake`` checks the order of hold, drivers
+       and standby and judges wake on known, aligned words. The stop and restart on transistors is pending with the
+       wake bench.
    * - R2-2
      - Two lanes that settle one UI apart deliver words one word clock apart, and each lane's own checks pass.
      - serious
      - The marker identifies the word, and each lane's FIFO read offset is set from it.
-     - Pending with the logic bench (group words with slips 0 and 15 mixed).
+     - Logic bench case ``test_mixed_slips``: slips 0 and 15 in one group, whole group words checked.
    * - R2-3
      - With noise, the out-of-range check measures the final code and its neighbour again and can find them alike
        for a threshold well inside the range.
      - serious
      - Out of range is flagged only when the search ends at code 0 or 63 and that end code still asks to go further.
-     - Pending with the logic bench.
+     - Logic bench case ``test_threshold_on_a_code``: trip points exactly on codes 1, 20, 45 and 62, none flagged.
    * - R2-4
      - The deskew range at ff was sized with the ss eye width, so with a wider ff eye neither error-free run has
        errors at both ends.
      - serious
      - rx_deskew range at least 127 ps at ff (two UI plus two steps).
-     - ``benches/deskew.sp`` prints the range. The starting-phase sweep over 1 UI is pending with the logic bench.
+     - ``benches/deskew.sp`` prints the range. The logic bench case ``test_phase_sweep`` sweeps the starting phase
+       over 1 UI.
    * - R2-5
      - The last words before idle stay in the demux, word register and FIFO when the clock stops, and reappear or
        are lost after wake.
      - serious
      - After the last data word, filler marked not valid is sent with the clock running until the pipeline is
        empty, then the clock stops at a word boundary.
-     - Pending with the logic and wake benches.
+     - Logic bench case ``test_idle_and_wake``: every accepted word is delivered once and in order across idle. The
+       wake bench is pending.
+
+Review of the first lane
+------------------------
+
+The first lane was read and run again (the CI run, the ss lane, a tt lane with another mismatch seed and other
+neighbour patterns, the same deck with inner nets saved and under KLU), and the revised plan was read once more.
+DR-13 to DR-23 are the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-13
+     - The even slicer output moves 12.6 to 20 ps after ck rises and rank 1's clock toggles 13.0 ps after ck
+       rises, so rank 1 takes the old even bit with -0.5 to +7 ps of hold. A tt lane with seed 2 and other
+       neighbour patterns made 2 errors in 139 bits while every sample lay 160 mV or more on the right side.
+     - fatal
+     - The even path is retimed by ``rx_retime``, a flip-flop on the falling edge of ck, so every receive interface
+       samples in the middle of its input's valid window.
+     - CAPTURE_RUN
+   * - DR-14
+     - The eye width was the span where the floating inner eye is open (0.807 UI at ss), not the width at the
+       slicer's threshold (0.66 UI).
+     - serious
+     - Width and edge distances are taken at the zero of the differential S2D output. The height stays the inner
+       opening at the best phase, and the margins above and below the threshold are printed.
+     - ``tests/test_eye.py`` (off-centre threshold in both orders, wide-open eye); the lane's ``eye_width_ui``,
+       ``margin_high_mv`` and ``margin_low_mv``.
+   * - DR-15
+     - The front end's output is set only through R_F, so R_in is 66 ohm at ss and the mid-level replica code runs
+       from 33 to 63, which spends the trim range before mismatch.
+     - serious
+     - A DC point that holds over corner and rscale, open loop or as a held code. The register map and the
+       training sequence keep a field and a step for such a code.
+     - Open in ``signoff/pending`` (return_loss, offset).
+   * - DR-16
+     - The ff lane transient stops at 1.38 ns, and the eye measurement refused an eye open over most of the UI.
+     - serious
+     - The eye measurement folds over two UI and places the inner eye mid-slot, so a wide eye is measured. The ff
+       stall is open.
+     - ``tests/test_eye.py`` (wide-open eye). prbs_bits and prbs_errors at ff are open in ``signoff/pending``.
+   * - DR-17
+     - The clock path is 470 ps longer than the data path at tt, and no budget counted its drift after training.
+     - moderate
+     - The model bench measures the clock-minus-data delay again at +10 C and at +1% supply, and the timing budget
+       removes that drift.
+     - The model bench prints ``drift_ps``.
+   * - DR-18
+     - ``make lane CORNER=ss`` printed every figure and exited 1 because no model_error_pct was printed.
+     - moderate
+     - The lane bench prints model_error_pct, and ``make lane`` exits 0 when the lane meets its rows and names the
+       row that failed otherwise.
+     - ``make lane``; CI wall time and CPU seconds a bit in the README.
+   * - DR-19
+     - A continuous DC loop slow enough not to follow data cannot settle within any deck or within the wake budget.
+     - fatal
+     - No continuous loop is used.
+     - Open with DR-15 in ``signoff/pending``.
+   * - DR-20
+     - A retiming latch transparent while ck is low closes on the edge that launches the next even decision.
+     - serious
+     - ``rx_retime`` is an edge-triggered flip-flop.
+     - The capture bench at the largest overdrive at every corner.
+   * - DR-21
+     - If the model's words carried the demux, word register and FIFO latency and then entered overtia_rx_align,
+       the register and FIFO would count twice.
+     - serious
+     - The model delivers demux words on each lane's word clock, delayed by the measured demux delay. The word
+       register, bit slip and FIFO are the RTL's own.
+     - ``tests/test_lanes.py``; the latency bench; the logic bench's trip point between codes 39 and 40.
+   * - DR-22
+     - In idle no line current flows, so a continuous loop would drift and need about 170 word clocks after wake.
+     - serious
+     - A held code survives idle with the others.
+     - Open with the wake bench in ``signoff/pending``.
+   * - DR-23
+     - A 128-code deskew sweep through the whole clock lane, the model repeating it and a capture run on lane decks
+       would take CI to about 93 minutes.
+     - serious
+     - The model measures its own few deskew codes, the capture bench drives the slicers from bench sources, and
+       offset is to come from measured trip points.
+     - CI wall time in the README.

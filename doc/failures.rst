@@ -170,3 +170,133 @@ Lane deck alone at a looser tolerance (open)
    because the eye measurement found no bit start whose folded eye is closed at the slot boundary. The ff eye is
    open over nearly the whole UI, so no phase of the 64-point grid falls inside a crossing. The eye measurement must
    accept an eye whose boundary phases are open, or fold on a finer grid, before this tolerance can be taken.
+
+Receive capture
+---------------
+
+Even decision raced the first demux rank
+   The tt lane with mismatch seed 2 and neighbour seeds 1, 2 and 3 (``--neighbour-seed``) made 3, 2 and 2 errors
+   in 139 bits, every one an even bit sent as 0 and read as 1, although the slicer-input eye was 592 mV high and
+   0.91 UI wide. The even slicer output moves 12.5 ps (rising) to 20 ps (falling) after ck rises, and ck4b, the
+   first rank's clock, toggles 13.4 and 15.4 ps after ck rises. The capture deck at tt with seed 2 and the even
+   slicer wired straight to its rx_demux8 gave that rank 0.9 ps of setup and 4.5 ps of hold. The even output now
+   passes through rx_retime, a flip-flop on the rising edge of ckb, which takes the decision about 49 ps after it
+   settles and hands it on 12 ps after ck falls. With it the lane with seed 2 and neighbour seed 2 made no error in
+   139 bits (eye 591 mV, 0.915 UI), and the capture bench gives at least 46.9 ps of setup and 64.9 ps of hold at
+   tt, 32.8 and 57.2 ps at ss, and 49.6 and 62.5 ps at ff, at every interface over ten seeds and both overdrives.
+   The pairing of even and odd bits in a word is unchanged.
+
+Latch operating point slower than the transient
+   The first capture deck spent 15 of its 27 CPU seconds in the operating point, because gmin stepping failed on
+   the latches of the dividers and the demux and source stepping took over. A transient operating point stopped
+   with "timestep too small". The capture decks ramp the supply from zero in 100 ps and start with ``uic``, which
+   gave the same ck edges to 0.01 ps.
+
+Clock not clean before 0.75 ns at ss
+   The capture bench stopped at ss because the first ck edges after start-up came 153 ps apart. The clock leaves
+   the deskew line cleanly only about 0.75 ns after the supply ramp at ss, so the dividers leave reset at 0.8 ns and
+   the clock phase is taken from the last 0.5 ns of a 1.5 ns run.
+
+Slicer clocks not half a period apart
+   From a bench clock of 50% duty, ckb rises 70 ps after ck at tt, 80 ps at ss and 67 ps at ff, not 62.5 ps. A
+   16 Gb/s stimulus centred on ck therefore put the odd samples about 20 ps off their bit centre at ss, inside the input
+   edge. Each slicer now has its own source, whose bits are centred on that slicer's own clock edge.
+
+Link model
+----------
+
+Wide eyes refused by the fold
+   The fold over one slot refused any eye open at the slot boundary, which also refused the correct bit start of
+   the wide ff eye above. The eye is now folded over two UI centred on the slot, and the bit start is moved so that
+   the inner eye's centre lies mid-slot, so an eye open over nearly the whole UI is measured. Its width is taken at
+   the threshold around the sampling point.
+
+Worst case of unequal edges
+   A known-answer test on first-order edges of 10 ps (rise) and 20 ps (fall) missed the peak-distortion levels by
+   up to 0.19 mV. The worst zero there is not the bit after a long run of ones, because a slow fall leaves a residue
+   that an alternating history adds to. Worst cases are taken by a dynamic programme over the double-edge sum,
+   checked against every pattern of the span, and the known-answer tests use edges of 6 and 12 ps, whose residue
+   stays under 20 uV.
+
+Pattern waveform slower than planned
+   The first pattern_waveform took 0.3 to 0.5 ms for 16 lanes of 24 bits, most of it in ``np.interp``, which took
+   0.4 ms on 5,900 scattered points. The interpolation is written out on one table of rise, fall and zero steps,
+   kept for read-only responses, and a call now takes 0.2 to 0.3 ms on this shared machine.
+
+Logic
+-----
+
+FIFO reset refused by Icarus
+   Icarus 13 stopped with "syntax error" on ``'{default: '0}`` as the reset of the unpacked FIFO array in
+   overtia_rx_align. The FIFO is a packed array of four words, reset with ``'0``.
+
+Enum chosen by a conditional operator
+   Icarus 13 asked for an explicit cast where a conditional operator chose between two enum values for the transmit
+   source. The choice is written as an if statement.
+
+Status field named like a step code
+   The status field first called Step gave a constant StepReset, the same name as the enum value of step 0, and
+   Verilator stopped on the duplicate declaration. The field is named CurrentStep.
+
+Error count maximum overflowed
+   With 32-bit error counts the legal maximum 4294967295 in the package overflowed a signed integer literal in
+   slang. The counts are 24 bits wide and saturate at 16,777,215.
+
+Logic bench at 15 s a simulated microsecond
+   The first logic bench took about 15 CPU seconds a simulated microsecond, so one training of the group took
+   140 s. Reading a wide output through cocotb built one Python object a bit, the PRBS generator and checker loops
+   cost Icarus 5.7 s a microsecond for 16 lanes, and every word clock edge of every lane woke the simulator on its
+   own. The bench reads the simulator's bit string of one vector holding every output the model needs, the PRBS
+   recurrence is written as whole-vector steps (25 times faster), and word clock edges sit on a 125 ps grid so that
+   lanes share wake-ups. A training now takes about 75 s.
+
+Lane word clocks spread over a whole word
+   With each lane's receive divider drawn to start on any of the eight ck edges, training failed in word alignment
+   in three of five runs (lanes 4, 8 and 14), because the lanes' latencies spread over two words and the read
+   offset covers one. The dividers of a group leave reset on the same forwarded clock edge, so the model gives the
+   group one divider offset, and the case with the lane skews spread over one UI passes.
+
+Lanes on different eyes after the sweep
+   With the ss clock delays the sweep spans 5.2 UI and holds four to five eyes of nearly equal width, and noise
+   decided which one each lane took. Training on the ss block simulations ended with deskew codes 22 to 116 and
+   failed in word alignment, because the lanes' latencies spread over two words and the read offset covers one.
+   The sweep now keeps the first run with errors at both ends and replaces it only when a later run is the widest
+   so far and the kept run is narrower than three quarters of it, so every lane takes the same eye. The logic bench
+   case with the ss delays on the tt figures checks that every lane samples within one UI of the earliest.
+
+Model bench
+-----------
+
+An operating point for every replica code
+   The first code sweep of the front end ran one operating point for each of the 64 codes, and every one fell
+   back to gmin stepping, so a sweep took about 115 CPU s. The code is now one swept bench source decoded into
+   bits, and a dc sweep starts each point from the last one (about 4 CPU s).
+
+Noise analysis without a result
+   ``.noise`` stopped with "noise simulation(s) aborted" and left no noise2 plot, because its input source had no
+   ac value. The source named in the analysis carries ``ac 1``.
+
+Delay deck at deskew code 64 from its operating point
+   A delay deck that started at code 64 stopped at the first time point with "Timestep too small" (node stby).
+   Every delay deck finds its operating point at code 0 and steps to its first code 20 ps later.
+
+Demux deck as costly as the lane
+   The first demux deck ran the whole receive lane behind the driver and channel and cost 230 CPU s. The demux
+   delay needs only the lane from the slicers on, so the deck drives the slicer inputs and the splitter from bench
+   sources and costs 116 CPU s at tt.
+
+Clock skipping edges after the lone step at ss
+   At ss the delay deck found the clock edges spread over 12 ps in its first window. After the lone high of the
+   clock driver, the clock receiver skips or shifts edges for about 1.5 ns of the toggling, and for about 1.2 ns
+   at tt it is still settling. The first code is now read 3 ns into the toggling.
+
+Delay decks stalled at ff
+   Both long delay decks stopped at ff with "Timestep too small" 0.54 ns into the run, while the drift decks
+   (the same circuit at 10 C and at 1% more supply) ran. The same deck ran with gear integration (190 CPU s)
+   and with a 1 ps step. A transient that stalls is now run once more with gear integration, and the bench
+   prints how many decks needed it.
+
+Clock comparator beyond the slicer ramp at ff
+   The rx_clk2cmos output did not rise on the plus or minus 40 mV ramp at ff, because its seed-1 trip point
+   there is 41.5 mV. Its ramp spans plus or minus 100 mV, which costs no resolution because it decides
+   continuously.

@@ -19,8 +19,12 @@ Xdiv4 ck ckb rb ck4 ck4b vdd_clocking vss clk_div2
 Xdiv2 ck4 ck4b rb ck2 ck2b vdd_clocking vss clk_div2
 Xdiv1 ck2 ck2b rb ck1 ck1b vdd_clocking vss clk_div2
 
+* The even decision is retimed on ckb, because it moves 13 to 20 ps after ck rises, just when ck4 toggles
+* and the first rank samples.
+Xretime_even qeven ck ckb retimed vdd_demux vss rx_retime
+
 * demux
-Xdemux_even qeven ck4 ck4b ck2 ck2b ck1 ck1b even0 even1 even2 even3 even4 even5 even6 even7 vdd_demux vss rx_demux8
+Xdemux_even retimed ck4 ck4b ck2 ck2b ck1 ck1b even0 even1 even2 even3 even4 even5 even6 even7 vdd_demux vss rx_demux8
 Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b odd0 odd1 odd2 odd3 odd4 odd5 odd6 odd7 vdd_demux vss rx_demux8
 
 Cw_evenp evenp vss {cwire}
@@ -31,6 +35,7 @@ Cw_qeven qeven vss {cwire}
 Cw_qevenb qevenb vss {cwire}
 Cw_qodd qodd vss {cwire}
 Cw_qoddb qoddb vss {cwire}
+Cw_retimed retimed vss {cwire}
 Cw_buffered buffered vss {cwire}
 Cw_delayed delayed vss {cwire}
 Cw_ck ck vss {cwire}

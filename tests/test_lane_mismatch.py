@@ -3,11 +3,12 @@ import re
 import pytest
 
 from conftest import load_bench
-from overtia import mismatch
+from overtia import blocks, mismatch
 
 lane = load_bench("lane")
 
 ALTER = re.compile(r"^alter @n\.(\S+)\[delvtrand\]=(\S+)$")
+CODES = {"even": 30, "odd": 31, "clock": 32}
 
 
 def _alters(deck):
@@ -21,36 +22,52 @@ def slice_bench(tmp_path_factory):
     return bench, lane.mismatch_table(bench)
 
 
-def test_front_end_block_deck_matches_lane(slice_bench, tmp_path):
+def test_delay_deck_matches_lane(slice_bench, tmp_path):
     bench, values = slice_bench
-    deck = lane.data_search_deck(bench, values, (32, 32))
+    deck = blocks.delay_deck(bench, values, CODES, blocks.DESKEW_LOW, "delay_low")
 
     # the block deck's own instances, read back as one subcircuit
-    block = tmp_path / "front_block.sp"
+    block = tmp_path / "delay_block.sp"
     instances = [line for line in deck.splitlines() if line.startswith("X")]
-    block.write_text(".subckt front_block\n" + "\n".join(instances) + "\n.ends\n")
+    block.write_text(".subckt delay_block\n" + "\n".join(instances) + "\n.ends\n")
     files = bench.subcircuit_files() + [bench.channel, block]
-    expected = mismatch.check_block_against_lane(lane.SEED, files, "slice", "front_block",
-                                                  lane.DATA_SEARCH_PREFIXES, lane_instance="xslice",
-                                                  block_instance="")
+    expected = mismatch.check_block_against_lane(lane.SEED, files, "slice", "delay_block", blocks.DELAY_PREFIXES,
+                                                  lane_instance="xslice", block_instance="")
     written = [line for line in deck.splitlines() if line.startswith("alter @")]
     assert sorted(written) == sorted(expected)
     assert len(written) > 100
 
 
-def test_lane_deck_applies_the_same_values(slice_bench):
+@pytest.mark.parametrize("name", ["dc", "ramp", "delay"])
+def test_block_decks_apply_the_lane_values(slice_bench, name):
     bench, values = slice_bench
-    block = _alters(lane.data_search_deck(bench, values, (32, 32)))
+    deck, prefixes = {
+        "dc": (blocks.dc_deck(bench, values), blocks.FRONT_PREFIXES | blocks.CLOCK_FRONT_PREFIXES),
+        "ramp": (blocks.ramp_deck(bench, values, 0.55, 0.55, 0.55), blocks.SLICER_PREFIXES),
+        "delay": (blocks.delay_deck(bench, values, CODES, blocks.DESKEW_HIGH, "delay_high"), blocks.DELAY_PREFIXES),
+    }[name]
+    block = _alters(deck)
     whole = _alters(lane.lane_deck(bench, values, (32, 32, 32), 64, lane.Stimulus(bench.vdd)))
-    inverse = {short: full for full, short in lane.DATA_SEARCH_PREFIXES.items()}
-    checked = 0
+    inverse = {short: full for full, short in prefixes.items()}
     for path, value in block.items():
         prefix = max((short for short in inverse if path.startswith(short)), key=len)
         assert whole[inverse[prefix] + path[len(prefix):]] == value
-        checked += 1
-    assert checked == len(block)
-    # the slicer input pair is the trim's target, so it must be covered
-    assert any(path.startswith("xslicer_even.nm1") for path in block)
+    assert len(block) > 20
+
+
+def test_trim_targets_are_covered(slice_bench):
+    bench, values = slice_bench
+    front = _alters(blocks.dc_deck(bench, values))
+    slicers = _alters(blocks.ramp_deck(bench, values, 0.55, 0.55, 0.55))
+    assert any(path.startswith("xfront.xrepe.nm1") for path in front)
+    assert any(path.startswith("xclock_replica.nm1") for path in front)
+    assert any(path.startswith("xslicer_even.nm1") for path in slicers)
+    assert any(path.startswith("xclock_cmos.nm1") for path in slicers)
+
+
+def test_nominal_deck_has_no_mismatch(slice_bench):
+    bench, _ = slice_bench
+    assert not _alters(blocks.dc_deck(bench, None))
 
 
 def test_seed_and_instance_both_move_the_value(slice_bench):
@@ -59,3 +76,23 @@ def test_seed_and_instance_both_move_the_value(slice_bench):
     assert mismatch.draw(lane.SEED + 1, path, 4) != values[path]
     other = path.replace("xslicer_even", "xslicer_odd")
     assert values[other] != values[path]
+
+
+def test_neighbour_seed_draws_another_fixed_set():
+    assert lane.neighbour_seeds() == lane.NEIGHBOUR_SEEDS
+    drawn = lane.neighbour_seeds(2)
+    assert drawn == lane.neighbour_seeds(2)
+    assert drawn != lane.neighbour_seeds(3)
+    assert set(drawn) == set(lane.NEIGHBOUR_SEEDS)
+    assert all(0 < seed < 0x8000 for seed in drawn.values())
+    assert len(set(drawn.values())) == 4
+
+
+def test_neighbour_seed_reaches_the_lane_deck(slice_bench):
+    bench, values = slice_bench
+    other = lane.Bench("tt", None, bench.folder, neighbour_seed=2)
+    stimulus = lane.Stimulus(bench.vdd)
+    first = lane.lane_deck(bench, values, (32, 32, 32), 64, stimulus)
+    second = lane.lane_deck(other, values, (32, 32, 32), 64, stimulus)
+    assert first != second
+    assert _alters(first) == _alters(second)

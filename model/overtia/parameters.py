@@ -10,6 +10,7 @@ UI = 62.5e-12
 SLICERS = ("even", "odd", "clock")
 CROSSTALK = ("left_rise", "left_fall", "right_rise", "right_fall")
 ARRAYS = ("rise", "fall")
+LEVEL_TOLERANCE = 0.02
 
 
 @dataclass
@@ -19,6 +20,10 @@ class LinkParameters:
     Time zero of every response and delay is the 50% crossing at the input of the driver that launches it.
     Voltages are differential at the even slicer input (the S2D output) with the replica at code_reference.
     A slicer decides 1 when that voltage lies above threshold(code) = offset + (code - code_reference) * replica_step.
+    rise and fall each start settled on one level and end settled on the other, and mid_level is that voltage with
+    the driver at mid, where the reference search places every threshold. Each crosstalk response is the change at
+    the victim's slicer input for one neighbour edge launched on the victim's bit grid, the neighbours otherwise
+    held low.
     serializer_delay runs from the 2 GHz edge on which the serializer inputs change to the driver input crossing
     of their first bit; demux_delay from the slicer clock edge that decides the first bit of a word to the word
     clock edge on which the word register takes that word.
@@ -51,9 +56,9 @@ class LinkParameters:
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        self.rise = np.asarray(self.rise, dtype=float)
-        self.fall = np.asarray(self.fall, dtype=float)
-        self.crosstalk = {name: np.asarray(value, dtype=float) for name, value in self.crosstalk.items()}
+        self.rise = _frozen(self.rise)
+        self.fall = _frozen(self.fall)
+        self.crosstalk = {name: _frozen(value) for name, value in self.crosstalk.items()}
         self.check()
 
     def check(self):
@@ -65,6 +70,16 @@ class LinkParameters:
                 raise MeasurementError(f"{name} response must be a finite sampled waveform")
         if len(self.rise) != len(self.fall):
             raise MeasurementError("rise and fall responses differ in length")
+        swing = self.rise[-1] - self.rise[0]
+        if not swing > 0 or not self.fall[0] > self.fall[-1]:
+            raise MeasurementError("rise response must end above its start and fall response below its start")
+
+        # a pattern telescopes through the edges, so levels that disagree would drift along it
+        if max(abs(self.fall[0] - self.rise[-1]), abs(self.fall[-1] - self.rise[0])) > LEVEL_TOLERANCE * swing:
+            raise MeasurementError(
+                f"rise and fall responses do not join the same two levels within {LEVEL_TOLERANCE:.0%} of the "
+                f"swing (rise {self.rise[0]:.4g} to {self.rise[-1]:.4g} V, fall {self.fall[0]:.4g} to "
+                f"{self.fall[-1]:.4g} V); lengthen the responses until they settle")
         missing = [name for name in CROSSTALK if name not in self.crosstalk]
         if missing:
             raise MeasurementError(f"crosstalk responses missing: {', '.join(missing)}")
@@ -103,6 +118,13 @@ class LinkParameters:
 
     def write(self, path):
         Path(path).write_text(self.to_json() + "\n")
+
+
+def _frozen(values):
+    # read-only copies, so the model can keep tables built from them
+    values = np.array(values, dtype=float)
+    values.flags.writeable = False
+    return values
 
 
 def read_parameters(path):

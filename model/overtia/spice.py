@@ -1,0 +1,243 @@
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rawfile
+from .errors import MeasurementError
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+CORNERS = {
+    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"process": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.2, "cscale": 1.2},
+    "ff": {"process": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
+}
+CWIRE = 0.15e-15
+CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_demux2", "clk_div2",
+         "rx_deskew", "clk_split", "clk_buf", "rx_clk2cmos", "bias_gen")
+PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clock_lane", "rx_lane", "slice")
+WORKERS = 3
+GEAR = ".option method=gear"
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    deck: object
+    after: tuple = ()
+    steady: bool = False
+
+
+class Setup:
+    """One corner's models, cells and run folder, from signoff's environment or stand-alone."""
+
+    def __init__(self, corner="tt", netlist=None, folder=None, default_folder="build/lane", cells=CELLS, root=None):
+        # the bench passes its own project root, because the installed package may live in another checkout
+        root = Path(root or Path.cwd()).resolve()
+        self.root = root
+        if "SIGNOFF_HEADER" in os.environ:
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(self.corner, CORNERS["tt"])["temp"]))
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.environment = dict(os.environ)
+        else:
+            self.corner = corner
+            values = CORNERS[corner]
+            self.vdd = values["vdd"]
+            self.temp = float(values["temp"])
+            self.folder = Path(folder or root / default_folder / corner).resolve()
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text("\n".join([
+                f".include {PDK}/ngspice/7nm_{values['process']}.pm",
+                f".temp {values['temp']}",
+                f".param vdd={values['vdd']}",
+                f".param rscale={values['rscale']} cscale={values['cscale']} cwire={CWIRE}",
+            ]) + "\n")
+            (self.folder / ".spiceinit").write_text(
+                f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/osdi/bsimcmg.osdi\n")
+            self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+            if netlist:
+                self.netlist = Path(netlist).resolve()
+            else:
+                missing = [cell for cell in cells if not (root / "cells" / f"{cell}.sp").is_file()]
+                if missing:
+                    raise SimulationError(
+                        f"cells missing: {', '.join(missing)} (give --netlist for other cell files)")
+                self.netlist = self.folder / "cells.spice"
+                self.netlist.write_text("".join(f".include {root}/cells/{cell}.sp\n" for cell in cells))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.parents = [root / "netlist" / f"{name}.sp" for name in PARENTS]
+        missing = [str(path) for path in self.parents if not path.is_file()]
+        if missing:
+            raise SimulationError(f"parent netlists missing: {', '.join(missing)}")
+        self.channel = root / "benches" / "interposer.sp"
+        self.cpu_seconds = {}
+        self.wall_seconds = {}
+        self.retried = []
+
+    def includes(self):
+        files = [self.header, self.netlist, *self.parents, self.channel]
+        return "\n".join(f".include {path}" for path in files) + "\n"
+
+    def subcircuit_files(self):
+        flat = self.folder / "cells_flat.sp"
+        flat.write_text(flatten(self.netlist))
+        return [flat, *self.parents]
+
+    def run(self, name, text, folder=None, transient=True):
+        try:
+            return self._run(name, text, folder, transient)
+        except SimulationError as error:
+            # A transient that stalls with the trapezoidal rule is run once more with gear integration, which
+            # damps the ringing that stalls it. The retry is recorded, so the figures say which decks it served.
+            if not transient or "time step too small" not in str(error) or GEAR in text:
+                raise
+            self.retried.append(name)
+            return self._run(name, text.replace(".control\n", f"{GEAR}\n.control\n", 1), folder, transient)
+
+    def _run(self, name, text, folder=None, transient=True):
+        folder = Path(folder or self.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = folder / f"{name}.log"
+        start = time.monotonic()
+        messages = folder / f"{name}.err"
+        # notes on stderr would otherwise land inside printed tables
+        with open(log, "w") as handle, open(messages, "w") as errors:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=self.environment,
+                                       stdout=handle, stderr=errors)
+            # wait4 gives this child's own CPU time, which stays exact while other workers run
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        self.wall_seconds[name] = self.wall_seconds.get(name, 0.0) + time.monotonic() - start
+        text = log.read_text(errors="replace")
+        checked = text + "\n" + messages.read_text(errors="replace")
+        try:
+            for line in checked.splitlines():
+                for pattern, reason in rawfile.ABORT_PATTERNS:
+                    if pattern.search(line):
+                        raise MeasurementError(f"ngspice log: {reason}: {line.strip()}")
+            if process.returncode != 0:
+                raise MeasurementError(f"ngspice exited with {process.returncode}")
+            if transient:
+                rawfile.check_log(checked)
+        except MeasurementError as error:
+            raise SimulationError(f"{deck.name}: {error}, see {log}") from None
+        return text
+
+    def run_many(self, decks, workers=WORKERS, steady=()):
+        """Runs {name: deck text} as single-threaded workers, each in its own folder under the run folder.
+
+        Decks named in steady run no transient.
+        """
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = {name: pool.submit(self.run, name, text, self.folder / name, name not in steady)
+                       for name, text in decks.items()}
+            failures = []
+            for name, future in futures.items():
+                error = future.exception()
+                if error is not None:
+                    failures.append(f"{name}: {error}")
+        if failures:
+            raise SimulationError("; ".join(failures))
+        return {name: self.folder / name for name in decks}
+
+    def run_jobs(self, jobs, workers=WORKERS):
+        """Runs jobs in the order given as soon as the jobs each waits for have finished.
+
+        A job's deck is its text, or a function of the finished folders that returns it.
+        """
+        pending = list(jobs)
+        folders = {}
+        running = {}
+        failures = []
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            while pending or running:
+                for job in list(pending):
+                    if failures or len(running) >= workers:
+                        break
+                    if all(name in folders for name in job.after):
+                        pending.remove(job)
+                        try:
+                            text = job.deck(folders) if callable(job.deck) else job.deck
+                        except (MeasurementError, SimulationError) as error:
+                            failures.append(f"{job.name}: {error}")
+                            continue
+                        future = pool.submit(self.run, job.name, text, self.folder / job.name, not job.steady)
+                        running[future] = job.name
+                if failures and not running:
+                    break
+                if not running:
+                    waiting = ", ".join(job.name for job in pending)
+                    raise SimulationError(f"jobs wait for jobs that never run: {waiting}")
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    name = running.pop(future)
+                    if future.exception() is not None:
+                        failures.append(f"{name}: {future.exception()}")
+                    else:
+                        folders[name] = self.folder / name
+        if failures:
+            raise SimulationError("; ".join(failures))
+        return folders
+
+    def raw(self, path, stop=None):
+        try:
+            return rawfile.read_raw(self.folder / path, stop)
+        except MeasurementError as error:
+            raise SimulationError(str(error)) from None
+
+
+def flatten(path, depth=0):
+    if depth > 8:
+        raise SimulationError(f"includes nested too deep at {path}")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1))
+            if not target.is_absolute():
+                target = Path(path).parent / target
+            lines.append(flatten(target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_nodes(name, width):
+    return [f"{name}{bit}" for bit in reversed(range(width))]
+
+
+def sources(prefix, nodes, levels, vdd):
+    lines = []
+    for node, level in zip(nodes, levels):
+        lines.append(f"v{prefix}_{node} {node}_src 0 {vdd * level:g}")
+        lines.append(f"r{prefix}_{node} {node}_src {node} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def channel(name, pad, receiver):
+    return (f"X{name}_channel {name}_left_in {pad} {name}_right_in {name}_left_out {receiver} {name}_right_out "
+            "interposer\n")
+
+
+def quiet_neighbours(name):
+    return "".join(f"r{name}_{side}_{end} {name}_{side}_{end} 0 50\n"
+                   for side in ("left", "right") for end in ("in", "out"))

@@ -1,0 +1,266 @@
+`timescale 1ns / 1ps
+
+module overtia_group
+  import overtia_pkg::*;
+#(
+  parameter int unsigned Lanes = 16
+) (
+  input  logic                  clk_i,
+  input  logic                  clk_2g_i,
+  input  logic                  rst_ni,
+
+  // register port
+  input  logic                  reg_we_i,
+  input  logic                  reg_re_i,
+  input  logic [7:0]            reg_addr_i,
+  input  logic [31:0]           reg_wdata_i,
+  output logic [31:0]           reg_rdata_o,
+
+  // user data
+  input  logic [Lanes*16-1:0]   tx_data_i,
+  output logic                  tx_ready_o,
+  output logic [Lanes*16-1:0]   rx_data_o,
+  output logic                  rx_valid_o,
+
+  // transmitter, clk_2g_i domain
+  output logic [Lanes*8-1:0]    tx_bits_o,
+  output logic                  clock_run_o,
+  output logic                  tx_mid_o,
+  output logic                  tx_oe_o,
+  output logic                  clock_mid_o,
+  output logic                  clock_oe_o,
+
+  // receiver controls
+  output logic                  stby_o,
+  output logic                  hold_o,
+  output logic                  rx_reset_no,
+  output logic [Lanes*6-1:0]    code_even_o,
+  output logic [Lanes*6-1:0]    code_odd_o,
+  output logic [5:0]            code_clock_o,
+  output logic [Lanes*7-1:0]    deskew_o,
+
+  // receiver returns
+  input  logic                  clock_static_i,
+  input  logic [Lanes-1:0]      rx_word_clk_i,
+  input  logic [Lanes*16-1:0]   rx_word_i
+);
+
+  // registers
+  logic               train, sleep, clear;
+  logic [1:0]         pattern;
+  logic [11:0]        settle;
+  logic               code_even_we, code_odd_we, code_clock_we, deskew_we;
+  logic [Lanes*6-1:0] code_even_train, code_odd_train;
+  logic [5:0]         code_clock_train;
+  logic [Lanes*7-1:0] deskew_train;
+  step_e              step, fail_step;
+  logic               busy, done, failed;
+  reason_e            reason;
+  slicer_e            fail_slicer;
+  logic [4:0]         fail_lane, latency;
+  logic [Lanes*4-1:0] slip;
+  logic [Lanes-1:0]   read_offset, locked;
+  logic [Lanes*24-1:0] errors;
+
+  overtia_regs #(
+    .Lanes (Lanes)
+  ) u_regs (
+    .clk_i,
+    .rst_ni,
+    .reg_we_i,
+    .reg_re_i,
+    .reg_addr_i,
+    .reg_wdata_i,
+    .reg_rdata_o,
+    .train_o         (train),
+    .sleep_o         (sleep),
+    .pattern_o       (pattern),
+    .clear_o         (clear),
+    .settle_o        (settle),
+    .code_even_o,
+    .code_odd_o,
+    .code_clock_o,
+    .deskew_o,
+    .code_even_we_i  (code_even_we),
+    .code_even_i     (code_even_train),
+    .code_odd_we_i   (code_odd_we),
+    .code_odd_i      (code_odd_train),
+    .code_clock_we_i (code_clock_we),
+    .code_clock_i    (code_clock_train),
+    .deskew_we_i     (deskew_we),
+    .deskew_i        (deskew_train),
+    .step_i          (step),
+    .busy_i          (busy),
+    .done_i          (done),
+    .failed_i        (failed),
+    .reason_i        (reason),
+    .fail_step_i     (fail_step),
+    .fail_slicer_i   (fail_slicer),
+    .fail_lane_i     (fail_lane),
+    .latency_i       (latency),
+    .slip_i          (slip),
+    .read_offset_i   (read_offset),
+    .locked_i        (locked),
+    .errors_i        (errors)
+  );
+
+  // clock receiver output
+  logic clock_static;
+
+  overtia_sync u_clock_static_sync (
+    .clk_i,
+    .rst_ni,
+    .d_i (clock_static_i),
+    .q_o (clock_static)
+  );
+
+  // sequencer
+  logic                lock, run, count_errors, clear_errors, prbs31;
+  logic                tx_mid, tx_oe, clock_mid, clock_oe;
+  source_e             source;
+  logic [5:0]          word_count;
+  logic [Lanes*16-1:0] raw_words, rx_words;
+  logic [Lanes*5-1:0]  word_errors;
+  logic [Lanes-1:0]    marker_found;
+  logic [Lanes*4-1:0]  marker_slip;
+
+  overtia_sequencer #(
+    .Lanes (Lanes)
+  ) u_sequencer (
+    .clk_i,
+    .rst_ni,
+    .train_i         (train),
+    .sleep_i         (sleep),
+    .pattern_i       (pattern),
+    .clear_i         (clear),
+    .settle_i        (settle),
+    .code_even_i     (code_even_o),
+    .code_odd_i      (code_odd_o),
+    .code_clock_i    (code_clock_o),
+    .code_even_we_o  (code_even_we),
+    .code_even_o     (code_even_train),
+    .code_odd_we_o   (code_odd_we),
+    .code_odd_o      (code_odd_train),
+    .code_clock_we_o (code_clock_we),
+    .code_clock_o    (code_clock_train),
+    .deskew_we_o     (deskew_we),
+    .deskew_o        (deskew_train),
+    .clock_static_i  (clock_static),
+    .raw_i           (raw_words),
+    .word_i          (rx_words),
+    .word_errors_i   (word_errors),
+    .locked_i        (locked),
+    .marker_found_i  (marker_found),
+    .marker_slip_i   (marker_slip),
+    .lock_o          (lock),
+    .run_o           (run),
+    .slip_o          (slip),
+    .read_offset_o   (read_offset),
+    .count_errors_o  (count_errors),
+    .clear_errors_o  (clear_errors),
+    .rx_valid_o,
+    .source_o        (source),
+    .prbs31_o        (prbs31),
+    .word_count_o    (word_count),
+    .tx_mid_o        (tx_mid),
+    .tx_oe_o         (tx_oe),
+    .clock_mid_o     (clock_mid),
+    .clock_oe_o      (clock_oe),
+    .stby_o,
+    .hold_o,
+    .rx_reset_no,
+    .step_o          (step),
+    .busy_o          (busy),
+    .done_o          (done),
+    .failed_o        (failed),
+    .reason_o        (reason),
+    .fail_step_o     (fail_step),
+    .fail_slicer_o   (fail_slicer),
+    .fail_lane_o     (fail_lane),
+    .latency_o       (latency)
+  );
+
+  assign tx_ready_o = source == SourceUser;
+  assign rx_data_o  = rx_words;
+
+  // data lanes
+  logic [Lanes*16-1:0] tx_words;
+  logic [15:0]         marker;
+
+  assign marker = marker_word(word_count);
+
+  for (genvar i = 0; i < Lanes; i++) begin : g_lane
+    logic [15:0] prbs_word;
+    logic [15:0] tx_word_q, tx_word_d;
+
+    overtia_prbs u_prbs (
+      .clk_i,
+      .rst_ni,
+      .prbs31_i      (prbs31),
+      .word_o        (prbs_word),
+      .check_word_i  (raw_words[16*i +: 16]),
+      .count_i       (count_errors),
+      .clear_i       (clear_errors),
+      .word_errors_o (word_errors[5*i +: 5]),
+      .errors_o      (errors[24*i +: 24])
+    );
+
+    // transmit word register
+    always_comb begin
+      unique case (source)
+        SourcePrbs:   tx_word_d = prbs_word;
+        SourceMarker: tx_word_d = marker;
+        SourceUser:   tx_word_d = tx_data_i[16*i +: 16];
+        default:      tx_word_d = '0;
+      endcase
+    end
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        tx_word_q <= '0;
+      end else begin
+        tx_word_q <= tx_word_d;
+      end
+    end
+
+    assign tx_words[16*i +: 16] = tx_word_q;
+
+    overtia_rx_align u_rx_align (
+      .clk_i,
+      .rst_ni,
+      .rx_clk_i       (rx_word_clk_i[i]),
+      .rx_word_i      (rx_word_i[16*i +: 16]),
+      .lock_i         (lock),
+      .run_i          (run),
+      .slip_i         (slip[4*i +: 4]),
+      .offset_i       (read_offset[i]),
+      .locked_o       (locked[i]),
+      .marker_found_o (marker_found[i]),
+      .marker_slip_o  (marker_slip[4*i +: 4]),
+      .raw_o          (raw_words[16*i +: 16]),
+      .word_o         (rx_words[16*i +: 16])
+    );
+  end
+
+  // transmitter
+  overtia_gearbox #(
+    .Lanes (Lanes)
+  ) u_gearbox (
+    .clk_i,
+    .clk_2g_i,
+    .rst_ni,
+    .word_i      (tx_words),
+    .run_i       (run),
+    .mid_i       (tx_mid),
+    .oe_i        (tx_oe),
+    .clock_mid_i (clock_mid),
+    .clock_oe_i  (clock_oe),
+    .bits_o      (tx_bits_o),
+    .clock_run_o,
+    .mid_o       (tx_mid_o),
+    .oe_o        (tx_oe_o),
+    .clock_mid_o,
+    .clock_oe_o
+  );
+
+endmodule

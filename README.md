@@ -54,13 +54,16 @@ which gave the same figures as the tt column.
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | runs the lane bench at one corner (tt when CORNER is not given) and prints bits sent, compared and in error, the eye, the energy and the other figures above |
+| `make lane CORNER=tt` | runs the block simulations and the link model, trains the group on the model with the logic, then runs the transistor lane on those codes at one corner (tt when CORNER is not given); it prints bits sent, compared and in error, the eye at the threshold, the energy, the model's error against the transistor eye and the other figures above, and names any row that is missed |
+| `make budget CORNER=ss` | runs the block simulations of one corner, writes the link model's parameters into the run folder and prints the voltage and timing budget as a table of terms (model estimates) |
+| `make logic` | runs the logic bench: every case of `overtia_group` in Icarus under cocotb, with the link model answering the receive ports, and prints failures, cases, the flagged out-of-range trim cases and the unknown outputs after reset |
 | `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
 
 `make check` needs the `signoff` command, which is installed on the project's machines and is the project's
 sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending` with its reason. The tools used are ngspice 45 with the ASAP7 BSIM-CMG OSDI model
-under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest in `.venv`.
+under `$PDK_ROOT`, GNU make, Icarus Verilog 13 for the logic bench, and Python 3.11 with numpy, scipy, matplotlib,
+pytest and cocotb 2.1 in `.venv`.
 
 ## Repository
 
@@ -70,6 +73,8 @@ under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy, matplotlib and p
 | netlist/ | parent levels: tx_serializer, clock_serializer, rx_frontend, rx_demux8, rx_lane, clock_lane, slice |
 | benches/ | ngspice decks, the interposer model and the lane bench |
 | model/ | the `overtia` Python package: link model and the project's measurements, installed into `.venv` |
+| rtl/ | SystemVerilog logic of the group (`overtia_group`), with the register map in `overtia_pkg` |
+| tb/ | the logic bench: `run.py` (cases, train, latency), the cocotb cases and the Icarus top level |
 | signoff/ | `overtia.toml`, the copied limits, `pending` |
 | tests/ | pytest, tests/cases |
 | doc/ | datasheet, design review, design failures, plots |
