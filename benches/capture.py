@@ -19,7 +19,7 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 SEEDS = tuple(range(1, 11))
 WORKERS = 2
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models"
 CORNERS = {
     "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
     "ss": {"process": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.2, "cscale": 1.2},

@@ -1,8 +1,8 @@
 .subckt rx_retime d ck ckb q vdd vss
 
 * master, open while ck high
-Nma1 maa d vdd vdd pmos_lvt l=20n nfin=1 $ one gate load on the slicer SR output
-Nma2 mam ckb maa vdd pmos_lvt l=20n nfin=1 $ clocked input switch
+Nma1 maa d vdd vdd pmos_lvt l=20n nfin=2 $ a 1-fin stack missed a falling input in a 56 ps ck high at ss
+Nma2 mam ckb maa vdd pmos_lvt l=20n nfin=2 $ clocked input switch, sized with Nma1
 Nma3 mam ck mab vss nmos_lvt l=20n nfin=1 $ clocked input switch
 Nma4 mab d vss vss nmos_lvt l=20n nfin=1 $ one gate load on the slicer SR output
 Nma5 ma mam vdd vdd pmos_lvt l=20n nfin=2 $ drives the slave input and the keeper

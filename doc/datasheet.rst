@@ -21,8 +21,10 @@ The receiver terminates the line in a shunt-feedback NMOS TIA. A PMOS current-so
 are mirrored from bias_gen, and stby cuts both to one tenth. M1's gate sits about 90 mV above the pad so that M1
 still conducts in a zero. Each slicer phase compares the TIA output with a quarter-size replica through an NMOS
 S2D pair, and the replica's 6-bit code is the offset trim. The slicers are StrongARM latches with SR outputs, even on
-ck and odd on ckb. Each feeds an rx_demux8. At the rising edge of ck1, q0 holds the first of each eight bits and
-q7 the last, and the even bit precedes the odd bit of each pair.
+ck and odd on ckb. The even decision is retimed by rx_retime, a flip-flop on the falling edge of ck, because it
+settles 13 to 20 ps after ck rises, when the first demux rank's clock also moves. The retimed even bit and the odd
+bit each feed an rx_demux8. At the rising edge of ck1, q0 holds the first of each eight bits and q7 the last, and
+the even bit precedes the odd bit of each pair.
 
 The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
 rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Each lane
@@ -484,10 +486,12 @@ step is 3.21 ps at ss. The sweep of every code is left to the deskew sign-off be
 Lane results
 ------------
 
-The lane bench chooses the reference codes by a block search on mismatch seed 1 and the deskew code from the
-measured clock and data delays, then runs the whole transistor slice through both interposer traces with
-independent PRBS on the neighbours. The figures are from the lane bench in ``signoff run signoff/overtia.toml``
-(schematic, transistors).
+The lane bench first runs the model bench's block simulations at the corner, trains the group on the link model
+with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
+transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
+neighbours. The figures are from ``signoff sim signoff/overtia.toml lane`` at each corner (schematic, transistors).
+The eye width and the edge distances are taken at the slicer's threshold, the zero of the differential S2D output,
+and the height is the inner opening at the best phase.
 
 .. list-table::
    :header-rows: 1
@@ -495,24 +499,33 @@ independent PRBS on the neighbours. The figures are from the lane bench in ``sig
    * - figure
      - tt
      - ss
-   * - replica codes, even, odd, clock
-     - 24, 26, 31
-     - 37, 40, 42
-   * - deskew code
-     - 65
-     - 71
-   * - clock pad to slicer clock, data pad to slicer input (ps)
-     - 479.8, 13.1
-     - 672.0, 14.8
+   * - replica codes, even, odd, clock (trained)
+     - 27, 29, 30
+     - 40, 42, 42
+   * - deskew code (trained)
+     - 28
+     - 23
    * - bits compared, errors
-     - 139, 0
-     - 134, 0
-   * - eye height (mV), width (UI)
-     - 580.9, 0.939
-     - 497.7, 0.807
+     - 140, 0
+     - 138, 1
+   * - eye height (mV), width at the threshold (UI)
+     - 598.8, 0.918
+     - 519.4, 0.779
+   * - ones above, zeros below the threshold (mV)
+     - 172.8, 397.8
+     - 220.6, 283.7
+   * - sampling point to eye edges, left and right (ps)
+     - 28.8, 28.1
+     - 26.3, 22.4
+   * - model error against the transistor eye (%)
+     - 5.1
+     - 8.9
    * - energy (pJ/bit)
-     - 0.702
-     - 0.615
+     - 0.700
+     - 0.613
+
+The ss lane read one even zero, the first after four ones, as a one, although every even sample of the slicer input
+lay at least 229 mV from the threshold. The cause is open and is listed in ``signoff/pending``.
 
 The eye is not centred on the reference. At tt the ones lie at +152 mV or more and the zeros at -400 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
@@ -545,5 +558,103 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.461
 
-At ff the lane transient stops at 1.38 ns with "timestep too small" and no bit is compared. The cause is open and
-is listed in ``signoff/pending``.
+At ff the lane transient stops at 1.38 ns with "timestep too small" and no bit is compared. The model bench's delay
+deck at 1% more supply stalls the same way at 3.69 ns. The cause is open and is listed in ``signoff/pending``.
+
+Receive capture
+---------------
+
+The capture bench drives both slicers from bench sources through 100 ohm, with the lane's own clocking from a bench
+8 GHz clock (clk_buf, rx_deskew at code 64, clk_split, three clk_div2), and measures setup and hold at every
+receive interface from the slicer's SR output to the word register. The overdrive is 150 mV, just below the
+smallest compared bit of the lane's eye, and the settled level of a long run. Figures are the worst over mismatch
+seeds 1 to 10 and both overdrives, from ``signoff sim signoff/overtia.toml capture`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst setup (ps)
+     - interface
+     - worst hold (ps)
+     - interface
+   * - tt
+     - 46.9
+     - odd slicer to rank 1
+     - 64.9
+     - rx_retime to rank 1
+   * - ss
+     - 32.8
+     - odd slicer to rank 1
+     - 57.2
+     - even slicer to rx_retime
+   * - ff
+     - 49.6
+     - even slicer to rx_retime
+     - 62.5
+     - rx_retime to rank 1
+
+Before the retiming, the same deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
+
+Link budget
+-----------
+
+The model bench simulates the blocks at the corner (edge responses at the slicer input, crosstalk, noise, seed 1's
+offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling) and builds
+the worst-case eye at the threshold by peak-distortion analysis of the double-edge response. The margins are
+estimates at 1e-12 for the group, from ``signoff sim signoff/overtia.toml model`` (model on schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ss
+   * - worst-case margin at the threshold (mV)
+     - +277.4
+     - +141.7
+   * - residual offset, half a replica step (mV)
+     - -6.6
+     - -4.5
+   * - driver mid-level error (mV)
+     - -97.5
+     - -4.3
+   * - noise, 14.07 x rms (mV)
+     - -99.2
+     - -85.6
+   * - crosstalk (mV)
+     - -10.4
+     - -12.9
+   * - slicer sensitivity (mV)
+     - -0.4
+     - -0.4
+   * - voltage margin (mV)
+     - +63.3
+     - +33.9
+   * - worst-case width at the threshold (ps)
+     - +58.0
+     - +51.0
+   * - random jitter, 14.07 x 0.5 ps rms assumed (ps)
+     - -7.0
+     - -7.0
+   * - half a deskew step (ps)
+     - -0.9
+     - -1.4
+   * - sweep centring error (ps)
+     - 0.0
+     - -0.2
+   * - residual duty-cycle error (ps)
+     - -1.3
+     - -16.8
+   * - slicer aperture, assumed (ps)
+     - -5.0
+     - -5.0
+   * - clock-minus-data drift, 10 C and 1% supply (ps)
+     - -10.0
+     - -17.3
+   * - timing margin (UI)
+     - 0.542
+     - 0.052
+
+The tt timing column is from the lane bench's run of the same model. The slicer aperture is an assumed 5 ps, and
+the slicer sensitivity is the resolution of its ramped transient, an upper bound.

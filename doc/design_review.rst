@@ -168,7 +168,8 @@ DR-13 to DR-23 are the findings.
      - fatal
      - The even path is retimed by ``rx_retime``, a flip-flop on the falling edge of ck, so every receive interface
        samples in the middle of its input's valid window.
-     - CAPTURE_RUN
+     - The capture bench's rows capture_setup and capture_hold (at least 15 ps at every corner over seeds 1 to
+       10); ``make lane-seed2`` reruns the failing tt lane (2 errors before the retiming, 0 after).
    * - DR-14
      - The eye width was the span where the floating inner eye is open (0.807 UI at ss), not the width at the
        slicer's threshold (0.66 UI).

@@ -202,6 +202,16 @@ Slicer clocks not half a period apart
    16 Gb/s stimulus centred on ck therefore put the odd samples about 20 ps off their bit centre at ss, inside the input
    edge. Each slicer now has its own source, whose bits are centred on that slicer's own clock edge.
 
+Retiming flip-flop missed a falling even bit at ss
+   The ss lane on the trained codes (40, 42, 42, deskew 23) read one even zero, the first after four ones, as a one,
+   while that sample lay 300 mV below the threshold. With the inner nets saved, the even slicer output fell 26 ps
+   after ck rose, but rx_retime's output stayed high, because its master, a clocked inverter with a 1-fin PMOS stack,
+   did not write the falling input before ck fell 56 ps after it rose. The forwarded clock's high phase at the slicer
+   runs from 53 to 72 ps in the lane, while the capture bench uses a clean 50% bench clock and measures the data
+   window against the clock edge, not the flip-flop's own write time, so it did not see the race. The same deck at
+   deskew code 71 made no error. The master's PMOS stack is now 2 fins, and the same ss deck then made no error in 138 bits, with the
+   retimed output falling 73 ps after ck rose.
+
 Link model
 ----------
 
@@ -300,3 +310,10 @@ Clock comparator beyond the slicer ramp at ff
    The rx_clk2cmos output did not rise on the plus or minus 40 mV ramp at ff, because its seed-1 trip point
    there is 41.5 mV. Its ramp spans plus or minus 100 mV, which costs no resolution because it decides
    continuously.
+
+Drift deck stalled at ff (open)
+   In ``signoff sim signoff/overtia.toml model --corner ff`` the delay deck at 1% more supply (delay_high) stopped
+   at 3.69 ns with "Timestep too small, trouble with node stby", with trapezoidal and with gear integration. Three
+   more runs of the same deck stopped at the same time point: KLU with gear integration, 10 fF on stby, and stby
+   driven through 1 ohm instead of 1 kohm. KLU with trapezoidal integration stopped earlier, at 0.54 ns. The node
+   named is not the cause, and the stall belongs with the ff lane stall above. The ff budget rows stay open.

@@ -15,7 +15,7 @@ def load_bench(name, folder="benches"):
     spec.loader.exec_module(module)
     return module
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 
 
 @pytest.fixture
