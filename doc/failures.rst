@@ -317,3 +317,15 @@ Drift deck stalled at ff (open)
    more runs of the same deck stopped at the same time point: KLU with gear integration, 10 fF on stby, and stby
    driven through 1 ohm instead of 1 kohm. KLU with trapezoidal integration stopped earlier, at 0.54 ns. The node
    named is not the cause, and the stall belongs with the ff lane stall above. The ff budget rows stay open.
+
+Planted circuit fault for the voltage budget (open)
+   A planted circuit slip must drive budget_voltage below 0 with the model bench running to the end. Four were
+   tried on copies of the tree, each with the model bench at tt or ss. The driver's mid mode wired to every slice
+   stops the bench in the delay deck at tt, because the clock reference search ends near code 0 and the clock
+   receiver never toggles. One slice moved up or down in mid mode stops it at tt in the slicer ramp (the seed-1 even
+   slicer decides 1 at every step once the balanced S2D common mode reaches 0.595 V) and at ss in the delay deck.
+   Half a slice up stops it at tt in the slicer ramp. rx_tia's drain capacitor typed 0.2 fF for 0.2 pF runs to the
+   end at tt but only lowers the margin from 63.3 to 42.1 mV, and stops the bench at ss. The data and clock lanes
+   share tx_driver, rx_tia, rx_replica and rx_s2d, so a slip in them moves the clock search as well, and a crash is no
+   catch. The fault stays open in ``signoff/pending``. The even slicer's dependence on common mode is a finding of
+   its own: at tt its trip point holds near +4 mV at 0.552 V but it decides 1 from -39 to +34 mV at 0.595 V.
