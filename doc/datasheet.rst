@@ -489,7 +489,7 @@ Lane results
 The lane bench first runs the model bench's block simulations at the corner, trains the group on the link model
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
-neighbours. The figures are from ``signoff sim signoff/overtia.toml lane`` at each corner (schematic, transistors).
+neighbours. The figures are from the lane bench in ``signoff run signoff/overtia.toml`` (schematic, transistors).
 The eye width and the edge distances are taken at the slicer's threshold, the zero of the differential S2D output,
 and the height is the inner opening at the best phase.
 
@@ -507,15 +507,15 @@ and the height is the inner opening at the best phase.
      - 23
    * - bits compared, errors
      - 140, 0
-     - 138, 1
+     - 138, 0
    * - eye height (mV), width at the threshold (UI)
      - 598.8, 0.918
      - 519.4, 0.779
    * - ones above, zeros below the threshold (mV)
-     - 172.8, 397.8
-     - 220.6, 283.7
+     - 172.8, 397.6
+     - 220.6, 283.8
    * - sampling point to eye edges, left and right (ps)
-     - 28.8, 28.1
+     - 28.8, 28.0
      - 26.3, 22.4
    * - model error against the transistor eye (%)
      - 5.1
@@ -523,9 +523,6 @@ and the height is the inner opening at the best phase.
    * - energy (pJ/bit)
      - 0.700
      - 0.613
-
-The ss lane read one even zero, the first after four ones, as a one, although every even sample of the slicer input
-lay at least 229 mV from the threshold. The cause is open and is listed in ``signoff/pending``.
 
 The eye is not centred on the reference. At tt the ones lie at +152 mV or more and the zeros at -400 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
@@ -568,7 +565,7 @@ The capture bench drives both slicers from bench sources through 100 ohm, with t
 8 GHz clock (clk_buf, rx_deskew at code 64, clk_split, three clk_div2), and measures setup and hold at every
 receive interface from the slicer's SR output to the word register. The overdrive is 150 mV, just below the
 smallest compared bit of the lane's eye, and the settled level of a long run. Figures are the worst over mismatch
-seeds 1 to 10 and both overdrives, from ``signoff sim signoff/overtia.toml capture`` (schematic).
+seeds 1 to 10 and both overdrives, from the capture bench in ``signoff run signoff/overtia.toml`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -584,12 +581,12 @@ seeds 1 to 10 and both overdrives, from ``signoff sim signoff/overtia.toml captu
      - 64.9
      - rx_retime to rank 1
    * - ss
-     - 32.8
+     - 32.7
      - odd slicer to rank 1
-     - 57.2
+     - 57.6
      - even slicer to rx_retime
    * - ff
-     - 49.6
+     - 49.4
      - even slicer to rx_retime
      - 62.5
      - rx_retime to rank 1
@@ -602,7 +599,8 @@ Link budget
 The model bench simulates the blocks at the corner (edge responses at the slicer input, crosstalk, noise, seed 1's
 offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling) and builds
 the worst-case eye at the threshold by peak-distortion analysis of the double-edge response. The margins are
-estimates at 1e-12 for the group, from ``signoff sim signoff/overtia.toml model`` (model on schematic blocks).
+estimates at 1e-12 for the group, from the model bench in ``signoff run signoff/overtia.toml`` (model on schematic
+blocks).
 
 .. list-table::
    :header-rows: 1
@@ -656,5 +654,5 @@ estimates at 1e-12 for the group, from ``signoff sim signoff/overtia.toml model`
      - 0.542
      - 0.052
 
-The tt timing column is from the lane bench's run of the same model. The slicer aperture is an assumed 5 ps, and
+The slicer aperture is an assumed 5 ps, and
 the slicer sensitivity is the resolution of its ramped transient, an upper bound.

@@ -24,7 +24,7 @@ circuits rather than a CDR.
 ## Results
 
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
-(`benches/lane.py --lane`) through `signoff sim signoff/overtia.toml lane` at the corner named. Its replica and
+(`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named. Its replica and
 deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of that corner.
 The budget figures are estimates from the link model, fitted to block simulations of the same corner by the model
 bench. The specification's limit is given where it has one.
@@ -33,19 +33,19 @@ bench. The specification's limit is given where it has one.
 |---|---|---|---|---|
 | replica codes even, odd, clock and deskew code (trained on the model) | 27, 29, 30, 28 | 40, 42, 42, 23 | stalls | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 138 | stalls | at least 127 |
-| bit errors | 0 | 1 | stalls | 0 |
+| bit errors | 0 | 0 | stalls | 0 |
 | slicer-input eye height (mV, differential, inner opening) | 598.8 | 519.4 | | 80 at ss |
 | slicer-input eye width at the threshold (UI) | 0.918 | 0.779 | | 0.55 at ss |
-| ones above and zeros below the threshold at the sampling point (mV) | 172.8, 397.8 | 220.6, 283.7 | | |
-| sampling point to eye edges at the threshold, left and right (ps) | 28.8, 28.1 | 26.3, 22.4 | | |
+| ones above and zeros below the threshold at the sampling point (mV) | 172.8, 397.6 | 220.6, 283.8 | | |
+| sampling point to eye edges at the threshold, left and right (ps) | 28.8, 28.0 | 26.3, 22.4 | | |
 | model eye against transistor eye, larger error (%) | 5.1 | 8.9 | | 20 |
 | energy (pJ/bit) | 0.700 | 0.613 | | 1.0 at tt |
-| lane CPU time (CPU s a simulated bit) | 4.5 | 3.6 | | |
+| lane CPU time (CPU s a simulated bit, shared machine) | 3.9 | 4.0 | | |
 | voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | stalls | at least 0 |
-| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.553 | 0.052 | stalls | at least 0 |
+| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.542 | 0.052 | stalls | at least 0 |
 
-At ss the lane made one error in 138 bits, an even zero after four ones, read as a one, while every even sample of
-the slicer input lay at least 229 mV from the threshold. The cause is open and is recorded in `doc/failures.rst`.
+Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
+the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
 At ff the transient decks stall with "timestep too small" (the lane deck at 1.38 ns and the model's delay decks), so
 no ff figure exists. The ss timing budget is small because the ck duty cycle at the slicer (38% high, 16.8 ps) and
 the drift of the clock-minus-data delay for 10 C and 1% of supply (17.3 ps) take most of the 51 ps eye at the
@@ -53,7 +53,7 @@ threshold.
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.9, 64.9 | 32.8, 57.2 | 49.6, 62.5 | 15 each |
+| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.9, 64.9 | 32.7, 57.6 | 49.4, 62.5 | 15 each |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.9 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
