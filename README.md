@@ -58,10 +58,13 @@ threshold.
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
 
-Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. CI_TIME
+Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
+`make check` on a fresh clone took 39 minutes of wall time on 8 cores, with the three lane corners, the capture bench
+(about 35 CPU minutes a corner) and the model bench running side by side. In that run the logic bench, about five
+minutes alone, ran past its 15-minute time-out under that load, so its time-out is now 45 minutes.
 
-The eye below was drawn by `benches/plot_eye.py` from a tt run of `benches/lane.py` outside the sign-off tool,
-which gave the same figures as the tt column.
+The eye below was drawn by `benches/plot_eye.py` from the tt lane of that sign-off run. The zero line is the
+slicer's threshold.
 
 ![slicer-input eye at tt](doc/eye_tt.png)
 
