@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: venv test lane lane-seed2 budget logic check plots
+.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots
 
 venv: .venv/installed
 
@@ -23,6 +23,15 @@ lane-seed2: venv
 
 budget: venv
 	signoff sim signoff/overtia.toml model --corner $(CORNER)
+
+deskew: venv
+	signoff sim signoff/overtia.toml deskew --corner $(CORNER)
+
+offset: venv
+	signoff sim signoff/overtia.toml offset --corner $(CORNER)
+
+wake: venv
+	signoff sim signoff/overtia.toml wake --corner $(CORNER)
 
 logic: venv
 	$(PYTHON) tb/run.py cases

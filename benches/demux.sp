@@ -1,11 +1,6 @@
 rx_demux8 bit order with the lane dividers at 8 Gb/s
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.temp 25
-.include cells/clk_split.sp
-.include cells/clk_div2.sp
-.include cells/rx_demux2.sp
-.include netlist/rx_demux8.sp
+.include ../netlist/rx_demux8.sp
 
 vdd vdd 0 {vdd}
 vdm vdm 0 {vdd}
@@ -56,80 +51,86 @@ cq6 q6 0 {cload*cscale}
 cq7 q7 0 {cload*cscale}
 
 .option rshunt=1e9
-.tran 1p 8.6n
+.tran 2.5p 4.5n
 
 .control
 run
+set tranplot = $curplot
 compose bits values 0 0 0 1 0 0 1 0 0 0 1 1 1 0 1 1 0 0 0 1 1 1 1 1 0 1 1 0 1 0 0 0 0 1 0 1 0 1 1 1 1 0 0 0 0 1 1 0 0 0 1 0 1 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 1 1 1 0 0 1 1
 let tbit0 = 110e-12 + 10e-12
 let half = v(vdd)[0] / 2
-* sample every output at six ck1 rising edges and find the input bit each one holds
-let lags = vector(8)
-let ok = 1
-let i = 0
-while i < 8
-  let found = -1
-  let count = 0
-  let lag = 0
-  while lag < 48
-    let match = 1
-    let m = 0
-    while m < 6
-      let edge = m + 3
-      meas tran tck when v(ck1)=$&half rise=$&edge
-      let n = floor((tck - tbit0) / 125e-12)
-      let k = n - lag
-      if k < 0
-        let match = 0
-      else
-        meas tran qv find v(q$&i) at=$&tck
-        let qb = qv gt half
-        if qb ne bits[k]
-          let match = 0
-        end
-      end
-      let m = m + 1
-    end
-    if match eq 1
-      let found = lag
-      let count = count + 1
-    end
-    let lag = lag + 1
-  end
-  let lags[i] = found
-  if count ne 1
-    let ok = 0
-  end
-  let i = i + 1
-end
-let oldest = 0
-let i = 1
-while i < 8
-  if lags[i] gt lags[oldest]
-    let oldest = i
-  end
-  let i = i + 1
-end
-let lv = lags[0]
-echo q0_lag_bits = $&lv
-let lv = lags[1]
-echo q1_lag_bits = $&lv
-let lv = lags[2]
-echo q2_lag_bits = $&lv
-let lv = lags[3]
-echo q3_lag_bits = $&lv
-let lv = lags[4]
-echo q4_lag_bits = $&lv
-let lv = lags[5]
-echo q5_lag_bits = $&lv
-let lv = lags[6]
-echo q6_lag_bits = $&lv
-let lv = lags[7]
-echo q7_lag_bits = $&lv
-echo first_bit_output = $&oldest
-echo order_found = $&ok
-meas tran idemux avg i(vdm) from=2n to=8n
+
+* ck1 rising edges 3 to 5, the first at which every output holds a sent bit
+* A failed measure keeps the value before it, so missing edges stay at 0 and no lag is accepted.
+let tck3 = 0
+let tck4 = 0
+let tck5 = 0
+meas tran tck3 when v(ck1)=$&half rise=3
+meas tran tck4 when v(ck1)=$&half rise=4
+meas tran tck5 when v(ck1)=$&half rise=5
+let edges = vector(3)
+let edges[0] = tck3
+let edges[1] = tck4
+let edges[2] = tck5
+let newest = floor((edges - tbit0) / 125e-12)
+meas tran idemux avg i(vdm) from=$&tck3 to=$&tck5
 let demux_power_uw = -idemux * v(vdd)[0] * 1e6
 echo demux_power_uw = $&demux_power_uw
+
+* outputs at each edge, q0 holds the oldest bit of the word
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+let index = floor({$tranplot}.edges / (time[1] - time[0]) + 0.5)
+let newest = {$tranplot}.newest
+let sent = {$tranplot}.bits
+let limit = {$tranplot}.half
+let sampled = {$tranplot}.edges
+let words = vector(24)
+let m = 0
+while m < 3
+  let k = index[m]
+  let i = 0
+  while i < 8
+    let w = 8 * m + i
+    let words[w] = v(q$&i)[k] gt limit
+    let i = i + 1
+  end
+  let m = m + 1
+end
+
+* the word lag whose bits match all 24 samples, q0 oldest
+let found = -1
+let count = 0
+let lag = 7
+while lag < 48
+  let misses = 0
+  let m = 0
+  while m < 3
+    let i = 0
+    while i < 8
+      let k = newest[m] - lag + i
+      let w = 8 * m + i
+      if k < 0
+        let misses = misses + 1
+      else
+        if words[w] ne sent[k]
+          let misses = misses + 1
+        end
+      end
+      let i = i + 1
+    end
+    let m = m + 1
+  end
+  if misses eq 0
+    let found = lag
+    let count = count + 1
+  end
+  let lag = lag + 1
+end
+let order_found = count eq 1
+if sampled[0] le 0 | sampled[1] le sampled[0] | sampled[2] le sampled[1]
+  let order_found = 0
+end
+echo q0_lag_bits = $&found
+echo order_found = $&order_found
 .endc
 .end

@@ -2,6 +2,7 @@ import argparse
 import hashlib
 import json
 import os
+import resource
 import subprocess
 import sys
 from time import monotonic
@@ -136,9 +137,9 @@ def block_parameters(bench, values, workers=spice.WORKERS):
         print(f"{name} = {value:.6g}")
     for name, value in measured.assumptions.items():
         print(f"assumed_{name} = {value:.6g}")
-    print(f"blocks_retried_with_gear = {len(bench.retried)}")
+    print(f"blocks_retried = {len(bench.retried)}")
     if bench.retried:
-        print(f"retried with gear integration: {', '.join(bench.retried)}")
+        print(f"retried after a stall: {', '.join(bench.retried)}")
     print(f"blocks_cpu_s = {sum(bench.cpu_seconds.values()):.0f}")
     print(f"blocks_wall_s = {wall:.0f}")
     return measured, path
@@ -402,6 +403,13 @@ def report(bench, data, stimulus, measured, codes):
              opening_mv=eyes["even"][1].opening_mv, bits=len(index), corner=bench.corner)
 
 
+def print_cost(started):
+    # this process and every child it waited for, the simulations and the training included
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    print(f"bench_wall_s = {monotonic() - started:.0f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block simulations, link model and budget at one corner, then "
                                                  "with --lane the whole transistor lane on the trained codes")
@@ -414,6 +422,7 @@ def main(argv=None):
                         help="draw the four neighbour PRBS15 seeds from this number (default the fixed set)")
     parser.add_argument("--workers", type=int, default=spice.WORKERS, help="parallel block simulations")
     arguments = parser.parse_args(argv)
+    started = monotonic()
 
     try:
         bench = Bench(arguments.corner, arguments.netlist, arguments.folder, arguments.seed,
@@ -423,6 +432,7 @@ def main(argv=None):
         measured, path = block_parameters(bench, values, arguments.workers)
         model_budget(measured.parameters)
         if not arguments.lane:
+            print_cost(started)
             return 0
 
         codes, deskew = trained_codes(bench, path)
@@ -435,9 +445,12 @@ def main(argv=None):
         stimulus = Stimulus(bench.vdd)
         bench.run("lane", lane_deck(bench, values, codes, deskew, stimulus))
         report(bench, bench.raw(bench.folder / "lane.raw", stimulus.stop()), stimulus, measured, codes)
+        print(f"lane_cpu_s = {bench.cpu_seconds['lane']:.0f}")
+        print(f"lane_wall_s = {bench.wall_seconds['lane']:.0f}")
     except (LaneError, MeasurementError, SimulationError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
+    print_cost(started)
     return 0
 
 

@@ -1,10 +1,6 @@
 rx_slicer resolve time and decision at 8 GHz
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param vcm=0.5 vdiff=0.02
-.temp 25
-.include cells/clk_split.sp
-.include cells/rx_slicer.sp
 
 vdd vdd 0 {vdd}
 vsl vsl 0 {vdd}
@@ -37,27 +33,27 @@ cqb qb 0 {0.6f*cscale}
 cqo qo 0 {0.6f*cscale}
 cqob qob 0 {0.6f*cscale}
 
-.tran 0.5p 1.0n
+.tran 0.5p 1.02n
 
 * edges 2, 3, 4 toggle q
 .meas tran tck2 when v(ck)='vdd/2' rise=2
 .meas tran tck3 when v(ck)='vdd/2' rise=3
 .meas tran tck4 when v(ck)='vdd/2' rise=4
 .meas tran tq2 when v(q)='vdd/2' rise=1 from=150p
-.meas tran tq3 when v(q)='vdd/2' fall=1 from=300p
-.meas tran tq4 when v(q)='vdd/2' rise=1 from=400p
+.meas tran tq3 when v(q)='vdd/2' fall=1 from=200p
+.meas tran tq4 when v(q)='vdd/2' rise=1 from=350p
 .meas tran resolve_rise_ps param='(tq2-tck2)*1e12'
 .meas tran resolve_fall_ps param='(tq3-tck3)*1e12'
 .meas tran resolve_rise2_ps param='(tq4-tck4)*1e12'
 
-* q half a period after each edge, high for +20 mV
-.meas tran q2 find v(q) at=215p
-.meas tran q3 find v(q) at=340p
-.meas tran q4 find v(q) at=465p
-.meas tran q5 find v(q) at=590p
-.meas tran q6 find v(q) at=715p
-.meas tran q7 find v(q) at=840p
-.meas tran q8 find v(q) at=965p
+* q late in each cycle, high for +20 mV
+.meas tran q2 find v(q) at=255p
+.meas tran q3 find v(q) at=380p
+.meas tran q4 find v(q) at=505p
+.meas tran q5 find v(q) at=630p
+.meas tran q6 find v(q) at=755p
+.meas tran q7 find v(q) at=880p
+.meas tran q8 find v(q) at=1005p
 .meas tran decision_errors param='(q2<vdd/2)+(q3>vdd/2)+(q4<vdd/2)+(q5<vdd/2)+(q6>vdd/2)+(q7>vdd/2)+(q8<vdd/2)'
 .meas tran islicer avg i(vsl) from=125p to=1.0n
 .meas tran power_uw param='-islicer*vdd*1e6'

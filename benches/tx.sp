@@ -1,14 +1,7 @@
 transmitter: 8:1 serializer, clock serializer and driver at 16 Gb/s
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.temp 25
-
-.include cells/clk_buf.sp
-.include cells/clk_div2.sp
-.include cells/tx_mux2.sp
-.include cells/tx_driver.sp
-.include netlist/tx_serializer.sp
-.include netlist/clock_serializer.sp
+.include ../netlist/tx_serializer.sp
+.include ../netlist/clock_serializer.sp
 
 * supplies, one a group
 vser vdd_ser 0 {vdd}
@@ -67,28 +60,91 @@ cpadck padck 0 {150f*cscale}
 rtermck padck termck {45*rscale}
 vtermck termck 0 0.35
 
-.tran 0.25p 3.05n
+.tran 2p 3.05n
+
+.control
+run
+set tranplot = $curplot
+let half = v(vdd_ser)[0] / 2
+
+* first rise at the pad is d0 of the all-ones word
+* A failed measure keeps the value before it, so a silent pad leaves tfirst at 0 and fails every bit.
+let tfirst = 0
+meas tran tfirst when v(pad)=0.35 rise=1
+let ones_from = tfirst + 200e-12
+let ones_to = tfirst + 300e-12
+let zeros_from = tfirst + 700e-12
+let zeros_to = tfirst + 800e-12
 
 * levels in the middle of the all-ones and all-zeros words
-.meas tran vone avg v(pad) from=1.25n to=1.35n
-.meas tran vzero avg v(pad) from=1.75n to=1.85n
-.meas tran swing param='vone-vzero'
-.meas tran ione avg i(vterm) from=1.25n to=1.35n
-.meas tran izero avg i(vterm) from=1.75n to=1.85n
+meas tran vone avg v(pad) from=$&ones_from to=$&ones_to
+meas tran vzero avg v(pad) from=$&zeros_from to=$&zeros_to
+meas tran ione avg i(vterm) from=$&ones_from to=$&ones_to
+meas tran izero avg i(vterm) from=$&zeros_from to=$&zeros_to
+let swing_mv = (vone - vzero) * 1e3
+let line_one_ma = ione * 1e3
+let line_zero_ma = izero * 1e3
+echo swing_mv = $&swing_mv
+echo line_one_ma = $&line_one_ma
+echo line_zero_ma = $&line_zero_ma
 
-* edges inside the 10101010 word, 0.28 to 0.42 V is 20 to 80 percent of the typical swing
-.meas tran trise trig v(pad) val=0.28 rise=1 td=2.0n targ v(pad) val=0.42 rise=1 td=2.0n
-.meas tran tfall trig v(pad) val=0.42 fall=1 td=2.0n targ v(pad) val=0.28 fall=1 td=2.0n
+* 20 to 80 percent edges inside the 10101010 word
+let mid = (vone + vzero) / 2
+let low = vzero + 0.2 * (vone - vzero)
+let high = vzero + 0.8 * (vone - vzero)
+let word3 = tfirst + 1.09e-9
+meas tran trise trig v(pad) val=$&low rise=1 td=$&word3 targ v(pad) val=$&high rise=1 td=$&word3
+meas tran tfall trig v(pad) val=$&high fall=1 td=$&word3 targ v(pad) val=$&low fall=1 td=$&word3
+let rise_ps = trise * 1e12
+let fall_ps = tfall * 1e12
+echo rise_ps = $&rise_ps
+echo fall_ps = $&fall_ps
 
 * d0 of the first word leaves on the seventh ck8 rising edge
-.meas tran latency trig v(ck8) val='vdd/2' rise=7 targ v(pad) val=0.35 rise=1
-.meas tran ckskew trig v(padck) val=0.35 rise=3 targ v(pad) val=0.35 rise=1
+meas tran tlatency trig v(ck8) val=$&half rise=7 targ v(pad) val=$&mid rise=1
+meas tran tskew trig v(padck) val=$&mid rise=3 targ v(pad) val=$&mid rise=1
+meas tran tclock trig v(padck) val=$&mid rise=3 targ v(padck) val=$&mid rise=11
+let latency_ps = tlatency * 1e12
+let clock_skew_ps = tskew * 1e12
+let clock_period_ps = tclock * 1e12 / 8
+echo latency_ps = $&latency_ps
+echo clock_skew_ps = $&clock_skew_ps
+echo clock_period_ps = $&clock_period_ps
 
 * one pattern period of 2 ns
-.meas tran idrv avg i(vdrv) from=1n to=3n
-.meas tran iser avg i(vser) from=1n to=3n
-.meas tran iclk avg i(vclk) from=1n to=3n
-.meas tran pdrv param='-idrv*vdd'
-.meas tran pser param='-iser*vdd'
-.meas tran pclk param='-iclk*vdd'
+meas tran idrv avg i(vdrv) from=1n to=3n
+meas tran iser avg i(vser) from=1n to=3n
+meas tran iclk avg i(vclk) from=1n to=3n
+let driver_power_uw = -idrv * v(vdd_drv)[0] * 1e6
+let serializer_power_uw = -iser * v(vdd_ser)[0] * 1e6
+let clock_power_uw = -iclk * v(vdd_clk)[0] * 1e6
+echo driver_power_uw = $&driver_power_uw
+echo serializer_power_uw = $&serializer_power_uw
+echo clock_power_uw = $&clock_power_uw
+
+* the four words at the pad, sampled at every bit centre
+compose sent values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 0 1 1 1 0 1
+let centres = tfirst + 62.5e-12 * vector(32) + 31.25e-12
+let threshold = mid
+linearize v(pad)
+let index = floor({$tranplot}.centres / (time[1] - time[0]) + 0.5)
+let expected = {$tranplot}.sent
+let limit = {$tranplot}.threshold
+let start = {$tranplot}.tfirst
+let errors = 0
+let b = 0
+if start le 0
+  let errors = 32
+  let b = 32
+end
+while b < 32
+  let k = index[b]
+  let bit = v(pad)[k] gt limit
+  if bit ne expected[b]
+    let errors = errors + 1
+  end
+  let b = b + 1
+end
+echo pad_bit_errors = $&errors
+.endc
 .end

@@ -233,138 +233,205 @@ Nmo2n out x65 vss vss nmos_lvt l=20n nfin=4 $ drives clk_split input and wire
 * switched loads, each thermometer step spread over four nodes so rise and fall grow alike and no node slews too slowly
 Nms1a s1a t1 n1 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl1a s1a vss {0.25f*cscale}
+Nmh1a s1a t1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms1b s1b t1 n2 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl1b s1b vss {0.25f*cscale}
+Nmh1b s1b t1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms1c s1c t1 n3 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl1c s1c vss {0.25f*cscale}
+Nmh1c s1c t1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms1d s1d t1 n4 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl1d s1d vss {0.25f*cscale}
+Nmh1d s1d t1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms2a s2a t2 n5 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl2a s2a vss {0.25f*cscale}
+Nmh2a s2a t2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms2b s2b t2 n6 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl2b s2b vss {0.25f*cscale}
+Nmh2b s2b t2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms2c s2c t2 n7 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl2c s2c vss {0.25f*cscale}
+Nmh2c s2c t2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms2d s2d t2 n8 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl2d s2d vss {0.25f*cscale}
+Nmh2d s2d t2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms3a s3a t3 n9 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl3a s3a vss {0.25f*cscale}
+Nmh3a s3a t3 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms3b s3b t3 n10 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl3b s3b vss {0.25f*cscale}
+Nmh3b s3b t3 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms3c s3c t3 n11 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl3c s3c vss {0.25f*cscale}
+Nmh3c s3c t3 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms3d s3d t3 n12 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl3d s3d vss {0.25f*cscale}
+Nmh3d s3d t3 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms4a s4a t4 n13 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl4a s4a vss {0.25f*cscale}
+Nmh4a s4a t4 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms4b s4b t4 n14 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl4b s4b vss {0.25f*cscale}
+Nmh4b s4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms4c s4c t4 n15 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl4c s4c vss {0.25f*cscale}
+Nmh4c s4c t4 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms4d s4d t4 n16 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl4d s4d vss {0.25f*cscale}
+Nmh4d s4d t4 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms5a s5a t5 n17 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl5a s5a vss {0.25f*cscale}
+Nmh5a s5a t5 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms5b s5b t5 n18 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl5b s5b vss {0.25f*cscale}
+Nmh5b s5b t5 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms5c s5c t5 n19 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl5c s5c vss {0.25f*cscale}
+Nmh5c s5c t5 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms5d s5d t5 n20 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl5d s5d vss {0.25f*cscale}
+Nmh5d s5d t5 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms6a s6a t6 n21 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl6a s6a vss {0.25f*cscale}
+Nmh6a s6a t6 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms6b s6b t6 n22 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl6b s6b vss {0.25f*cscale}
+Nmh6b s6b t6 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms6c s6c t6 n23 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl6c s6c vss {0.25f*cscale}
+Nmh6c s6c t6 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms6d s6d t6 n24 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl6d s6d vss {0.25f*cscale}
+Nmh6d s6d t6 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms7a s7a t7 n25 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl7a s7a vss {0.25f*cscale}
+Nmh7a s7a t7 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms7b s7b t7 n26 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl7b s7b vss {0.25f*cscale}
+Nmh7b s7b t7 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms7c s7c t7 n27 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl7c s7c vss {0.25f*cscale}
+Nmh7c s7c t7 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms7d s7d t7 n28 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl7d s7d vss {0.25f*cscale}
+Nmh7d s7d t7 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms8a s8a t8 n29 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl8a s8a vss {0.25f*cscale}
+Nmh8a s8a t8 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms8b s8b t8 n30 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl8b s8b vss {0.25f*cscale}
+Nmh8b s8b t8 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms8c s8c t8 n31 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl8c s8c vss {0.25f*cscale}
+Nmh8c s8c t8 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms8d s8d t8 n32 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl8d s8d vss {0.25f*cscale}
+Nmh8d s8d t8 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms9a s9a t9 n33 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl9a s9a vss {0.25f*cscale}
+Nmh9a s9a t9 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms9b s9b t9 n34 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl9b s9b vss {0.25f*cscale}
+Nmh9b s9b t9 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms9c s9c t9 n35 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl9c s9c vss {0.25f*cscale}
+Nmh9c s9c t9 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms9d s9d t9 n36 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl9d s9d vss {0.25f*cscale}
+Nmh9d s9d t9 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms10a s10a t10 n37 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl10a s10a vss {0.25f*cscale}
+Nmh10a s10a t10 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms10b s10b t10 n38 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl10b s10b vss {0.25f*cscale}
+Nmh10b s10b t10 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms10c s10c t10 n39 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl10c s10c vss {0.25f*cscale}
+Nmh10c s10c t10 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms10d s10d t10 n40 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl10d s10d vss {0.25f*cscale}
+Nmh10d s10d t10 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms11a s11a t11 n41 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl11a s11a vss {0.25f*cscale}
+Nmh11a s11a t11 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms11b s11b t11 n42 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl11b s11b vss {0.25f*cscale}
+Nmh11b s11b t11 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms11c s11c t11 n43 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl11c s11c vss {0.25f*cscale}
+Nmh11c s11c t11 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms11d s11d t11 n44 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl11d s11d vss {0.25f*cscale}
+Nmh11d s11d t11 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms12a s12a t12 n45 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl12a s12a vss {0.25f*cscale}
+Nmh12a s12a t12 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms12b s12b t12 n46 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl12b s12b vss {0.25f*cscale}
+Nmh12b s12b t12 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms12c s12c t12 n47 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl12c s12c vss {0.25f*cscale}
+Nmh12c s12c t12 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms12d s12d t12 n48 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl12d s12d vss {0.25f*cscale}
+Nmh12d s12d t12 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms13a s13a t13 n49 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl13a s13a vss {0.25f*cscale}
+Nmh13a s13a t13 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms13b s13b t13 n50 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl13b s13b vss {0.25f*cscale}
+Nmh13b s13b t13 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms13c s13c t13 n51 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl13c s13c vss {0.25f*cscale}
+Nmh13c s13c t13 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms13d s13d t13 n52 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl13d s13d vss {0.25f*cscale}
+Nmh13d s13d t13 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms14a s14a t14 n53 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl14a s14a vss {0.25f*cscale}
+Nmh14a s14a t14 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms14b s14b t14 n54 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl14b s14b vss {0.25f*cscale}
+Nmh14b s14b t14 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms14c s14c t14 n55 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl14c s14c vss {0.25f*cscale}
+Nmh14c s14c t14 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms14d s14d t14 n56 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl14d s14d vss {0.25f*cscale}
+Nmh14d s14d t14 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms15a s15a t15 n57 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl15a s15a vss {0.25f*cscale}
+Nmh15a s15a t15 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms15b s15b t15 n58 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl15b s15b vss {0.25f*cscale}
+Nmh15b s15b t15 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms15c s15c t15 n59 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl15c s15c vss {0.25f*cscale}
+Nmh15c s15c t15 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nms15d s15d t15 n60 vss nmos_slvt l=20n nfin=4 $ two unit cells, cap trimmed so one thermometer step equals eight binary steps
 Cl15d s15d vss {0.25f*cscale}
+Nmh15d s15d t15 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb0a u0a code0 n61 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb0a u0a vss {0.065f*cscale}
+Nmhb0a u0a code0 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb1a u1a code1 n61 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb1a u1a vss {0.065f*cscale}
+Nmhb1a u1a code1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb1b u1b code1 n62 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb1b u1b vss {0.065f*cscale}
+Nmhb1b u1b code1 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb2a u2a code2 n61 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb2a u2a vss {0.065f*cscale}
+Nmhb2a u2a code2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb2b u2b code2 n62 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb2b u2b vss {0.065f*cscale}
+Nmhb2b u2b code2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb2c u2c code2 n63 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb2c u2c vss {0.065f*cscale}
+Nmhb2c u2c code2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 Nmb2d u2d code2 n64 vss nmos_slvt l=20n nfin=2 $ unit cell, one step
 Cb2d u2d vss {0.065f*cscale}
+Nmhb2d u2d code2 vdd vdd pmos_lvt l=20n nfin=1 $ holds the load at vdd while its switch is off, so no node floats
 
 * wire load
 Cw_b3b b3b vss {cwire}

@@ -16,14 +16,16 @@ Nm9 xa ck vdd vdd pmos_lvt l=20n nfin=2 $ precharges the pair drains so no memor
 Nm10 xb ck vdd vdd pmos_lvt l=20n nfin=2 $ precharges the pair drains so no memory is left
 
 * nand set-reset latch, outa low sets q
+* With outa's device on top of the stack, the latch state decided whether its source was held low, and the
+* unequal load on outa and outb held the last decision against 20 to 25 mV at ff and 105 C.
 Nm11 q outa vdd vdd pmos_lvt l=20n nfin=2 $ drives the demux input and the other gate
 Nm12 q qb vdd vdd pmos_lvt l=20n nfin=2 $ drives the demux input and the other gate
-Nm13 q outa sl1 vss nmos_lvt l=20n nfin=2 $ stacked pulldown, same strength as the pmos
-Nm14 sl1 qb vss vss nmos_lvt l=20n nfin=2 $ stacked pulldown, same strength as the pmos
+Nm13 sl1 outa vss vss nmos_lvt l=20n nfin=2 $ stacked pulldown at the bottom, so outa's load is the same in either latch state
+Nm14 q qb sl1 vss nmos_lvt l=20n nfin=2 $ stacked pulldown, same strength as the pmos
 Nm15 qb outb vdd vdd pmos_lvt l=20n nfin=2 $ mirrors Nm11
 Nm16 qb q vdd vdd pmos_lvt l=20n nfin=2 $ mirrors Nm12
-Nm17 qb outb sl2 vss nmos_lvt l=20n nfin=2 $ mirrors Nm13
-Nm18 sl2 q vss vss nmos_lvt l=20n nfin=2 $ mirrors Nm14
+Nm17 sl2 outb vss vss nmos_lvt l=20n nfin=2 $ mirrors Nm13
+Nm18 qb q sl2 vss nmos_lvt l=20n nfin=2 $ mirrors Nm14
 
 * wire load
 Cw_ts ts vss {cwire}

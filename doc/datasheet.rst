@@ -26,6 +26,11 @@ settles 13 to 20 ps after ck rises, when the first demux rank's clock also moves
 bit each feed an rx_demux8. At the rising edge of ck1, q0 holds the first of each eight bits and q7 the last, and
 the even bit precedes the odd bit of each pair.
 
+The front end's mid-level operating point is set by the TIA alone, so it moves with corner and rscale. The replica
+code that matches the TIA at mid runs from 17 to beyond 63 over the corners and rscale (frontend bench), which
+leaves less of the trim range for mismatch at ss than the design intends. A replica-bias loop that fixed it was
+tried and not kept (design failures, Replica-bias loop for the DC point).
+
 The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
 rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Each lane
 buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
@@ -414,7 +419,13 @@ and 2 words later tx_ready_o rises. No training runs. The wake has a time-out of
 Block figures
 -------------
 
-Block figures come from the block testbenches in ``benches/`` at the corner named, without mismatch.
+Block figures come from the block testbenches in ``benches/`` at the corner named, without mismatch (schematic).
+The transmitter, slicer, demux, front-end and return-loss figures are from ``signoff sim signoff/overtia.toml tx``
+(``slicer``, ``demux``, ``frontend``, ``rx_ac``) ``--corner tt`` (``ss``, ``ff``), each corner at its own rscale. The transmitter deck sends four words (all ones, all zeros, 10101010 and
+10011101) through tx_serializer and tx_driver into 150 fF and 45 ohm to 0.35 V, and the clock serializer with its own
+driver beside it. The slicer deck makes seven decisions of plus or minus 20 mV at a 0.5 V common mode on ck from
+clk_split. The demux deck clocks rx_demux8 from clk_split and three clk_div2 at 8 Gb/s and compares three words with
+the bits sent.
 
 .. list-table::
    :header-rows: 1
@@ -424,64 +435,227 @@ Block figures come from the block testbenches in ``benches/`` at the corner name
      - ss
      - ff
      - run
+   * - transmit pad bits wrong, of 32
+     - 0
+     - 0
+     - 0
+     - ``tx``
    * - driver line current, one and zero (mA), 45 ohm load at 0.35 V
      - 3.68, -3.66
      - 2.62, -2.95
      - 5.14, -4.59
-     - ``benches/tx.sp``
-   * - pad edge, 20 to 80% (ps)
-     - 4.4
-     - 7.6
-     - 3.0
-     - ``benches/tx.sp``
+     - ``tx``
+   * - pad swing (mV)
+     - 331
+     - 301
+     - 350
+     - ``tx``
+   * - pad edge, 20 to 80% of the swing, rising and falling (ps)
+     - 7.1, 7.0
+     - 10.2, 10.2
+     - 5.3, 5.0
+     - ``tx``
+   * - seventh ck8 rise to d0 at the pad (ps)
+     - 52.8
+     - 67.9
+     - 44.0
+     - ``tx``
+   * - clock pad to data pad skew (ps)
+     - 0.60
+     - 0.76
+     - 0.49
+     - ``tx``
+   * - power of the data driver, data serializer, clock serializer and driver (uW)
+     - 1592, 69, 1836
+     - 1102, 58, 1305
+     - 2301, 87, 2613
+     - ``tx``
    * - R_in (ohm)
      - 44.4
      - 66.4
      - 36.6
-     - ``benches/frontend.sp``
-   * - return loss at 8 GHz, 150 fF pad (dB)
+     - ``frontend``
+   * - return loss, worst from 10 MHz to 8 GHz, 150 fF pad (dB)
      - 21.6
      - 10.9
-     - 23.6
-     - ``benches/frontend.sp``
+     - 16.2
+     - ``rx_ac``
    * - M1 current at mid, one, zero (mA)
      - 8.00, 11.28, 2.21
      - 6.64, 9.70, 1.73
      - 10.62, 14.42, 4.03
-     - ``benches/frontend.sp``
+     - ``frontend``
    * - S2D gain at 8 GHz
-     - 2.99
+     - 2.98
      - 2.67
      - 2.94
-     - ``benches/frontend.sp``
+     - ``frontend``
    * - replica step, pad-referred (mV)
      - 2.59
      - 2.69
      - 2.78
-     - ``benches/frontend.sp``
-   * - slicer resolve time at 0.5 V common mode, worst edge (ps)
-     - 30.8
-     - 43.2
-     - 25.4
-     - ``benches/slicer.sp``
-   * - deskew delay at code 0 (ps)
-     - 258
-     - 344
-     - 207
-     - ``benches/deskew.sp``
-   * - deskew range (ps)
-     - 216
-     - 315
-     - 159
-     - ``benches/deskew.sp``
-   * - deskew mean step (ps)
-     - 1.70
-     - 2.48
-     - 1.25
-     - ``benches/deskew.sp``
+     - ``frontend``
+   * - replica code that matches the TIA at mid, no mismatch
+     - 32.7
+     - 46.9
+     - 29.7
+     - ``frontend``
+   * - slicer wrong decisions, of 7
+     - 0
+     - 0
+     - 0
+     - ``slicer``
+   * - slicer resolve time at 0.5 V common mode, rising and falling q (ps)
+     - 17.8, 28.5
+     - 25.1, 41.6
+     - 13.6, 21.0
+     - ``slicer``
+   * - slicer power (uW)
+     - 10.7
+     - 9.7
+     - 12.4
+     - ``slicer``
+   * - demux bit order, q0 oldest (1 when one word lag matches all 24 outputs)
+     - 1
+     - 1
+     - 1
+     - ``demux``
+   * - demux lag of q0 at the ck1 rising edge (bits)
+     - 14
+     - 14
+     - 14
+     - ``demux``
+   * - demux power (uW)
+     - 25.6
+     - 22.8
+     - 30.9
+     - ``demux``
+   * - deskew delay at code 0, rising and falling output (ps)
+     - 258.9, 259.2
+     - 344.7, 345.4
+     - 207.9, 208.1
+     - ``deskew``
+   * - deskew range over 128 codes, rising and falling output (ps)
+     - 219.4, 230.6
+     - 318.6, 344.5
+     - 161.6, 168.8
+     - ``deskew``
+   * - deskew largest step over 128 codes (ps)
+     - 2.29
+     - 3.32
+     - 1.73
+     - ``deskew``
+   * - deskew smallest step over 128 codes (ps)
+     - 1.01
+     - 1.78
+     - 0.40
+     - ``deskew``
+   * - clock pad to ck at deskew codes 0, 64, 127 (ps)
+     - 365.2, 476.2, 585.5
+     - 487.7, 654.8, 819.6
+     - 291.5, 372.8, 453.4
+     - ``deskew``
+   * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
+     - 367.3, 482.3, 597.8
+     - 482.2, 652.6, 820.4
+     - 293.1, 377.1, 461.9
+     - ``deskew``
+   * - data pad to even slicer input (ps)
+     - 13.8
+     - 15.3
+     - 12.3
+     - ``deskew``
 
-The deskew step is measured at 9 codes on the thermometer boundaries, not over all 128 codes. The largest measured
-step is 3.21 ps at ss. The sweep of every code is left to the deskew sign-off bench.
+The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
+through all 128 codes in four transient runs at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers
+and the first clk_div2 behind it. Each code's delay is the mean over the edges that crossed the whole line at that
+code alone, leaving out the first edge of each direction through newly switched loads. The largest step is the
+largest change between neighbouring codes of either output edge, and the range is the smaller of the two edges'
+ranges. Every step is positive. Within each eight codes the steps alternate, because bit 0's load sits on a single
+node and weighs less for the rising output than for the falling one, so a step that switches in bit 1 is the
+largest. The thermometer steps are the smallest at ff (0.56 ps rising, under half the mean step). One further run
+drives both interposer traces and times the receive pads against the slicer clock pins at codes 0, 64 and 127 and
+against the even slicer input, with every replica code at the mid level. At code 0 the clock path leads the data
+path by 351 ps at tt, 472 ps at ss and 279 ps at ff, most of it the line's own insertion delay. Every figure is from
+the bench script run with the corner's sign-off header and two workers, and ``signoff sim signoff/overtia.toml
+deskew --corner tt`` gave the same tt figures.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, with
+``signoff sim signoff/overtia.toml BENCH --corner X --at temp=T --at vdd=V --at cscale=C`` (schematic, no mismatch).
+The frontend and rx_ac benches sweep rscale 0.8, 1.0 and 1.2 at each crossing themselves. The frontend figures are
+judged against the project's own rows for R_in (36 to 54 ohm), the mid-level replica code (24 to 40) and M1's
+current in a zero (at least 1 mA). The wake runs were made on the front end of the replica-bias attempt (design
+failures), which the rx_deskew edge count does not depend on. The offset bench's crossings were run on that front
+end as well and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - benches
+     - figures
+     - result
+   * - ss, 0 C
+     - tx, demux, slicer
+     - 0 wrong bits, order found, 0 wrong decisions
+     - pass
+   * - ss, 0 C
+     - frontend, rx_ac
+     - R_in 47.3 to 49.7 ohm, centre 32.7 to 53.5, M1 in a zero 0.67 mA at rscale 1.2, return loss 15.1 dB
+     - return loss met; centre and M1 in a zero missed
+   * - ss, 0 C
+     - ``deskew``
+     - largest step 2.89 ps, range 284.1 ps
+     - pass
+   * - ss, 0 C
+     - ``wake``
+     - 33 of 34 cycles reach ck, 7 runts
+     - edge count missed
+   * - ff, 105 C, 0.665 V
+     - tx, demux, slicer
+     - 0 wrong bits, order found, 0 wrong decisions
+     - pass
+   * - ff, 105 C, 0.665 V
+     - frontend, rx_ac
+     - R_in 45.2 to 62.5 ohm, centre 30.3 to 46.2, M1 in a zero 3.15 mA, return loss 13.2 dB
+     - return loss met; R_in and centre missed at one rscale
+   * - ff, 105 C, 0.665 V
+     - ``wake``
+     - 34 of 34 cycles, wake 22 word clocks
+     - pass
+   * - tt, ss, ff with rscale and cscale 0.8
+     - tx, demux, slicer
+     - 0 wrong bits, order found, 0 wrong decisions
+     - pass
+   * - tt, ss, ff with rscale and cscale 0.8
+     - ``rx_ac``
+     - return loss 16.5, 12.5 and 11.9 dB or more
+     - pass
+   * - tt, ss, ff with rscale and cscale 0.8
+     - ``wake``
+     - tt and ff 34 of 34 cycles, ss 30 of 32 with 6 runts
+     - edge count missed at ss
+   * - tt, ss, ff with rscale and cscale 1.2
+     - tx, demux, slicer
+     - 0 wrong bits, order found, 0 wrong decisions
+     - pass
+   * - tt, ss, ff with rscale and cscale 1.2
+     - ``rx_ac``
+     - return loss 14.6, 10.9 and 10.5 dB or more
+     - pass
+   * - tt, ss, ff with rscale and cscale 1.2
+     - ``wake``
+     - tt and ff 34 of 34 cycles, wake 19 and 23 word clocks
+     - pass
+
+The deskew bench, at about 20 CPU minutes a run, was run at ss and 0 C only. At ss the frontend rows miss at every
+corner, not only at the crossings, and rx_deskew drops pulses after a clock
+restart at ss in the plain corner too. Both stand in ``signoff/pending``. The slicer held its previous decision at
+ff and 105 C before the SR latch was mended (design failures), and that case is kept as the project's row
+slicer_decisions_ff_range.
 
 Lane results
 ------------
@@ -555,8 +729,11 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.461
 
-At ff the lane transient stops at 1.38 ns with "timestep too small" and no bit is compared. The model bench's delay
-deck at 1% more supply stalls the same way at 3.69 ns. The cause is open and is listed in ``signoff/pending``.
+At ff the lane and delay decks of the sign-off run stopped with "timestep too small", because ngspice restarts the
+BSIM-CMG devices from a failed Newton iterate. The lane deck now runs with a 1 ps maximum step, and a stalled block
+deck is run again with one. Run alone on the same cells (schematic, seed 1), the ff lane compared 139 bits with no
+error on the trained codes 24, 27, 28 and deskew code 49. Its eye was 576.9 mV high and 0.962 UI wide at the
+threshold, and the model's eye differed from it by 7.5%.
 
 Receive capture
 ---------------
@@ -592,6 +769,139 @@ seeds 1 to 10 and both overdrives, from the capture bench in ``signoff run signo
      - rx_retime to rank 1
 
 Before the retiming, the same deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
+
+Slicer offset
+-------------
+
+The offset bench measures the even, odd and clock slicer paths of mismatch seeds 1 to 30. For each seed, DC sweeps
+of the front end with both drivers at mid level give the slicer input against replica code and the small-signal
+gain from the pad, and one ramped transient gives the trip point of each slicer and of rx_clk2cmos. The logic then
+runs its own reference searches in Icarus on those decisions, with the front end's slicer-input noise drawn for
+every sample. The offset is the pad voltage above the mid level at which the slicer trips, before trim at code 32
+and after trim at the code that the search ended on. Figures are the worst over the 30 seeds and the three slicers,
+from ``signoff sim signoff/overtia.toml offset`` at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before trim (mV)
+     - after trim (mV)
+     - codes found, even, odd, clock
+     - searches out of range
+   * - tt
+     - 17.8 (seed 20, odd)
+     - 3.21 (seed 18, odd)
+     - 28 to 34, 25 to 34, 28 to 35
+     - 0
+   * - ss
+     - 24.0 (seed 10, clock)
+     - 3.50 (seed 18, odd)
+     - 33 to 40, 29 to 38, 34 to 40
+     - 0
+   * - ff
+     - 21.8 (seed 20, odd)
+     - 3.65 (seed 7, even)
+     - 27 to 33, 24 to 33, 27 to 33
+     - 0
+
+The search ends on the highest code that still decides 0, so the offset after trim lies between zero and one
+replica step (about 2.6 mV at the pad) until noise moves a decision near the trip point. The ramp rises only. Hand
+runs of the same deck with the ramp falling give seeds 1 and 2 trip points within one ramp step (3.75 mV at the
+slicer input) of the rising ones at tt, ss and ff, so the slicer keeps no memory of its last decision.
+
+Wake
+----
+
+The wake bench (``benches/wake.py``, ``make wake CORNER=ss``) measures the wake sequence on transistors at the
+corner and then replays it with the logic on the link model.
+
+The settling run starts from the operating point of idle. Both drivers are off, bias_gen, the TIAs, the replicas
+and the S2D pairs are in standby, rx_clk2cmos is held, and every replica holds the code at which the even chain
+balances at mid level. stby then falls, and half a word clock later, when the gearbox passes oe on, both drivers turn
+on sending zeros. The front end has settled when every TIA, replica and S2D output, nb and pb stays within 1 mV of
+its final value, and the rx_clk2cmos amplifier within 10 mV. The final values are compared with an operating point of
+the trained state (drivers on and low, no standby), and the spine must not move while hold is asserted.
+
+The clock run feeds the clock serializer from a bench source standing in for the gearbox's run bit, through the
+clock driver, the interposer and the clock lane into one lane's clocking (clk_buf, rx_deskew at code 127, clk_split
+and three clk_div2, loaded by the slicers, rx_retime and the demux clock inputs). Run is raised for 0.5 ns and
+lowered for 0.5 ns eight times. Each restart lands 15.6 ps later in the 8 GHz period than the one before, and each
+stop half a step after its restart, so 16 phases straddle the falling ck4 edge that closes the 4 GHz rank's latches.
+For every burst the bench counts the 8 GHz cycles leaving the serializer and the ck cycles in the lane, checks that
+each divider makes one transition for each rising edge of its clock, and looks for pulses shorter than 30% of the
+period at the serializer output, the pad and ck. Code 127 is used because the first edge after a stop comes latest
+there.
+
+In the replay the logic trains the group on the model, sends user words, enters idle at a word boundary, stays idle
+for 64 word clocks and wakes with Settle set to the measured settling rounded up to word clocks. The model decides at
+random for the measured settling time after standby ends. Each receive word is compared with the transmit word due at
+its place in the stream, so a lost or repeated word counts as an error even when its content is right. The wake time
+runs from the word clock on which the sequencer sees Sleep cleared to the first receive word that equals its transmit
+word, and every entry into training step 1 between idle and that word counts as a retraining. The replay runs on the
+logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
+model of a corner costs about 16 CPU minutes of block simulations.
+
+The figures below are from ``signoff sim signoff/overtia.toml wake`` on the working tree with the replica-bias
+loop in bias_gen (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
+counts come from the logic on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - settling from standby (ns), slowest node
+     - 4.05, clock replica
+     - 7.62, clock replica
+     - 3.60, clock replica
+     -
+   * - Settle written for the replay (word clocks)
+     - 5
+     - 8
+     - 4
+     -
+   * - receive supply current in standby and active (mA)
+     - 4.11, 23.39
+     - 3.61, 20.37
+     - 5.38, 30.98
+     -
+   * - clock cycles sent and received over 16 phases
+     - 34, 34
+     - 32, 23
+     - 34, 34
+     - equal
+   * - first edge after a restart late by (ps)
+     - 21.8
+     - cycles lost
+     - 12.5
+     -
+   * - wake to first error-free word (word clocks)
+     - 19
+     - 22
+     - 18
+     - 32
+   * - trainings between idle and that word
+     - 0
+     - 0
+     - 0
+     - 0
+   * - TIA and replicas at that word against the trained state (mV)
+     - 0.02
+     - 0.22
+     - 0.00
+     -
+
+At ss rx_deskew loses cycles after every restart. With bursts of 16 cycles the spine carries all 16 but the line
+passes 14 at code 127 and 15 at code 64, so the first pulses after a rest never reach the dividers, and after a wake
+the receive words would shift. The model replay does not see this, because its clock lane counts every cycle sent.
+The row stands open in ``signoff/pending``.
+
+The bench took 728 CPU s at tt, 376 at ss and 701 at ff on a loaded machine. A settling run that stalls at its 20 ps
+step is rerun at 1 ps, which took most of the tt and ff figures.
 
 Link budget
 -----------

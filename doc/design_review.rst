@@ -29,21 +29,22 @@ Findings on the plan
        87 ohm. In standby the load raises M1 current instead of cutting it.
      - serious
      - PMOS current-source load mirrored from bias_gen through pb. stby cuts the load and the active bias together.
-     - Return loss at every corner and rscale is pending with the rx_ac bench. Standby current is pending with the
-       wake bench.
+     - return_loss from the rx_ac bench at every corner and rscale 0.8, 1.0 and 1.2. The wake bench prints the
+       receive supply current in standby and active.
    * - DR-3
      - The return-loss budget used 200 fF, but the pad load follows cscale. At ss, 60 ohm and 230 fF give 10.09 dB.
      - serious
      - R_in centred near 45 ohm (36 to 54 over the spread), C_in at most 45 fF with the active-bias drain.
-     - ``benches/frontend.sp`` prints R_in, C_in and return loss at one rscale. The return_loss row is pending with
-       the rx_ac bench.
+     - The frontend bench prints R_in at every corner and rscale (row frontend_r_in, open at ss and ff), and the rx_ac
+       bench gives return_loss (10.9 dB or more).
    * - DR-4
      - After a code change the pipeline still holds about 5 words taken at the old code, so a 64-sample decision is
        mostly stale and a search ends about 27 mV off.
      - serious
      - 8 words are discarded after every code change, bias-on and clock start. The model carries the real latency.
      - Logic bench case ``test_trip_between_codes``: every slicer of the group with its trip point at 39.5 ends on
-       39 or 40 (with one discarded word it ends on 48). The offset bench is pending.
+       39 or 40 (with one discarded word it ends on 48). The offset bench runs the same search on measured trip
+       points of 30 seeds and ends within 3.7 mV of the trip at the pad at tt, ss and ff.
    * - DR-5
      - A 6-step binary search always ends on time, so an unreachable offset ends at code 63 unflagged. A sweep with
        no error-free code centres on an empty run.
@@ -56,7 +57,7 @@ Findings on the plan
      - serious
      - rx_deskew sized for at least 127 ps at ff (two UI plus two steps, see R2-4 below), step at most 4 ps at ss.
        The sweep accepts only a run with errors at both ends.
-     - ``benches/deskew.sp`` prints delays against code, and the deskew rows are pending. The logic bench case
+     - ``benches/deskew.py`` prints the delay at every code, the largest step and the range. The logic bench case
        ``test_phase_sweep`` spreads the lanes' skews over 1 UI and checks each lane's code against the centre of the
        model's widest error-free run.
    * - DR-7
@@ -84,12 +85,14 @@ Findings on the plan
        shift every word by 2 bits.
      - moderate
      - The clock lane is a copy of the last two serialiser ranks, fed with a run or stop pattern.
-     - ``netlist/clock_serializer.sp`` in the lane. The stepped stop and restart is pending with the wake bench.
+     - ``netlist/clock_serializer.sp`` in the lane. The wake bench stops and restarts the clock lane at 16 phases
+       and counts cycles to the receive dividers (row wake_clock_edges, open at ss).
    * - DR-11
      - In idle the clock driver drove low into a TIA at standby bias, and wake started from an unmeasured state.
      - moderate
      - Every driver has oe, rx_clk2cmos holds its output low in standby, and wake settles with the clock low.
-     - Pending with the wake bench.
+     - The wake bench settles the front end from that state and replays wake with the measured settling (rows wake
+       and wake_retrains).
    * - DR-12
      - The driver lines sat below their own floor, so the energy was about 0.81 pJ/bit, not 0.62.
      - moderate
@@ -116,8 +119,8 @@ Second reading of the plan
      - rx_clk2cmos has a hold input, asserted before the drivers turn off and released only after they drive low
        and the receiver has settled. Wake is judged against known, aligned words.
      - The hold port is in the cell. The logic bench case ``test_idle_and_wake`` checks the order of hold, drivers
-       and standby and judges wake on known, aligned words. The stop and restart on transistors is pending with the
-       wake bench.
+       and standby and judges wake on known, aligned words. The wake bench checks that the spine stays low through
+       standby and wake while hold is asserted.
    * - R2-2
      - Two lanes that settle one UI apart deliver words one word clock apart, and each lane's own checks pass.
      - serious
@@ -134,7 +137,7 @@ Second reading of the plan
        errors at both ends.
      - serious
      - rx_deskew range at least 127 ps at ff (two UI plus two steps).
-     - ``benches/deskew.sp`` prints the range. The logic bench case ``test_phase_sweep`` sweeps the starting phase
+     - ``benches/deskew.py`` prints the range. The logic bench case ``test_phase_sweep`` sweeps the starting phase
        over 1 UI.
    * - R2-5
      - The last words before idle stay in the demux, word register and FIFO when the clock stops, and reappear or
@@ -143,7 +146,7 @@ Second reading of the plan
      - After the last data word, filler marked not valid is sent with the clock running until the pipeline is
        empty, then the clock stops at a word boundary.
      - Logic bench case ``test_idle_and_wake``: every accepted word is delivered once and in order across idle. The
-       wake bench is pending.
+       wake bench compares every receive word with the transmit word due at its place.
 
 Review of the first lane
 ------------------------
@@ -182,15 +185,21 @@ DR-13 to DR-23 are the findings.
      - The front end's output is set only through R_F, so R_in is 66 ohm at ss and the mid-level replica code runs
        from 33 to 63, which spends the trim range before mismatch.
      - serious
-     - A DC point that holds over corner and rscale, open loop or as a held code. The register map and the
-       training sequence keep a field and a step for such a code.
-     - Open in ``signoff/pending`` (return_loss, offset).
+     - A DC point that holds over corner and rscale, open loop or as a held code. Open: a replica-bias loop in
+       bias_gen that set the gate shift of every TIA and replica centred the replica code (29.2 to 37.4) but lost
+       the forwarded clock at ss and left M1 near cut-off in a zero, so it was not kept (design failures, attempt 1).
+       The register map and the training sequence keep an unused field and step for a held code.
+     - Rows frontend_centre and frontend_r_in of the frontend bench at every corner and rscale (open in
+       ``signoff/pending``), return_loss from the rx_ac bench, and the offset bench over 30 seeds at every corner.
    * - DR-16
      - The ff lane transient stops at 1.38 ns, and the eye measurement refused an eye open over most of the UI.
      - serious
-     - The eye measurement folds over two UI and places the inner eye mid-slot, so a wide eye is measured. The ff
-       stall is open.
-     - ``tests/test_eye.py`` (wide-open eye). prbs_bits and prbs_errors at ff are open in ``signoff/pending``.
+     - The eye measurement folds over two UI and places the inner eye mid-slot, so a wide eye is measured. The
+       stall came from ngspice restarting the OSDI devices from a failed Newton iterate after a failed 2 ps step, so
+       every transient on the fast process takes a 1 ps maximum step, and a stalled deck elsewhere is rerun with
+       one.
+     - ``tests/test_eye.py`` (wide-open eye, sampled near either edge), ``tests/test_spice.py`` (retry), and
+       prbs_bits and prbs_errors at ff.
    * - DR-17
      - The clock path is 470 ps longer than the data path at tt, and no budget counted its drift after training.
      - moderate
@@ -206,8 +215,9 @@ DR-13 to DR-23 are the findings.
    * - DR-19
      - A continuous DC loop slow enough not to follow data cannot settle within any deck or within the wake budget.
      - fatal
-     - No continuous loop is used.
-     - Open with DR-15 in ``signoff/pending``.
+     - No continuous loop is used. The front end keeps the open-loop operating point of its own cells.
+     - The frontend and rx_ac benches at every corner and rscale; the wake bench's settling from standby; the lane
+       and model benches at every corner.
    * - DR-20
      - A retiming latch transparent while ck is low closes on the edge that launches the next even decision.
      - serious
@@ -224,11 +234,14 @@ DR-13 to DR-23 are the findings.
      - In idle no line current flows, so a continuous loop would drift and need about 170 word clocks after wake.
      - serious
      - A held code survives idle with the others.
-     - Open with the wake bench in ``signoff/pending``.
+     - The wake bench prints the TIA and replica outputs at the first compared word against the trained state.
    * - DR-23
      - A 128-code deskew sweep through the whole clock lane, the model repeating it and a capture run on lane decks
        would take CI to about 93 minutes.
      - serious
      - The model measures its own few deskew codes, the capture bench drives the slicers from bench sources, and
-       offset is to come from measured trip points.
-     - CI wall time in the README.
+       the offset bench runs the logic's search on measured trip points (DC sweeps and one ramp a seed, 400 to 545
+       CPU s a corner for 30 seeds on a loaded machine). The deskew bench steps rx_deskew alone through all 128
+       codes in four transients and anchors the whole clock path at codes 0, 64 and 127 (about 1,200 CPU s a
+       corner, over its 360 s budget).
+     - The offset and deskew benches at every corner; CI wall time in the README.

@@ -25,7 +25,21 @@ Transmitter
 
 Measure thresholds from other measures
    ``benches/tx.sp`` aborted with "Cannot compute substitute", because a trig or targ ``val=`` cannot use an earlier
-   measure's result. Edge rates are measured between the fixed levels 0.28 V and 0.42 V.
+   measure's result. The deck measures in a ``.control`` section, where ``$&`` substitution carries the measured
+   levels, so the edges are taken between 20 and 80% of each corner's own swing.
+
+Block decks too slow for CI
+   As signoff decks, ``benches/tx.sp`` took 231 CPU s at tt with a 0.25 ps maximum step and ``benches/demux.sp``
+   160 CPU s over 8.6 ns, against 1 CPU minute a corner. About 490 BSIM-CMG devices cost 4.6 ms a Newton iteration
+   in the demux deck. The transmitter deck runs at a 2 ps maximum step (edges within 0.2 ps of a 0.5 ps step at
+   ss), and the demux deck checks three words instead of six, so both take 35 to 52 CPU s a corner on a loaded
+   machine.
+
+Pad check passed a silent pad
+   With the pad held still, the transmitter deck's bit check printed ``pad_bit_errors = 0``, because the failed
+   first-edge measure left its sample times unset and the loop compared nothing. A failed measure keeps the value
+   set before it, so the deck sets the first edge to 0 beforehand and counts all 32 bits wrong when it stays there.
+   The demux deck treats missing ck1 edges the same way.
 
 Receiver front end
 ------------------
@@ -57,17 +71,40 @@ Reference current hardly set by its resistor
    With a strong-inversion core, channel-length modulation and not Rs set the loop (7% for a 40% change of Rs).
    The core is a low-density slvt pair (8 and 32 fins) with 2 kohm.
 
-R_in out of range at ss (open)
-   R_in is 66 ohm at ss against 36 to 54 ohm, and 69 ohm at ff with rscale 1.2. The mid-level pad voltage misses
-   vdd/2 by an amount that changes with corner and rscale, and the resulting line current through R_F moves the
-   TIA output about 2.5 times as far, out of the window where both M1 and the PMOS load saturate. No fix yet. A slow
-   servo on the active-bias current that holds the output level is the first candidate. Return loss at 8 GHz is
-   still 10.9 dB at ss in ``benches/frontend.sp``.
+R_in out of range at ss and ff (open)
+   R_in is 62.8 to 66.5 ohm at ss over rscale 0.8 to 1.2 and 68.6 ohm at ff with rscale 1.2, against 36 to 54 ohm
+   (``signoff sim signoff/overtia.toml frontend``, schematic). Part of it is the mid-level line current below, and
+   part is M1's gm/I, which falls with temperature at nearly the same current (3.5 /V at ss, 6.5 /V at ff, 20 uA a
+   fin): with the line current removed in the attempt below, R_in was still 54 to 62 ohm at ss and 32 to 35 ohm at
+   ff, while ss at 0 C gave 45 to 48 ohm and ff at 105 C and 0.665 V 42 to 46 ohm. The bias current would have to
+   rise with temperature, and nb does not, because the nb output mirror of bias_gen leaves saturation at ss. Return
+   loss is 10.9 dB or more at every corner and rscale (``benches/rx_ac.sp``).
 
 Replica trim centre moves with corner (open)
-   The code that matches the TIA at mid is 33 at tt, 47 at ss and 30 at ff, and 63 at ss with rscale 0.8, so the
-   trim range is used up before mismatch. The cause is the same as above, because the replica carries no line
-   current. The servo would fix both, or the trim range must widen.
+   The code that matches the TIA at mid runs from 25.6 to 42.8 at tt, 46.9 to beyond 63 at ss and 17.4 to 29.7 at
+   ff over rscale 0.8 to 1.2 (``frontend`` bench, schematic), against 24 to 40. The TIA input rests at a level of its
+   own, so a line current flows at mid and moves the output through R_F, while the replica carries none.
+
+Replica-bias loop for the DC point (attempt 1, not kept)
+   bias_gen held a fortieth of the TIA with its input at vdd/2 and an amplifier that moved the gate-shift current of
+   every TIA and replica (pb) until the copy's output sat at its input plus a lift. Each cell mirrored its load from
+   nb, and the sink returned twice the shift current, so the output rested R_F times the shift current above the
+   pad. The centre was 29.2 to 37.4 at tt, ss and ff with rscale 0.8, 1.0 and 1.2, the pad rested within 1 mV of
+   vdd/2, and return loss was 12.2 dB or more. It was not kept, for three reasons. The ss model bench stopped in its
+   delay deck at deskew code 80 with no clock edge, because ck at the slicer was high for only 33 to 37% of the
+   period (38 to 42% with the kept cells), and rx_deskew drops narrow pulses at ss (Deskew swallows pulses after a
+   restart). A tt lane run on these cells gave no result. With the pad centred, the line current of a zero through
+   R_F lifted the output to within 60 mV of vdd at rscale 1.2, and M1 kept only 0.28 mA in a zero at ff and
+   0.68 mA at tt (1.6 mA or more with the kept cells). Within the attempt, a one-stage amplifier on the copy's input
+   left 13 mV at ss with rscale 0.8, a second stage added 6 to 12 mV of offset that moved with corner, a sink
+   15 to 25% above the shift current put the TIA input 3 to 11 mV below the copy, R_g of 200 ohm needed 1.2 mA of
+   shift at ss with rscale 0.8, and a load leg on pb ran away to 17 to 24 mA. The cells are to come back with a
+   deskew line that passes narrow pulses and a load that keeps M1 on in a zero.
+
+Return-loss sweep stopped short of 8 GHz
+   The first ``benches/rx_ac.sp`` swept 40 points a decade from 10 MHz, and ngspice's last point was 7.55 GHz,
+   so the worst case at 8 GHz was missed and ss with rscale 1.2 read 11.25 dB instead of 10.89 dB. A known-answer
+   test (50 ohm beside the 150 fF pad) found it. The sweep is linear in 10 MHz steps and ends at 8 GHz.
 
 Replica step short of 3 mV
    One lvt fin gave 2.0 mV a code, pad-referred. The code legs use slvt fins, which give 2.6 to 2.8 mV.
@@ -94,8 +131,65 @@ Deskew gate-capacitance loads
 
 Deskew operating point
    Decks holding rx_deskew failed their operating point ("timestep too small"), because the switched capacitors
-   float while their switch is off. Every such deck carries ``.option rshunt=1e9``. A DC path in the cell would
-   remove the need.
+   float while their switch is off. Every such deck carried ``.option rshunt=1e9``. Each load now has a 1-fin PMOS
+   to vdd gated like its switch, which holds it at vdd while it is off. At tt the 9-code delay deck then gave the same
+   figures with and without the shunt (code 0 258.3 ps, range 219.4 ps, against 258.2 ps and 215.9 ps before).
+
+Deskew sweep read edges in flight
+   A sweep that stepped the code every few periods read the code-0 delay (344.7 ps at ss) for three edges after
+   the step from code 7 to 8. The edges then in flight had passed the new thermometer loads before the step and
+   reached the binary loads at the end of the line after it. The deskew bench flushes the line after every
+   thermometer change and counts only edges that entered one period after it.
+
+Deskew first edge through a new load
+   The first falling edge through a thermometer group just switched in was 1.6 ps late at tt, and the first rising
+   edge after bit 2 was switched in was 0.9 ps late, because the holder leaves an off load at vdd, above the level
+   that the NMOS switch reaches while the clock runs. The deskew bench counts only the second and later edges of each
+   direction after a change. Training discards words after every code change, so the lane does not see it. From
+   rest the first falling edges at ss still moved by 2 ps over three periods, which made one step at the start of a
+   run read 3.7 ps, so the first code of every run waits four periods.
+
+Deskew swallows pulses after a restart (open)
+   At ss and code 127 the line dropped the first two clock pulses after every rest in the wake bench, so the receive
+   dividers would count two cycles fewer than were sent. A running load swings between 0 and about vdd minus the
+   NMOS switch's threshold, but at rest the loads on the nodes that sit high charge to the full vdd, so the first edge
+   that pulls those nodes low is slowed at each of them and the first pulses shrink to nothing along the line. A
+   transmission-gate switch, whose load swings rail to rail while running as well, would remove the difference. It
+   changes every unit weight and trained code and was not characterised in this round.
+
+   A transmission-gate version was tried in a copy of the tree and not taken. A pmos_slvt was placed beside every
+   switch (2 fins on the thermometer loads, 1 on the binary ones), with 18 minimum inverters for the complement
+   lines and the holders kept. In a deck of rx_deskew alone (ss, code 127, schematic, bursts of 12 cycles 1 ns
+   apart), the first pulse after a rest left the line 67.3 ps high against 72.4 ps for the running ones. Today's line
+   gives 45.3 against 88.4 ps, so the rest level now matches the running one. With the loads unchanged the line was
+   about 35% heavier, 130 ps slower at code 127, and the deskew bench at ss failed because no edge crossed the line
+   at code 104 within its window. With the loads cut to 0.17 fF and 0.045 fF it was 70 ps slower than today's line
+   and passed every pulse of a clock 47 ps high, where today's line dropped the first pulse of each burst. Neither
+   line passed a clock 39 ps high. The deskew bench at ss failed with the reduced loads too, at code 120, so the
+   line is still too slow for the bench's window there. The wake bench at ss failed with this cell (28 cycles sent,
+   2 received), but not because of the line. Its edge deck's operating point put the replica bias pb at 0.57 V,
+   still drifting to 0.50 V at 7 ns against 0.384 V with today's cell, so the clock reached the line only 41 ps high
+   and the first pulses after a restart were 9 to 13 ps wide. Before the switch can land, the wake deck must start
+   from a settled bias, and the line must be sized for the clock's real duty cycle and for the deskew bench's
+   window at ss. Step and range at tt and ff were not measured.
+
+Deskew bench over its CPU budget
+   The deskew bench costs 1,120 to 1,230 CPU s a corner (tt, ss, ff, on a shared machine) against a budget of
+   360 CPU s. rx_deskew with its buffer and loads costs about 20 CPU s a simulated nanosecond at the 1 ps step that
+   the delays need (a 2.5 ps step moved the code-0 delay by 6 ps), and every code needs an edge that crosses the
+   whole line at that code alone, about 51 ns for the 128 codes. Changes of the binary bits are timed in 2.5 periods, because their loads sit on the last four
+   stages, and only the 16 thermometer changes wait for the line to empty. No further cut was found.
+
+Shorter deskew line (open)
+   rx_deskew's insertion delay (259 ps at code 0, tt) is most of the clock path's lead over data (351 ps at tt and
+   472 ps at ss from the pads, deskew bench), and the drift of that lead after training is a timing-budget term.
+   The range at ff is 162 ps against the 103 ps that a whole eye needs, so the unit load could be a quarter smaller.
+   A line of 48 stages with its 15 thermometer groups on three nodes each would then carry two of today's unit loads
+   a node, the limit set by the 32-stage failure above, and would save about 60 ps at tt and 85 ps at ss, which by
+   scaling would leave about 120 ps of range at ff and a largest step near 2.5 ps at ss. If the drift scales with
+   the lead, that is about 3 ps of the 17.3 ps drift term at ss. These figures are scaled from the 64-stage line and
+   not simulated, and the change would move every trained code, the model and the lane results, so it was not made in
+   this round.
 
 Deskew first edges after a stop
    The first edge after a stop is up to 31 ps late at code 127 (tt), because resting capacitors charge to vdd
@@ -109,6 +203,18 @@ Clock converter duty cycle
 Slicer too slow at ss
    The StrongARM took 55 ps at ss with a 0.55 V common mode. The tail and input pair were doubled to 8 fins, and
    it resolves in 46 ps.
+
+Slicer held its decision on the fast process
+   In ``benches/slicer.sp`` (20 mV at a 0.5 V common mode) q never toggled at ff and 105 C, at 0.665 V and at
+   0.735 V, and 2 of 7 decisions were wrong at ff, 0 C and 0.665 V. The plain corners and every tt and ss crossing
+   of temperature and supply decided right. With 25 mV, or with the common mode at 0.45 V, the ff cases decided
+   right too, so the slicer held its previous decision against about 20 to 25 mV there. For a positive input xa fell
+   faster than xb, yet outb still won. The SR latch loaded outa and outb unequally by its state, because outa's
+   pulldown sat on top of a stack whose lower device was on, while outb's sat over an off device. A larger tail
+   current leaves the input pair less time before regeneration, so the state-dependent load won. The outa and outb
+   devices now sit at the bottom of their stacks, with their sources on vss. The slicer then decides 20 mV right on
+   tt, ss and ff at every pairing of 0 and 105 C with 0.665 and 0.735 V, decides 5 mV right at those ff points, at
+   tt, ss and ss at 0 C, and at tt with a 0.567 or 0.6 V common mode, and resolves 1.4 to 4.4 ps sooner.
 
 Lane
 ----
@@ -124,9 +230,10 @@ Receive dividers released while the clock starts
    partly formed forwarded clock pulses drove the clk_div2 latches near metastability. rb is released at 1.1 ns,
    after the forwarded clock runs cleanly.
 
-Lane transient aborts at ff (open)
+Lane transient aborts at ff
    At ff the lane transient stops at 1.38 ns with "timestep too small, trouble with node rb_rx", 280 ps after the
    receive dividers leave reset. Driving rb_rx with no source resistance made the operating point fail instead.
+   The cause lies in the solver, not in the reset (see Stalls at ff below).
 
 Deskew code step settles slowly
    After a code step the sampling clock edge settles in about three periods at tt and still creeps about 1 ps a
@@ -148,14 +255,13 @@ Gear integration tried for the ff stall
    With ``method=gear`` in every lane deck, the ff lane deck passed the 1.38 ns stall in a shortened run, but the tt
    lane deck then failed its operating point ("initial timepoint, trouble with node rb_rx"). Releasing rb_rx at
    0.85 ns or with a 60 ps edge left the ff stall at 1.38 ns, now named on node ck8, so the release time is not its
-   cause. Trapezoidal integration is kept, and ff stays open.
+   cause. Trapezoidal integration is kept (Stalls at ff).
 
 Looser tolerance tried for the ff stall
    A shortened ff lane deck at ``reltol=2e-3`` ran past 1.38 ns, and so did ``trtol=1`` and a 1 ps maximum step,
    while ``abstol=1e-10`` with ``vntol=1e-5`` and ``xmu=0.4`` stalled at 1.38 ns and 1.07 ns. With
    ``reltol=2e-3`` in every deck of the lane bench, the ff delay deck stalled instead, at 0.46 ns on node stby.
-   The stall moves with the step sequence, which points at a discontinuity in a device's evaluation rather than at
-   the reset timing.
+   The stall moves with the step sequence, so the reset timing is not its cause (Stalls at ff).
 
 Clock delay measurement depends on the solver tolerance
    With ``reltol=2e-3`` in every deck, the ss clock delay measured by the delay deck came out at 646 ps instead of
@@ -164,12 +270,38 @@ Clock delay measurement depends on the solver tolerance
    cause. The delay deck keeps the default tolerance, and the sensitivity stays open for the deskew bench and the
    model, which must place the sampling point from these delays.
 
-Lane deck alone at a looser tolerance (open)
+Lane deck alone at a looser tolerance
    With ``reltol=2e-3`` in the lane deck only, the ff lane ran to the end and compared 140 PRBS7 bits with no error
    (codes 19, 22, 28, deskew 72), and tt gave the same figures as at the default. The bench still failed at ff,
    because the eye measurement found no bit start whose folded eye is closed at the slot boundary. The ff eye is
-   open over nearly the whole UI, so no phase of the 64-point grid falls inside a crossing. The eye measurement must
-   accept an eye whose boundary phases are open, or fold on a finer grid, before this tolerance can be taken.
+   open over nearly the whole UI, so no phase of the 64-point grid falls inside a crossing. The eye is now folded
+   over two UI (Wide eyes refused by the fold), and the looser tolerance was not taken (Stalls at ff).
+
+Stalls at ff
+   With ``set ngdebug`` the node named in a "timestep too small" stop is reported as nan, and after the stop every
+   device of the deck reads nan. The named node is only the first node in the deck that no source holds (stby in
+   the delay decks, rb_rx, ck8 or ck8b in the lane deck), which is why it changed with every edit. ngspice
+   evaluates the OSDI BSIM-CMG devices at the last Newton iterate and has no predictor for them, so after one
+   failed step every retry starts from the failed iterate. Once that iterate holds a nan, no smaller step
+   recovers, and the step falls to 2.5e-24 s. In the ff delay deck the failed step was a 2 ps step taken just as
+   the odd slicer began to regenerate (its tail fell 0.2 V in 1.6 ps at 3.69 ns). Devices are fastest and
+   capacitors smallest at ff, so that corner fails first. At the last accepted point every node lay within -0.08 V
+   and vdd plus 0.1 V. ``itl4=100`` stopped at the same time point, while a 1 ps maximum step ran through it, as
+   it ran through the 1.38 ns lane stall before. On the signed-off cells the ff lane deck at a 2 ps step ran past
+   1.38 ns and stopped at 6.13 ns instead (codes 19, 22, 28, deskew 72). A stalled block deck is now run again with
+   a 1 ps maximum step, then with gear integration as well, and the bench prints each retry, so decks that never
+   stall keep their step sequence. On the fast process every transient of every bench now takes the 1 ps maximum
+   step from the start, and tt and ss keep 2 ps, so the delay decks and the lane deck of a corner share one step
+   sequence. With a 1 ps step, the ff
+   model bench ran to the end with delay_high, delay_low and drift_temp rerun (1,176 CPU s of block simulations),
+   and the ff lane on the trained codes (24, 27, 28, deskew 49) compared 139 bits with no error. At tt the lane on
+   the signed-off codes gave 140 bits with no error and a 598.5 mV, 0.917 UI eye, against 598.8 mV and 0.918 UI
+   at a 2 ps step, but cost 1,428 CPU s instead of about 870. At ss it gave 138 bits with no error and a
+   518.4 mV, 0.779 UI eye (519.4 mV and 0.779 UI before). The sampling point moved by 2 to 3 ps at both corners,
+   because ck arrives 3.3 ps earlier at tt with the 1 ps step, and 4.2 ps earlier with a 0.5 ps step, while the
+   clock pad edges move by 0.4 ps at most. The 2 ps step therefore leaves about 4 ps of integration error in the
+   receive clock path at tt and ss. A 1 ps step everywhere would cost the lane about 1.6 times the CPU, which CI
+   cannot carry beside the other benches (open in ``signoff/pending``, lane-step).
 
 Receive capture
 ---------------
@@ -303,20 +435,20 @@ Clock skipping edges after the lone step at ss
 Delay decks stalled at ff
    Both long delay decks stopped at ff with "Timestep too small" 0.54 ns into the run, while the drift decks
    (the same circuit at 10 C and at 1% more supply) ran. The same deck ran with gear integration (190 CPU s)
-   and with a 1 ps step. A transient that stalls is now run once more with gear integration, and the bench
-   prints how many decks needed it.
+   and with a 1 ps step. A transient that stalls was then run once more with gear integration, and the bench
+   printed how many decks needed it. The retry now limits the step first (Stalls at ff).
 
 Clock comparator beyond the slicer ramp at ff
    The rx_clk2cmos output did not rise on the plus or minus 40 mV ramp at ff, because its seed-1 trip point
    there is 41.5 mV. Its ramp spans plus or minus 100 mV, which costs no resolution because it decides
    continuously.
 
-Drift deck stalled at ff (open)
+Drift deck stalled at ff
    In ``signoff sim signoff/overtia.toml model --corner ff`` the delay deck at 1% more supply (delay_high) stopped
    at 3.69 ns with "Timestep too small, trouble with node stby", with trapezoidal and with gear integration. Three
    more runs of the same deck stopped at the same time point: KLU with gear integration, 10 fF on stby, and stby
    driven through 1 ohm instead of 1 kohm. KLU with trapezoidal integration stopped earlier, at 0.54 ns. The node
-   named is not the cause, and the stall belongs with the ff lane stall above. The ff budget rows stay open.
+   named is not the cause, and the stall belongs with the ff lane stall (Stalls at ff).
 
 Planted circuit fault for the voltage budget (open)
    A planted circuit slip must drive budget_voltage below 0 with the model bench running to the end. Four were
@@ -329,3 +461,33 @@ Planted circuit fault for the voltage budget (open)
    share tx_driver, rx_tia, rx_replica and rx_s2d, so a slip in them moves the clock search as well, and a crash is no
    catch. The fault stays open in ``signoff/pending``. The even slicer's dependence on common mode is a finding of
    its own: at tt its trip point holds near +4 mV at 0.552 V but it decides 1 from -39 to +34 mV at 0.595 V.
+
+Wake bench
+----------
+
+Clock restart deck stalled at a longer step
+   The clock lane's stop and restart deck costs about 27 CPU s a simulated nanosecond at tt with 2 ps steps. With a
+   maximum step of 10, 5, 4 or 3 ps it stopped with "timestep too small" between 0.44 and 2.33 ns, on ck8, deskew6,
+   rb_rx or vdd, with trapezoidal and gear integration alike. The deck keeps 2 ps steps, and its bursts were cut to
+   one 2 GHz cycle of run and one of stop, so eight bursts cost about 200 CPU s at tt.
+
+Received cycles counted in the wrong burst
+   The first edge count gave 2, 4, 4 and 5 cycles received for bursts of 4, because the path from the clock
+   serializer to ck (about 0.7 ns at code 127 at tt) is longer than the gap between bursts. The received bursts are
+   now counted in the send windows moved by the delay of the first edge less two periods, and the run ends 1.2 ns
+   after the last stop so that the last burst reaches the dividers.
+
+Settling run stalled at a longer step
+   The settling deck ran at tt with a 20 ps maximum step (21 CPU s, 9 ps off the 2 ps result), but stalled at ss and
+   ff at 20 ps and at 5 ps, and at tt as well once bias_gen carried the replica-bias loop. Each stall was rerun at
+   1 ps, which took about 5 CPU minutes for 34 ns, while the same ss deck ran at 20 ps an hour later (17 CPU s). The
+   deck keeps 20 ps with the retry at 1 ps and ends 16 ns after the wake, and a first compared word later than that
+   is read from the settled end of the run.
+
+Deskew line drops the first cycles after a restart at ss (open)
+   At ss the wake bench counted 16 of 32 cycles at ck. A deck with two bursts of 16 cycles showed all 16 on the spine
+   and at the line input, but 14 at rx_deskew's output at code 127 and 15 at code 64. The first edges that arrive
+   come 110 to 115 ps apart instead of 125, which points at the first pulses after a rest being delayed until they
+   vanish in the loaded line. After a wake the receive dividers would count fewer cycles than were sent, and the
+   receive words would shift. The same deck with the earlier rx_deskew, whose off loads floated, passed no edge at all at code 127. tt
+   and ff pass. The row wake_clock_edges stays open.

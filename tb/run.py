@@ -176,6 +176,20 @@ def latency(arguments):
     return 0
 
 
+def wake(arguments):
+    parameters = Path(arguments.parameters).resolve()
+    if not parameters.is_file():
+        raise RunError(f"model parameters not found: {parameters}")
+    environment = {"OVERTIA_PARAMETERS": str(parameters), "OVERTIA_SEED": str(arguments.seed),
+                   "OVERTIA_SETTLE_WORDS": str(arguments.settle_words)}
+    case_folder = task(arguments, "replay_wake", environment)
+    path = case_folder / "replay_wake.figures.json"
+    if not path.is_file():
+        raise RunError(f"the wake replay wrote no record, see {case_folder / 'run.log'}")
+    print(f"record: {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench of overtia_group on the link model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -187,9 +201,13 @@ def main(argv=None):
     run_train.add_argument("--out", required=True)
     run_latency = commands.add_parser("latency", help="word clocks from transmit to receive word register")
     run_latency.add_argument("--parameters", required=True)
+    run_wake = commands.add_parser("wake", help="train, idle, wake, and record the words and the sequencer steps")
+    run_wake.add_argument("--parameters", required=True)
+    run_wake.add_argument("--settle-words", type=int, required=True)
+    run_wake.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
     try:
-        return {"cases": cases, "train": train, "latency": latency}[arguments.command](arguments)
+        return {"cases": cases, "train": train, "latency": latency, "wake": wake}[arguments.command](arguments)
     except RunError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

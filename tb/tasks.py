@@ -2,13 +2,20 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from harness import LANES, WORD_PS, Bench, BenchError, case_parameters, write_figures
+from harness import LANES, STEPS, WORD_PS, Bench, BenchError, case_parameters, value_of, write_figures
 from cases import TRAINING_WORDS, user_words
 from overtia.lanes import CYCLE_BITS, Group
 
 LATENCY_WORDS = 48
+IDLE_WORDS = 64
+WAKE_WORDS = 160
+DATA_WORDS = 64
+STEP_CODES = {name: code for code, name in STEPS.items()}
+STEP_IDLE = STEP_CODES["idle"]
+WATCHED = ("sleep", "step", "stby_o", "hold_o", "clock_run_o", "tx_oe_o")
 
 
 async def trained(dut, seed):
@@ -75,3 +82,49 @@ async def measure_latency(dut):
             worst = words if worst is None else max(worst, words)
         lanes.append(worst)
     write_figures("measure_latency", {"latency_words": max(lanes), "lanes": lanes})
+
+
+async def watch(dut, top, trace):
+    # the sequencer's view at every word clock, kept when it changes
+    last = None
+    while True:
+        await RisingEdge(dut.clk_i)
+        values = tuple(value_of(getattr(top, name), name) for name in WATCHED)
+        if values != last:
+            trace.append((bench_time(), *values))
+            last = values
+
+
+def bench_time():
+    return int(round(get_sim_time("ps")))
+
+
+@cocotb.test()
+async def replay_wake(dut):
+    group = Group(case_parameters(), int(os.environ.get("OVERTIA_SEED", "1")))
+    bench = Bench(dut, group)
+    await bench.start()
+    await bench.write_field("Settle", int(os.environ["OVERTIA_SETTLE_WORDS"]))
+    received, accepted = [], []
+    stream = cocotb.start_soon(bench.stream_words(user_words, received, accepted))
+    status = await bench.wait_status(TRAINING_WORDS)
+    if not status.done or status.failed:
+        raise BenchError(f"training before idle: {status.describe()}")
+    await Timer(DATA_WORDS * WORD_PS, "ps")
+
+    # idle at a word boundary, held, then woken with no training asked for
+    trace = []
+    watcher = cocotb.start_soon(watch(dut, bench.top, trace))
+    await bench.write_field("Sleep", 1)
+    status = await bench.wait_status(600, poll_words=16, until=lambda s: s.step == STEP_IDLE or s.failed)
+    if status.step != STEP_IDLE:
+        raise BenchError(f"idle entry: {status.describe()}")
+    await Timer(IDLE_WORDS * WORD_PS, "ps")
+    await bench.write_field("Sleep", 0)
+    await Timer(WAKE_WORDS * WORD_PS, "ps")
+    stream.cancel()
+    watcher.cancel()
+    write_figures("replay_wake", {
+        "watched": list(WATCHED), "bias_step": STEP_CODES["bias"], "trace": trace, "received": received,
+        "accepted": [(time, index, value) for time, index, value in accepted],
+        "settle_time": group.parameters.settle_time, "serializer_delay": group.parameters.serializer_delay})

@@ -75,6 +75,22 @@ def test_wide_open_eye(bits):
     assert find_bit_start(time, v, bits, T0 + 20e-12, 40e-12) == pytest.approx(T0, abs=UI / 256)
 
 
+@pytest.mark.parametrize("sample, left, right", [(2e-12, 1.8, 60.3), (61e-12, 60.8, 1.3)])
+def test_wide_open_eye_sampled_near_an_edge(bits, sample, left, right):
+    # the eye at the threshold runs from 0.2 ps after the bit start to 0.2 ps before the next one, and the
+    # start is found from a guess 1 ns away, as in the lane bench
+    stream = np.concatenate([bits, bits])
+    compared = stream[16:16 + len(bits)]
+    time, v = eye_waveform(stream, jitter=0.0, ramp=2e-12)
+    start = find_bit_start(time, v, compared, T0 + 16 * UI + 1e-9, 1e-9)
+    assert start == pytest.approx(T0 + 16 * UI, abs=UI / 256)
+    eye = measure_eye(time, v, start, compared, sample_phase=sample)
+    assert eye.width_ui == pytest.approx((UI - 0.4e-12) / UI, abs=1e-5)
+    assert (eye.margin_left_ps, eye.margin_right_ps) == pytest.approx((left, right), abs=0.01)
+    assert (eye.margin_high_mv, eye.margin_low_mv) == pytest.approx((120.0, 80.0), abs=0.01)
+    assert eye.height_mv == pytest.approx(200.0, abs=0.01)
+
+
 def test_height_sums_both_levels(bits):
     time, v = eye_waveform(bits, high=0.03, low=-0.12)
     assert measure_eye(time, v, T0, bits).height_mv == pytest.approx(150.0, abs=0.01)

@@ -17,6 +17,9 @@ RESPONSE_STEP = 1e-12
 RESPONSE_SPAN = 2.5e-9
 EDGE_AT = 100e-12
 CODES = 64
+# Current pushed into each pad for the gain sweep, about 0.5 mV at the pad. The one-sided difference agrees with
+# a two-sided one within 0.6% at tt.
+GAIN_CURRENT = 10e-6
 
 # rx_deskew leaves its switched load capacitors floating while they are off, so every node gets a shunt.
 SHUNT = ".option rshunt=1e9"
@@ -135,10 +138,12 @@ def _clock_front_end(codes_nodes, loads=True):
 
 # front end at the mid level against replica code
 
-def dc_deck(setup, values):
+def dc_deck(setup, values, gain=False):
     # every replica takes the code of one swept source, decoded into bits by bench sources
     nodes = code_nodes("codee", 6) + code_nodes("codeo", 6) + code_nodes("codec", 6)
     lines = ["vindex index 0 0"]
+    if gain:
+        lines += ["ipad_data 0 data_in 0", "ipad_clock 0 clock_in 0"]
     for bit in range(6):
         lines.append(f"bcode{bit} code{bit}_src 0 v={setup.vdd:g}*(floor(v(index)/{1 << bit}+1e-3)"
                      f" - 2*floor(v(index)/{2 << bit}+1e-3))")
@@ -152,6 +157,8 @@ def dc_deck(setup, values):
         "let cclock = (v(clockp) + v(clockn))/2",
         "print veven vodd vclock vpad ceven codd cclock",
     ]
+    if gain:
+        analyses += _gain_sweep()
     return f"""front end at the mid level against replica code
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
@@ -170,6 +177,17 @@ Xclock_driver driver_d mid oe clock_pad vdd 0 tx_driver
 {_front_end(nodes, loads=False)}
 {_clock_front_end(nodes, loads=False)}
 {_control(_alters(values, FRONT_PREFIXES | CLOCK_FRONT_PREFIXES), analyses)}"""
+
+
+def _gain_sweep():
+    # pad to slicer input gain at every code: the sweep is repeated with a small current pushed into both pads
+    return ["let vclock_pad = v(clock_in)",
+            f"alter ipad_data = {GAIN_CURRENT:g}", f"alter ipad_clock = {GAIN_CURRENT:g}",
+            f"dc vindex 0 {CODES - 1} 1",
+            "let geven = (v(evenp) - v(evenn) - dc1.veven) / (v(data_in) - dc1.vpad)",
+            "let godd = (v(oddp) - v(oddn) - dc1.vodd) / (v(data_in) - dc1.vpad)",
+            "let gclock = (v(clockp) - v(clockn) - dc1.vclock) / (v(clock_in) - dc1.vclock_pad)",
+            "print geven godd gclock"]
 
 
 def _printed_vectors(text, names):
@@ -220,15 +238,19 @@ class Sweep:
     clock: np.ndarray
     pad: np.ndarray
     common: dict
+    gain: dict = None
 
 
-def read_dc(text):
+def read_dc(text, gain=False):
     names = ["veven", "vodd", "vclock", "vpad", "ceven", "codd", "cclock"]
+    if gain:
+        names += ["geven", "godd", "gclock"]
     vectors = _printed_vectors(text, names)
     if any(len(values) != CODES for values in vectors.values()):
         raise MeasurementError(f"code sweep holds {len(vectors['veven'])} codes, not {CODES}")
     common = {name: vectors[f"c{name}"] for name in ("even", "odd", "clock")}
-    return Sweep(vectors["veven"], vectors["vodd"], vectors["vclock"], vectors["vpad"], common)
+    gains = {name: vectors[f"g{name}"] for name in ("even", "odd", "clock")} if gain else None
+    return Sweep(vectors["veven"], vectors["vodd"], vectors["vclock"], vectors["vpad"], common, gains)
 
 
 def crossing_code(sweep, trip, what, clamp=False):
@@ -269,14 +291,14 @@ def replica_slope(sweep, reference, span=16):
 
 # slicer and clock comparator trip points
 
-def ramp_deck(setup, values, common_even, common_odd, common_clock):
+def ramp_deck(setup, values, common_even, common_odd, common_clock, span=RAMP_SPAN, stop=RAMP_STOP, step="1p"):
     pulse = f"pulse(0 {{vdd}} 50p {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g})"
     lines = []
     for name, common in (("even", common_even), ("odd", common_odd), ("clock", common_clock)):
-        half = (CLOCK_RAMP_SPAN if name == "clock" else RAMP_SPAN) / 2
+        half = (CLOCK_RAMP_SPAN if name == "clock" else span) / 2
         for side, sign in (("p", 1), ("n", -1)):
             points = [(0, common - sign * half / 2), (RAMP_START, common - sign * half / 2),
-                      (RAMP_STOP, common + sign * half / 2)]
+                      (stop, common + sign * half / 2)]
             lines.append(f"v{name}{side} {name}{side}_src 0 {_pwl(points)}")
             # the source impedance of an rx_s2d output
             lines.append(f"r{name}{side} {name}{side}_src {name}{side} {{620*rscale}}")
@@ -301,7 +323,7 @@ Xclock_cmos clockp clockn hold clock_cmos stby vdd 0 rx_clk2cmos
 Xclock_spine_pre clock_cmos clock_spine_in vdd 0 clk_buf
 
 {_control(_alters(values, SLICER_PREFIXES), [
-        f"tran 1p {RAMP_STOP + 0.2e-9:g}",
+        f"tran {step} {stop + 0.2e-9:g}",
         "write ramp.raw v(ck) v(ckb) v(qeven) v(qodd) v(evenp) v(evenn) v(oddp) v(oddn) v(clockp) v(clockn) "
         "v(clock_cmos) v(xslicer_even.outa) v(xslicer_even.outb) v(xslicer_odd.outa) v(xslicer_odd.outb)"],
         shunt=False)}"""
@@ -320,14 +342,14 @@ def _ramp_value(time, span=RAMP_SPAN):
     return np.interp(time, [RAMP_START, RAMP_STOP], [-span / 2, span / 2])
 
 
-def read_ramp(data, vdd):
+def read_ramp(data, vdd, stop=RAMP_STOP):
     time = data["time"]
     half = vdd / 2
     trips = {}
     resolve = {}
     for name, ck, out in (("even", "v(ck)", "v(qeven)"), ("odd", "v(ckb)", "v(qodd)")):
         edges = words.rising_edges(time, data[ck], half)
-        edges = edges[(edges > RAMP_START + CLOCK_PERIOD) & (edges < RAMP_STOP - UI)]
+        edges = edges[(edges > RAMP_START + CLOCK_PERIOD) & (edges < stop - UI)]
         decided = words.sample(time, data[out], edges + UI) > half
         flips = np.nonzero(decided[1:] != decided[:-1])[0]
         if len(flips) != 1 or decided[0] or not decided[-1]:

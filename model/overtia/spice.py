@@ -21,6 +21,9 @@ CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", 
 PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clock_lane", "rx_lane", "slice")
 WORKERS = 3
 GEAR = ".option method=gear"
+MAX_STEP = "1p"
+# processes whose every transient takes MAX_STEP from the start (see run)
+LIMITED_PROCESSES = ("ff",)
 
 
 class SimulationError(Exception):
@@ -44,6 +47,7 @@ class Setup:
         self.root = root
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+            self.process = os.environ.get("SIGNOFF_PROCESS", CORNERS.get(self.corner, CORNERS["tt"])["process"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(self.corner, CORNERS["tt"])["temp"]))
             self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -53,6 +57,7 @@ class Setup:
         else:
             self.corner = corner
             values = CORNERS[corner]
+            self.process = values["process"]
             self.vdd = values["vdd"]
             self.temp = float(values["temp"])
             self.folder = Path(folder or root / default_folder / corner).resolve()
@@ -85,6 +90,7 @@ class Setup:
         self.cpu_seconds = {}
         self.wall_seconds = {}
         self.retried = []
+        self.max_step = MAX_STEP if self.process.lower() in LIMITED_PROCESSES else None
 
     def includes(self):
         files = [self.header, self.netlist, *self.parents, self.channel]
@@ -96,15 +102,33 @@ class Setup:
         return [flat, *self.parents]
 
     def run(self, name, text, folder=None, transient=True):
+        # ngspice evaluates OSDI devices at the last Newton iterate, not at a prediction, so after one failed
+        # step every retry starts from that iterate, and once it holds a nan no smaller step recovers. A stalled
+        # transient is run again with a 1 ps maximum step, which keeps the step short through a slicer's
+        # regeneration, and then with gear integration as well. Every retry is recorded with the deck's figures.
+        # On the fast process every transient takes the 1 ps step from the start, because 2 ps steps stall there
+        # in most decks; tt and ss keep 2 ps, which gave the same bits and eyes as 1 ps at a third less CPU.
+        if transient and self.max_step:
+            text = with_max_step(text, self.max_step)
         try:
             return self._run(name, text, folder, transient)
         except SimulationError as error:
-            # A transient that stalls with the trapezoidal rule is run once more with gear integration, which
-            # damps the ringing that stalls it. The retry is recorded, so the figures say which decks it served.
-            if not transient or "time step too small" not in str(error) or GEAR in text:
+            if not transient or "time step too small" not in str(error):
                 raise
-            self.retried.append(name)
-            return self._run(name, text.replace(".control\n", f"{GEAR}\n.control\n", 1), folder, transient)
+            failure = error
+        limited = with_max_step(text)
+        retries = [("max step", limited)]
+        if GEAR not in text:
+            retries.append(("max step and gear", limited.replace(".control\n", f"{GEAR}\n.control\n", 1)))
+        for how, retry in retries:
+            self.retried.append(f"{name} ({how})")
+            try:
+                return self._run(name, retry, folder, transient)
+            except SimulationError as error:
+                if "time step too small" not in str(error):
+                    raise
+                failure = error
+        raise failure
 
     def _run(self, name, text, folder=None, transient=True):
         folder = Path(folder or self.folder)
@@ -199,6 +223,23 @@ class Setup:
             return rawfile.read_raw(self.folder / path, stop)
         except MeasurementError as error:
             raise SimulationError(str(error)) from None
+
+
+def with_max_step(text, step=MAX_STEP):
+    # tran TSTEP TSTOP [TSTART [TMAX]] [uic], given a maximum step
+    def limit(match):
+        words = match.group(0).split()
+        flags = [word for word in words[1:] if word.lower() == "uic"]
+        values = [word for word in words[1:] if word.lower() != "uic"]
+        if len(values) < 2:
+            raise SimulationError(f"transient line without a stop time: {match.group(0).strip()}")
+        values = (values + ["0"])[:3]
+        return " ".join(["tran", *values, step, *flags])
+
+    limited, count = re.subn(r"^[ \t]*tran\b.*$", limit, text, flags=re.MULTILINE | re.IGNORECASE)
+    if not count:
+        raise SimulationError("deck has no transient line to limit")
+    return limited
 
 
 def flatten(path, depth=0):

@@ -1,0 +1,128 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import words
+from .errors import MeasurementError
+
+CLOCK_PERIOD = 125e-12
+
+
+def falling_edges(time, v, threshold):
+    return words.rising_edges(time, -np.asarray(v, dtype=float), -threshold)
+
+
+def paired_delays(source, target, what, largest_jump=CLOCK_PERIOD / 4):
+    """Delay of each target edge after the source edge of the same count, from a line that starts at rest.
+
+    Returns the source edge times, the target edge times and their delays.
+    """
+    source = np.asarray(source, dtype=float)
+    target = np.asarray(target, dtype=float)
+    if len(target) < 2:
+        raise MeasurementError(f"{what}: {len(target)} output edges")
+    if len(target) > len(source):
+        raise MeasurementError(f"{what}: {len(target)} output edges after {len(source)} input edges")
+    delays = target - source[:len(target)]
+    if delays.min() <= 0:
+        raise MeasurementError(f"{what}: an output edge comes before its input edge")
+    # A lost or extra edge shifts the pairing by one period, so the delay jumps by about a period.
+    jumps = np.abs(np.diff(delays))
+    if jumps.max() > largest_jump:
+        at = target[1:][np.argmax(jumps)]
+        raise MeasurementError(f"{what}: delay jumps by {jumps.max() * 1e12:.1f} ps at {at * 1e9:.3f} ns, "
+                               "an edge was lost or added")
+    return source[:len(target)], target, delays
+
+
+@dataclass
+class Segment:
+    code: int
+    start: float
+    end: float
+    # a segment entered by a thermometer change counts edges from their entry, the others from their exit
+    flush: bool
+    settle: float
+
+
+def plan(codes, lengths, settles):
+    """Code segments of one run, from the line at rest: a long first one, long ones where the thermometer part
+    changes and short ones where only the binary part changes.
+
+    lengths and settles are dictionaries keyed by first, flush and binary.
+    """
+    segments = []
+    time = 0.0
+    for index, code in enumerate(codes):
+        kind = "first" if index == 0 else "flush" if code // 8 != codes[index - 1] // 8 else "binary"
+        segments.append(Segment(code, time, time + lengths[kind], kind != "binary", settles[kind]))
+        time += lengths[kind]
+    return segments
+
+
+def code_delays(source, target, segments, what):
+    """Mean delay a code segment, from the edges that crossed the whole line at that code alone.
+
+    After a thermometer change an edge counts when it entered the segment's settle time after the change, and
+    after a change of the binary loads at the end of the line when it left that long after it. Every edge
+    counted must leave before the next change.
+    """
+    entered, left, delays = paired_delays(source, target, what)
+    result = []
+    for segment in segments:
+        begin = entered if segment.flush else left
+        chosen = (begin >= segment.start + segment.settle) & (left <= segment.end)
+        if not chosen.any():
+            raise MeasurementError(f"{what}: no edge crossed the line at code {segment.code} alone "
+                                   f"({segment.start * 1e12:.0f} to {segment.end * 1e12:.0f} ps)")
+        result.append(float(np.mean(delays[chosen])))
+    return result
+
+
+@dataclass
+class Steps:
+    codes: list
+    delays: list
+    largest: float
+    smallest: float
+    at: int
+    range: float
+
+
+def steps(codes, delays, what):
+    """Steps between neighbouring codes, and the range, of one edge's delay against code."""
+    codes = list(codes)
+    if len(codes) != len(delays):
+        raise MeasurementError(f"{what}: {len(codes)} codes and {len(delays)} delays")
+    if codes != list(range(codes[0], codes[0] + len(codes))) or len(codes) < 2:
+        raise MeasurementError(f"{what}: the codes are not consecutive")
+    delays = np.asarray(delays, dtype=float)
+    if not np.all(np.isfinite(delays)):
+        raise MeasurementError(f"{what}: a delay is not finite")
+    step = np.diff(delays)
+    worst = int(np.argmax(np.abs(step)))
+    return Steps(codes, list(delays), float(abs(step[worst])), float(step.min()), codes[worst],
+                 float(delays[-1] - delays[0]))
+
+
+def whole_periods(phase, estimate, period=CLOCK_PERIOD):
+    """The delay that is phase modulo one period and lies nearest the estimate."""
+    return phase + period * round((estimate - phase) / period)
+
+
+def phase(source, target, window, period=CLOCK_PERIOD, what="delay"):
+    """Delay modulo one period of the target edges in the window after the source edges before them."""
+    source = np.asarray(source, dtype=float)
+    target = np.asarray(target, dtype=float)
+    target = target[(target > window[0]) & (target <= window[1])]
+    if len(target) < 2:
+        raise MeasurementError(f"{what}: {len(target)} edges in the window")
+    index = np.searchsorted(source, target) - 1
+    if index.min() < 0:
+        raise MeasurementError(f"{what}: an edge arrives before any input edge")
+    delays = (target - source[index]) % period
+    angle = np.exp(2j * np.pi * delays / period)
+    if abs(np.mean(angle)) < 0.99:
+        raise MeasurementError(f"{what}: delays spread from {delays.min() * 1e12:.1f} to "
+                               f"{delays.max() * 1e12:.1f} ps")
+    return float(np.angle(np.mean(angle)) % (2 * np.pi) * period / (2 * np.pi))

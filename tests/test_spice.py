@@ -1,0 +1,77 @@
+import pytest
+
+from overtia import spice
+from overtia.spice import GEAR, SimulationError, with_max_step
+
+DECK = "title\nr1 a 0 1k\n.control\nset filetype=binary\ntran 2p 8.35e-09\nwrite run.raw\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("line, limited", [
+    ("tran 2p 8.35e-09", "tran 2p 8.35e-09 0 1p"),
+    ("tran 2p 1e-9 uic", "tran 2p 1e-9 0 1p uic"),
+    ("tran 1p 3e-9 1e-9", "tran 1p 3e-9 1e-9 1p"),
+    ("tran 1p 3e-9 0 5p", "tran 1p 3e-9 0 1p"),
+])
+def test_max_step_is_set_on_the_transient_line(line, limited):
+    assert with_max_step(f"optran 1 1 1 1p 2n 0\n{line}\n") == f"optran 1 1 1 1p 2n 0\n{limited}\n"
+
+
+def test_max_step_refuses_a_deck_without_a_transient():
+    with pytest.raises(SimulationError, match="no transient"):
+        with_max_step("op\n")
+    with pytest.raises(SimulationError, match="stop time"):
+        with_max_step("tran 2p\n")
+
+
+class FakeSetup(spice.Setup):
+    def __init__(self, failures, max_step=None):
+        self.failures = list(failures)
+        self.decks = []
+        self.retried = []
+        self.max_step = max_step
+
+    def _run(self, name, text, folder=None, transient=True):
+        self.decks.append(text)
+        failure = self.failures.pop(0)
+        if failure:
+            raise SimulationError(f"{name}.sp: ngspice log: {failure}")
+        return "done"
+
+
+def test_a_stalled_transient_is_run_again_with_a_max_step():
+    setup = FakeSetup(["time step too small", None])
+    assert setup.run("delay", DECK) == "done"
+    assert "tran 2p 8.35e-09 0 1p" in setup.decks[1] and GEAR not in setup.decks[1]
+    assert setup.retried == ["delay (max step)"]
+
+
+def test_gear_is_the_last_retry_and_the_stall_is_raised():
+    setup = FakeSetup(["time step too small"] * 3)
+    with pytest.raises(SimulationError, match="time step too small"):
+        setup.run("delay", DECK)
+    assert GEAR in setup.decks[2] and "0 1p" in setup.decks[2]
+    assert setup.retried == ["delay (max step)", "delay (max step and gear)"]
+
+
+@pytest.mark.parametrize("transient, failure", [(True, "error reported"), (False, "time step too small")])
+def test_other_failures_are_not_retried(transient, failure):
+    setup = FakeSetup([failure])
+    with pytest.raises(SimulationError):
+        setup.run("delay", DECK, transient=transient)
+    assert len(setup.decks) == 1 and not setup.retried
+
+
+def test_the_fast_process_takes_the_max_step_from_the_start():
+    setup = FakeSetup([None], max_step=spice.MAX_STEP)
+    assert setup.run("delay", DECK) == "done"
+    assert "tran 2p 8.35e-09 0 1p" in setup.decks[0] and not setup.retried
+
+
+@pytest.mark.parametrize("process, limited", [("FF", True), ("TT", False), ("SS", False)])
+def test_only_the_fast_process_is_limited(tmp_path, monkeypatch, process, limited):
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "h.sp", "SIGNOFF_NETLIST": tmp_path / "n.sp",
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "x",
+                        "SIGNOFF_PROCESS": process}.items():
+        monkeypatch.setenv(name, str(value))
+    setup = spice.Setup(root=spice.Path(__file__).resolve().parents[1])
+    assert (setup.max_step == spice.MAX_STEP) is limited

@@ -46,17 +46,30 @@ bench. The specification's limit is given where it has one.
 
 Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
 the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
-At ff the transient decks stall with "timestep too small" (the lane deck at 1.38 ns and the model's delay decks), so
-no ff figure exists. The ss timing budget is small because the ck duty cycle at the slicer (38% high, 16.8 ps) and
+At ff the transient decks stalled with "timestep too small", so the sign-off run gave no ff figure. The stall came
+from ngspice restarting the BSIM-CMG devices from a failed Newton iterate (`doc/failures.rst`), and the decks now
+limit the step. Run alone on the cells of that sign-off run, the ff lane compared 139 bits with no error on the logic's codes (24, 27,
+28, deskew 49), with a 577 mV, 0.962 UI eye and a model error of 7.5%, and the ff budget gave 28.8 mV and 0.632 UI
+(model estimates). The ss timing budget is small because the ck duty cycle at the slicer (38% high, 16.8 ps) and
 the drift of the clock-minus-data delay for 10 C and 1% of supply (17.3 ps) take most of the 51 ps eye at the
 threshold.
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.9, 64.9 | 32.7, 57.6 | 49.4, 62.5 | 15 each |
+| deskew (schematic, all 128 codes) | largest step, range (ps) | 2.29, 219.4 | 3.32, 318.6 | 1.73, 161.6 | 4, at least 70 |
+| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 17.8, 3.21 | 24.0, 3.50 | 21.8, 3.65 | 10 after |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.9 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
+| rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
+| frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
+| frontend (schematic, rscale 0.8 to 1.2) | R_in at mid (ohm) | 42.3 to 52.0 | 62.8 to 66.5 | 36.6 to 68.6 | 36 to 54 (design target) |
+| tx (schematic) | transmit pad bits wrong of 32, line current in a one and a zero (mA) | 0, 3.68, -3.66 | 0, 2.62, -2.95 | 0, 5.14, -4.59 | 0 wrong |
+| slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.8, 28.5 | 0, 25.1, 41.6 | 0, 13.6, 21.0 | 0 wrong |
+| demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
 | logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
+| wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 19, 0 | 22, 0 | 18, 0 | 32, 0 |
+| wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 23 | 34, 34 | equal |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
 `make check` on a fresh clone took 39 minutes of wall time on 8 cores, with the three lane corners, the capture bench
@@ -74,6 +87,9 @@ slicer's threshold.
 |---|---|
 | `make lane CORNER=tt` | runs the block simulations and the link model, trains the group on the model with the logic, then runs the transistor lane on those codes at one corner (tt when CORNER is not given); it prints bits sent, compared and in error, the eye at the threshold, the energy, the model's error against the transistor eye and the other figures above, and names any row that is missed |
 | `make budget CORNER=ss` | runs the block simulations of one corner, writes the link model's parameters into the run folder and prints the voltage and timing budget as a table of terms (model estimates) |
+| `make deskew CORNER=ss` | runs the deskew bench at one corner: rx_deskew at every code behind the lane's spine buffer and in front of its clock loads, and the delays from the clock pad to the slicer clocks at codes 0, 64 and 127 and from the data pad to the slicer input |
+| `make offset CORNER=ss` | runs the offset bench at one corner: DC sweeps and a slicer ramp for each of mismatch seeds 1 to 30, then the logic's reference searches in Icarus on those trip points; it prints the worst pad-referred offset before and after the search, per slicer with its seed, the codes found and the searches out of range |
+| `make wake CORNER=ss` | runs the wake bench at one corner: settling from idle and the clock lane's stop and restart at 16 phases on transistors, then idle to data replayed by the logic on the model; it prints the settling time, the cycles sent and received, the word clocks from the wake to the first error-free word and the trainings in between |
 | `make logic` | runs the logic bench: every case of `overtia_group` in Icarus under cocotb, with the link model answering the receive ports, and prints failures, cases, the flagged out-of-range trim cases and the unknown outputs after reset |
 | `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
 
