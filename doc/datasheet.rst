@@ -673,30 +673,39 @@ and the height is the inner opening at the best phase.
    * - figure
      - tt
      - ss
+     - ff
    * - replica codes, even, odd, clock (trained)
-     - 27, 29, 30
-     - 40, 42, 42
+     - 25, 28, 30
+     - 38, 40, 42
+     - 21, 24, 28
    * - deskew code (trained)
      - 28
      - 23
+     - 48
    * - bits compared, errors
      - 140, 0
      - 138, 0
+     - 139, 0
    * - eye height (mV), width at the threshold (UI)
-     - 598.8, 0.918
-     - 519.4, 0.779
+     - 586.6, 0.899
+     - 516.6, 0.754
+     - 558.1, 0.941
    * - ones above, zeros below the threshold (mV)
-     - 172.8, 397.6
-     - 220.6, 283.8
+     - 157.1, 400.1
+     - 205.6, 294.8
+     - 120.6, 408.3
    * - sampling point to eye edges, left and right (ps)
-     - 28.8, 28.0
-     - 26.3, 22.4
+     - 29.0, 26.7
+     - 26.4, 20.6
+     - 30.5, 28.1
    * - model error against the transistor eye (%)
-     - 5.1
-     - 8.9
+     - 7.2
+     - 8.4
+     - 11.1
    * - energy (pJ/bit)
      - 0.700
      - 0.613
+     - 0.937
 
 The eye is not centred on the reference. At tt the ones lie at +152 mV or more and the zeros at -400 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
@@ -729,11 +738,10 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.461
 
-At ff the lane and delay decks of the sign-off run stopped with "timestep too small", because ngspice restarts the
-BSIM-CMG devices from a failed Newton iterate. The lane deck now runs with a 1 ps maximum step, and a stalled block
-deck is run again with one. Run alone on the same cells (schematic, seed 1), the ff lane compared 139 bits with no
-error on the trained codes 24, 27, 28 and deskew code 49. Its eye was 576.9 mV high and 0.962 UI wide at the
-threshold, and the model's eye differed from it by 7.5%.
+At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
+devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
+2 ps), and a stalled deck elsewhere is run again with one, so the ff lane costs 7.8 CPU s a simulated bit against
+4.7 at tt.
 
 Receive capture
 ---------------

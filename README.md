@@ -31,34 +31,32 @@ bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 27, 29, 30, 28 | 40, 42, 42, 23 | stalls | |
-| PRBS7 bits compared at 16 Gb/s | 140 | 138 | stalls | at least 127 |
-| bit errors | 0 | 0 | stalls | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 598.8 | 519.4 | | 80 at ss |
-| slicer-input eye width at the threshold (UI) | 0.918 | 0.779 | | 0.55 at ss |
-| ones above and zeros below the threshold at the sampling point (mV) | 172.8, 397.6 | 220.6, 283.8 | | |
-| sampling point to eye edges at the threshold, left and right (ps) | 28.8, 28.0 | 26.3, 22.4 | | |
-| model eye against transistor eye, larger error (%) | 5.1 | 8.9 | | 20 |
-| energy (pJ/bit) | 0.700 | 0.613 | | 1.0 at tt |
-| lane CPU time (CPU s a simulated bit, shared machine) | 3.9 | 4.0 | | |
-| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | stalls | at least 0 |
-| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.542 | 0.052 | stalls | at least 0 |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 28 | 38, 40, 42, 23 | 21, 24, 28, 48 | |
+| PRBS7 bits compared at 16 Gb/s | 140 | 138 | 139 | at least 127 |
+| bit errors | 0 | 0 | 0 | 0 |
+| slicer-input eye height (mV, differential, inner opening) | 586.6 | 516.6 | 558.1 | 80 at ss |
+| slicer-input eye width at the threshold (UI) | 0.899 | 0.754 | 0.941 | 0.55 at ss |
+| ones above and zeros below the threshold at the sampling point (mV) | 157.1, 400.1 | 205.6, 294.8 | 120.6, 408.3 | |
+| sampling point to eye edges at the threshold, left and right (ps) | 29.0, 26.7 | 26.4, 20.6 | 30.5, 28.1 | |
+| model eye against transistor eye, larger error (%) | 7.2 | 8.4 | 11.1 | 20 |
+| energy (pJ/bit) | 0.700 | 0.613 | 0.937 | 1.0 at tt |
+| lane CPU time (CPU s a simulated bit, shared machine) | 4.7 | 5.0 | 7.8 | |
+| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | 28.8 | at least 0 |
+| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.539 | 0.052 | 0.578 | at least 0 |
 
 Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
 the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
-At ff the transient decks stalled with "timestep too small", so the sign-off run gave no ff figure. The stall came
-from ngspice restarting the BSIM-CMG devices from a failed Newton iterate (`doc/failures.rst`), and the decks now
-limit the step. Run alone on the cells of that sign-off run, the ff lane compared 139 bits with no error on the logic's codes (24, 27,
-28, deskew 49), with a 577 mV, 0.962 UI eye and a model error of 7.5%, and the ff budget gave 28.8 mV and 0.632 UI
-(model estimates). The ss timing budget is small because the ck duty cycle at the slicer (38% high, 16.8 ps) and
-the drift of the clock-minus-data delay for 10 C and 1% of supply (17.3 ps) take most of the 51 ps eye at the
+At ff the transients once stalled with "timestep too small", because ngspice restarts the BSIM-CMG devices from a
+failed Newton iterate. Every transient on the fast process now takes a 1 ps maximum step, which is why the ff lane
+costs more CPU time a bit. The ss timing budget is small because the ck duty cycle at the slicer (38% high,
+16.4 ps) and the drift of the clock-minus-data delay for 10 C and 1% of supply take most of the eye at the
 threshold.
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.9, 64.9 | 32.7, 57.6 | 49.4, 62.5 | 15 each |
+| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.5, 65.3 | 31.6, 57.7 | 50.1, 62.9 | 15 each |
 | deskew (schematic, all 128 codes) | largest step, range (ps) | 2.29, 219.4 | 3.32, 318.6 | 1.73, 161.6 | 4, at least 70 |
-| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 17.8, 3.21 | 24.0, 3.50 | 21.8, 3.65 | 10 after |
+| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.49 | 32.3, 3.59 | 10 after |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.9 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
@@ -68,18 +66,20 @@ threshold.
 | slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.8, 28.5 | 0, 25.1, 41.6 | 0, 13.6, 21.0 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
 | logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
-| wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 19, 0 | 22, 0 | 18, 0 | 32, 0 |
-| wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 23 | 34, 34 | equal |
+| wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
+| wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 22 | 34, 34 | equal |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone took 39 minutes of wall time on 8 cores, with the three lane corners, the capture bench
-(about 35 CPU minutes a corner) and the model bench running side by side. In that run the logic bench, about five
-minutes alone, ran past its 15-minute time-out under that load, so its time-out is now 45 minutes.
+`make check` on a fresh clone took 4,192 s (70 minutes) of wall time on 8 cores, over the 60-minute ceiling. The ff
+lane bench, whose transients take a 1 ps step, is the critical path (3,856 s), and the deskew, capture, wake and
+offset benches run beside it.
 
-The eye below was drawn by `benches/plot_eye.py` from the tt lane of that sign-off run. The zero line is the
-slicer's threshold.
+The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
+line is the slicer's threshold.
 
 ![slicer-input eye at tt](doc/eye_tt.png)
+![slicer-input eye at ss](doc/eye_ss.png)
+![slicer-input eye at ff](doc/eye_ff.png)
 
 ## Use
 
