@@ -8,7 +8,7 @@ import numpy as np
 
 from overtia import blocks, deskew, neighbours, spice, words
 from overtia.errors import MeasurementError
-from overtia.spice import Job, SimulationError, bits, channel, code_nodes, quiet_neighbours, sources
+from overtia.spice import Job, SimulationError, bits, code_nodes, sources
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
@@ -165,22 +165,7 @@ vclock_d clock_d_src 0 {_pattern(vdd, stop)}
 rclock_d clock_d_src clock_d 200
 vdata_d data_d_src 0 {_pattern(vdd, stop)}
 rdata_d data_d_src data_d 200
-Xdriver data_d mid oe data_pad vdd 0 tx_driver
-{channel("data", "data_pad", "data_in")}{quiet_neighbours("data")}
-Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
-{channel("clock", "clock_pad", "clock_in")}{quiet_neighbours("clock")}
-
-Xfront data_in nb pb stby {" ".join(nodes[:12])} evenp evenn oddp oddn vdd 0 rx_frontend
-Xclock clock_in {" ".join(nodes[12:])} nb pb stby hold spine vdd 0 clock_lane
-
-* lane clocking with its slicer and divider loads
-Xclock_buffer spine buffered vdd 0 clk_buf
-Xdeskew buffered delayed {" ".join(code_nodes("deskew", 7))} vdd 0 rx_deskew
-Xsplit delayed ck ckb vdd 0 clk_split
-Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
-Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
-Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
-
+{blocks.delay_path(nodes, code_nodes("deskew", 7))}
 .options klu
 .control
 set filetype=binary

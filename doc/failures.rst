@@ -155,7 +155,7 @@ Deskew swallows pulses after a restart (open)
    NMOS switch's threshold, but at rest the loads on the nodes that sit high charge to the full vdd, so the first edge
    that pulls those nodes low is slowed at each of them and the first pulses shrink to nothing along the line. A
    transmission-gate switch, whose load swings rail to rail while running as well, would remove the difference. It
-   changes every unit weight and trained code and was not characterised in this round.
+   changes every unit weight and trained code.
 
    A transmission-gate version was tried in a copy of the tree and not taken. A pmos_slvt was placed beside every
    switch (2 fins on the thermometer loads, 1 on the binary ones), with 18 minimum inverters for the complement
@@ -181,15 +181,14 @@ Deskew bench over its CPU budget
    stages, and only the 16 thermometer changes wait for the line to empty. No further cut was found.
 
 Shorter deskew line (open)
-   rx_deskew's insertion delay (259 ps at code 0, tt) is most of the clock path's lead over data (351 ps at tt and
-   472 ps at ss from the pads, deskew bench), and the drift of that lead after training is a timing-budget term.
+   rx_deskew's insertion delay (259 ps at code 0, tt) is most of the clock path's advance over data (351 ps at tt and
+   472 ps at ss from the pads, deskew bench), and the drift of that difference after training is a timing-budget term.
    The range at ff is 162 ps against the 103 ps that a whole eye needs, so the unit load could be a quarter smaller.
    A line of 48 stages with its 15 thermometer groups on three nodes each would then carry two of today's unit loads
    a node, the limit set by the 32-stage failure above, and would save about 60 ps at tt and 85 ps at ss, which by
    scaling would leave about 120 ps of range at ff and a largest step near 2.5 ps at ss. If the drift scales with
-   the lead, that is about 3 ps of the 17.3 ps drift term at ss. These figures are scaled from the 64-stage line and
-   not simulated, and the change would move every trained code, the model and the lane results, so it was not made in
-   this round.
+   the difference, that is about 3 ps of the 17.3 ps drift term at ss. These figures are scaled from the 64-stage line and
+   not simulated, and the change would move every trained code, the model and the lane results, so it was not made.
 
 Deskew first edges after a stop
    The first edge after a stop is up to 31 ps late at code 127 (tt), because resting capacitors charge to vdd

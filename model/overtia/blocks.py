@@ -539,6 +539,26 @@ def delay_stop(codes):
     return DELAY_TOGGLE + DELAY_FIRST + (len(codes) - 1) * DELAY_SEGMENT
 
 
+def delay_path(nodes, deskew):
+    # both drivers and channels, the data front end, the clock lane and one lane's clocking with its loads
+    return f"""Xdriver data_d mid oe data_pad vdd 0 tx_driver
+{channel("data", "data_pad", "data_in")}{quiet_neighbours("data")}
+Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
+{channel("clock", "clock_pad", "clock_in")}{quiet_neighbours("clock")}
+
+Xfront data_in nb pb stby {" ".join(nodes[:12])} evenp evenn oddp oddn vdd 0 rx_frontend
+Xclock clock_in {" ".join(nodes[12:])} nb pb stby hold spine vdd 0 clock_lane
+
+* lane clocking with its slicer and divider loads
+Xclock_buffer spine buffered vdd 0 clk_buf
+Xdeskew buffered delayed {" ".join(deskew)} vdd 0 rx_deskew
+Xsplit delayed ck ckb vdd 0 clk_split
+Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
+Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
+Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
+"""
+
+
 def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0):
     vdd = setup.vdd * supply_scale
     stop = delay_stop(deskew_codes)
@@ -571,22 +591,7 @@ vclock_d clock_d_src 0 {_delay_pattern(vdd, stop)}
 rclock_d clock_d_src clock_d 200
 vdata_d data_d_src 0 {_delay_pattern(vdd, stop)}
 rdata_d data_d_src data_d 200
-Xdriver data_d mid oe data_pad vdd 0 tx_driver
-{channel("data", "data_pad", "data_in")}{quiet_neighbours("data")}
-Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
-{channel("clock", "clock_pad", "clock_in")}{quiet_neighbours("clock")}
-
-Xfront data_in nb pb stby {" ".join(nodes[:12])} evenp evenn oddp oddn vdd 0 rx_frontend
-Xclock clock_in {" ".join(nodes[12:])} nb pb stby hold spine vdd 0 clock_lane
-
-* lane clocking with its slicer and divider loads
-Xclock_buffer spine buffered vdd 0 clk_buf
-Xdeskew buffered delayed {" ".join(deskew)} vdd 0 rx_deskew
-Xsplit delayed ck ckb vdd 0 clk_split
-Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
-Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
-Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
-
+{delay_path(nodes, deskew)}
 {_control(_alters(values, DELAY_PREFIXES), [f"tran 2p {stop:g}",
           f"write {name}.raw v(clock_d) v(data_d) v(ck) v(ckb) v(evenp) v(evenn) v(oddp) v(oddn)"])}"""
 
