@@ -1,8 +1,8 @@
 rx_frontend operating point, levels, input resistance and replica centre
 .include ../netlist/rx_frontend.sp
 
-* The driver is a 50 ohm source with its mid level at vdd/2, which is where the replica-bias loop puts
-* the pad. tx_driver's own mid level lies within 9 mV of vdd/2 over the corners and rscale.
+* The driver is a 50 ohm source with its mid level at vdd/2. tx_driver's own mid level lies within 9 mV of
+* vdd/2 over the corners and rscale.
 .param spread={rscale}
 
 * supplies

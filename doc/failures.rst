@@ -78,12 +78,15 @@ R_in out of range at ss and ff (open)
    fin): with the line current removed in the attempt below, R_in was still 54 to 62 ohm at ss and 32 to 35 ohm at
    ff, while ss at 0 C gave 45 to 48 ohm and ff at 105 C and 0.665 V 42 to 46 ohm. The bias current would have to
    rise with temperature, and nb does not, because the nb output mirror of bias_gen leaves saturation at ss. Return
-   loss is 10.9 dB or more at every corner and rscale (``benches/rx_ac.sp``).
+   loss is 10.9 dB or more at every corner and rscale (``benches/rx_ac.sp``). Attempt 2 below found the spread in
+   M1's gm per fin, which peaks at 74 uS at ss and 133 uS at ff, so a current that rises with temperature does not
+   close it.
 
 Replica trim centre moves with corner (open)
    The code that matches the TIA at mid runs from 25.6 to 42.8 at tt, 46.9 to beyond 63 at ss and 17.4 to 29.7 at
    ff over rscale 0.8 to 1.2 (``frontend`` bench, schematic), against 24 to 40. The TIA input rests at a level of its
-   own, so a line current flows at mid and moves the output through R_F, while the replica carries none.
+   own, so a line current flows at mid and moves the output through R_F, while the replica carries none. Both
+   replica-bias attempts below centre it (29.2 to 37.4), and neither was kept.
 
 Replica-bias loop for the DC point (attempt 1, not kept)
    bias_gen held a fortieth of the TIA with its input at vdd/2 and an amplifier that moved the gate-shift current of
@@ -100,6 +103,44 @@ Replica-bias loop for the DC point (attempt 1, not kept)
    15 to 25% above the shift current put the TIA input 3 to 11 mV below the copy, R_g of 200 ohm needed 1.2 mA of
    shift at ss with rscale 0.8, and a load leg on pb ran away to 17 to 24 mA. The cells are to come back with a
    deskew line that passes narrow pulses and a load that keeps M1 on in a zero.
+
+Replica-bias loop with a zero clamp (attempt 2, not kept)
+   Attempt 1's cells came back with two changes. An NMOS diode of 128 slvt fins from the TIA output to the pad
+   carries part of the line current of a zero once the drop across R_F passes about 0.3 V, so the PMOS load stays in
+   saturation. It is off at mid, where the output rests one lift above the pad, and the centre did not move. The loop
+   amplifier in bias_gen runs on a 200 uA tail instead of 20 uA, because pb took 19 to 29 ns to settle from power-up
+   and the replica gap up to 10 ns after standby (3 to 6 ns and 1.4 to 2.6 ns now). Schematic, no mismatch,
+   ``frontend`` and ``rx_ac`` benches at rscale 0.8, 1.0 and 1.2:
+
+   ======  ================  ================  ==================  ================
+   corner  R_in (ohm)        centre (codes)    M1 in a zero (mA)   return loss (dB)
+   ======  ================  ================  ==================  ================
+   tt      40.9, 42.1, 43.2  33.9, 31.6, 30.2  3.56, 2.34, 1.45    20.0, 21.3, 20.5
+   ss      53.8, 58.4, 61.5  37.3, 36.3, 34.9  2.83, 2.43, 1.99    14.2, 13.3, 12.2
+   ff      32.3, 33.4, 34.7  30.8, 29.6, 29.2  3.67, 2.10, 1.15    13.3, 14.1, 14.9
+   ======  ================  ================  ==================  ================
+
+   Two things had moved ck's duty cycle at ss. The clock code is trimmed at the TIA's mid level, and with the pad
+   centred a zero moved the TIA output 181 mV and a one 139 mV (rscale 1.2), so the clock at the TIA output sat off
+   centre against its threshold. With the clamp the two are 126 and 139 mV. The model bench's delay decks at
+   ss also fail gmin and source stepping and start from a 2 ns transient operating point, which leaves nb (and
+   with the loop, pb) far from its level while the duty cycle is taken. Run with a 30 ns transient operating point,
+   the ss delay deck of seed 1 gives ck high for 54.8% and ckb for 46.9% with these cells, and 46.1% and 55.5% with
+   the kept cells, which read 38.1% in the sign-off run. The model bench ran to the end at ss with budget_voltage
+   95.0 mV and budget_timing 0.317 UI, and at tt with 167.0 mV and 0.545 UI (settling from standby 2.3 and 2.0 ns).
+   The offset bench at ss gave 3.69 mV after the search, codes 29 to 40, with no search out of range (20 uA loop
+   amplifier). A tt lane (codes 28, 30 and 30, deskew 28) compared 140 bits with no error, with an eye of 645.9 mV
+   and 0.936 UI, 0.771 pJ/bit (0.700 with the kept cells) and 5.2% model agreement.
+
+   It was not kept, because R_in stays out of range at ss and ff, and no bias current brings it in. M1's gm peaks at
+   74 uS a fin at ss and 133 uS at ff over gate voltages of 0.30 to 0.55 V (one 400-fin slvt device at 0.38 V drain),
+   so 1/gm alone is 34 ohm at ss and 19 ohm at ff. The copy holds the output level, and the current it leaves to M1
+   falls from ff to ss. Widening bias_gen's PMOS mirrors threefold, so that more of the core current (which rises 1.4
+   times from ff to ss) reaches nb, raised M1 from 6.7 to 7.3 mA at ss and R_in from 58 to 63 ohm, because the load,
+   at 0.28 V of headroom, lost output resistance. Twice the load fins moved R_in by less than 1 ohm. With 600 fins in
+   M1, R_in was 37 to 43 ohm at ss and 24 to 30 ohm at ff. The spread from ss with rscale 1.2 to ff with rscale 0.8
+   stays near 1.8, against the 1.5 that 36 to 54 ohm allows, so the spread lies in the input device and not in its
+   bias.
 
 Return-loss sweep stopped short of 8 GHz
    The first ``benches/rx_ac.sp`` swept 40 points a decade from 10 MHz, and ngspice's last point was 7.55 GHz,
