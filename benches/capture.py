@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from overtia import mismatch, neighbours, prbs, rawfile, timing
+from overtia.spice import CORNERS, CWIRE, PDK, SimulationError, bits, code_nodes, flatten, sources
 from overtia.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,13 +20,6 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 SEEDS = tuple(range(1, 11))
 WORKERS = 2
-PDK = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models"
-CORNERS = {
-    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss": {"process": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.2, "cscale": 1.2},
-    "ff": {"process": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
-}
-CWIRE = 0.15e-15
 CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "rx_demux2", "clk_div2",
          "rx_deskew", "clk_split", "clk_buf", "bias_gen")
 # A draw depends only on the seed and the instance path, so the table of the lane's own instance path
@@ -141,38 +135,6 @@ class Bench:
         return text
 
 
-def _flatten(path, depth=0):
-    if depth > 8:
-        raise CaptureError(f"includes nested too deep at {path}")
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
-        if match:
-            target = Path(match.group(1))
-            if not target.is_absolute():
-                target = Path(path).parent / target
-            lines.append(_flatten(target, depth + 1))
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def _sources(prefix, nodes, levels, vdd):
-    lines = []
-    for node, level in zip(nodes, levels):
-        lines.append(f"v{prefix}_{node} {node}_src 0 {vdd * level:g}")
-        lines.append(f"r{prefix}_{node} {node}_src {node} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def _bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def _code_nodes(name, width):
-    return [f"{name}{bit}" for bit in reversed(range(width))]
-
-
 def _check(text, what):
     try:
         rawfile.check_log(text)
@@ -196,7 +158,7 @@ def _echoed(text, names, what):
 # slicer input levels
 
 def levels_deck(bench):
-    codes = _code_nodes("codee", 6) + _code_nodes("codeo", 6)
+    codes = code_nodes("codee", 6) + code_nodes("codeo", 6)
     points = []
     for name, alters in (("mid", []), ("one", ["alter vctl_mid = 0", f"alter vctl_d = {bench.vdd:g}"]),
                          ("zero", ["alter vctl_d = 0"])):
@@ -205,8 +167,8 @@ def levels_deck(bench):
     return f"""slicer input levels of the front end at mid, one and zero
 {bench.includes(("rx_frontend",))}
 vsupply vdd 0 {{vdd}}
-{_sources("ctl", ["stby", "d", "mid", "oe"], [0, 0, 1, 1], bench.vdd)}
-{_sources("code", codes, _bits(REPLICA_CODE, 6) * 2, bench.vdd)}
+{sources("ctl", ["stby", "d", "mid", "oe"], [0, 0, 1, 1], bench.vdd)}
+{sources("code", codes, bits(REPLICA_CODE, 6) * 2, bench.vdd)}
 Xbias nb pb stby vdd 0 bias_gen
 Xdriver d mid oe pad vdd 0 tx_driver
 Xchannel left_in pad right_in left_out data_in right_out interposer
@@ -258,11 +220,11 @@ def _supply():
 
 def _clocking(bench, reset):
     clock = f"{CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {CLOCK_PERIOD:g}"
-    deskew = _code_nodes("deskew", 7)
+    deskew = code_nodes("deskew", 7)
     return f"""* bench 8 GHz clock through 50 ohm into the lane clocking
 vck clock_src 0 pulse(0 {{vdd}} {clock})
 rck clock_src clock {CLOCK_RESISTANCE}
-{_sources("code", deskew, _bits(DESKEW_CODE, 7), bench.vdd)}
+{sources("code", deskew, bits(DESKEW_CODE, 7), bench.vdd)}
 vrb rb_src 0 {reset}
 rrb rb_src rb 200
 Xclock_buffer clock buffered vdd 0 clk_buf
@@ -393,7 +355,7 @@ write capture.raw
 
 def seed_alters(bench, seed, folder):
     flat = folder / "cells_flat.sp"
-    flat.write_text(_flatten(bench.netlist))
+    flat.write_text(flatten(bench.netlist))
     files = [flat, *(ROOT / "netlist" / f"{name}.sp" for name in PARENTS)]
     table = folder / f"mismatch_seed{seed}.txt"
     try:
@@ -480,7 +442,7 @@ def main(argv=None):
 
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
             results = list(pool.map(lambda seed: run_seed(bench, stimulus, seed), arguments.seeds))
-    except (CaptureError, MeasurementError) as error:
+    except (CaptureError, MeasurementError, SimulationError) as error:
         print(f"capture bench failed: {error}", file=sys.stderr)
         return 1
 
