@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -248,7 +247,7 @@ def main(argv=None):
                                                  "from the pads at the anchor codes, at one corner")
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), default="tt")
     parser.add_argument("--folder", help="run folder (default build/deskew/CORNER)")
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=1)
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:

@@ -50,7 +50,7 @@ def main(argv=None):
         measured.parameters.write(path)
         for name in DELAYS:
             print(f"{name} = {measured.figures[name]:.1f}")
-        print(f"blocks_wall_s = {monotonic() - start:.0f}")
+        lane.print_block_cost(bench, monotonic() - start)
         words, report = count_words(bench, path)
         print("".join(line + "\n" for line in report.splitlines() if line.startswith("lane ")), end="")
         print(f"latency_words = {words:.2f}")

@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -14,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH = ROOT / "tb" / "offset_search.py"
 
 SEEDS = tuple(range(1, 31))
-# the CPUs this process may run on, so a bench started under taskset keeps to them
-WORKERS = max(1, min(4, len(os.sched_getaffinity(0))))
+# signoff runs about eight benches side by side, so each keeps to one simulation at a time
+WORKERS = 1
 CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "clk_split", "clk_buf", "rx_clk2cmos",
          "bias_gen")
 PREFIXES = blocks.FRONT_PREFIXES | blocks.CLOCK_FRONT_PREFIXES | blocks.SLICER_PREFIXES

@@ -25,7 +25,7 @@ RUN = ROOT / "tb" / "run.py"
 FIGURES = ROOT / "tests" / "cases" / "logic_tt.json"
 CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "clk_div2",
          "rx_deskew", "clk_split", "clk_buf", "rx_clk2cmos", "bias_gen")
-WORKERS = 2
+WORKERS = 1
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI

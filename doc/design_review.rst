@@ -210,7 +210,8 @@ DR-13 to DR-23 are the findings.
      - ``make lane CORNER=ss`` printed every figure and exited 1 because no model_error_pct was printed.
      - moderate
      - The lane bench prints model_error_pct, and ``make lane`` exits 0 when the lane meets its rows and names the
-       row that failed otherwise.
+       row that failed otherwise. The lane and block decks run under KLU, which gave the lane the same bits and
+       eyes at tt, ss and ff for about 15% less CPU and lets the delay decks find their operating point at ss and ff.
      - ``make lane``; CI wall time and CPU seconds a bit in the README.
    * - DR-19
      - A continuous DC loop slow enough not to follow data cannot settle within any deck or within the wake budget.

@@ -461,6 +461,32 @@ Planted circuit fault for the voltage budget (open)
    catch. The fault stays open in ``signoff/pending``. The even slicer's dependence on common mode is a finding of
    its own: at tt its trip point holds near +4 mV at 0.552 V but it decides 1 from -39 to +34 mV at 0.595 V.
 
+Block decks run three times a corner
+   The model, lane and latency benches of a corner each ran the same fifteen block decks, 5,060 of the 27,500 CPU s
+   of the sign-off run (946 to 1,730 CPU s a corner in the model bench and 1,200 at ss in the latency bench). A
+   finished block run is now kept in ``build/store`` under a key of the deck and the contents of the files it
+   reads, and a bench that asks for a deck that another bench is running waits for it. At tt the model bench took
+   all 15 decks from the store in 2 s and printed the same figures as the lane bench that ran them (869 CPU s).
+
+Delay decks started off their bias point
+   With the default solver, gmin and source stepping failed in delay_high, delay_low and drift_temp at ss and in
+   delay_high, delay_low and drift_supply at ff, and the 2 ns transient of OPTRAN left nb at 0.32 V against 0.46 V.
+   At ss ck's duty then crept from 0.15 at 1.5 ns to 0.39 at 3 ns, where the first code is read, and 0.45 after 5 ns,
+   so the ss model read duty_ck 0.384, drift_supply -12.1 ps and a timing margin of 0.052 UI. A nodeset of nb and pb
+   from bias_gen alone (0.460 and 0.296 V at ss) made gmin stepping converge at ss, but drift_temp still fell back at
+   ff until its levels were taken at its own temperature, and at tt, where every deck had converged without it,
+   delay_high and delay_low then fell back. Under KLU gmin stepping converges in every block deck at tt, ss and ff
+   with no nodeset, so every deck of the lane bench except the noise deck now runs under KLU, and the bench prints
+   the decks whose operating point came from a transient (blocks_transient_op, 0 at every corner). At ss the KLU
+   figures match those of the converged nodeset run to 1e-4 (duty_ck 0.465, drift_supply -7.6 ps, timing margin 0.278
+   UI, voltage margin 33.9 mV unchanged), ck's duty at the drift code is 0.465 in its window and 0.467 in the last
+   ns, and training chose codes 38, 40, 42 and deskew 22 instead of 23. The ss lane on those codes compared 138 bits
+   with no error and a 510.5 mV, 0.754 UI eye (516.6 mV, 0.754 UI on deskew 23 before). At tt the codes (25, 28, 30,
+   28) and the lane (140 bits, no error, 586.6 mV, 0.899 UI) are unchanged, and at ff the model bench ran to the end
+   with the codes unchanged (21, 24, 28, 48). On the sign-off run's codes the lane deck under KLU gave the same bits
+   and eye as before at every corner (586.6, 516.6 and 558.1 mV) for 912, 942 and 1,502 CPU s (1,051, 1,110 and 1,733
+   on the loaded machine before).
+
 Wake bench
 ----------
 

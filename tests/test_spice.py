@@ -75,3 +75,15 @@ def test_only_the_fast_process_is_limited(tmp_path, monkeypatch, process, limite
         monkeypatch.setenv(name, str(value))
     setup = spice.Setup(root=spice.Path(__file__).resolve().parents[1])
     assert (setup.max_step == spice.MAX_STEP) is limited
+
+
+def test_a_transient_operating_point_is_recorded(tmp_path):
+    setup = FakeSetup([])
+    setup.fell_back = []
+    log = "No. of Data Rows : 42\n"
+    fallback = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    for name, note in (("settle", ""), ("delay_low", fallback)):
+        (tmp_path / f"{name}.log").write_text(log)
+        (tmp_path / f"{name}.err").write_text("Note: Starting dynamic gmin stepping\n" + note)
+        setup._check(name, tmp_path, 0, True)
+    assert setup.fell_back == ["delay_low"]

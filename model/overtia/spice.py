@@ -1,6 +1,13 @@
+import contextlib
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
+import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -19,11 +26,13 @@ CWIRE = 0.15e-15
 CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_demux2", "clk_div2",
          "rx_deskew", "clk_split", "clk_buf", "rx_clk2cmos", "bias_gen")
 PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clock_lane", "rx_lane", "slice")
-WORKERS = 3
+WORKERS = 2
 GEAR = ".option method=gear"
 MAX_STEP = "1p"
 # processes whose every transient takes MAX_STEP from the start (see run)
 LIMITED_PROCESSES = ("ff",)
+# ngspice's note when gmin and source stepping failed and OPTRAN's transient found the operating point
+TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -40,6 +49,10 @@ class Job:
 
 class Setup:
     """One corner's models, cells and run folder, from signoff's environment or stand-alone."""
+
+    # KLU for every deck of this setup that holds no noise analysis, which KLU breaks
+    klu = False
+    store = None
 
     def __init__(self, corner="tt", netlist=None, folder=None, default_folder="build/lane", cells=CELLS, root=None):
         # the bench passes its own project root, because the installed package may live in another checkout
@@ -89,7 +102,9 @@ class Setup:
         self.channel = root / "benches" / "interposer.sp"
         self.cpu_seconds = {}
         self.wall_seconds = {}
+        self.stored = {}
         self.retried = []
+        self.fell_back = []
         self.max_step = MAX_STEP if self.process.lower() in LIMITED_PROCESSES else None
 
     def includes(self):
@@ -101,17 +116,19 @@ class Setup:
         flat.write_text(flatten(self.netlist))
         return [flat, *self.parents]
 
-    def run(self, name, text, folder=None, transient=True):
+    def run(self, name, text, folder=None, transient=True, shared=False):
         # ngspice evaluates OSDI devices at the last Newton iterate, not at a prediction, so after one failed
         # step every retry starts from that iterate, and once it holds a nan no smaller step recovers. A stalled
         # transient is run again with a 1 ps maximum step, which keeps the step short through a slicer's
         # regeneration, and then with gear integration as well. Every retry is recorded with the deck's figures.
         # On the fast process every transient takes the 1 ps step from the start, because 2 ps steps stall there
         # in most decks; tt and ss keep 2 ps, which gave the same bits and eyes as 1 ps at a third less CPU.
+        if self.klu:
+            text = with_klu(text)
         if transient and self.max_step:
             text = with_max_step(text, self.max_step)
         try:
-            return self._run(name, text, folder, transient)
+            return self._attempt(name, text, folder, transient, shared)
         except SimulationError as error:
             if not transient or "time step too small" not in str(error):
                 raise
@@ -123,12 +140,32 @@ class Setup:
         for how, retry in retries:
             self.retried.append(f"{name} ({how})")
             try:
-                return self._run(name, retry, folder, transient)
+                return self._attempt(name, retry, folder, transient, shared)
             except SimulationError as error:
                 if "time step too small" not in str(error):
                     raise
                 failure = error
         raise failure
+
+    def _attempt(self, name, text, folder, transient, shared):
+        if not shared or self.store is None:
+            return self._run(name, text, folder, transient)
+        folder = Path(folder or self.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        key = self.store.key(name, text, folder, self.folder, self.environment)
+        with self.store.locked(key):
+            cpu = self.store.fetch(key, name, folder)
+            if cpu is not None:
+                (folder / f"{name}.sp").write_text(text)
+                self.stored[name] = cpu
+                return self._check(name, folder, 0, transient)
+            before = _outputs(folder)
+            spent = self.cpu_seconds.get(name, 0.0)
+            result = self._run(name, text, folder, transient)
+            made = [path for path, signature in _outputs(folder).items()
+                    if before.get(path) != signature and path.name != f"{name}.sp"]
+            self.store.put(key, name, made, self.cpu_seconds[name] - spent)
+            return result
 
     def _run(self, name, text, folder=None, transient=True):
         folder = Path(folder or self.folder)
@@ -147,19 +184,28 @@ class Setup:
             process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         self.wall_seconds[name] = self.wall_seconds.get(name, 0.0) + time.monotonic() - start
-        text = log.read_text(errors="replace")
-        checked = text + "\n" + messages.read_text(errors="replace")
+        return self._check(name, folder, process.returncode, transient)
+
+    def _check(self, name, folder, returncode, transient):
+        log = folder / f"{name}.log"
+        try:
+            text = log.read_text(errors="replace")
+            checked = text + "\n" + (folder / f"{name}.err").read_text(errors="replace")
+        except OSError as error:
+            raise SimulationError(f"{name}.sp: no log to read ({error})") from None
         try:
             for line in checked.splitlines():
                 for pattern, reason in rawfile.ABORT_PATTERNS:
                     if pattern.search(line):
                         raise MeasurementError(f"ngspice log: {reason}: {line.strip()}")
-            if process.returncode != 0:
-                raise MeasurementError(f"ngspice exited with {process.returncode}")
+            if returncode != 0:
+                raise MeasurementError(f"ngspice exited with {returncode}")
             if transient:
                 rawfile.check_log(checked)
         except MeasurementError as error:
-            raise SimulationError(f"{deck.name}: {error}, see {log}") from None
+            raise SimulationError(f"{name}.sp: {error}, see {log}") from None
+        if TRANSIENT_OP.search(checked):
+            self.fell_back.append(name)
         return text
 
     def run_many(self, decks, workers=WORKERS, steady=()):
@@ -200,7 +246,7 @@ class Setup:
                         except (MeasurementError, SimulationError) as error:
                             failures.append(f"{job.name}: {error}")
                             continue
-                        future = pool.submit(self.run, job.name, text, self.folder / job.name, not job.steady)
+                        future = pool.submit(self.run, job.name, text, self.folder / job.name, not job.steady, True)
                         running[future] = job.name
                 if failures and not running:
                     break
@@ -225,6 +271,152 @@ class Setup:
             raise SimulationError(str(error)) from None
 
 
+class Store:
+    """Finished runs of decks under a key of everything that decides their results, with a lock per key.
+
+    The key holds the deck's name, its text with the run folder's path masked, the .spiceinit that ngspice reads
+    and the output of ngspice -v. Included files enter it as digests of their contents, taken the same way.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self._digests = {}
+        self._version = None
+        self._guard = threading.Lock()
+
+    def key(self, name, text, folder, run_folder, environment):
+        folder, run_folder = Path(folder).resolve(), Path(run_folder).resolve()
+        deck = self._text(text, folder)
+        for path in sorted({str(folder), str(run_folder)}, key=len, reverse=True):
+            deck = deck.replace(path, "<run>")
+        record = {"name": name, "deck": deck, "spiceinit": self._spiceinit(folder, environment),
+                  "ngspice": self.version()}
+        return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+    def version(self):
+        with self._guard:
+            if self._version is None:
+                done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+                if done.returncode != 0 or "ngspice" not in done.stdout:
+                    raise SimulationError(f"ngspice -v failed (exit {done.returncode})")
+                self._version = done.stdout
+            return self._version
+
+    def _spiceinit(self, folder, environment):
+        # ngspice reads the first of these that exists
+        places = [folder]
+        places += [Path(environment[name]) for name in ("SPICE_USERINIT_DIR", "HOME") if environment.get(name)]
+        for place in places:
+            path = place / ".spiceinit"
+            if path.is_file():
+                lines = []
+                for line in path.read_text(errors="replace").splitlines():
+                    match = re.match(r"\s*osdi\s+[\"']?([^\"'\s]+)", line)
+                    lines.append(f"osdi {self._digest(Path(match.group(1)))}" if match else line)
+                return "\n".join(lines)
+        return ""
+
+    def _text(self, text, base, depth=0):
+        if depth > 8:
+            raise SimulationError(f"includes nested too deep below {base}")
+
+        def replace(match):
+            # a .lib line with one word opens a section of a library and names no file
+            if match.group(2).lower() == "lib" and not match.group(5).strip():
+                return match.group(0)
+            target = Path(match.group(4))
+            if not target.is_absolute():
+                target = base / target
+            return f"{match.group(1)}{self._digest(target, depth + 1)}{match.group(5)}"
+
+        return INCLUDE.sub(replace, text)
+
+    def _digest(self, path, depth=0):
+        try:
+            path = path.resolve()
+            status = path.stat()
+        except OSError:
+            return f"missing:{path}"
+        signature = (str(path), status.st_size, status.st_mtime_ns)
+        if signature not in self._digests:
+            content = path.read_bytes()
+            try:
+                text = content.decode()
+            except UnicodeDecodeError:
+                digest = hashlib.sha256(content).hexdigest()
+            else:
+                # comment lines are left out, because signoff heads each bench's cell file with one naming the bench
+                kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+                digest = hashlib.sha256(self._text("\n".join(kept), path.parent, depth).encode()).hexdigest()
+            self._digests[signature] = digest
+        return self._digests[signature]
+
+    @contextlib.contextmanager
+    def locked(self, key):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        with open(self.folder / f"{key}.lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    def fetch(self, key, name, folder):
+        """Copies a stored run into folder and returns its CPU seconds, or None when there is none.
+
+        An entry that does not check out is removed, so the deck runs again.
+        """
+        entry = self.folder / key
+        if not entry.exists():
+            return None
+        try:
+            manifest = json.loads((entry / "manifest.json").read_text())
+            files = manifest["files"]
+            if manifest["key"] != key or manifest["name"] != name or f"{name}.log" not in files:
+                raise ValueError("manifest of another run")
+            for file, digest in files.items():
+                if Path(file).name != file or _sha256(entry / file) != digest:
+                    raise ValueError(f"{file} differs from its digest")
+            cpu = float(manifest["cpu_s"])
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+            print(f"stored run {entry} is damaged ({error}); {name} runs again", file=sys.stderr)
+            shutil.rmtree(entry, ignore_errors=True)
+            if entry.exists():
+                raise SimulationError(f"stored run {entry} is damaged and cannot be removed") from None
+            return None
+        for file in files:
+            shutil.copyfile(entry / file, folder / file)
+        return cpu
+
+    def put(self, key, name, files, cpu):
+        entry = self.folder / key
+        partial = self.folder / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir(parents=True)
+        digests = {}
+        for path in files:
+            shutil.copyfile(path, partial / path.name)
+            digests[path.name] = _sha256(partial / path.name)
+        manifest = {"key": key, "name": name, "files": digests, "cpu_s": cpu}
+        (partial / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+        os.rename(partial, entry)
+
+
+INCLUDE = re.compile(r"^([ \t]*\.(include|inc|lib)[ \t]+)([\"']?)([^\"'\s]+)\3(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def _sha256(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def _outputs(folder):
+    return {path: (path.stat().st_size, path.stat().st_mtime_ns) for path in folder.iterdir() if path.is_file()}
+
+
 def with_max_step(text, step=MAX_STEP):
     # tran TSTEP TSTOP [TSTART [TMAX]] [uic], given a maximum step
     def limit(match):
@@ -240,6 +432,18 @@ def with_max_step(text, step=MAX_STEP):
     if not count:
         raise SimulationError("deck has no transient line to limit")
     return limited
+
+
+def with_klu(text):
+    if re.search(r"^[ \t]*\.?noise\b", text, re.MULTILINE | re.IGNORECASE):
+        return text
+    if re.search(r"^[ \t]*\.options?[ \t].*\bklu\b", text, re.MULTILINE | re.IGNORECASE):
+        return text
+    lines = text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if index and re.match(r"[ \t]*\.(control|end)\b", line, re.IGNORECASE):
+            return "".join(lines[:index] + [".options klu\n"] + lines[index:])
+    raise SimulationError("deck has neither .control nor .end to put the KLU option before")
 
 
 def flatten(path, depth=0):

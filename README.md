@@ -99,6 +99,15 @@ item stands in `signoff/pending` with its reason. The tools used are ngspice 45 
 under `$PDK_ROOT`, GNU make, Icarus Verilog 13 for the logic bench, and Python 3.11 with numpy, scipy, matplotlib,
 pytest and cocotb 2.1 in `.venv`.
 
+The model, lane and latency benches of one corner run the same block simulations. Each finished block run is kept
+in `build/store` under a key made of the deck, the contents of every file it includes, the `.spiceinit` in effect
+and the ngspice version, and a bench that asks for a deck already there copies the run into its own folder. A bench
+that asks for a deck that another bench is running waits for it. The benches print how many decks they took from
+the store (`blocks_from_store`) and the CPU time of those they ran (`blocks_cpu_s`). Removing `build/store` makes
+every bench run its block decks again. The lane bench runs its decks under the KLU solver, except the noise
+deck, because under the default solver the delay decks at ss and ff find no operating point and start from an
+unsettled transient.
+
 ## Repository
 
 | folder | contents |
