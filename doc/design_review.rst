@@ -188,6 +188,9 @@ DR-13 to DR-23 are the findings.
      - A DC point that holds over corner and rscale, open loop or as a held code. Open: a replica-bias loop in
        bias_gen that set the gate shift of every TIA and replica centred the replica code (29.2 to 37.4) but lost
        the forwarded clock at ss and left M1 near cut-off in a zero, so it was not kept (design failures, attempt 1).
+       Attempt 2 added a clamp that keeps M1 on in a zero and a faster loop amplifier. It met the centre, M1 in a
+       zero, return loss and the ss and tt model benches, but R_in stayed at 54 to 62 ohm at ss and 32 to 35 ohm at
+       ff, because M1's gm a fin differs 1.8 times between those corners at any bias, so it was not kept either.
        The register map and the training sequence keep an unused field and step for a held code.
      - Rows frontend_centre and frontend_r_in of the frontend bench at every corner and rscale (open in
        ``signoff/pending``), return_loss from the rx_ac bench, and the offset bench over 30 seeds at every corner.
