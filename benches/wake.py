@@ -82,6 +82,14 @@ SETTLE_MAX_STEP = 20e-12
 
 SHUNT = ".option rshunt=1e9"
 OPTRAN = "optran 1 1 1 1p 2n 0"
+# When gmin and source stepping both fail, ngspice takes the operating point from 2 ns of transient, which left
+# nb 32 mV low at ss and still moving through the run (pb 190 mV high with another deskew line). The edge deck
+# therefore takes nodesets from a deck of the bias and the clock lane alone and lets ngspice try a plain Newton
+# iteration first. With both, gmin stepping reached the settled point at ss where it had failed before. The bench
+# fails when the bias still moves between the start and the end of the run.
+EDGE_OPTRAN = "optran 0 1 1 1p 2n 0"
+BIAS_NODES = ("nb", "pb")
+BIAS_DRIFT = 2e-3
 
 
 class WakeError(Exception):
@@ -98,8 +106,8 @@ def _step(vdd, at, rising, delay=0.0):
     return _pwl([(0, low), (at - RAMP / 2, low), (at + RAMP / 2, high)])
 
 
-def _control(analyses):
-    return "\n".join([SHUNT, ".control", "set filetype=binary", OPTRAN, *analyses, ".endc", ".end", ""])
+def _control(analyses, optran=OPTRAN):
+    return "\n".join([SHUNT, ".control", "set filetype=binary", optran, *analyses, ".endc", ".end", ""])
 
 
 def _code_lines(setup, codes):
@@ -247,7 +255,41 @@ def schedule(positions=POSITIONS):
     return Schedule(restarts, stops, stops[-1] + DRAIN_TIME)
 
 
-def edges_deck(setup, codes, plan):
+def bias_deck(setup, codes):
+    """The edge deck's bias at rest: bias_gen and the clock lane behind a driver that sends a steady low."""
+    nodes, code_lines = _code_lines(setup, codes)
+    vdd = setup.vdd
+    return f"""clock lane bias at rest
+{setup.includes()}
+vsupply vdd 0 {{vdd}}
+{sources("ctl", ["stby", "hold", "mid", "clock_serial"], [0, 0, 0, 0], vdd)}{sources("ctl", ["oe"], [1], vdd)}
+{code_lines}
+Xclock_driver clock_serial mid oe clock_pad vdd 0 tx_driver
+{channel("clock", "clock_pad", "clock_in")}{quiet_neighbours("clock")}
+Xbias nb pb stby vdd 0 bias_gen
+Xclock clock_in {" ".join(nodes[12:])} nb pb stby hold spine vdd 0 clock_lane
+{_control(["op", "print all"])}"""
+
+
+def read_bias(text):
+    """Node voltages of the bias deck's operating point that the edge deck shares, bias nodes first."""
+    found = {}
+    for name, value in re.findall(r"^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE):
+        name = name.lower()
+        # the bench sources differ between the decks
+        if name.endswith("_src") or name == "clock_serial":
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"bias deck: {name} = {value} is no number") from None
+    missing = [node for node in BIAS_NODES if node not in found]
+    if missing:
+        raise MeasurementError(f"bias deck: {', '.join(missing)} not printed")
+    return {**{node: found.pop(node) for node in BIAS_NODES}, **found}
+
+
+def edges_deck(setup, codes, plan, bias):
     nodes, code_lines = _code_lines(setup, codes)
     vdd = setup.vdd
     points = [(0.0, 0.0)]
@@ -259,7 +301,7 @@ def edges_deck(setup, codes, plan):
     for node, count in DIVIDER_LOADS.items():
         loads += [f"Xload_{node}_{k} {node} load_{node}_{k} vdd 0 clk_buf" for k in range(count)]
     saved = ["v(ck8)", "v(ck4)", "v(run)", "v(clock_serial)", "v(clock_pad)", "v(clock_in)", "v(spine)", "v(ck)",
-             "v(ckb)", "v(ck4r)", "v(ck2r)", "v(ck1r)"]
+             "v(ckb)", "v(ck4r)", "v(ck2r)", "v(ck1r)", *(f"v({node})" for node in BIAS_NODES)]
     return f"""clock lane stop and restart at stepped phases
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
@@ -309,7 +351,8 @@ Xdiv2 ck4r ck4b rb_rx ck2r ck2b vdd 0 clk_div2
 Xdiv1 ck2r ck2b rb_rx ck1r ck1b vdd 0 clk_div2
 {chr(10).join(loads)}
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in WIRED)}
-{_control([f"save {' '.join(saved)}", f"tran 2p {plan.end:g}", "write edges.raw"])}"""
+{"".join(f".nodeset v({node})={level:.6f}{chr(10)}" for node, level in bias.items())}
+{_control([f"save {' '.join(saved)}", f"tran 2p {plan.end:g}", "write edges.raw"], EDGE_OPTRAN)}"""
 
 
 def crossings(time, v, level):
@@ -519,6 +562,24 @@ def reference_codes(folder):
     return {"even": code, "odd": code, "clock": code}
 
 
+def bias_drift(data, nodes=BIAS_NODES, span=0.1e-9):
+    """Largest change of a bias node between the first and the last span of a run, and the node's name."""
+    time = np.asarray(data["time"], dtype=float)
+    if time.ndim != 1 or len(time) < 2 or time[-1] - time[0] < 4 * span:
+        raise MeasurementError("bias drift: the run is shorter than four spans")
+    worst, name = -1.0, None
+    for node in nodes:
+        if f"v({node})" not in data:
+            raise MeasurementError(f"bias drift: v({node}) not saved")
+        v = np.asarray(data[f"v({node})"], dtype=float)
+        if v.shape != time.shape or not np.all(np.isfinite(v)):
+            raise MeasurementError(f"bias drift: v({node}) is garbled")
+        moved = abs(float(np.mean(v[time >= time[-1] - span]) - np.mean(v[time <= time[0] + span])))
+        if moved > worst:
+            worst, name = moved, node
+    return worst, name
+
+
 def edge_report(data, plan, vdd):
     time = data["time"]
     dividers = {name: data[f"v({name}r)"] for name in ("ck4", "ck2", "ck1")}
@@ -573,8 +634,9 @@ def main(argv=None):
 
         # clock stop and restart on transistors beside the logic replay on the model
         plan = schedule()
+        bias = read_bias(setup.run("bias", bias_deck(setup, codes), setup.folder / "bias", transient=False))
         with ThreadPoolExecutor(max_workers=1) as pool:
-            edges = pool.submit(setup.run, "edges", edges_deck(setup, codes, plan), setup.folder / "edges")
+            edges = pool.submit(setup.run, "edges", edges_deck(setup, codes, plan, bias), setup.folder / "edges")
             replay_start = monotonic()
             try:
                 record = run_replay(setup, replay_parameters(arguments.parameters, settling.time), settle_words)
@@ -582,8 +644,12 @@ def main(argv=None):
                 replay_wall = monotonic() - replay_start
                 edges.exception()
             edges.result()
-        count, offsets, pad_runts, edge_errors = edge_report(setup.raw(setup.folder / "edges" / "edges.raw"), plan,
-                                                             setup.vdd)
+        edge_data = setup.raw(setup.folder / "edges" / "edges.raw")
+        drift, drifting = bias_drift(edge_data)
+        if drift > BIAS_DRIFT:
+            raise MeasurementError(f"edge deck: {drifting} moved by {drift * 1e3:.1f} mV from the start to the end "
+                                   "of the run, so the run did not start from a settled bias")
+        count, offsets, pad_runts, edge_errors = edge_report(edge_data, plan, setup.vdd)
         replay = read_replay(record)
     except (WakeError, MeasurementError, SimulationError) as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
@@ -596,6 +662,7 @@ def main(argv=None):
     print(f"standby_ma = {settling.standby_ma:.3f}")
     print(f"active_ma = {settling.active_ma:.3f}")
 
+    print(f"edge_bias_drift_mv = {drift * 1e3:.2f}")
     print(f"edge_positions = {len(offsets)}")
     print(f"latch_offset_min_ps = {min(offsets):.1f}")
     print(f"latch_offset_max_ps = {max(offsets):.1f}")

@@ -86,7 +86,8 @@ Findings on the plan
      - moderate
      - The clock lane is a copy of the last two serialiser ranks, fed with a run or stop pattern.
      - ``netlist/clock_serializer.sp`` in the lane. The wake bench stops and restarts the clock lane at 16 phases
-       and counts cycles to the receive dividers (row wake_clock_edges, open at ss).
+       from a settled bias and counts cycles to the receive dividers (row wake_clock_edges). rx_deskew's loads sit
+       behind transmission gates, so the first pulses after a restart pass the line at ss.
    * - DR-11
      - In idle the clock driver drove low into a TIA at standby bias, and wake started from an unmeasured state.
      - moderate

@@ -149,36 +149,62 @@ Deskew first edge through a new load
    rest the first falling edges at ss still moved by 2 ps over three periods, which made one step at the start of a
    run read 3.7 ps, so the first code of every run waits four periods.
 
-Deskew swallows pulses after a restart (open)
-   At ss and code 127 the line dropped the first two clock pulses after every rest in the wake bench, so the receive
-   dividers would count two cycles fewer than were sent. A running load swings between 0 and about vdd minus the
-   NMOS switch's threshold, but at rest the loads on the nodes that sit high charge to the full vdd, so the first edge
-   that pulls those nodes low is slowed at each of them and the first pulses shrink to nothing along the line. A
-   transmission-gate switch, whose load swings rail to rail while running as well, would remove the difference. It
-   changes every unit weight and trained code.
+Deskew swallows pulses after a restart
+   At ss and code 127 the line dropped the first pulse or two after every rest in the wake bench (32 cycles sent,
+   22 at ck, edge_errors 16), so the receive dividers would count fewer cycles than were sent. With NMOS switches a
+   running load swings between 0 and about vdd minus the switch's threshold, but at rest the loads on the nodes that
+   sit high charge to the full vdd, so the first edge that pulls those nodes low is slowed at each of them and the
+   first pulses shrink to nothing along the line.
 
-   A transmission-gate version was tried in a copy of the tree and not taken. A pmos_slvt was placed beside every
-   switch (2 fins on the thermometer loads, 1 on the binary ones), with 18 minimum inverters for the complement
-   lines and the holders kept. In a deck of rx_deskew alone (ss, code 127, schematic, bursts of 12 cycles 1 ns
-   apart), the first pulse after a rest left the line 67.3 ps high against 72.4 ps for the running ones. Today's line
-   gives 45.3 against 88.4 ps, so the rest level now matches the running one. With the loads unchanged the line was
-   about 35% heavier, 130 ps slower at code 127, and the deskew bench at ss failed because no edge crossed the line
-   at code 104 within its window. With the loads cut to 0.17 fF and 0.045 fF it was 70 ps slower than today's line
-   and passed every pulse of a clock 47 ps high, where today's line dropped the first pulse of each burst. Neither
-   line passed a clock 39 ps high. The deskew bench at ss failed with the reduced loads too, at code 120, so the
-   line is still too slow for the bench's window there. The wake bench at ss failed with this cell (28 cycles sent,
-   2 received), but not because of the line. Its edge deck's operating point put the replica bias pb at 0.57 V,
-   still drifting to 0.50 V at 7 ns against 0.384 V with today's cell, so the clock reached the line only 41 ps high
-   and the first pulses after a restart were 9 to 13 ps wide. Before the switch can land, the wake deck must start
-   from a settled bias, and the line must be sized for the clock's real duty cycle and for the deskew bench's
-   window at ss. Step and range at tt and ff were not measured.
+   Every load now sits behind a transmission gate, so it swings rail to rail and rests at the level that a running
+   clock leaves it at. The larger half is a 4-fin nmos on the odd nodes, which rest high while the input rests low,
+   and a 4-fin pmos on the even nodes, each with a 1-fin device of the other type (2 and 1 fins on the binary
+   loads). The loads are 0.19 fF and 0.04 fF, 18 minimum inverters drive the complement code lines, the holders are
+   kept, and the line's inverters have 3 fins instead of 2. Figures before and after follow (schematic, ss unless
+   named).
+
+   * Wake bench at code 127, settled bias: 22 and 32 of 32 cycles at ck, edge_errors 16 and 0. tt and ff count 34
+     of 34 with the new line.
+   * rx_deskew alone at code 127, bursts of 12 cycles of a clock 41 ps high: the first two or three pulses of each
+     burst lost and the others passed 19 to 32 ps high, against every pulse passed 55.3 to 55.4 ps high with the
+     first as wide as the others.
+   * Deskew bench: largest step 3.32 and 2.49 ps, range 318.6 and 226.6 ps, code-0 delay 344.7 and 303.2 ps
+     (rising output). At tt the largest step is 2.29 and 1.71 ps, the range 219.4 and 152.8 ps and the code-0 delay
+     258.9 and 229.9 ps, and at ff 1.73 and 1.31 ps, 161.6 and 109.9 ps, and 207.9 and 186.8 ps.
+   * Model bench at ss: budget_timing 0.052 and 0.421 UI, with ck high for 38.4 and 50.6% of the period at the
+     slicer, and the delay deck found clock edges at every code. The earlier figure was read while the clock path
+     was still settling in the delay deck's window, so not all of the gain is the line's.
+
+   The stronger inverters took about a third off the range and steps. The binary loads are now 12 to 18% too heavy
+   against the thermometer unit, so the line is no longer monotonic: at tt every step onto a multiple of 8 is -0.5
+   to -1.1 ps on the rising output and 0 to -0.3 ps on the falling one, and at ss the step into code 8 is -0.6 ps.
+   A binary load near 0.033 fF would even the steps out but was not simulated. Every trained code moves with the
+   new delays.
+
+   Three cures were tried on the way, each on rx_deskew alone at ss and code 127. A 2-fin pmos beside every switch
+   (attempt 2, loads cut to 0.17 fF and 0.045 fF) left the first pulse 5 ps narrower than the running ones but was
+   70 ps slower at code 127, dropped every pulse of a clock 39 ps high and failed the deskew bench's window at ss.
+   A pmos switch on every node that rests high and an nmos switch on every node that rests low (attempt 3) kept
+   each load at its running level and the code-0 delay at 344.8 ps, but no pulse of an 8 GHz clock 62 ps high left
+   the line. A single switch loads the edge that leaves its node's rest level in full and the returning edge only
+   late, so with every switch matched to its rest level every rising edge is slowed, and the high pulse narrowed by
+   about 1.1 ps a stage until it vanished 34 stages in (isolated edges 706.3 ps rising and 691.8 ps falling). With
+   2-fin inverters the transmission gates kept the first pulse as wide as the running ones but narrowed every high
+   pulse. nmos-heavy gates on every node (4 and 2 fins, 3 and 1) lost every pulse of a clock 41 ps high, gates
+   split by node as now passed it at 35.1 ps with 3 and 1 fins and at 38.6 ps with 4 and 1 fins, and the 4-and-1
+   split added 8.5 ps to the code-0 delay. The clock reaches the line 38 ps high in the first pulse after a restart
+   in the wake bench, and the 3-and-1 line lost it (24 of 32 cycles, edge_errors 8), as the 4-and-1 line and one
+   with lvt small halves lost every pulse 38 ps high. With 3-fin inverters the same gates widen a pulse 38 ps high
+   to 51 ps at code 127 and to 39 ps at code 0.
 
 Deskew bench over its CPU budget
    The deskew bench costs 1,120 to 1,230 CPU s a corner (tt, ss, ff, on a shared machine) against a budget of
    360 CPU s. rx_deskew with its buffer and loads costs about 20 CPU s a simulated nanosecond at the 1 ps step that
    the delays need (a 2.5 ps step moved the code-0 delay by 6 ps), and every code needs an edge that crosses the
    whole line at that code alone, about 51 ns for the 128 codes. Changes of the binary bits are timed in 2.5 periods, because their loads sit on the last four
-   stages, and only the 16 thermometer changes wait for the line to empty. No further cut was found.
+   stages, and only the 16 thermometer changes wait for the line to empty. No further cut was found. The
+   transmission-gate line (Deskew swallows pulses after a restart) raised the cost to 1,560 to 1,610 CPU s a corner,
+   because the cell has more devices, while its shorter delay left the per-code windows as they were.
 
 Shorter deskew line (open)
    rx_deskew's insertion delay (259 ps at code 0, tt) is most of the clock path's advance over data (351 ps at tt and
@@ -189,11 +215,14 @@ Shorter deskew line (open)
    scaling would leave about 120 ps of range at ff and a largest step near 2.5 ps at ss. If the drift scales with
    the difference, that is about 3 ps of the 17.3 ps drift term at ss. These figures are scaled from the 64-stage line and
    not simulated, and the change would move every trained code, the model and the lane results, so it was not made.
+   The transmission-gate line with 3-fin inverters is 229.9 ps long at code 0 (tt) and leaves 109.9 ps of range at
+   ff, so that room is spent.
 
 Deskew first edges after a stop
    The first edge after a stop is up to 31 ps late at code 127 (tt), because resting capacitors charge to vdd
    while running ones only reach vdd minus a threshold. Benches measure the fourth edge, and the wake sequence must
-   discard the first edges after the clock restarts.
+   discard the first edges after the clock restarts. With the transmission-gate loads the first edge at ck
+   after a restart is 8.4 ps late at ss (wake bench, code 127).
 
 Clock converter duty cycle
    rx_clk2cmos gave 34% duty at 50 mV input, because its mirror-load output centred below the inverter threshold.
@@ -483,10 +512,19 @@ Settling run stalled at a longer step
    deck keeps 20 ps with the retry at 1 ps and ends 16 ns after the wake, and a first compared word later than that
    is read from the settled end of the run.
 
-Deskew line drops the first cycles after a restart at ss (open)
+Deskew line drops the first cycles after a restart at ss
    At ss the wake bench counted 16 of 32 cycles at ck. A deck with two bursts of 16 cycles showed all 16 on the spine
    and at the line input, but 14 at rx_deskew's output at code 127 and 15 at code 64. The first edges that arrive
    come 110 to 115 ps apart instead of 125, which points at the first pulses after a rest being delayed until they
    vanish in the loaded line. After a wake the receive dividers would count fewer cycles than were sent, and the
    receive words would shift. The same deck with the earlier rx_deskew, whose off loads floated, passed no edge at all at code 127. tt
-   and ff pass. The row wake_clock_edges stays open.
+   and ff pass. With transmission-gate loads the ss bench counts 32 of 32 (Deskew swallows pulses after a restart).
+
+Edge deck from an unsettled bias
+   The stop and restart deck took its operating point from 2 ns of transient whenever gmin and source stepping
+   failed. That left nb at 0.446 V at ss against 0.478 V settled, moving by 30 mV over the run, and with the
+   attempt-2 deskew line it left pb at 0.57 V against 0.38 V. A deck of bias_gen and the clock lane alone now finds
+   the operating point, the edge deck starts from its node voltages as nodesets with a plain Newton iteration
+   first, and the bench fails when nb or pb moves by more than 2 mV from the start to the end of the run. With the
+   earlier rx_deskew at ss the run then started settled (0.7 mV of drift) and still counted 22 of 32 cycles at ck,
+   so the lost cycles were the line's and not the bias's.

@@ -195,3 +195,41 @@ def test_settling_names_the_slowest_node_and_held_edges():
     assert settled.active_ma == pytest.approx(24.0)
     assert settled.held_edges == 0
     assert wake.read_settle(settle_data(True), VDD).held_edges == 2
+
+
+def test_bias_drift_names_the_node_that_moved():
+    time = np.arange(0, 10e-9, 2e-12)
+    settled = np.full_like(time, 0.384)
+    falling = 0.57 - 0.01 * time / 1e-9
+    drift, name = wake.bias_drift({"time": time, "v(nb)": settled, "v(pb)": falling})
+    assert name == "pb"
+    assert drift == pytest.approx(0.01 * 9.9, rel=0.01)
+    drift, name = wake.bias_drift({"time": time, "v(nb)": falling, "v(pb)": settled + 1e-4})
+    assert name == "nb"
+    assert drift == pytest.approx(0.099, rel=0.01)
+    drift, _ = wake.bias_drift({"time": time, "v(nb)": settled, "v(pb)": settled})
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_drift_refuses_missing_or_short_runs():
+    time = np.arange(0, 10e-9, 2e-12)
+    with pytest.raises(MeasurementError, match="not saved"):
+        wake.bias_drift({"time": time, "v(nb)": np.zeros_like(time)})
+    with pytest.raises(MeasurementError, match="garbled"):
+        wake.bias_drift({"time": time, "v(nb)": np.zeros(5), "v(pb)": np.zeros_like(time)})
+    with pytest.raises(MeasurementError, match="shorter"):
+        wake.bias_drift({"time": time[:100], "v(nb)": np.zeros(100), "v(pb)": np.zeros(100)})
+
+
+def test_bias_levels_read_from_the_printed_operating_point():
+    text = ("Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\nclock_in = 1.876646e-01\n"
+            "clock_serial_src = 0.000000e+00\nclock_serial = 1.8e-08\nnb = 4.781143e-01\n"
+            "xclock.xspine0.mid = 6.65e-01\nvsupply#branch = -1.2e-03\npb = 2.791484e-01\n")
+    found = wake.read_bias(text)
+    assert list(found)[:2] == ["nb", "pb"]
+    assert found == {"nb": pytest.approx(0.4781143), "pb": pytest.approx(0.2791484),
+                     "clock_in": pytest.approx(0.1876646), "xclock.xspine0.mid": pytest.approx(0.665)}
+    with pytest.raises(MeasurementError, match="pb not printed"):
+        wake.read_bias("nb = 4.781143e-01\n")
+    with pytest.raises(MeasurementError, match="no number"):
+        wake.read_bias("nb = 4.78e-01\npb = nan(ind)x\n")
