@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from overtia import mismatch, neighbours, prbs, rawfile, timing
-from overtia.spice import CORNERS, CWIRE, PDK, SimulationError, bits, code_nodes, flatten, sources
+from overtia import mismatch, neighbours, prbs, rawfile, spice, timing
+from overtia.spice import CORNERS, SimulationError, bits, code_nodes, flatten, sources
 from overtia.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,39 +76,17 @@ class CaptureError(Exception):
 
 class Bench:
     def __init__(self, corner="tt", folder=None):
-        if "SIGNOFF_HEADER" in os.environ:
-            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.environment = dict(os.environ)
-        else:
-            self.corner = corner
-            values = CORNERS[corner]
-            self.vdd = values["vdd"]
-            self.folder = Path(folder or ROOT / "build" / "capture" / corner).resolve()
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = self.folder / "header.spice"
-            self.header.write_text("\n".join([
-                f".include {PDK}/ngspice/7nm_{values['process']}.pm",
-                f".temp {values['temp']}",
-                f".param vdd={values['vdd']}",
-                f".param rscale={values['rscale']} cscale={values['cscale']} cwire={CWIRE}",
-            ]) + "\n")
-            (self.folder / ".spiceinit").write_text(
-                f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/osdi/bsimcmg.osdi\n")
-            self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
-            missing = [cell for cell in CELLS if not (ROOT / "cells" / f"{cell}.sp").is_file()]
-            if missing:
-                raise CaptureError(f"cells missing: {', '.join(missing)}")
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join(f".include {ROOT}/cells/{cell}.sp\n" for cell in CELLS))
-        self.folder.mkdir(parents=True, exist_ok=True)
-        for name in PARENTS:
-            if not (ROOT / "netlist" / f"{name}.sp").is_file():
-                raise CaptureError(f"parent netlist missing: netlist/{name}.sp")
-        self.channel = ROOT / "benches" / "interposer.sp"
+        try:
+            setup = spice.Setup(corner, folder=folder, default_folder="build/capture", cells=CELLS, root=ROOT)
+        except SimulationError as error:
+            raise CaptureError(str(error)) from None
+        self.corner = setup.corner
+        self.vdd = setup.vdd
+        self.folder = setup.folder
+        self.header = setup.header
+        self.netlist = setup.netlist
+        self.environment = setup.environment
+        self.channel = setup.channel
         self.cpu_seconds = 0.0
         self.lock = threading.Lock()
 
