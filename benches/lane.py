@@ -40,7 +40,6 @@ NEIGHBOUR_SEEDS = {"data_left": 0x2A5B, "data_right": 0x6D13, "clock_left": 0x1C
 
 # gearbox stand-in and resets: the words change 50 ps after ck2 rises, which follows the bench ck8 edge
 # at 350 ps out of reset, and the receive dividers leave reset once the forwarded clock runs cleanly
-CK8_DELAY = 100e-12
 RB_TX = 310e-12
 WORD_CHANGE = 450e-12
 RB_RX = 1.1e-9
@@ -254,17 +253,12 @@ def lane_deck(bench, values, codes, deskew, stimulus):
              + [f"v(xslice.xlane.{node})" for node in ("evenp", "evenn", "oddp", "oddn", "ck", "ckb")]
              + [f"@n.{tia_path(bench)}.nm1[ids]"] + [f"v({node})" for node in outputs]
              + [f"i(v{group})" for group in SUPPLIES] + [f"v({node})" for node in SUPPLIES.values()])
-    clock = f"{CK8_DELAY:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g}"
     return f"""whole lane, PRBS7 at 16 Gb/s
 {bench.includes()}
 * supplies, one a group
 {"".join(f"v{group} {node} 0 {{vdd}}{chr(10)}" for group, node in SUPPLIES.items())}
 * bench clock I and IB through 50 ohm
-vck8 ck8_src 0 pulse(0 {{vdd}} {clock})
-vck8b ck8b_src 0 pulse({{vdd}} 0 {clock})
-rck8 ck8_src ck8 50
-rck8b ck8b_src ck8b 50
-
+{blocks.bench_clock()}
 * resets
 vrb_tx rb_tx_src 0 pwl(0 0 {RB_TX:g} 0 {RB_TX + 15e-12:g} {{vdd}})
 rrb_tx rb_tx_src rb_tx 200

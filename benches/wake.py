@@ -55,7 +55,6 @@ TRAINED = ("tia", "replica_even", "replica_odd", "clock_tia", "clock_replica")
 DESKEW_CODE = 127
 RB_TX = 310e-12
 RB_RX = 0.6e-9
-CK8_DELAY = 100e-12
 # The first restart sits half an 8 GHz period before a falling edge of ck4, which closes the 4 GHz rank's
 # latches, so the stepped edges straddle it. A burst of one 2 GHz cycle keeps the run short.
 FIRST_RESTART = 0.948e-9
@@ -296,7 +295,6 @@ def edges_deck(setup, codes, plan, bias):
     for restart, stop in zip(plan.restarts, plan.stops):
         points += [(restart - RAMP / 2, 0.0), (restart + RAMP / 2, vdd), (stop - RAMP / 2, vdd), (stop + RAMP / 2, 0.0)]
     deskew = code_nodes("deskew", 7)
-    clock = f"{CK8_DELAY:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g}"
     loads = []
     for node, count in DIVIDER_LOADS.items():
         loads += [f"Xload_{node}_{k} {node} load_{node}_{k} vdd 0 clk_buf" for k in range(count)]
@@ -307,11 +305,7 @@ def edges_deck(setup, codes, plan, bias):
 vsupply vdd 0 {{vdd}}
 
 * bench clock I and IB through 50 ohm
-vck8 ck8_src 0 pulse(0 {{vdd}} {clock})
-vck8b ck8b_src 0 pulse({{vdd}} 0 {clock})
-rck8 ck8_src ck8 50
-rck8b ck8b_src ck8b 50
-
+{blocks.bench_clock()}
 * resets
 vrb_tx rb_tx_src 0 pwl(0 0 {RB_TX:g} 0 {RB_TX + 15e-12:g} {{vdd}})
 rrb_tx rb_tx_src rb_tx {CONTROL_RESISTANCE}

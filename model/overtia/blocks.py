@@ -539,6 +539,16 @@ def delay_stop(codes):
     return DELAY_TOGGLE + DELAY_FIRST + (len(codes) - 1) * DELAY_SEGMENT
 
 
+def bench_clock():
+    # I and IB through 50 ohm
+    clock = f"{CK8_DELAY:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g}"
+    return f"""vck8 ck8_src 0 pulse(0 {{vdd}} {clock})
+vck8b ck8b_src 0 pulse({{vdd}} 0 {clock})
+rck8 ck8_src ck8 50
+rck8b ck8b_src ck8b 50
+"""
+
+
 def delay_path(nodes, deskew):
     # both drivers and channels, the data front end, the clock lane and one lane's clocking with its loads
     return f"""Xdriver data_d mid oe data_pad vdd 0 tx_driver
@@ -729,7 +739,6 @@ def drift(base, moved):
 # serializer: from the 2 GHz edge on which the words change to the driver input crossing of their first bit
 
 def serializer_deck(setup):
-    clock = f"{CK8_DELAY:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {CLOCK_PERIOD:g}"
     lines = []
     for position in range(8):
         # d0 is set in every other word and every other bit is clear, so each marked word sends one pulse
@@ -744,11 +753,7 @@ def serializer_deck(setup):
     return f"""serializer delay to the driver input
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
-vck8 ck8_src 0 pulse(0 {{vdd}} {clock})
-vck8b ck8b_src 0 pulse({{vdd}} 0 {clock})
-rck8 ck8_src ck8 50
-rck8b ck8b_src ck8b 50
-vrb rb_src 0 pwl(0 0 {RB_TX:g} 0 {RB_TX + 15e-12:g} {{vdd}})
+{bench_clock()}vrb rb_src 0 pwl(0 0 {RB_TX:g} 0 {RB_TX + 15e-12:g} {{vdd}})
 rrb rb_src rb 200
 {sources("ctl", ["mid"], [0], setup.vdd)}
 {sources("ctl", ["oe"], [1], setup.vdd)}
