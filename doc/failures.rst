@@ -216,11 +216,12 @@ Deskew swallows pulses after a restart
      slicer, and the delay deck found clock edges at every code. The earlier figure was read while the clock path
      was still settling in the delay deck's window, so not all of the gain is the line's.
 
-   The stronger inverters took about a third off the range and steps. The binary loads are now 12 to 18% too heavy
-   against the thermometer unit, so the line is no longer monotonic: at tt every step onto a multiple of 8 is -0.5
-   to -1.1 ps on the rising output and 0 to -0.3 ps on the falling one, and at ss the step into code 8 is -0.6 ps.
-   A binary load near 0.033 fF would even the steps out but was not simulated. Every trained code moves with the
-   new delays.
+   The stronger inverters took about a third off the range and steps. The line is no longer monotonic: at tt every
+   step onto a multiple of 8 is -0.5 to -1.1 ps on the rising output and 0 to -0.3 ps on the falling one, and at ss
+   the step into code 8 is -0.6 ps. The binary loads looked 12 to 18% too heavy against the thermometer unit, but
+   with the binary capacitors cut from 0.04 fF to 0.036 and 0.034 fF the worst step at tt was still -0.94 and
+   -0.88 ps (``benches/deskew.py --corner tt``, schematic), so the excess lies in the switches and where the
+   binary loads sit on the line, not in the capacitors. Every trained code moves with the new delays.
 
    Three cures were tried on the way, each on rx_deskew alone at ss and code 127. A 2-fin pmos beside every switch
    (attempt 2, loads cut to 0.17 fF and 0.045 fF) left the first pulse 5 ps narrower than the running ones but was
