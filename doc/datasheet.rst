@@ -531,39 +531,39 @@ the bits sent.
      - 30.9
      - ``demux``
    * - deskew delay at code 0, rising and falling output (ps)
-     - 258.9, 259.2
-     - 344.7, 345.4
-     - 207.9, 208.1
+     - 229.9, 230.3
+     - 303.2, 304.3
+     - 186.8, 186.9
      - ``deskew``
    * - deskew range over 128 codes, rising and falling output (ps)
-     - 219.4, 230.6
-     - 318.6, 344.5
-     - 161.6, 168.8
+     - 152.8, 169.9
+     - 226.6, 242.7
+     - 109.9, 128.4
      - ``deskew``
    * - deskew largest step over 128 codes (ps)
-     - 2.29
-     - 3.32
-     - 1.73
+     - 1.71
+     - 2.49
+     - 1.31
      - ``deskew``
    * - deskew smallest step over 128 codes (ps)
-     - 1.01
-     - 1.78
-     - 0.40
+     - -1.06
+     - -0.61
+     - -1.20
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
-     - 365.2, 476.2, 585.5
-     - 487.7, 654.8, 819.6
-     - 291.5, 372.8, 453.4
+     - 334.4, 410.1, 487.2
+     - 442.6, 555.4, 669.4
+     - 269.8, 323.9, 379.6
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
-     - 367.3, 482.3, 597.8
-     - 482.2, 652.6, 820.4
-     - 293.1, 377.1, 461.9
+     - 335.8, 420.6, 505.8
+     - 440.1, 561.1, 682.0
+     - 269.5, 333.4, 397.8
      - ``deskew``
    * - data pad to even slicer input (ps)
-     - 13.8
-     - 15.3
-     - 12.3
+     - 11.9
+     - 12.9
+     - 10.6
      - ``deskew``
 
 The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
@@ -571,14 +571,14 @@ through all 128 codes in four transient runs at 8 GHz, with the lane's clk_buf i
 and the first clk_div2 behind it. Each code's delay is the mean over the edges that crossed the whole line at that
 code alone, leaving out the first edge of each direction through newly switched loads. The largest step is the
 largest change between neighbouring codes of either output edge, and the range is the smaller of the two edges'
-ranges. Every step is positive. Within each eight codes the steps alternate, because bit 0's load sits on a single
-node and weighs less for the rising output than for the falling one, so a step that switches in bit 1 is the
-largest. The thermometer steps are the smallest at ff (0.56 ps rising, under half the mean step). One further run
+ranges. Every load is a transmission gate whose larger half matches the level at which its node rests, so a load
+left at rest holds its running level. The line is not monotonic at the thermometer boundaries: at tt every step onto
+a multiple of 8 is negative on the rising output (-0.5 to -1.1 ps), and the smallest step is -0.61 ps at ss and
+-1.20 ps at ff, against mean steps of 1.2, 1.8 and 0.9 ps (listed in ``signoff/pending``). One further run
 drives both interposer traces and times the receive pads against the slicer clock pins at codes 0, 64 and 127 and
 against the even slicer input, with every replica code at the mid level. At code 0 the clock path leads the data
-path by 351 ps at tt, 472 ps at ss and 279 ps at ff, most of it the line's own insertion delay. Every figure is from
-the bench script run with the corner's sign-off header and two workers, and ``signoff sim signoff/overtia.toml
-deskew --corner tt`` gave the same tt figures.
+path by 322 ps at tt, 430 ps at ss and 259 ps at ff, most of it the line's own insertion delay. Every figure is from
+the deskew bench in ``signoff run signoff/overtia.toml``.
 
 Crossed corners
 ---------------
@@ -652,8 +652,9 @@ end as well and are not repeated here.
      - pass
 
 The deskew bench, at about 20 CPU minutes a run, was run at ss and 0 C only. At ss the frontend rows miss at every
-corner, not only at the crossings, and rx_deskew drops pulses after a clock
-restart at ss in the plain corner too. Both stand in ``signoff/pending``. The slicer held its previous decision at
+corner, not only at the crossings, and stand in ``signoff/pending``. The crossings were run on rx_deskew with
+NMOS-switched loads, which dropped pulses after a clock restart at ss in the plain corner too. The wake and deskew
+crossings have not been run again on the transmission-gate loads that cured it. The slicer held its previous decision at
 ff and 105 C before the SR latch was mended (design failures), and that case is kept as the project's row
 slicer_decisions_ff_range.
 
@@ -679,35 +680,35 @@ and the height is the inner opening at the best phase.
      - 38, 40, 42
      - 21, 24, 28
    * - deskew code (trained)
-     - 28
-     - 23
-     - 48
+     - 61
+     - 21
+     - 88
    * - bits compared, errors
      - 140, 0
-     - 138, 0
+     - 139, 0
      - 139, 0
    * - eye height (mV), width at the threshold (UI)
-     - 586.6, 0.899
-     - 516.6, 0.754
-     - 558.1, 0.941
+     - 588.8, 0.899
+     - 521.2, 0.754
+     - 556.7, 0.941
    * - ones above, zeros below the threshold (mV)
-     - 157.1, 400.1
-     - 205.6, 294.8
-     - 120.6, 408.3
+     - 158.6, 397.1
+     - 216.6, 286.0
+     - 121.8, 410.8
    * - sampling point to eye edges, left and right (ps)
-     - 29.0, 26.7
-     - 26.4, 20.6
-     - 30.5, 28.1
+     - 24.1, 23.7
+     - 25.2, 19.5
+     - 22.7, 23.9
    * - model error against the transistor eye (%)
-     - 7.2
-     - 8.4
-     - 11.1
+     - 6.8
+     - 9.2
+     - 11.4
    * - energy (pJ/bit)
-     - 0.700
-     - 0.613
-     - 0.937
+     - 0.705
+     - 0.616
+     - 0.944
 
-The eye is not centred on the reference. At tt the ones lie at +152 mV or more and the zeros at -400 mV or less at
+The eye is not centred on the reference. At tt the ones lie at +159 mV or more and the zeros at -397 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
 the smaller side.
 
@@ -720,28 +721,28 @@ sixteenth of each counts in the energy):
    * - group
      - power (mW)
    * - driver
-     - 1.404
+     - 1.394
    * - serialiser
-     - 0.077
+     - 0.076
    * - receiver front end (TIA, replicas, S2D)
-     - 8.639
+     - 8.640
    * - slicers
      - 0.018
    * - demux
-     - 0.051
+     - 0.056
    * - lane clocking
-     - 0.262
+     - 0.314
    * - bias
      - 0.200
    * - clock driver (whole)
-     - 1.909
+     - 1.903
    * - clock receiver and spine (whole)
-     - 7.461
+     - 7.462
 
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
-2 ps), and a stalled deck elsewhere is run again with one, so the ff lane costs 7.8 CPU s a simulated bit against
-4.7 at tt.
+2 ps), and a stalled deck elsewhere is run again with one, so the ff lane costs 6.7 CPU s a simulated bit against
+4.2 at tt.
 
 Receive capture
 ---------------
@@ -761,20 +762,20 @@ seeds 1 to 10 and both overdrives, from the capture bench in ``signoff run signo
      - worst hold (ps)
      - interface
    * - tt
-     - 46.9
+     - 41.1
      - odd slicer to rank 1
-     - 64.9
-     - rx_retime to rank 1
+     - 61.2
+     - even slicer to rx_retime
    * - ss
-     - 32.7
+     - 33.3
      - odd slicer to rank 1
-     - 57.6
+     - 60.3
      - even slicer to rx_retime
    * - ff
-     - 49.4
+     - 44.2
+     - odd slicer to rank 1
+     - 60.3
      - even slicer to rx_retime
-     - 62.5
-     - rx_retime to rank 1
 
 Before the retiming, the same deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
 
@@ -787,7 +788,8 @@ gain from the pad, and one ramped transient gives the trip point of each slicer 
 runs its own reference searches in Icarus on those decisions, with the front end's slicer-input noise drawn for
 every sample. The offset is the pad voltage above the mid level at which the slicer trips, before trim at code 32
 and after trim at the code that the search ended on. Figures are the worst over the 30 seeds and the three slicers,
-from ``signoff sim signoff/overtia.toml offset`` at each corner (schematic).
+from the offset bench in ``signoff run signoff/overtia.toml`` at each corner (schematic). The offset before trim is
+large at ss because the replica code that matches the TIA at mid lies near 46 there (Front end).
 
 .. list-table::
    :header-rows: 1
@@ -798,19 +800,19 @@ from ``signoff sim signoff/overtia.toml offset`` at each corner (schematic).
      - codes found, even, odd, clock
      - searches out of range
    * - tt
-     - 17.8 (seed 20, odd)
-     - 3.21 (seed 18, odd)
-     - 28 to 34, 25 to 34, 28 to 35
+     - 32.5 (seed 14, odd)
+     - 3.19 (seed 25, clock)
+     - 25 to 41, 25 to 42, 27 to 43
      - 0
    * - ss
-     - 24.0 (seed 10, clock)
-     - 3.50 (seed 18, odd)
-     - 33 to 40, 29 to 38, 34 to 40
+     - 70.5 (seed 14, odd)
+     - 4.49 (seed 7, odd)
+     - 38 to 53, 39 to 53, 38 to 54
      - 0
    * - ff
-     - 21.8 (seed 20, odd)
-     - 3.65 (seed 7, even)
-     - 27 to 33, 24 to 33, 27 to 33
+     - 32.3 (seed 11, odd)
+     - 3.59 (seed 20, even)
+     - 21 to 37, 21 to 38, 24 to 39
      - 0
 
 The search ends on the highest code that still decides 0, so the offset after trim lies between zero and one
@@ -850,8 +852,7 @@ word, and every entry into training step 1 between idle and that word counts as 
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
 model of a corner costs about 16 CPU minutes of block simulations.
 
-The figures below are from ``signoff sim signoff/overtia.toml wake`` on the working tree with the replica-bias
-loop in bias_gen (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
+The figures below are from the wake bench in ``signoff run signoff/overtia.toml`` (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
 counts come from the logic on the model.
 
 .. list-table::
@@ -863,34 +864,34 @@ counts come from the logic on the model.
      - ff
      - limit
    * - settling from standby (ns), slowest node
-     - 4.05, clock replica
-     - 7.62, clock replica
-     - 3.60, clock replica
+     - 2.91, pb
+     - 4.18, pb
+     - 2.10, pb
      -
    * - Settle written for the replay (word clocks)
+     - 3
      - 5
-     - 8
-     - 4
+     - 3
      -
    * - receive supply current in standby and active (mA)
-     - 4.11, 23.39
-     - 3.61, 20.37
-     - 5.38, 30.98
+     - 2.98, 23.53
+     - 2.82, 20.60
+     - 3.77, 31.08
      -
    * - clock cycles sent and received over 16 phases
      - 34, 34
-     - 32, 23
+     - 32, 32
      - 34, 34
      - equal
    * - first edge after a restart late by (ps)
-     - 21.8
-     - cycles lost
-     - 12.5
+     - 2.5
+     - 8.4
+     - 2.3
      -
    * - wake to first error-free word (word clocks)
+     - 17
      - 19
-     - 22
-     - 18
+     - 17
      - 32
    * - trainings between idle and that word
      - 0
@@ -898,18 +899,17 @@ counts come from the logic on the model.
      - 0
      - 0
    * - TIA and replicas at that word against the trained state (mV)
-     - 0.02
-     - 0.22
+     - 0.00
+     - 0.00
      - 0.00
      -
 
-At ss rx_deskew loses cycles after every restart. With bursts of 16 cycles the spine carries all 16 but the line
-passes 14 at code 127 and 15 at code 64, so the first pulses after a rest never reach the dividers, and after a wake
-the receive words would shift. The model replay does not see this, because its clock lane counts every cycle sent.
-The row stands open in ``signoff/pending``.
+With its earlier NMOS-switched loads rx_deskew lost the first pulses after every restart at ss (22 of 32 cycles
+reached the dividers), because a load left at rest charged to the full supply. Its transmission-gate loads, split
+by node, keep the rest level at the running level, and every cycle now arrives at tt, ss and ff. The model replay
+counts every cycle sent, so only the transistor run can show a loss.
 
-The bench took 728 CPU s at tt, 376 at ss and 701 at ff on a loaded machine. A settling run that stalls at its 20 ps
-step is rerun at 1 ps, which took most of the tt and ff figures.
+The bench took 375 CPU s at tt, 368 at ss and 661 at ff, where every transient takes a 1 ps maximum step.
 
 Link budget
 -----------
@@ -928,7 +928,7 @@ blocks).
      - ss
    * - worst-case margin at the threshold (mV)
      - +277.4
-     - +141.7
+     - +141.6
    * - residual offset, half a replica step (mV)
      - -6.6
      - -4.5
@@ -954,23 +954,23 @@ blocks).
      - -7.0
      - -7.0
    * - half a deskew step (ps)
-     - -0.9
-     - -1.4
+     - -0.7
+     - -1.0
    * - sweep centring error (ps)
      - 0.0
      - -0.2
    * - residual duty-cycle error (ps)
+     - -7.8
      - -1.3
-     - -16.8
    * - slicer aperture, assumed (ps)
      - -5.0
      - -5.0
    * - clock-minus-data drift, 10 C and 1% supply (ps)
-     - -10.0
-     - -17.3
+     - -7.9
+     - -10.1
    * - timing margin (UI)
-     - 0.542
-     - 0.052
+     - 0.472
+     - 0.421
 
 The slicer aperture is an assumed 5 ps, and
 the slicer sensitivity is the resolution of its ramped transient, an upper bound.

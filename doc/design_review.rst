@@ -247,6 +247,6 @@ DR-13 to DR-23 are the findings.
      - The model measures its own few deskew codes, the capture bench drives the slicers from bench sources, and
        the offset bench runs the logic's search on measured trip points (DC sweeps and one ramp a seed, 400 to 545
        CPU s a corner for 30 seeds on a loaded machine). The deskew bench steps rx_deskew alone through all 128
-       codes in four transients and anchors the whole clock path at codes 0, 64 and 127 (about 1,200 CPU s a
+       codes in four transients and anchors the whole clock path at codes 0, 64 and 127 (1,400 to 1,570 CPU s a
        corner, over its 360 s budget).
      - The offset and deskew benches at every corner; CI wall time in the README.

@@ -31,33 +31,35 @@ bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 28 | 38, 40, 42, 23 | 21, 24, 28, 48 | |
-| PRBS7 bits compared at 16 Gb/s | 140 | 138 | 139 | at least 127 |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 61 | 38, 40, 42, 21 | 21, 24, 28, 88 | |
+| PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 586.6 | 516.6 | 558.1 | 80 at ss |
+| slicer-input eye height (mV, differential, inner opening) | 588.8 | 521.2 | 556.7 | 80 at ss |
 | slicer-input eye width at the threshold (UI) | 0.899 | 0.754 | 0.941 | 0.55 at ss |
-| ones above and zeros below the threshold at the sampling point (mV) | 157.1, 400.1 | 205.6, 294.8 | 120.6, 408.3 | |
-| sampling point to eye edges at the threshold, left and right (ps) | 29.0, 26.7 | 26.4, 20.6 | 30.5, 28.1 | |
-| model eye against transistor eye, larger error (%) | 7.2 | 8.4 | 11.1 | 20 |
-| energy (pJ/bit) | 0.700 | 0.613 | 0.937 | 1.0 at tt |
-| lane CPU time (CPU s a simulated bit, shared machine) | 4.7 | 5.0 | 7.8 | |
-| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | 28.8 | at least 0 |
-| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.539 | 0.052 | 0.578 | at least 0 |
+| ones above and zeros below the threshold at the sampling point (mV) | 158.6, 397.1 | 216.6, 286.0 | 121.8, 410.8 | |
+| sampling point to eye edges at the threshold, left and right (ps) | 24.1, 23.7 | 25.2, 19.5 | 22.7, 23.9 | |
+| model eye against transistor eye, larger error (%) | 6.8 | 9.2 | 11.4 | 20 |
+| energy (pJ/bit) | 0.705 | 0.616 | 0.944 | 1.0 at tt |
+| lane CPU time (CPU s a simulated bit, shared machine) | 4.2 | 4.1 | 6.7 | |
+| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | 28.7 | at least 0 |
+| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.472 | 0.421 | 0.521 | at least 0 |
 
 Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
 the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
 At ff the transients once stalled with "timestep too small", because ngspice restarts the BSIM-CMG devices from a
 failed Newton iterate. Every transient on the fast process now takes a 1 ps maximum step, which is why the ff lane
-costs more CPU time a bit. The ss timing budget is small because the ck duty cycle at the slicer (38% high,
-16.4 ps) and the drift of the clock-minus-data delay for 10 C and 1% of supply take most of the eye at the
-threshold.
+costs more CPU time a bit. The ss timing budget read 0.052 UI in the previous sign-off run, because the model's
+delay decks fell back to a 2 ns transient operating point at ss and read ck's duty cycle (38% high) while the bias
+was still settling. The lane bench's decks now run under KLU, which converges there, and rx_deskew's
+transmission-gate loads shortened the clock path by about 40 ps at ss, so ck is high for 50.6% of the period and
+the ss budget is 0.421 UI.
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 46.5, 65.3 | 31.6, 57.7 | 50.1, 62.9 | 15 each |
-| deskew (schematic, all 128 codes) | largest step, range (ps) | 2.29, 219.4 | 3.32, 318.6 | 1.73, 161.6 | 4, at least 70 |
+| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 41.1, 61.2 | 33.3, 60.3 | 44.2, 60.3 | 15 each |
+| deskew (schematic, all 128 codes) | largest step, range (ps) | 1.71, 152.8 | 2.49, 226.6 | 1.31, 109.9 | 4, at least 70 |
 | offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.49 | 32.3, 3.59 | 10 after |
-| latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.9 | | 5 at ss |
+| latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.8 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
 | frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
@@ -67,12 +69,13 @@ threshold.
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
 | logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
-| wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 22 | 34, 34 | equal |
+| wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone took 4,192 s (70 minutes) of wall time on 8 cores, over the 60-minute ceiling. The ff
-lane bench, whose transients take a 1 ps step, is the critical path (3,856 s), and the deskew, capture, wake and
-offset benches run beside it.
+`make check` on a fresh clone took 3,350 s (56 minutes) of wall time on 8 cores: 2,994 s for the specification
+group and 290 s for the faults. The model and latency benches take their block decks from the lane bench through a
+store keyed by the decks' contents (`build/store`), so each corner's block decks run once. The capture bench's last
+seeds at ff close the run.
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
 line is the slicer's threshold.
