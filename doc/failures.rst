@@ -80,7 +80,7 @@ R_in out of range at ss and ff (open)
    rise with temperature, and nb does not, because the nb output mirror of bias_gen leaves saturation at ss. Return
    loss is 10.9 dB or more at every corner and rscale (``benches/rx_ac.sp``). Attempt 2 below found the spread in
    M1's gm per fin, which peaks at 74 uS at ss and 133 uS at ff, so a current that rises with temperature does not
-   close it.
+   close it. Attempt 3 below meets it at block level with a held code for M1's size.
 
 Replica trim centre moves with corner (open)
    The code that matches the TIA at mid runs from 25.6 to 42.8 at tt, 46.9 to beyond 63 at ss and 17.4 to 29.7 at
@@ -141,6 +141,72 @@ Replica-bias loop with a zero clamp (attempt 2, not kept)
    M1, R_in was 37 to 43 ohm at ss and 24 to 30 ohm at ff. The spread from ss with rscale 1.2 to ff with rscale 0.8
    stays near 1.8, against the 1.5 that 36 to 54 ohm allows, so the spread lies in the input device and not in its
    bias.
+
+Held code for M1's size (attempt 3, block level, not landed)
+   Attempt 2's cells came back with M1 split into an always-on part of 280 slvt fins and three switched segments of
+   40, 80 and 160 fins, so a held 3-bit code sets 280 to 560 fins in 40-fin steps (a tenth of the old 400). A
+   segment's gate joins M1's gate through a pass gate and is held at vss when cut, and its drain stays on the
+   output. The replica's M1 (70 fins plus 10, 20 and 40) and the loop copy in bias_gen (7 fins plus 1, 2 and 4) take
+   the same code, and the pad then rests within 1.0 mV of mid with 20 uA or less of line current. With the copy in
+   bias_gen held at 10 fins, the pad rested 24 to 33 mV off mid with 0.49 to 0.66 mA of line current, the centre
+   moved by 6 to 9 codes, R_in read 54.5 ohm at ss with code 7 and rscale 1.2, and M1 kept 0.91 mA in a zero at ff
+   with code 0 and rscale 1.2. Because bias_gen is shared, the code is one for every lane on its bias, which suits a
+   spread that follows the die's corner. Code 3 gives attempt 2's figures at tt within 0.1. Schematic, no mismatch,
+   ``frontend`` and ``rx_ac`` benches with the code held by static sources, at rscale 0.8, 1.0 and 1.2:
+
+   ======  ====  ================  ================  ==================  ================
+   corner  code  R_in (ohm)        centre (codes)    M1 in a zero (mA)   return loss (dB)
+   ======  ====  ================  ================  ==================  ================
+   tt      1     50.9, 51.4, 52.0  33.9, 31.6, 30.2  3.95, 2.70, 1.77    16.6, 16.7, 15.3
+   tt      2     45.2, 46.2, 47.1  34.0, 31.6, 30.2  3.74, 2.51, 1.60    19.9, 19.4, 16.6
+   tt      3     40.9, 42.1, 43.1  33.9, 31.5, 30.2  3.55, 2.34, 1.45    20.0, 21.3, 17.2
+   tt      4     37.5, 38.8, 40.0  33.9, 31.5, 30.2  3.39, 2.19, 1.32    16.9, 18.0, 17.3
+   ss      5     45.5, 49.5, 52.4  37.3, 36.3, 34.8  2.55, 2.15, 1.71    18.1, 15.0, 12.4
+   ss      6     42.5, 46.3, 49.1  37.3, 36.2, 34.8  2.44, 2.03, 1.60    20.3, 15.9, 12.8
+   ss      7     39.9, 43.5, 46.2  37.2, 36.2, 34.8  2.34, 1.92, 1.50    19.0, 16.7, 12.9
+   ff      0     44.4, 45.1, 46.4  30.8, 29.6, 29.1  4.24, 2.63, 1.61    21.7, 22.9, 19.2
+   ff      1     39.3, 40.2, 41.6  30.8, 29.5, 29.2  4.02, 2.43, 1.43    18.4, 19.3, 20.1
+   ff      2     35.4, 36.5, 37.8  30.8, 29.5, 29.2  3.84, 2.25, 1.28    15.3, 16.1, 17.1
+   ======  ====  ================  ================  ==================  ================
+
+   Every line of the table meets all four rows except ff with code 2, where rscale 0.8 reads 35.4 ohm. The codes
+   beyond those listed miss R_in at some rscale (58.4 to 58.6 ohm at tt with code 0, 34.8 at tt with code 5, 56.5 at
+   ss with code 4, 32.3 to 34.7 at ff with code 3). Codes 0 and 1 serve ff, 1 to 4 serve tt and 5 to 7 serve ss, so
+   a code exists at every corner and rscale. Codes 0, 2, 4 and 6 alone (2 bits in 80-fin steps) would also cover
+   every row, but the 3-bit code is needed for the choice below. One step moves R_in by 2.6 to 5.7 ohm. Within a
+   corner rscale moves R_in by no more than 7 ohm, so the code follows the corner.
+
+   Power is unchanged, since the PMOS load sets M1's current (10.72 mW at tt with rscale 1.0 for code 3 and a plain
+   400-fin M1, 8.5 to 14.7 mW over every row above). The switches draw no static current. A cut segment costs return
+   loss, not pad capacitance. Its drain loads the output and makes the input more inductive. At tt with code 3, the
+   cut 160-fin segment gave 17.2 dB at rscale 1.2 against 20.2 dB for a plain 400-fin M1, and the input susceptance
+   at 1 GHz moved by the equivalent of -46 fF (rscale 1.0). The worst return loss above is 12.4 dB (ss, code 5,
+   rscale 1.2), against 12.2 dB in attempt 2.
+
+   The sequencer can choose the code from the mid-level centre that the reference search already finds. The centre
+   follows the corner and not the code (37.3 to 34.8 at ss, 33.9 to 30.2 at tt, 30.8 to 29.1 at ff). The tt and ff
+   ranges overlap, and code 1 serves both, so one threshold does: code 6 above a centre of 34.35 and code 1 below it
+   give R_in of 39.3 to 52.0 ohm in every case above, at the three corners only. The threshold lies 0.45 codes from
+   the nearest corner on either side, while mismatch spreads the searches over several codes (29 to 40 in attempt
+   2's offset bench at ss), so the sequencer would have to average the searches of many replicas, and this was not
+   tried. The centre's shift for a 20 mV step of the source at mid (-2.6 to -4.4 codes) follows the corner and not
+   R_in, so it cannot choose the code.
+
+   A code held from a trim does not follow temperature, and the corners tie each process to one temperature, so the
+   same benches ran with the temperature moved to 0 or 105 C at each corner's own supply. One code a process then
+   spans both ends for tt and ff: code 3 at tt gives 38.5 to 40.6 ohm at 0 C, 40.9 to 43.1 at 25 C and 47.8 to 52.9
+   at 105 C, and code 1 at ff gives 39.3 to 41.6 at 0 C and 50.6 to 54.0 at 105 C. At ss no code does. Code 5 gives
+   38.2 to 41.1 ohm at 0 C but leaves M1 0.81 mA in a zero with rscale 1.2 (1.02 mA with code 3, which reads 53.8 to
+   61.5 ohm at 105 C). Going from 0 to 105 C raises R_in of a held code by 7 to 16 ohm, two to four code steps (tt
+   passes with codes 1 to 3 at 0 C and 3 to 6 at 105 C). The centre rises with temperature too (29.4 to 32.7 at tt
+   and 0 C, 33.1 to 36.7 at tt and 105 C, 31.7 to 35.6 at ff and 105 C), so it sorts the process only at the three
+   corners. At tt and 105 C with rscale 1.2 the rule above picks code 1 and R_in reads 64.3 ohm. The code must
+   therefore be chosen for the process and not for the temperature at the trim, and a measure of the slvt NMOS that
+   does not move with temperature or rscale is still to be found.
+
+   No lane, model, offset or wake bench ran on these cells, supply and mismatch were not swept, and temperature only
+   as above. The code adds three ports to rx_tia, rx_replica, bias_gen and rx_frontend, and a held register to the
+   sequencer.
 
 Return-loss sweep stopped short of 8 GHz
    The first ``benches/rx_ac.sp`` swept 40 points a decade from 10 MHz, and ngspice's last point was 7.55 GHz,
