@@ -192,6 +192,8 @@ DR-13 to DR-23 are the findings.
        Attempt 2 added a clamp that keeps M1 on in a zero and a faster loop amplifier. It met the centre, M1 in a
        zero, return loss and the ss and tt model benches, but R_in stayed at 54 to 62 ohm at ss and 32 to 35 ohm at
        ff, because M1's gm a fin differs 1.8 times between those corners at any bias, so it was not kept either.
+       Attempt 3, at block level only, met every front-end row at tt, ss and ff with a held 3-bit code for M1's
+       size, but at ss no code holds from 0 to 105 C, and no measure was found for the sequencer to choose it.
        The register map and the training sequence keep an unused field and step for a held code.
      - Rows frontend_centre and frontend_r_in of the frontend bench at every corner and rscale (open in
        ``signoff/pending``), return_loss from the rx_ac bench, and the offset bench over 30 seeds at every corner.
