@@ -386,7 +386,7 @@ at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the driv
    * - 4 deskew sweep
      - PRBS7 on every lane for 32 words, then each Deskew code from 0 to 127 for 64 counted words. Among the
        error-free runs with errors at both ends, the centre of the first one at least three quarters as wide as the
-       widest is taken. A widest run shorter than 8 codes is no eye.
+       widest is taken (the lower middle code of an even run). A widest run shorter than 8 codes is no eye.
      - 9377
      - 16384
    * - 5 word alignment
@@ -397,7 +397,48 @@ at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the driv
 
 The sweep prefers the first eye to the widest one because eyes repeat every UI with the same width in time, and a
 code step that varies along the line would otherwise let lanes settle on eyes several UI apart, more than the read
-offset can absorb.
+offset can absorb. The run taken is always one that was wider than every run before it, so each lane keeps the
+start and width of the last four such runs and chooses among them when the sweep ends. Only when more than four of
+them lie within a quarter of the widest is the oldest lost, and a later eye is then taken.
+
+The sweep accepts only a run with errors at both ends, so the line's range must hold a whole eye after the first
+error band wherever that band falls, which is about two UI and two steps. The logic bench sweeps the starting phase
+of the group over one UI in 32 skews of 1.95 ps at each corner's line and eye width, sixteen lanes at a training. The
+line is straight at the corner's mean step (range over 127 codes), and the model's first-order edges are set to the
+corner's eye width at the threshold. A trained lane passes when its sampling point lies within two of the corner's
+largest steps of the centre of the eye that the rule takes on the model's noiseless eyes. The table gives the
+figures of the logic bench on the model with the line figures of the sign-off run at commit 5e93e73.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line and result
+     - tt
+     - ss
+     - ff
+   * - range (ps), deskew bench
+     - 152.8
+     - 226.6
+     - 109.9
+   * - largest step (ps), deskew bench
+     - 1.71
+     - 2.49
+     - 1.31
+   * - eye width at the threshold (UI), lane bench
+     - 0.899
+     - 0.754
+     - 0.941
+   * - skews trained of 32
+     - 32
+     - 32
+     - 26
+   * - worst distance from the eye centre (codes, ps)
+     - 0.65, 0.78
+     - 0.55, 0.98
+     - 0.53, 0.45
+
+At ff the skews from 27.34 to 37.11 ps find no eye, and the case stands as a listed miss of the logic bench
+until the line reaches 127 ps at every corner.
 
 The marker word carries ones in bits 7 to 0, a zero in bit 8, the low six bits of the transmit word count in bits
 14 to 9 and a zero in bit 15. Its eight ones are the only such run in the marker stream, so they fix the slip, and the

@@ -542,6 +542,45 @@ Lanes on different eyes after the sweep
    so far and the kept run is narrower than three quarters of it, so every lane takes the same eye. The logic bench
    case with the ss delays on the tt figures checks that every lane samples within one UI of the earliest.
 
+Kept run replaced by a wider later run
+   The sweep reconsidered its kept run only when a new widest run appeared, so with runs of 20, 26 and 30 codes it
+   kept the first until the third and then took the third, where the rule of the training table gives the second,
+   one UI earlier. The model's straight line makes every eye equal, so no case saw it. On a line of three sections
+   stepping 2.9, 2.32 and 1.93 ps a code (the logic bench's unequal-eye case, model), the sequencer of commit
+   cc9e619 trained all 16 lanes to codes 68 to 73, the centres of their third runs, against 38 to 43 for the
+   second. Each lane now keeps the last four runs that were the widest so far and takes the first of them at least
+   three quarters as wide as the widest when the sweep ends. The case passes with every lane within 1.5 codes of
+   the second run's centre. A sequencer that takes the widest kept run alone failed it as well.
+
+Kept runs indexed in three dimensions
+   Icarus 13 stopped with "A reference to a net or variable is not allowed in a constant expression" on
+   ``kept_length_q[i][0]``, a lane's slot of a three-dimensional packed array indexed in a loop. Each lane's kept
+   runs are one 28-bit word, shifted by seven bits when a run is added, and slot 0 is its low seven bits.
+
+Phase sweep ran on the nominal figures
+   The first phase sweep printed the same worst distance (35.92 codes, 61.68 ps) at tt and ff and trained all 32
+   skews at ff, because the helper that starts a training built the model from the nominal figures and never
+   received the corner's. The corner's parameters are now passed to it, and ff finds no eye at six skews as the
+   design review's run did.
+
+Eye centre taken from runs the sweep cannot see
+   With the rule applied to runs on a fine grid of codes, the tt sweep read a worst distance of 35.9 codes, because a
+   run whose first error lay between codes 0 and 1 counted on the fine grid but not on whole codes. The run is now
+   chosen on whole codes, as the sweep sees it, and only its eye's edges are found between codes.
+
+Noise at the end of the range
+   At ss one skew (29.30 ps) trained to code 13 where the noiseless model's rule gave the eye centred at 47.8, one
+   UI later. Code 0 lay within one code of that eye's first edge, so noise made it an error and the run after it
+   qualified. The check takes both readings of an open end code that lies within one code of an eye edge.
+
+Deskew sweep finds no eye at ff (listed miss)
+   The logic bench's phase sweep at ff (range 109.9 ps, largest step 1.31 ps, eye 0.941 UI, line figures of the
+   sign-off run at commit 5e93e73, model) trained 26 of 32 skews. The sequencer ended with "no eye" for the
+   skews from 27.34 to 37.11 ps, because the first error band then falls so far into the range that no whole
+   eye with errors at both ends follows it within 109.9 ps. The trained skews lay within 0.53 codes
+   (0.45 ps) of the eye centre. The fix is the line's range, at least two UI and two steps (127 ps) at every
+   corner. The ff case stays in the logic bench as a listed miss until that line's figures are typed in.
+
 Model bench
 -----------
 

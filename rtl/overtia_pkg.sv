@@ -10,6 +10,7 @@ package overtia_pkg;
   localparam int unsigned ClockSamples = 64;
   localparam int unsigned SweepWords = 64;
   localparam int unsigned MinEyeCodes = 8;
+  localparam int unsigned KeptRuns = 4;
   localparam int unsigned SlipMatches = 4;
   localparam int unsigned ReadyDelay = 2;
 

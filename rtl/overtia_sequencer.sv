@@ -158,6 +158,20 @@ module overtia_sequencer
     return next;
   endfunction
 
+  // centre of the oldest kept run at least three quarters as wide as the widest, which sits in slot 0
+  function automatic logic [6:0] eye_centre(logic [7*KeptRuns-1:0] start, logic [7*KeptRuns-1:0] length);
+    logic [6:0] first, width;
+    first = start[6:0];
+    width = length[6:0];
+    for (int unsigned k = 1; k < KeptRuns; k++) begin
+      if ({2'b00, length[7*k +: 7], 2'b00} >= 11'(length[6:0]) * 11'd3) begin
+        first = start[7*k +: 7];
+        width = length[7*k +: 7];
+      end
+    end
+    return first + ((width - 7'd1) >> 1);
+  endfunction
+
   // state
   seq_state_e                   state_q, state_d;
   step_e                        step_q;
@@ -172,9 +186,8 @@ module overtia_sequencer
   logic [Lanes-1:0]             seen_error_q, seen_error_d;
   logic [Lanes-1:0][6:0]        run_start_q, run_start_d;
   logic [Lanes-1:0][7:0]        run_length_q, run_length_d;
-  logic [Lanes-1:0][6:0]        best_start_q, best_start_d;
-  logic [Lanes-1:0][7:0]        best_length_q, best_length_d;
-  logic [Lanes-1:0][7:0]        widest_q, widest_d;
+  logic [Lanes-1:0][7*KeptRuns-1:0] kept_start_q, kept_start_d;
+  logic [Lanes-1:0][7*KeptRuns-1:0] kept_length_q, kept_length_d;
   logic [Lanes-1:0]             slip_found_q, slip_found_d;
   logic [Lanes-1:0][2:0]        slip_matches_q, slip_matches_d;
   logic [Lanes*4-1:0]           slip_q, slip_d;
@@ -298,9 +311,8 @@ module overtia_sequencer
     seen_error_d   = seen_error_q;
     run_start_d    = run_start_q;
     run_length_d   = run_length_q;
-    best_start_d   = best_start_q;
-    best_length_d  = best_length_q;
-    widest_d       = widest_q;
+    kept_start_d   = kept_start_q;
+    kept_length_d  = kept_length_q;
     slip_found_d   = slip_found_q;
     slip_matches_d = slip_matches_q;
     slip_d         = slip_q;
@@ -454,9 +466,8 @@ module overtia_sequencer
               deskew_o     = '0;
               lane_error_d = '0;
               seen_error_d = '0;
-              run_length_d = '0;
-              best_length_d = '0;
-              widest_d      = '0;
+              run_length_d  = '0;
+              kept_length_d = '0;
             end
           end else begin
             code_even_we_o = 1'b1;
@@ -487,17 +498,13 @@ module overtia_sequencer
           count_d      = '0;
           lane_error_d = '0;
           for (int unsigned i = 0; i < Lanes; i++) begin
-            // Eyes repeat every UI and have the same width in time, so the first run at least three
-            // quarters as wide as the widest is kept. Taking the widest alone lets lanes settle on eyes
-            // several UI apart when the code step varies, beyond what the read offset can absorb.
+            // A run wider than every run before it is shifted in at slot 0, so slot 0 holds the widest.
+            // The first run at least three quarters as wide as the widest is always such a run, and it is
+            // lost only when more than KeptRuns of them lie within a quarter of the widest.
             if (lane_error_q[i]) begin
-              if (seen_error_q[i] && run_length_q[i] > widest_q[i]) begin
-                widest_d[i] = run_length_q[i];
-                if (best_length_q[i] < 8'(MinEyeCodes) ||
-                    best_length_q[i] < run_length_q[i] - (run_length_q[i] >> 2)) begin
-                  best_length_d[i] = run_length_q[i];
-                  best_start_d[i]  = run_start_q[i];
-                end
+              if (seen_error_q[i] && run_length_q[i] > 8'(7'(kept_length_q[i]))) begin
+                kept_start_d[i]  = (kept_start_q[i] << 7) | (7*KeptRuns)'(run_start_q[i]);
+                kept_length_d[i] = (kept_length_q[i] << 7) | (7*KeptRuns)'(7'(run_length_q[i]));
               end
               seen_error_d[i] = 1'b1;
               run_length_d[i] = '0;
@@ -520,7 +527,7 @@ module overtia_sequencer
 
       SeqDeskewEnd: begin
         for (int i = Lanes - 1; i >= 0; i--) begin
-          if (best_length_q[i] < 8'(MinEyeCodes)) begin
+          if (7'(kept_length_q[i]) < 7'(MinEyeCodes)) begin
             fail      = 1'b1;
             fail_lane = 5'(i);
           end
@@ -529,7 +536,7 @@ module overtia_sequencer
         if (!fail) begin
           deskew_we_o = 1'b1;
           for (int unsigned i = 0; i < Lanes; i++) begin
-            deskew_o[7*i +: 7] = best_start_q[i] + 7'((best_length_q[i] - 8'd1) >> 1);
+            deskew_o[7*i +: 7] = eye_centre(kept_start_q[i], kept_length_q[i]);
           end
           source_d       = SourceMarker;
           state_d        = SeqAlignSlip;
@@ -783,9 +790,8 @@ module overtia_sequencer
       seen_error_q    <= '0;
       run_start_q     <= '0;
       run_length_q    <= '0;
-      best_start_q    <= '0;
-      best_length_q   <= '0;
-      widest_q        <= '0;
+      kept_start_q    <= '0;
+      kept_length_q   <= '0;
       slip_found_q    <= '0;
       slip_matches_q  <= '0;
       slip_q          <= '0;
@@ -827,9 +833,8 @@ module overtia_sequencer
       seen_error_q    <= seen_error_d;
       run_start_q     <= run_start_d;
       run_length_q    <= run_length_d;
-      best_start_q    <= best_start_d;
-      best_length_q   <= best_length_d;
-      widest_q        <= widest_d;
+      kept_start_q    <= kept_start_d;
+      kept_length_q   <= kept_length_d;
       slip_found_q    <= slip_found_d;
       slip_matches_q  <= slip_matches_d;
       slip_q          <= slip_d;

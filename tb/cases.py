@@ -1,11 +1,11 @@
 import cocotb
-import numpy as np
 from cocotb.handle import Force, Release
 from cocotb.triggers import Timer
 
-from harness import (FIGURES, LANE_CLOCK, LANES, REASONS, SLICERS, STEPS, WORD_PS, Bench, BenchError,
-                     case_parameters, lane_name, value_of, write_figures)
-from overtia.lanes import CODES, DESKEW_CODES, Group, error_free_runs, first_order_parameters, read_figures
+from harness import (FIGURES, LANE_CLOCK, LANES, MIN_EYE_CODES, REASONS, SLICERS, STEPS, WORD_PS, Bench,
+                     BenchError, case_parameters, lane_name, value_of, write_figures)
+from overtia.lanes import CODES, Group, error_free_runs, first_order_parameters, read_figures
+from sweeps import corner_parameters, eye_centres, kept_run, read_lines, read_section_line, sweep_skews, with_delays
 
 STEP = {name: code for code, name in STEPS.items()}
 REASON = {name: code for code, name in REASONS.items()}
@@ -16,7 +16,8 @@ TRAINING_WORDS = 14000
 # a majority of 64 noisy samples may end one code either side of the trip point's own code
 SEARCH_TOLERANCE = 1.5
 CENTRE_TOLERANCE = 3
-EXTENDED_CODES = 64
+# the phase sweep's sampling point may lie this many of the line's largest steps from the eye centre
+CENTRE_STEPS = 2
 DATA_WORDS = 64
 # words still in the pipeline when the stream stops
 IN_FLIGHT = 16
@@ -45,8 +46,8 @@ def user_words(index):
     return value
 
 
-async def started(dut, seed, overrides=None, clock_offset=None, parameter_offsets=()):
-    group = Group(case_parameters(), seed, overrides=overrides, clock_offset=clock_offset,
+async def started(dut, seed, overrides=None, clock_offset=None, parameter_offsets=(), parameters=None):
+    group = Group(parameters or case_parameters(), seed, overrides=overrides, clock_offset=clock_offset,
                   parameter_offsets=parameter_offsets)
     bench = Bench(dut, group)
     await bench.start()
@@ -71,19 +72,16 @@ def check_search(checks, group, even, odd, clock, lanes=range(LANES)):
 
 
 def check_deskew(checks, group, even, odd, deskew, lanes=range(LANES)):
-    # the model's noiseless eyes, on delays carried on beyond the code range, so an eye cut by the range ends
-    # where the eye itself ends
-    codes = np.arange(-EXTENDED_CODES, DESKEW_CODES + EXTENDED_CODES)
+    # the run the sweep's rule takes on the model's noiseless eyes
     for lane in lanes:
-        runs = [(codes[first], codes[last])
-                for first, last in error_free_runs(group.open_codes(lane, even[lane], odd[lane], codes))]
-        if not checks.expect(runs, f"lane {lane}, both slicers, deskew sweep: the model has no closed eye run"):
+        runs = error_free_runs(group.open_codes(lane, even[lane], odd[lane]))
+        run = kept_run(runs, MIN_EYE_CODES)
+        if not checks.expect(run, f"lane {lane}, both slicers, deskew sweep: the model has no eye in range {runs}"):
             continue
-        widest = max(last - first + 1 for first, last in runs)
-        near = [(first, last) for first, last in runs
-                if last - first + 1 >= widest - 2 and abs(deskew[lane] - (first + last) / 2) <= CENTRE_TOLERANCE]
-        checks.expect(near, f"lane {lane}, both slicers, deskew sweep: code {deskew[lane]} is not within "
-                            f"{CENTRE_TOLERANCE} codes of the centre of a widest eye {runs}")
+        checks.expect(abs(deskew[lane] - sum(run) / 2) <= CENTRE_TOLERANCE,
+                      f"lane {lane}, both slicers, deskew sweep: code {deskew[lane]} is not within "
+                      f"{CENTRE_TOLERANCE} codes of the centre of {run}, the first run at least three quarters "
+                      f"as wide as the widest of {runs}")
 
 
 def start_stream(bench, words=user_words):
@@ -228,17 +226,100 @@ async def test_threshold_on_a_code(dut):
     checks.finish()
 
 
+async def phase_sweep(dut, corner, seed):
+    """Skews over one UI on a corner's line, sixteen at a training; a lane with no eye is retrained once without it."""
+    checks = Checks(f"starting phase swept over one UI on the {corner} line")
+    line = read_lines()[corner]
+    parameters = corner_parameters(read_figures(FIGURES), line)
+    skews = sweep_skews(parameters.ui)
+    trained, no_eye, codes_off, ps_off = [], [], [], []
+    for half in range(2):
+        pending = skews[half::2]
+        for attempt in range(2):
+            # lanes whose skew found no eye take the first skew again and are not counted
+            lanes = [skew for skew in pending if skew not in no_eye]
+            closed = []
+            if not lanes:
+                break
+            chosen = lanes + [lanes[0]] * (LANES - len(lanes))
+            group, bench = await started(dut, seed + 2 * half + attempt, parameters=parameters,
+                                         overrides={lane: {"skew": skew} for lane, skew in enumerate(chosen)})
+            stream = start_stream(bench)
+            status = await bench.wait_status(TRAINING_WORDS)
+            if status.done and not status.failed:
+                even, odd, deskew, _ = await bench.codes()
+                for lane, skew in enumerate(lanes):
+                    def open_at(codes, lane=lane):
+                        return group.open_codes(lane, even[lane], odd[lane], codes)
+                    centres = eye_centres(open_at, MIN_EYE_CODES)
+                    if not checks.expect(centres, f"skew {skew * 1e12:.2f} ps, deskew sweep: trained to code "
+                                                  f"{deskew[lane]} where the model has no eye"):
+                        continue
+                    centre = min(centres, key=lambda centre: abs(deskew[lane] - centre))
+                    trained.append(skew)
+                    codes_off.append(abs(deskew[lane] - centre))
+                    ps_off.append(abs(float(group.sample_delays(lane, 0, deskew[lane])
+                                            - group.sample_delays(lane, 0, centre))))
+                    checks.expect(ps_off[-1] <= CENTRE_STEPS * line.largest_step,
+                                  f"skew {skew * 1e12:.2f} ps, deskew sweep: code {deskew[lane]} lies "
+                                  f"{ps_off[-1] * 1e12:.2f} ps from the eye centre at {centre:.2f}")
+                await check_group_words(checks, bench, stream)
+            else:
+                stream[0].cancel()
+                widest = bench.widest_runs()
+                closed = [lanes[lane] for lane in range(len(lanes)) if widest[lane] < MIN_EYE_CODES]
+                checks.expect(False, f"skews {[round(skew * 1e12, 2) for skew in closed]} ps: training "
+                                     f"{status.describe()}")
+                no_eye += closed
+            bench.stop()
+            if not closed:
+                break
+
+    figures = {"skews": len(skews), "trained": len(trained), "no_eye": len(no_eye),
+               "no_eye_skews_ps": [round(skew * 1e12, 2) for skew in sorted(no_eye)]}
+    if trained:
+        figures.update(worst_centre_codes=max(codes_off), worst_centre_ps=max(ps_off) * 1e12)
+    write_figures(f"test_phase_sweep_{corner}", figures)
+    checks.expect(len(trained) == len(skews), f"{len(skews) - len(trained)} of {len(skews)} skews did not train")
+    checks.finish()
+
+
 @cocotb.test()
-async def test_phase_sweep(dut):
-    checks = Checks("starting phase swept over one UI")
-    parameters = case_parameters()
-    overrides = {lane: {"skew": lane * parameters.ui / LANES} for lane in range(LANES)}
-    group, bench = await started(dut, 107, overrides=overrides)
+async def test_phase_sweep_tt(dut):
+    await phase_sweep(dut, "tt", 120)
+
+
+@cocotb.test()
+async def test_phase_sweep_ss(dut):
+    await phase_sweep(dut, "ss", 124)
+
+
+@cocotb.test()
+async def test_phase_sweep_ff(dut):
+    await phase_sweep(dut, "ff", 128)
+
+
+@cocotb.test()
+async def test_unequal_eyes(dut):
+    checks = Checks("deskew sweep over eyes of unequal width")
+    group = Group(with_delays(case_parameters(), read_section_line()), 118)
+    bench = Bench(dut, group)
+    await bench.start()
     stream = start_stream(bench)
     status = await bench.wait_status(TRAINING_WORDS)
-    if checks.expect(status.done and not status.failed, f"training: {status.describe()}"):
-        even, odd, deskew, clock = await bench.codes()
-        check_deskew(checks, group, even, odd, deskew)
+    even, odd, deskew, _ = await bench.codes()
+    if checks.expect(status.done and not status.failed, f"training: {status.describe()}, deskew codes {deskew}"):
+        for lane in range(LANES):
+            runs = error_free_runs(group.open_codes(lane, even[lane], odd[lane]))
+            run = kept_run(runs, MIN_EYE_CODES)
+            widths = [last - first + 1 for first, last in runs]
+            if not checks.expect(run and run != runs[0] and run[1] - run[0] + 1 < max(widths),
+                                 f"lane {lane}: runs {runs} do not put the kept run between a narrower first run and "
+                                 f"a wider one, so the case does not test what it names"):
+                continue
+            checks.expect(abs(deskew[lane] - sum(run) / 2) <= 1.5,
+                          f"lane {lane}, both slicers, deskew sweep: code {deskew[lane]}, but the first run at least "
+                          f"three quarters of the widest is {run} of {runs}")
         await check_group_words(checks, bench, stream)
     checks.finish()
 

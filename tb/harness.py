@@ -43,6 +43,8 @@ STEPS = _named("step_e", STEP_WORDS)
 REASONS = _named("reason_e", REASON_WORDS)
 SLICERS = _named("slicer_e", SLICER_WORDS)
 LANE_CLOCK = regmap.read_sized(PACKAGE, "LaneClock")
+MIN_EYE_CODES = regmap.read_constants(PACKAGE, "MinEye")["Codes"]
+KEPT_RUNS = regmap.read_constants(PACKAGE, "KeptRuns")[""]
 LANE_NONE = regmap.read_sized(PACKAGE, "LaneNone")
 CONTROLS = ("tx_mid_o", "tx_oe_o", "clock_run_o", "clock_mid_o", "clock_oe_o", "stby_o", "hold_o", "rx_reset_no")
 TIMEOUT_NAMES = {"bias": "Bias", "clock reference": "ClockRef", "slicer search": "Slicer", "deskew sweep": "Deskew",
@@ -128,6 +130,7 @@ class Bench:
         self.last_control_codes = None
         self.grid = EDGE_GRID_PS
         self.lane_words = [dut.rx_lane_word[lane] for lane in range(LANES)]
+        self.engine_task = None
 
     # start-up
 
@@ -149,7 +152,13 @@ class Bench:
         await FallingEdge(dut.clk_i)
         dut.rst_ni.value = 1
         await RisingEdge(dut.clk_2g_i)
-        cocotb.start_soon(self.engine())
+        self.engine_task = cocotb.start_soon(self.engine())
+
+    def stop(self):
+        # the model stops answering, so another bench can train the same design from reset
+        if self.engine_task is not None:
+            self.engine_task.cancel()
+            self.engine_task = None
 
     # model loop
 
@@ -300,6 +309,15 @@ class Bench:
         if not status.done:
             raise BenchError(f"training from reset did not finish: {status.describe()}")
         return status
+
+    def widest_runs(self):
+        """Each lane's widest error-free run of the last deskew sweep, read from the sequencer itself."""
+        try:
+            kept = self.top.u_sequencer.kept_length_q
+        except AttributeError as error:
+            raise BenchError(f"sequencer's kept runs not found: {error}") from None
+        lengths = split(value_of(kept, "kept_length_q"), 7, LANES * KEPT_RUNS)
+        return [lengths[lane * KEPT_RUNS] for lane in range(LANES)]
 
     async def codes(self):
         even = [await self.read_field("CodeEven", lane) for lane in range(LANES)]
