@@ -57,9 +57,9 @@ Findings on the plan
      - serious
      - rx_deskew sized for at least 127 ps at ff (two UI plus two steps, see R2-4 below), step at most 4 ps at ss.
        The sweep accepts only a run with errors at both ends.
-     - ``benches/deskew.py`` prints the delay at every code, the largest step and the range. The logic bench case
-       ``test_phase_sweep`` spreads the lanes' skews over 1 UI and checks each lane's code against the centre of the
-       model's widest error-free run.
+     - ``benches/deskew.py`` prints the delay at every code, the largest step and the range. The logic bench cases
+       ``test_phase_sweep_tt``, ``_ss`` and ``_ff`` sweep the skew over 1 UI at each corner's line and check each
+       lane's code against the centre of the eye that the sweep's rule takes on the model.
    * - DR-7
      - About 1,700 BSIM-CMG devices over 16 ns is estimated at 17 minutes a corner.
      - serious
@@ -138,8 +138,8 @@ Second reading of the plan
        errors at both ends.
      - serious
      - rx_deskew range at least 127 ps at ff (two UI plus two steps).
-     - ``benches/deskew.py`` prints the range. The logic bench case ``test_phase_sweep`` sweeps the starting phase
-       over 1 UI.
+     - ``benches/deskew.py`` prints the range. The logic bench cases ``test_phase_sweep_tt``, ``_ss`` and ``_ff``
+       sweep the starting phase over 1 UI at each corner's line.
    * - R2-5
      - The last words before idle stay in the demux, word register and FIFO when the clock stops, and reappear or
        are lost after wake.

@@ -17,6 +17,7 @@ range_ps = 226.6
 eye_ui = 0.754
 
 # ff: sign-off run at commit 5e93e73, deskew bench (schematic) and lane bench (schematic, mismatch seed 1)
+# This line is too short for some phases, so test_phase_sweep_ff is a listed miss of tb/run.py until it changes.
 [ff]
 run = "sign-off run at commit 5e93e73, schematic"
 largest_step_ps = 1.31
