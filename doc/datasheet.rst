@@ -437,8 +437,10 @@ figures of the logic bench on the model with the line figures of the sign-off ru
      - 0.55, 0.98
      - 0.53, 0.45
 
-At ff the skews from 27.34 to 37.11 ps find no eye, and the case stands as a listed miss of the logic bench
-until the line reaches 127 ps at every corner.
+At ff the skews from 27.34 to 37.11 ps (skew 0 being the model's nominal phase) find no eye, and the case stands as a
+listed miss of the logic bench until the line reaches 127 ps at every corner. A further case trains the group on a
+line of three straight sections stepping 2.9, 2.32 and 1.93 ps a code, whose error-free runs measure about 20, 26 and
+30 codes, and checks that every lane takes the centre of the second run.
 
 The marker word carries ones in bits 7 to 0, a zero in bit 8, the low six bits of the transmit word count in bits
 14 to 9 and a zero in bit 15. Its eight ones are the only such run in the marker stream, so they fix the slip, and the
