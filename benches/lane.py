@@ -89,16 +89,13 @@ class Bench(spice.Setup):
     # lane the same bits and eye for about 15% less CPU.
     klu = True
 
-    def __init__(self, corner="tt", netlist=None, folder=None, seed=SEED, neighbour_seed=None, store=True):
+    def __init__(self, corner="tt", netlist=None, folder=None, seed=SEED, neighbour_seed=None):
         self.seed = seed
         self.neighbour_seeds = neighbour_seeds(neighbour_seed)
         try:
             super().__init__(corner, netlist, folder, "build/lane", CELLS, ROOT)
         except SimulationError as error:
             raise LaneError(str(error)) from None
-        # the model, lane and latency benches of a corner run the same block decks
-        if store:
-            self.store = spice.Store(ROOT / "build" / "store")
 
 
 def _neighbour_sources(name, count, vdd, seeds=NEIGHBOUR_SEEDS):
@@ -155,10 +152,9 @@ def print_block_cost(bench, wall):
     print(f"blocks_transient_op = {len(bench.fell_back)}")
     if bench.fell_back:
         print(f"transient operating point after gmin and source stepping failed: {', '.join(bench.fell_back)}")
-    # decks taken from the store cost this bench nothing; their CPU time is the run that made them
-    print(f"blocks_from_store = {len(bench.stored)}")
     print(f"blocks_cpu_s = {sum(bench.cpu_seconds.values()):.0f}")
-    print(f"blocks_stored_cpu_s = {sum(bench.stored.values()):.0f}")
+    for name, seconds in bench.cpu_seconds.items():
+        print(f"cpu_s_{name} = {seconds:.0f}")
     print(f"blocks_wall_s = {wall:.0f}")
 
 
@@ -433,13 +429,12 @@ def main(argv=None):
     parser.add_argument("--neighbour-seed", type=int,
                         help="draw the four neighbour PRBS15 seeds from this number (default the fixed set)")
     parser.add_argument("--workers", type=int, default=spice.WORKERS, help="parallel block simulations")
-    parser.add_argument("--no-store", action="store_true", help="run every block deck, taking none from build/store")
     arguments = parser.parse_args(argv)
     started = monotonic()
 
     try:
         bench = Bench(arguments.corner, arguments.netlist, arguments.folder, arguments.seed,
-                      arguments.neighbour_seed, not arguments.no_store)
+                      arguments.neighbour_seed)
         print(f"mismatch_seed = {bench.seed}")
         values = mismatch_table(bench)
         measured, path = block_parameters(bench, values, arguments.workers)

@@ -1,13 +1,6 @@
-import contextlib
-import fcntl
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
-import sys
-import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -52,7 +45,6 @@ class Setup:
 
     # KLU for every deck of this setup that holds no noise analysis, which KLU breaks
     klu = False
-    store = None
 
     def __init__(self, corner="tt", netlist=None, folder=None, default_folder="build/lane", cells=CELLS, root=None):
         # the bench passes its own project root, because the installed package may live in another checkout
@@ -102,7 +94,6 @@ class Setup:
         self.channel = root / "benches" / "interposer.sp"
         self.cpu_seconds = {}
         self.wall_seconds = {}
-        self.stored = {}
         self.retried = []
         self.fell_back = []
         self.max_step = MAX_STEP if self.process.lower() in LIMITED_PROCESSES else None
@@ -116,7 +107,7 @@ class Setup:
         flat.write_text(flatten(self.netlist))
         return [flat, *self.parents]
 
-    def run(self, name, text, folder=None, transient=True, shared=False):
+    def run(self, name, text, folder=None, transient=True):
         # ngspice evaluates OSDI devices at the last Newton iterate, not at a prediction, so after one failed
         # step every retry starts from that iterate, and once it holds a nan no smaller step recovers. A stalled
         # transient is run again with a 1 ps maximum step, which keeps the step short through a slicer's
@@ -128,7 +119,7 @@ class Setup:
         if transient and self.max_step:
             text = with_max_step(text, self.max_step)
         try:
-            return self._attempt(name, text, folder, transient, shared)
+            return self._run(name, text, folder, transient)
         except SimulationError as error:
             if not transient or "time step too small" not in str(error):
                 raise
@@ -140,32 +131,12 @@ class Setup:
         for how, retry in retries:
             self.retried.append(f"{name} ({how})")
             try:
-                return self._attempt(name, retry, folder, transient, shared)
+                return self._run(name, retry, folder, transient)
             except SimulationError as error:
                 if "time step too small" not in str(error):
                     raise
                 failure = error
         raise failure
-
-    def _attempt(self, name, text, folder, transient, shared):
-        if not shared or self.store is None:
-            return self._run(name, text, folder, transient)
-        folder = Path(folder or self.folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        key = self.store.key(name, text, folder, self.folder, self.environment)
-        with self.store.locked(key):
-            cpu = self.store.fetch(key, name, folder)
-            if cpu is not None:
-                (folder / f"{name}.sp").write_text(text)
-                self.stored[name] = cpu
-                return self._check(name, folder, 0, transient)
-            before = _outputs(folder)
-            spent = self.cpu_seconds.get(name, 0.0)
-            result = self._run(name, text, folder, transient)
-            made = [path for path, signature in _outputs(folder).items()
-                    if before.get(path) != signature and path.name != f"{name}.sp"]
-            self.store.put(key, name, made, self.cpu_seconds[name] - spent)
-            return result
 
     def _run(self, name, text, folder=None, transient=True):
         folder = Path(folder or self.folder)
@@ -246,7 +217,7 @@ class Setup:
                         except (MeasurementError, SimulationError) as error:
                             failures.append(f"{job.name}: {error}")
                             continue
-                        future = pool.submit(self.run, job.name, text, self.folder / job.name, not job.steady, True)
+                        future = pool.submit(self.run, job.name, text, self.folder / job.name, not job.steady)
                         running[future] = job.name
                 if failures and not running:
                     break
@@ -269,152 +240,6 @@ class Setup:
             return rawfile.read_raw(self.folder / path, stop)
         except MeasurementError as error:
             raise SimulationError(str(error)) from None
-
-
-class Store:
-    """Finished runs of decks under a key of everything that decides their results, with a lock per key.
-
-    The key holds the deck's name, its text with the run folder's path masked, the .spiceinit that ngspice reads
-    and the output of ngspice -v. Included files enter it as digests of their contents, taken the same way.
-    """
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self._digests = {}
-        self._version = None
-        self._guard = threading.Lock()
-
-    def key(self, name, text, folder, run_folder, environment):
-        folder, run_folder = Path(folder).resolve(), Path(run_folder).resolve()
-        deck = self._text(text, folder)
-        for path in sorted({str(folder), str(run_folder)}, key=len, reverse=True):
-            deck = deck.replace(path, "<run>")
-        record = {"name": name, "deck": deck, "spiceinit": self._spiceinit(folder, environment),
-                  "ngspice": self.version()}
-        return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
-
-    def version(self):
-        with self._guard:
-            if self._version is None:
-                done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
-                if done.returncode != 0 or "ngspice" not in done.stdout:
-                    raise SimulationError(f"ngspice -v failed (exit {done.returncode})")
-                self._version = done.stdout
-            return self._version
-
-    def _spiceinit(self, folder, environment):
-        # ngspice reads the first of these that exists
-        places = [folder]
-        places += [Path(environment[name]) for name in ("SPICE_USERINIT_DIR", "HOME") if environment.get(name)]
-        for place in places:
-            path = place / ".spiceinit"
-            if path.is_file():
-                lines = []
-                for line in path.read_text(errors="replace").splitlines():
-                    match = re.match(r"\s*osdi\s+[\"']?([^\"'\s]+)", line)
-                    lines.append(f"osdi {self._digest(Path(match.group(1)))}" if match else line)
-                return "\n".join(lines)
-        return ""
-
-    def _text(self, text, base, depth=0):
-        if depth > 8:
-            raise SimulationError(f"includes nested too deep below {base}")
-
-        def replace(match):
-            # a .lib line with one word opens a section of a library and names no file
-            if match.group(2).lower() == "lib" and not match.group(5).strip():
-                return match.group(0)
-            target = Path(match.group(4))
-            if not target.is_absolute():
-                target = base / target
-            return f"{match.group(1)}{self._digest(target, depth + 1)}{match.group(5)}"
-
-        return INCLUDE.sub(replace, text)
-
-    def _digest(self, path, depth=0):
-        try:
-            path = path.resolve()
-            status = path.stat()
-        except OSError:
-            return f"missing:{path}"
-        signature = (str(path), status.st_size, status.st_mtime_ns)
-        if signature not in self._digests:
-            content = path.read_bytes()
-            try:
-                text = content.decode()
-            except UnicodeDecodeError:
-                digest = hashlib.sha256(content).hexdigest()
-            else:
-                # comment lines are left out, because signoff heads each bench's cell file with one naming the bench
-                kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-                digest = hashlib.sha256(self._text("\n".join(kept), path.parent, depth).encode()).hexdigest()
-            self._digests[signature] = digest
-        return self._digests[signature]
-
-    @contextlib.contextmanager
-    def locked(self, key):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        with open(self.folder / f"{key}.lock", "a") as handle:
-            fcntl.flock(handle, fcntl.LOCK_EX)
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-
-    def fetch(self, key, name, folder):
-        """Copies a stored run into folder and returns its CPU seconds, or None when there is none.
-
-        An entry that does not check out is removed, so the deck runs again.
-        """
-        entry = self.folder / key
-        if not entry.exists():
-            return None
-        try:
-            manifest = json.loads((entry / "manifest.json").read_text())
-            files = manifest["files"]
-            if manifest["key"] != key or manifest["name"] != name or f"{name}.log" not in files:
-                raise ValueError("manifest of another run")
-            for file, digest in files.items():
-                if Path(file).name != file or _sha256(entry / file) != digest:
-                    raise ValueError(f"{file} differs from its digest")
-            cpu = float(manifest["cpu_s"])
-        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-            print(f"stored run {entry} is damaged ({error}); {name} runs again", file=sys.stderr)
-            shutil.rmtree(entry, ignore_errors=True)
-            if entry.exists():
-                raise SimulationError(f"stored run {entry} is damaged and cannot be removed") from None
-            return None
-        for file in files:
-            shutil.copyfile(entry / file, folder / file)
-        return cpu
-
-    def put(self, key, name, files, cpu):
-        entry = self.folder / key
-        partial = self.folder / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir(parents=True)
-        digests = {}
-        for path in files:
-            shutil.copyfile(path, partial / path.name)
-            digests[path.name] = _sha256(partial / path.name)
-        manifest = {"key": key, "name": name, "files": digests, "cpu_s": cpu}
-        (partial / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-        os.rename(partial, entry)
-
-
-INCLUDE = re.compile(r"^([ \t]*\.(include|inc|lib)[ \t]+)([\"']?)([^\"'\s]+)\3(.*)$", re.IGNORECASE | re.MULTILINE)
-
-
-def _sha256(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
-
-def _outputs(folder):
-    return {path: (path.stat().st_size, path.stat().st_mtime_ns) for path in folder.iterdir() if path.is_file()}
 
 
 def with_max_step(text, step=MAX_STEP):
