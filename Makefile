@@ -19,7 +19,7 @@ lane: venv
 
 # the tt lane of design review finding DR-13, with mismatch seed 2 and other neighbour patterns
 lane-seed2: venv
-	$(PYTHON) benches/lane.py --corner tt --seed 2 --neighbour-seed 2 --folder build/lane/tt-seed2
+	$(PYTHON) benches/lane.py --lane --corner tt --seed 2 --neighbour-seed 2 --folder build/lane/tt-seed2
 
 budget: venv
 	signoff sim signoff/overtia.toml model --corner $(CORNER)

@@ -4,14 +4,14 @@ interposer channel loss between 50 ohm ports
 
 * victim ports
 Vsource source 0 dc 0 ac 1
-Rsource source victim_in 50
-Rload victim_out 0 50
+Rsource source victim_in {50*rscale}
+Rload victim_out 0 {50*rscale}
 
 * neighbours terminated at both ends
-Rleft_in left_in 0 50
-Rleft_out left_out 0 50
-Rright_in right_in 0 50
-Rright_out right_out 0 50
+Rleft_in left_in 0 {50*rscale}
+Rleft_out left_out 0 {50*rscale}
+Rright_in right_in 0 {50*rscale}
+Rright_out right_out 0 {50*rscale}
 
 Xchannel left_in victim_in right_in left_out victim_out right_out interposer
 

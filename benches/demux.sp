@@ -9,7 +9,8 @@ vdm vdm 0 {vdd}
 vclk src 0 pulse(0 {vdd} 0 15p 15p 47.5p 125p)
 rclk src cin {100*rscale}
 xsplit cin ck ckb vdd 0 clk_split
-vrb rb 0 pwl(0 0 300p 0 320p {vdd})
+vrb rbs 0 pwl(0 0 300p 0 320p {vdd})
+rrb rbs rb {200*rscale}
 xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
 xdiv2 ck4 ck4b rb ck2 ck2b vdd 0 clk_div2
 xdiv1 ck2 ck2b rb ck1 ck1b vdd 0 clk_div2

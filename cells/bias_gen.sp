@@ -14,10 +14,11 @@ Cw_nc nc vss {cwire}
 Cw_pc pc vss {cwire}
 
 * outputs
-* Each output has its own diode at 3x the core current, so the charge that the cells' mirror gates
-* share with nb and pb on wake is restored quickly and never reaches the core loop.
-Nmp3 nb pc vdd vdd pmos_lvt l=20n nfin=24 $ 4x the core pmos, feeds the nb diode at the nb unit density
-Nmn3 nb nb vss vss nmos_slvt l=20n nfin=6 $ nb unit, about 40 uA per two slvt fins at tt
+* Each output has its own diode, fed with 3 to 4 times the core current (129 uA into nb and 111 uA into pb
+* at tt), so the charge that the cells' mirror gates share with nb and pb on wake is restored quickly and never
+* reaches the core loop.
+Nmp3 nb pc vdd vdd pmos_lvt l=20n nfin=24 $ 4x the core pmos, 129 uA at tt against the core's 35 uA
+Nmn3 nb nb vss vss nmos_slvt l=20n nfin=6 $ nb unit, about 43 uA per two slvt fins at tt
 Nmn4 pb nc vss vss nmos_slvt l=20n nfin=24 $ 3x the core nmos, feeds the pb diode
 Nmp4 pb pb vdd vdd pmos_lvt l=20n nfin=18 $ pb unit, 37 uA per six lvt fins as in the core
 

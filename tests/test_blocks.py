@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -198,14 +200,12 @@ def _delay(code, slope=2.7e-12):
     return 420e-12 + slope * code
 
 
-def test_combined_delays_unwrap_over_both_decks():
+def test_absolute_delays_unwrap_over_the_sweep():
     # at 2.7 ps a code the sweep spans more than two periods, so every step must unwrap the right way
-    low = _phases(blocks.DESKEW_LOW, [_delay(c) for c in blocks.DESKEW_LOW],
-                  [_delay(c) + 2e-12 for c in blocks.DESKEW_LOW], _delay(64) + 3e-12)
-    high = _phases(blocks.DESKEW_HIGH, [_delay(c) for c in blocks.DESKEW_HIGH],
-                   [_delay(c) + 2e-12 for c in blocks.DESKEW_HIGH], _delay(64))
-    delays = blocks.combine_delays(low, high)
-    assert delays.codes == sorted(set(blocks.DESKEW_LOW) | set(blocks.DESKEW_HIGH))
+    codes = blocks.DESKEW_CODES
+    sweep = _phases(codes, [_delay(c) for c in codes], [_delay(c) + 2e-12 for c in codes], _delay(64) + 3e-12)
+    delays = blocks.absolute_delays(sweep)
+    assert delays.codes == sorted(codes)
     assert np.allclose(delays.ck, [_delay(c) for c in delays.codes], atol=1e-15)
     assert np.allclose(delays.ckb, [_delay(c) + 2e-12 for c in delays.codes], atol=1e-15)
 
@@ -216,13 +216,11 @@ def test_unwrap_follows_the_code_order_not_the_deck_order():
     assert np.allclose([delays[c] for c in codes], [_delay(c) for c in codes], atol=1e-15)
 
 
-def test_combined_delays_refuse_decks_that_disagree():
-    low = _phases(blocks.DESKEW_LOW, [_delay(c) for c in blocks.DESKEW_LOW], [_delay(c) for c in blocks.DESKEW_LOW],
-                  _delay(64))
-    high = _phases(blocks.DESKEW_HIGH, [_delay(c) + 5e-12 for c in blocks.DESKEW_HIGH],
-                   [_delay(c) for c in blocks.DESKEW_HIGH], _delay(64))
-    with pytest.raises(MeasurementError, match="differ by"):
-        blocks.combine_delays(low, high)
+def test_absolute_delays_refuse_a_sweep_not_anchored_at_the_drift_code():
+    codes = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+    sweep = _phases(codes, [_delay(c) for c in codes], [_delay(c) for c in codes], _delay(0))
+    with pytest.raises(MeasurementError, match="starts at code 0"):
+        blocks.absolute_delays(sweep)
 
 
 def test_drift_is_clock_minus_data():
@@ -345,3 +343,34 @@ def test_deck_codes_keep_the_middle_for_a_search_out_of_range():
     crossing = {"even": 27.4, "odd": 0.0, "clock": 63.0}
     codes = {"even": 27, "odd": 0, "clock": 63}
     assert blocks.deck_codes(crossing, codes) == {"even": 27, "odd": 32, "clock": 32}
+
+
+# deck selection
+
+class Recorder:
+    def __init__(self):
+        self.vdd, self.temp, self.corner = VDD, 25.0, "tt"
+        self.root = Path(__file__).resolve().parents[1]
+        self.jobs = []
+
+    def includes(self):
+        return ""
+
+    def run_jobs(self, jobs, workers=None):
+        self.jobs = [job.name for job in jobs]
+        return {}
+
+
+def test_a_selection_runs_the_decks_named_and_those_they_wait_for():
+    setup = Recorder()
+    blocks.run_blocks(setup, None, decks=("delay", "serializer"))
+    assert sorted(setup.jobs) == ["dc_nominal", "dc_seed", "delay", "ramp", "serializer"]
+    blocks.run_blocks(setup, None, decks=("demux",))
+    assert setup.jobs == ["demux"]
+    blocks.run_blocks(setup, None)
+    assert len(setup.jobs) > 10 and "drift_temp" in setup.jobs
+
+
+def test_a_selection_refuses_an_unknown_deck():
+    with pytest.raises(blocks.SimulationError, match="no block deck named delay_low"):
+        blocks.run_blocks(Recorder(), None, decks=("delay_low",))

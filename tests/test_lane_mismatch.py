@@ -24,7 +24,7 @@ def slice_bench(tmp_path_factory):
 
 def test_delay_deck_matches_lane(slice_bench, tmp_path):
     bench, values = slice_bench
-    deck = blocks.delay_deck(bench, values, CODES, blocks.DESKEW_LOW, "delay_low")
+    deck = blocks.delay_deck(bench, values, CODES, blocks.DESKEW_CODES, "delay")
 
     # the block deck's own instances, read back as one subcircuit
     block = tmp_path / "delay_block.sp"
@@ -44,7 +44,7 @@ def test_block_decks_apply_the_lane_values(slice_bench, name):
     deck, prefixes = {
         "dc": (blocks.dc_deck(bench, values), blocks.FRONT_PREFIXES | blocks.CLOCK_FRONT_PREFIXES),
         "ramp": (blocks.ramp_deck(bench, values, 0.55, 0.55, 0.55), blocks.SLICER_PREFIXES),
-        "delay": (blocks.delay_deck(bench, values, CODES, blocks.DESKEW_HIGH, "delay_high"), blocks.DELAY_PREFIXES),
+        "delay": (blocks.delay_deck(bench, values, CODES, blocks.DESKEW_CODES, "delay"), blocks.DELAY_PREFIXES),
     }[name]
     block = _alters(deck)
     whole = _alters(lane.lane_deck(bench, values, (32, 32, 32), 64, lane.Stimulus(bench.vdd)))

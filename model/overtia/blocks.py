@@ -28,11 +28,10 @@ SHUNT = ".option rshunt=1e9"
 OPTRAN = "optran 1 1 1 1p 2n 0"
 
 # delay deck: a lone step fixes whole periods, then the clock toggles and the deskew code steps
-# Every delay deck starts at the drift code, so the drift runs and both halves of the sweep share the
-# operating point and the lone step that fixes whole periods.
+# Every delay deck starts at the drift code, so the drift runs and the sweep share the operating point and the
+# lone step that fixes whole periods.
 DRIFT_CODE = 64
-DESKEW_LOW = (DRIFT_CODE, 0, 16, 32, 48)
-DESKEW_HIGH = (DRIFT_CODE, 80, 96, 112, 127)
+DESKEW_CODES = (DRIFT_CODE, 0, 16, 32, 48, 80, 96, 112, 127)
 DESKEW_DRIFT = (DRIFT_CODE,)
 DELAY_START = 100e-12
 DELAY_TOGGLE = DELAY_START + 2 * CLOCK_PERIOD
@@ -78,8 +77,11 @@ DELAY_PREFIXES = {
     "xslice.xclock.": "xclock.", "xslice.xlane.xfront.": "xfront.", "xslice.xlane.xclock_buffer.": "xclock_buffer.",
     "xslice.xlane.xdeskew.": "xdeskew.", "xslice.xlane.xsplit.": "xsplit.",
     "xslice.xlane.xslicer_even.": "xslicer_even.", "xslice.xlane.xslicer_odd.": "xslicer_odd.",
-    "xslice.xlane.xdiv4.": "xdiv4.",
+    "xslice.xlane.xdiv4.": "xdiv4.", "xslice.xlane.xretime_even.": "xretime_even.",
 }
+# rx_lane's own wire loads on the nets that the delay decks share with it
+LANE_WIRES = ("evenp", "evenn", "oddp", "oddn", "qeven", "qevenb", "qodd", "qoddb", "retimed", "buffered", "delayed",
+              "ck", "ckb", "ck4", "ck4b")
 
 
 def _alters(values, prefixes):
@@ -559,14 +561,15 @@ Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
 Xfront data_in nb pb stby {" ".join(nodes[:12])} evenp evenn oddp oddn vdd 0 rx_frontend
 Xclock clock_in {" ".join(nodes[12:])} nb pb stby hold spine vdd 0 clock_lane
 
-* lane clocking with its slicer and divider loads
+* lane clocking with its slicer, retime and divider loads
 Xclock_buffer spine buffered vdd 0 clk_buf
 Xdeskew buffered delayed {" ".join(deskew)} vdd 0 rx_deskew
 Xsplit delayed ck ckb vdd 0 clk_split
 Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
 Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
+Xretime_even qeven ck ckb retimed vdd 0 rx_retime
 Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
-"""
+{"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in LANE_WIRES)}"""
 
 
 def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0):
@@ -709,25 +712,19 @@ class Delays:
     duty_ckb: float
 
 
-def combine_delays(low, high):
-    """Absolute delays against code from the deck over low codes and the deck over high codes.
-
-    Both decks start at DRIFT_CODE, where each is anchored by its own lone step.
-    """
+def absolute_delays(sweep):
+    """Absolute delays against code from one delay deck that starts at DRIFT_CODE, where its lone step anchors it."""
+    if not sweep.codes or sweep.codes[0] != DRIFT_CODE:
+        raise MeasurementError(f"delay deck starts at code {sweep.codes[0] if sweep.codes else None}, "
+                               f"not at {DRIFT_CODE}")
     result = {}
     for clock in ("ck", "ckb"):
-        anchors = []
-        for deck in (low, high):
-            phase = getattr(deck, clock)[0]
-            anchors.append(phase + CLOCK_PERIOD * round((deck.estimate - phase) / CLOCK_PERIOD))
-        if abs(anchors[1] - anchors[0]) > 2e-12:
-            raise MeasurementError(f"{clock}: the two delay decks differ by {(anchors[1] - anchors[0]) * 1e12:.1f} ps "
-                                   f"at code {DRIFT_CODE}")
-        result[clock] = unwrap(low.codes, getattr(low, clock), DRIFT_CODE, anchors[0])
-        result[clock] |= unwrap(high.codes, getattr(high, clock), DRIFT_CODE, anchors[0])
+        phase = getattr(sweep, clock)[0]
+        anchor = phase + CLOCK_PERIOD * round((sweep.estimate - phase) / CLOCK_PERIOD)
+        result[clock] = unwrap(sweep.codes, getattr(sweep, clock), DRIFT_CODE, anchor)
     codes = sorted(result["ck"])
     return Delays(codes, [result["ck"][code] for code in codes], [result["ckb"][code] for code in codes],
-                  low.even, low.odd, low.duty_ck, low.duty_ckb)
+                  sweep.even, sweep.odd, sweep.duty_ck, sweep.duty_ckb)
 
 
 def drift(base, moved):
@@ -1024,7 +1021,8 @@ def deck_codes(crossing, codes):
     return {name: codes[name] if 0 < crossing[name] < CODES - 1 else CODES // 2 for name in codes}
 
 
-def run_blocks(setup, values, workers=None):
+def run_blocks(setup, values, workers=None, decks=None):
+    """Runs the block decks of one corner, or only those named in decks and the decks they wait for."""
     def with_reference(build):
         return lambda folders: build(_sweeps(folders)[2])
 
@@ -1040,10 +1038,7 @@ def run_blocks(setup, values, workers=None):
         Job("dc_nominal", dc_deck(setup, None), steady=True),
         Job("dc_seed", dc_deck(setup, values), steady=True),
         Job("ramp", ramp, dc),
-        Job("delay_high", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_HIGH, "delay_high")),
-            ("ramp",)),
-        Job("delay_low", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_LOW, "delay_low")),
-            ("ramp",)),
+        Job("delay", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_CODES, "delay")), ("ramp",)),
         Job("demux", demux_deck(setup)),
         Job("drift_temp", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_DRIFT, "drift_temp",
                                                                temp_step=10.0)), ("ramp",)),
@@ -1057,7 +1052,23 @@ def run_blocks(setup, values, workers=None):
         Job("serializer", serializer_deck(setup)),
         Job("noise", with_reference(lambda reference: noise_deck(setup, reference)), dc, steady=True),
     ]
+    if decks is not None:
+        jobs = _needed(jobs, decks)
     return setup.run_jobs(jobs, **({} if workers is None else {"workers": workers}))
+
+
+def _needed(jobs, decks):
+    known = {job.name: job for job in jobs}
+    unknown = sorted(set(decks) - set(known))
+    if unknown:
+        raise SimulationError(f"no block deck named {', '.join(unknown)}")
+    wanted, pending = set(), list(decks)
+    while pending:
+        name = pending.pop()
+        if name not in wanted:
+            wanted.add(name)
+            pending.extend(known[name].after)
+    return [job for job in jobs if job.name in wanted]
 
 
 def measure(setup, values, serial_order, workers=None):
@@ -1086,10 +1097,9 @@ def read_blocks(setup, folders, serial_order):
         crosstalk[f"{side}_rise"], crosstalk[f"{side}_fall"] = responses
     noise = read_noise(_log_text(folders, "noise"))
 
-    low = read_phases(setup.raw(folders["delay_low"] / "delay_low.raw"), setup.vdd, DESKEW_LOW)
-    high = read_phases(setup.raw(folders["delay_high"] / "delay_high.raw"), setup.vdd, DESKEW_HIGH)
-    delays = combine_delays(low, high)
-    drifts = {key: drift(low, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT))
+    sweep = read_phases(setup.raw(folders["delay"] / "delay.raw"), setup.vdd, DESKEW_CODES)
+    delays = absolute_delays(sweep)
+    drifts = {key: drift(sweep, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT))
               for name, key in (("drift_temp", "temp_10c"), ("drift_supply", "supply_1pct"))}
     serializer_delay = read_serializer(setup.raw(folders["serializer"] / "serializer.raw"), setup.vdd)
     demux_delay = read_demux(setup.raw(folders["demux"] / "demux.raw"), setup.vdd, serial_order)
