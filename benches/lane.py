@@ -270,7 +270,7 @@ Xslice d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b run rb_tx mid_data oe_data mid_clock oe_
 + {" ".join(outputs)} ck1 ck1b {" ".join(SUPPLIES.values())} 0 slice
 
 * word register inputs
-{"".join(f"cload_{node} {node} 0 1f{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
+{"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
 * channels with their neighbours
 {_channel("data", "data_pad", "data_in")}{_channel("clock", "clock_pad", "clock_in")}
 {_neighbour_sources("data", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}{_neighbour_sources("clock", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}

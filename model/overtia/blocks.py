@@ -863,7 +863,7 @@ Cw_delayed delayed 0 {{cwire}}
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in ("evenp", "evenn", "oddp", "oddn"))}
 Xlane evenp evenn oddp oddn delayed {unused} rb
 + {" ".join(outputs)} ck1 ck1b vdd vdd vdd vdd 0 rx_lane_back
-{"".join(f"cload_{node} {node} 0 1f{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
+{"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
 {_control([], [f"save {' '.join(saves)}", f"tran 2p {stop:g}", "write demux.raw"])}"""
 
 
