@@ -624,6 +624,14 @@ Delay decks started off their bias point
    and eye as before at every corner (586.6, 516.6 and 558.1 mV) for 912, 942 and 1,502 CPU s (1,051, 1,110 and 1,733
    on the loaded machine before).
 
+Block decks shared between benches (withdrawn)
+   With the store of finished block runs the model bench of the sign-off run ran no deck of its own at any corner
+   (15 decks taken from the store, 0 CPU s), nor did the latency bench, so their budget and latency figures were the
+   lane bench's simulations. Benches may share no results, so the store and its tests were removed and every bench
+   runs its own decks. The cost was won back in the decks instead: the two delay decks, which both ran the 3 ns
+   settling segment at code 64, became one deck over the same nine codes (577 to 507 CPU s a corner for the model
+   bench at tt, with the added clock loads), and the latency bench runs only the decks on its path (284 CPU s at ss).
+
 Wake bench
 ----------
 

@@ -73,9 +73,9 @@ the ss budget is 0.421 UI.
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
 `make check` on a fresh clone took 3,350 s (56 minutes) of wall time on 8 cores: 2,994 s for the specification
-group and 290 s for the faults. The model and latency benches take their block decks from the lane bench through a
-store keyed by the decks' contents (`build/store`), so each corner's block decks run once. The capture bench's last
-seeds at ff close the run.
+group and 290 s for the faults. In that run the model and latency benches still took their block decks from the
+lane bench through a shared store, which has since been removed (Block simulations). The capture bench's last seeds
+at ff close the run.
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
 line is the slicer's threshold.
@@ -89,6 +89,7 @@ line is the slicer's threshold.
 | command | what it does |
 |---|---|
 | `make lane CORNER=tt` | runs the block simulations and the link model, trains the group on the model with the logic, then runs the transistor lane on those codes at one corner (tt when CORNER is not given); it prints bits sent, compared and in error, the eye at the threshold, the energy, the model's error against the transistor eye and the other figures above, and names any row that is missed |
+| `make lane-seed2` | runs the lane bench with the transistor lane at tt with mismatch seed 2 and neighbour patterns drawn from seed 2, in `build/lane/tt-seed2` |
 | `make budget CORNER=ss` | runs the block simulations of one corner, writes the link model's parameters into the run folder and prints the voltage and timing budget as a table of terms (model estimates) |
 | `make deskew CORNER=ss` | runs the deskew bench at one corner: rx_deskew at every code behind the lane's spine buffer and in front of its clock loads, and the delays from the clock pad to the slicer clocks at codes 0, 64 and 127 and from the data pad to the slicer input |
 | `make offset CORNER=ss` | runs the offset bench at one corner: DC sweeps and a slicer ramp for each of mismatch seeds 1 to 30, then the logic's reference searches in Icarus on those trip points; it prints the worst pad-referred offset before and after the search, per slicer with its seed, the codes found and the searches out of range |
@@ -102,14 +103,70 @@ item stands in `signoff/pending` with its reason. The tools used are ngspice 45 
 under `$PDK_ROOT`, GNU make, Icarus Verilog 13 for the logic bench, and Python 3.11 with numpy, scipy, matplotlib,
 pytest and cocotb 2.1 in `.venv`.
 
-The model, lane and latency benches of one corner run the same block simulations. Each finished block run is kept
-in `build/store` under a key made of the deck, the contents of every file it includes, the `.spiceinit` in effect
-and the ngspice version, and a bench that asks for a deck already there copies the run into its own folder. A bench
-that asks for a deck that another bench is running waits for it. The benches print how many decks they took from
-the store (`blocks_from_store`) and the CPU time of those they ran (`blocks_cpu_s`). Removing `build/store` makes
-every bench run its block decks again. The lane bench runs its decks under the KLU solver, except the noise
-deck, because under the default solver the delay decks at ss and ff find no operating point and start from an
-unsettled transient.
+## Block simulations
+
+The model, lane and latency benches each run their own block decks at the corner and share no results, and none
+of them writes a cache. Each prints the CPU time of its block decks (`blocks_cpu_s`) and of every deck
+(`cpu_s_` and the deck's name). The model and lane benches run every block deck, among them two DC code sweeps,
+the slicer ramp, one delay deck that steps the deskew code through 64, 0, 16, 32, 48, 80, 96, 112 and 127, and two
+drift decks at code 64. The model interpolates the clock delay
+between those nine codes. The latency bench runs only the decks on the path from the transmit word register to the
+receive word register (serializer, rise and fall responses, noise, the delay deck and the demux deck, with the code
+sweeps and ramp that the delay deck's codes come from), and its model holds crosstalk, drift and settling at zero.
+Every deck except the noise deck runs under the KLU solver, because under the default solver the delay decks at ss
+and ff find no operating point and start from an unsettled transient.
+
+The delay decks carry rx_lane's loads on ck and ckb: both slicers, rx_retime's clock gates, the first divider and
+the lane's wire capacitance. The single delay deck replaced two decks of five codes that each started at code 64,
+which ran the 3 ns settling segment twice.
+
+The table compares the model bench before and after these changes, from `signoff sim signoff/overtia.toml model
+--corner tt` and `--corner ss` (schematic block decks, model figures). The runs before were made on the tree with
+the store removed, so every deck ran in the bench itself. The codes are those at which seed 1's chains cross their
+trip points in the search at the mid level.
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| voltage margin (mV) | 63.32 | 63.32 | 33.90 | 33.90 |
+| timing margin (UI) | 0.4724 | 0.4721 | 0.4209 | 0.4111 |
+| model eye at the level centre, height (mV) and width at the threshold (ps) | 277.41, 58.03 | 277.41, 58.03 | 141.64, 50.99 | 141.64, 50.99 |
+| search codes even, odd, clock | 25.79, 28.12, 30.64 | 25.79, 28.12, 30.64 | 38.93, 41.08, 42.34 | 38.93, 41.08, 42.34 |
+| data delay to the even slicer input (ps) | 67.46 | 67.57 | 78.64 | 78.75 |
+| ck delay at codes 0 and 127 (ps) | 394.17, 546.22 | 396.16, 548.32 | 510.01, 737.22 | 513.04, 740.05 |
+| ck duty cycle at code 64 | 0.5626 | 0.5620 | 0.5062 | 0.5055 |
+| drift for 10 C and for 1% supply (ps) | 3.83, -4.10 | 3.68, -4.34 | 3.77, -6.32 | 4.08, -6.38 |
+| serializer and demux delay (ps) | 484.5, 1914.0 | 484.5, 1914.0 | 480.4, 1927.6 | 480.4, 1928.4 |
+| block decks' CPU time (s) | 577 | 507 | 497 | 547 |
+| block decks' wall time on 2 workers (s) | 295 | 262 | 255 | 285 |
+
+The delays, duty cycle and drift moved because of the added clock loads, not because of the single deck. The
+single delay deck without the added loads, run at tt on the same codes and mismatch table, gave every ck and ckb
+delay of the two decks before to within 0.01 ps and the same data delays and duty cycles, for 213 CPU s against
+146 and 147 CPU s for the two decks. At ss the clock loads cost 0.6 ps of timing margin (duty-cycle term 0.24 ps,
+drift 0.37 ps), and the demux delay rose by 0.8 ps because the word register loads now scale with cscale. The ss
+run after the change was made while the machine carried more simulations than the run before: decks that did not
+change (rise, fall, serializer, settling) took 1.5 to 2 times their earlier CPU time, and the delay deck took 234
+CPU s, as the two decks had together.
+
+CPU time of each deck of the model bench at tt, in CPU s. The machine was shared with other simulations, so a
+deck's time varies by up to a third between runs (the settling deck took 31 and 18 s on the same deck text).
+
+| deck | before | after |
+|---|---|---|
+| delay (delay_low and delay_high before) | 147 + 146 | 216 |
+| demux | 67 | 70 |
+| drift_temp | 47 | 65 |
+| drift_supply | 54 | 59 |
+| settle | 31 | 18 |
+| ramp | 21 | 19 |
+| serializer | 17 | 17 |
+| crosstalk_left, crosstalk_right | 12, 15 | 14, 11 |
+| rise, fall | 7, 7 | 6, 6 |
+| dc_nominal, dc_seed, noise | 4, 1, 1 | 4, 2, 1 |
+| total | 577 | 507 |
+
+`signoff sim signoff/overtia.toml latency --corner ss` ran its nine decks in 284 CPU s (198 s of wall time) and
+counted 3.83 word clocks from the transmit to the receive word register.
 
 ## Repository
 
