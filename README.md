@@ -54,6 +54,11 @@ was still settling. The lane bench's decks now run under KLU, which converges th
 transmission-gate loads shortened the clock path by about 40 ps at ss, so ck is high for 50.6% of the period and
 the ss budget is 0.421 UI.
 
+`make lane-seed2` runs the tt lane with mismatch seed 2 and neighbour patterns drawn from seed 2, the lane that
+made errors before rx_retime was added. After the delay path gained rx_retime's clock gates it trained to codes 27,
+25 and 28 and deskew code 61, compared 140 bits with no error, and gave a 606.8 mV, 0.937 UI eye, a model error of
+2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s, 2.95 CPU s a simulated bit).
+
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 41.1, 61.2 | 33.3, 60.3 | 44.2, 60.3 | 15 each |
