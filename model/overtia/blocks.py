@@ -36,10 +36,10 @@ DESKEW_DRIFT = (DRIFT_CODE,)
 DELAY_START = 100e-12
 DELAY_TOGGLE = DELAY_START + 2 * CLOCK_PERIOD
 # At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, so the first code is read
-# 3 ns into it. After a code step the deskew loads settle in about three periods at tt but still creep by
-# 1 ps a period after seven at ss.
+# 3 ns into it. Each later code is read over the last three of eight periods, where the phase at tt, ss and ff
+# lies within 0.03 ps of its value two periods later.
 DELAY_FIRST = 24 * CLOCK_PERIOD
-DELAY_SEGMENT = 10 * CLOCK_PERIOD
+DELAY_SEGMENT = 8 * CLOCK_PERIOD
 
 # slicer ramp: differential input swept linearly while the slicers decide every period
 RAMP_SPAN = 0.08
@@ -868,10 +868,11 @@ Xlane evenp evenn oddp oddn delayed {unused} rb
 
 
 def _demux_times():
-    # the first word after reset still holds the pipeline's own state, so the run comes a word later
+    # The first word after reset still holds the pipeline's own state, so the run comes a word later. The word
+    # clock edge that takes both steps comes 1.8 to 2.0 ns after the fall at tt, ss and ff.
     rise_at = DEMUX_RESET + WORD_PERIOD + UI / 4
     fall_at = rise_at + 4.5 * UI
-    return rise_at, fall_at, fall_at + 3.0e-9
+    return rise_at, fall_at, fall_at + 2.3e-9
 
 
 def read_demux(data, vdd, serial_order):
