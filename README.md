@@ -111,19 +111,22 @@ pytest and cocotb 2.1 in `.venv`.
 ## Block simulations
 
 The model, lane and latency benches each run their own block decks at the corner and share no results, and none
-of them writes a cache. Each prints the CPU time of its block decks (`blocks_cpu_s`) and of every deck
-(`cpu_s_` and the deck's name). The model and lane benches run every block deck, among them two DC code sweeps,
-the slicer ramp, one delay deck that steps the deskew code through 64, 0, 16, 32, 48, 80, 96, 112 and 127, and two
-drift decks at code 64. The model interpolates the clock delay
-between those nine codes. The latency bench runs only the decks on the path from the transmit word register to the
-receive word register (serializer, rise and fall responses, noise, the delay deck and the demux deck, with the code
-sweeps and ramp that the delay deck's codes come from), and its model holds crosstalk, drift and settling at zero.
-Every deck except the noise deck runs under the KLU solver, because under the default solver the delay decks at ss
-and ff find no operating point and start from an unsettled transient.
+of them writes a cache. Each prints the CPU time of its block decks (`blocks_cpu_s`) and of every deck (`cpu_s_`
+and the deck's name). The model and lane benches run every block deck, among them two DC code sweeps, the slicer
+ramp, one delay deck that steps the deskew code through 64, 0, 16, 32, 48, 80, 96, 112 and 127, and two drift
+decks at code 64. The model interpolates the clock delay between those nine codes. The latency bench runs only the
+decks on the path from the transmit word register to the receive word register (serializer, rise and fall
+responses, noise, the delay deck and the demux deck, with the code sweeps and ramp that the delay deck's codes come
+from), and its model holds crosstalk, drift and settling at zero. Every deck except the noise deck runs under the
+KLU solver, because under the default solver the delay decks at ss and ff find no operating point and start from
+an unsettled transient.
 
 The delay decks carry rx_lane's loads on ck and ckb: both slicers, rx_retime's clock gates, the first divider and
-the lane's wire capacitance. The single delay deck replaced two decks of five codes that each started at code 64,
-which ran the 3 ns settling segment twice.
+the lane's wire capacitance. One delay deck replaced two decks of five codes that each ran the 3 ns settling
+segment at code 64. Each later code is read over the last three of eight periods instead of ten, and the demux
+deck stops 2.3 ns after its falling step instead of 3 ns. Read from the earlier runs' waveforms, the phases after
+eight periods lie within 0.03 ps of those after ten at tt, ss and ff, and the demux delay read from a run cut 2.0
+ns after the fall is the same at every corner.
 
 The table compares the model bench before and after these changes, from `signoff sim signoff/overtia.toml model
 --corner tt` and `--corner ss` (schematic block decks, model figures). The runs before were made on the tree with
@@ -137,41 +140,45 @@ trip points in the search at the mid level.
 | model eye at the level centre, height (mV) and width at the threshold (ps) | 277.41, 58.03 | 277.41, 58.03 | 141.64, 50.99 | 141.64, 50.99 |
 | search codes even, odd, clock | 25.79, 28.12, 30.64 | 25.79, 28.12, 30.64 | 38.93, 41.08, 42.34 | 38.93, 41.08, 42.34 |
 | data delay to the even slicer input (ps) | 67.46 | 67.57 | 78.64 | 78.75 |
-| ck delay at codes 0 and 127 (ps) | 394.17, 546.22 | 396.16, 548.32 | 510.01, 737.22 | 513.04, 740.05 |
+| ck delay at codes 0 and 127 (ps) | 394.17, 546.22 | 396.16, 548.32 | 510.01, 737.22 | 513.05, 740.05 |
 | ck duty cycle at code 64 | 0.5626 | 0.5620 | 0.5062 | 0.5055 |
 | drift for 10 C and for 1% supply (ps) | 3.83, -4.10 | 3.68, -4.34 | 3.77, -6.32 | 4.08, -6.38 |
 | serializer and demux delay (ps) | 484.5, 1914.0 | 484.5, 1914.0 | 480.4, 1927.6 | 480.4, 1928.4 |
-| block decks' CPU time (s) | 577 | 507 | 497 | 547 |
-| block decks' wall time on 2 workers (s) | 295 | 262 | 255 | 285 |
+| block decks' CPU time (s) | 577 | 510 | 497 | 440 |
+| block decks' wall time on 2 workers (s) | 295 | 267 | 255 | 224 |
 
-The delays, duty cycle and drift moved because of the added clock loads, not because of the single deck. The
+The delays, duty cycle and drift moved because of the added clock loads, not because of the cheaper decks. The
 single delay deck without the added loads, run at tt on the same codes and mismatch table, gave every ck and ckb
-delay of the two decks before to within 0.01 ps and the same data delays and duty cycles, for 213 CPU s against
-146 and 147 CPU s for the two decks. At ss the clock loads cost 0.6 ps of timing margin (duty-cycle term 0.24 ps,
-drift 0.37 ps), and the demux delay rose by 0.8 ps because the word register loads now scale with cscale. The ss
-run after the change was made while the machine carried more simulations than the run before: decks that did not
-change (rise, fall, serializer, settling) took 1.5 to 2 times their earlier CPU time, and the delay deck took 234
-CPU s, as the two decks had together.
+delay of the two decks before to within 0.01 ps and the same data delays and duty cycles. The eight-period
+segments and the shorter demux deck moved no printed figure by more than 0.02 ps at tt and ss. At ss the clock
+loads cost 0.6 ps of timing margin (duty-cycle term 0.24 ps, drift 0.37 ps), and the demux delay rose by 0.8 ps
+because the word register loads now scale with cscale. At ff the model bench after the changes gave a voltage
+margin of 28.68 mV and a timing margin of 0.5226 UI, and its block decks took 801 CPU s (348 in the delay deck,
+100 in the demux deck and 109 and 104 in the drift decks), above the 600 CPU s a corner that the architecture
+allows, because every transient at ff takes a 1 ps maximum step. An earlier ff run of the same decks before the
+eight-period segments took 763 CPU s.
 
-CPU time of each deck of the model bench at tt, in CPU s. The machine was shared with other simulations, so a
-deck's time varies by up to a third between runs (the settling deck took 31 and 18 s on the same deck text).
+The machine was shared with other simulations while these runs were made, so the CPU time of a deck whose text
+did not change varied by up to a factor of two between runs (rise 6 and 11 s at tt, settling 18 to 31 s). The
+table gives each deck of the model bench at tt in CPU s, before the changes, with the single delay deck at ten
+periods a code and the clock loads, and after every change.
 
-| deck | before | after |
-|---|---|---|
-| delay (delay_low and delay_high before) | 147 + 146 | 216 |
-| demux | 67 | 70 |
-| drift_temp | 47 | 65 |
-| drift_supply | 54 | 59 |
-| settle | 31 | 18 |
-| ramp | 21 | 19 |
-| serializer | 17 | 17 |
-| crosstalk_left, crosstalk_right | 12, 15 | 14, 11 |
-| rise, fall | 7, 7 | 6, 6 |
-| dc_nominal, dc_seed, noise | 4, 1, 1 | 4, 2, 1 |
-| total | 577 | 507 |
+| deck | before | single delay deck | after |
+|---|---|---|---|
+| delay (delay_low and delay_high before) | 147 + 146 | 216 | 190 |
+| demux | 67 | 70 | 59 |
+| drift_temp, drift_supply | 47, 54 | 65, 59 | 62, 69 |
+| settle | 31 | 18 | 26 |
+| ramp | 21 | 19 | 21 |
+| serializer | 17 | 17 | 25 |
+| crosstalk_left, crosstalk_right | 12, 15 | 14, 11 | 13, 16 |
+| rise, fall | 7, 7 | 6, 6 | 11, 8 |
+| dc_nominal, dc_seed, noise | 4, 1, 1 | 4, 2, 1 | 6, 2, 1 |
+| total | 577 | 507 | 510 |
 
-`signoff sim signoff/overtia.toml latency --corner ss` ran its nine decks in 284 CPU s (198 s of wall time) and
-counted 3.83 word clocks from the transmit to the receive word register.
+`signoff sim signoff/overtia.toml latency --corner ss`, run with the single delay deck at ten periods a code,
+ran its nine decks in 284 CPU s (198 s of wall time) and counted 3.83 word clocks from the transmit to the receive
+word register.
 
 ## Repository
 
