@@ -629,8 +629,16 @@ Block decks shared between benches (withdrawn)
    (15 decks taken from the store, 0 CPU s), nor did the latency bench, so their budget and latency figures were the
    lane bench's simulations. Benches may share no results, so the store and its tests were removed and every bench
    runs its own decks. The cost was won back in the decks instead: the two delay decks, which both ran the 3 ns
-   settling segment at code 64, became one deck over the same nine codes (577 to 507 CPU s a corner for the model
-   bench at tt, with the added clock loads), and the latency bench runs only the decks on its path (284 CPU s at ss).
+   settling segment at code 64, became one deck over the same nine codes, each later code is read after eight
+   periods instead of ten, and the demux deck stops 0.7 ns earlier. The model bench's block decks went from 577 to
+   510 CPU s at tt and from 497 to 440 at ss with rx_retime's clock gates added to the delay path, and the latency
+   bench runs only the decks on its path (284 CPU s at ss).
+
+Model bench above its CPU budget at ff (open)
+   At ff the model bench's block decks took 763 and 801 CPU s in two runs against 600 a corner, because every
+   transient there takes a 1 ps maximum step. Reading the delay deck's first code earlier was tried on the
+   waveforms: after 16 periods instead of 24, ck's phase at code 64 lies 0.03 ps (ff) to 0.25 ps (ss) and its duty
+   0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
 
 Wake bench
 ----------
