@@ -632,7 +632,7 @@ Block decks shared between benches (withdrawn)
    settling segment at code 64, became one deck over the same nine codes, each later code is read after eight
    periods instead of ten, and the demux deck stops 0.7 ns earlier. The model bench's block decks went from 577 to
    510 CPU s at tt and from 497 to 440 at ss with rx_retime's clock gates added to the delay path, and the latency
-   bench runs only the decks on its path (284 CPU s at ss).
+   bench runs only the decks on its path (293 CPU s at ss).
 
 Model bench above its CPU budget at ff (open)
    At ff the model bench's block decks took 763 and 801 CPU s in two runs against 600 a corner, because every

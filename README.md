@@ -176,9 +176,9 @@ periods a code and the clock loads, and after every change.
 | dc_nominal, dc_seed, noise | 4, 1, 1 | 4, 2, 1 | 6, 2, 1 |
 | total | 577 | 507 | 510 |
 
-`signoff sim signoff/overtia.toml latency --corner ss`, run with the single delay deck at ten periods a code,
-ran its nine decks in 284 CPU s (198 s of wall time) and counted 3.83 word clocks from the transmit to the receive
-word register.
+`signoff sim signoff/overtia.toml latency --corner ss` ran its nine decks in 293 CPU s (189 s of wall time) and
+counted 3.83 word clocks from the transmit to the receive word register, as it did with ten periods a code (284 CPU
+s).
 
 ## Repository
 
