@@ -663,6 +663,22 @@ Delay decks started off their bias point
    and eye as before at every corner (586.6, 516.6 and 558.1 mV) for 912, 942 and 1,502 CPU s (1,051, 1,110 and 1,733
    on the loaded machine before).
 
+Block decks shared between benches (withdrawn)
+   With the store of finished block runs the model bench of the sign-off run ran no deck of its own at any corner
+   (15 decks taken from the store, 0 CPU s), nor did the latency bench, so their budget and latency figures were the
+   lane bench's simulations. Benches may share no results, so the store and its tests were removed and every bench
+   runs its own decks. The cost was won back in the decks instead: the two delay decks, which both ran the 3 ns
+   settling segment at code 64, became one deck over the same nine codes, each later code is read after eight
+   periods instead of ten, and the demux deck stops 0.7 ns earlier. The model bench's block decks went from 577 to
+   510 CPU s at tt and from 497 to 440 at ss with rx_retime's clock gates added to the delay path, and the latency
+   bench runs only the decks on its path (293 CPU s at ss).
+
+Model bench above its CPU budget at ff (open)
+   At ff the model bench's block decks took 763 and 801 CPU s in two runs against 600 a corner, because every
+   transient there takes a 1 ps maximum step. Reading the delay deck's first code earlier was tried on the
+   waveforms: after 16 periods instead of 24, ck's phase at code 64 lies 0.03 ps (ff) to 0.25 ps (ss) and its duty
+   0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
+
 Wake bench
 ----------
 
