@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from overtia import blocks, budget, energy, eye, mismatch, neighbours, prbs, spice, words
+from overtia import blocks, budget, energy, eye, jitter, mismatch, neighbours, prbs, spice, words
 from overtia.compare import model_error_pct, pattern_eye
 from overtia.errors import MeasurementError
+from overtia.timing import crossings
 from overtia.spice import SimulationError, bits as _bits, channel as _channel, code_nodes as _code_nodes
 from overtia.spice import sources as _sources
 
@@ -249,7 +250,7 @@ def lane_deck(bench, values, codes, deskew, stimulus):
     code_nodes = _code_nodes("codee", 6) + _code_nodes("codeo", 6) + _code_nodes("codec", 6)
     code_levels = _bits(codes[0], 6) + _bits(codes[1], 6) + _bits(codes[2], 6)
     outputs = [f"even{k}" for k in range(8)] + [f"odd{k}" for k in range(8)]
-    saves = (["v(ck1)", "v(data_pad)", "v(clock_pad)", "v(data_in)", "v(clock_in)"]
+    saves = (["v(ck1)", "v(data_pad)", "v(clock_pad)", "v(data_in)", "v(clock_in)", "v(xslice.serial)"]
              + [f"v(xslice.xlane.{node})" for node in ("evenp", "evenn", "oddp", "oddn", "ck", "ckb")]
              + [f"@n.{tia_path(bench)}.nm1[ids]"] + [f"v({node})" for node in outputs]
              + [f"i(v{group})" for group in SUPPLIES] + [f"v({node})" for node in SUPPLIES.values()])
@@ -351,15 +352,16 @@ def report(bench, data, stimulus, measured, codes):
     print(f"bits_compared = {len(index)}")
     print(f"bit_errors = {errors}")
 
-    # eyes at both slicer inputs at the slicer threshold (zero), sampled where each slicer clock rises
+    # eyes at both slicer inputs at each slicer's own trip point, sampled where each slicer clock rises
     start = stimulus.change(first // 8)
     eyes = {}
     for name, clock_node in (("even", "ck"), ("odd", "ckb")):
         v = data[f"v(xslice.xlane.{name}p)"] - data[f"v(xslice.xlane.{name}n)"]
         offset = bit_start(time, v, bits, start)
         phase = sampling_phase(time, data[f"v(xslice.xlane.{clock_node})"], offset, len(bits), bench.vdd)
+        trip = measured.figures[f"slicer_trip_{name}_mv"] * 1e-3
         try:
-            eyes[name] = offset, eye.measure_eye(time, v, offset, bits, threshold=0.0, sample_phase=phase)
+            eyes[name] = offset, eye.measure_eye(time, v, offset, bits, threshold=trip, sample_phase=phase)
         except MeasurementError as error:
             raise LaneError(f"{name} eye: {error}") from None
     measures = [measured_eye for _, measured_eye in eyes.values()]
@@ -370,9 +372,9 @@ def report(bench, data, stimulus, measured, codes):
     print(f"margin_left_ps = {min(item.margin_left_ps for item in measures):.1f}")
     print(f"margin_right_ps = {min(item.margin_right_ps for item in measures):.1f}")
 
-    # the model over the same bits, at the threshold that maps onto the even slicer's zero
+    # the model over the same bits, at the even slicer's threshold, which maps onto its trip point
     parameters = measured.parameters
-    threshold = parameters.threshold("even", codes[0]) - measured.figures["slicer_trip_even_mv"] * 1e-3
+    threshold = parameters.threshold("even", codes[0])
     try:
         model_eye = pattern_eye(parameters, bits, stimulus.serial[:first], threshold)
         error = model_error_pct(model_eye, eyes["even"][1])
@@ -383,6 +385,7 @@ def report(bench, data, stimulus, measured, codes):
     print(f"transistor_even_eye_height_mv = {eyes['even'][1].height_mv:.1f}")
     print(f"transistor_even_eye_width_ui = {eyes['even'][1].width_ui:.3f}")
     print(f"model_error_pct = {error:.1f}")
+    clock_edges(data, eyes["even"][0], len(bits), measured, bench.vdd)
 
     # energy while the compared bits cross the slicer input
     offset = eyes["even"][0]
@@ -413,6 +416,31 @@ def report(bench, data, stimulus, measured, codes):
     traces = np.interp(offset + np.arange(len(bits) - 2)[:, None] * UI + grid[None, :], time, v)
     np.savez(bench.folder / "eye.npz", trace_time=grid, traces=traces, phase=eyes["even"][1].phase,
              opening_mv=eyes["even"][1].opening_mv, bits=len(index), corner=bench.corner)
+
+
+def clock_edges(data, offset, count, measured, vdd):
+    # every slicer clock edge over the compared bits, against the data launches and the slicer-input crossings
+    time = data["time"]
+    stop = offset + count * UI
+    clocks = {}
+    for clock, name in (("ck", "even"), ("ckb", "odd")):
+        clocks[clock] = (data[f"v(xslice.xlane.{clock})"],
+                         data[f"v(xslice.xlane.{name}p)"] - data[f"v(xslice.xlane.{name}n)"])
+    try:
+        found = jitter.clock_jitter(time, data["v(xslice.serial)"], clocks, vdd, offset, stop)
+        margins = []
+        for clock, name in (("ck", "even"), ("ckb", "odd")):
+            edges = words.rising_edges(time, clocks[clock][0], vdd / 2)
+            edges = edges[(edges > offset) & (edges < stop)]
+            trip = measured.figures[f"slicer_trip_{name}_mv"] * 1e-3
+            margins.append(jitter.edge_margins(edges, crossings(time, clocks[clock][1], trip)))
+    except MeasurementError as error:
+        raise LaneError(f"clock edges: {error}") from None
+    print(f"clock_jitter_early_ps = {found.early * 1e12:.2f}")
+    print(f"clock_jitter_late_ps = {found.late * 1e12:.2f}")
+    print(f"clock_tie_pp_ps = {found.tie_pp * 1e12:.2f}")
+    print(f"edge_margin_early_ps = {min(early for early, _ in margins) * 1e12:.1f}")
+    print(f"edge_margin_late_ps = {min(late for _, late in margins) * 1e12:.1f}")
 
 
 def print_cost(started):

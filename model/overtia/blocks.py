@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, neighbours, words
+from . import jitter, mismatch, neighbours, words
 from .errors import MeasurementError
 from .parameters import LinkParameters
 from .spice import Job, SimulationError, bits, channel, code_nodes, quiet_neighbours, sources
@@ -73,6 +73,7 @@ CLOCK_FRONT_PREFIXES = {"xslice.xclock.xtia.": "xclock_tia.", "xslice.xclock.xre
 SLICER_PREFIXES = {"xslice.xlane.xslicer_even.": "xslicer_even.", "xslice.xlane.xslicer_odd.": "xslicer_odd.",
                    "xslice.xlane.xclock_buffer.": "xclock_buffer.", "xslice.xlane.xsplit.": "xsplit.",
                    "xslice.xclock.xcmos.": "xclock_cmos.", "xslice.xclock.xspine_pre.": "xclock_spine_pre."}
+SERIALIZER_PREFIXES = {"xslice.xserializer.": "xserializer.", "xslice.xclock_serializer.": "xclock_serializer."}
 DELAY_PREFIXES = {
     "xslice.xbias.": "xbias.", "xslice.xdriver.": "xdriver.", "xslice.xclock_driver.": "xclock_driver.",
     "xslice.xclock.": "xclock.", "xslice.xlane.xfront.": "xfront.", "xslice.xlane.xclock_buffer.": "xclock_buffer.",
@@ -569,6 +570,14 @@ Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
 """
 
 
+def jitter_deck(setup, values, codes):
+    # the delay path with both serializers and every neighbour running, deskew at the drift code
+    nodes, code_lines = _code_sources(setup, codes)
+    path = delay_path(nodes, code_nodes("deskew", 7))
+    alters = _alters(values, DELAY_PREFIXES | SERIALIZER_PREFIXES)
+    return jitter.jitter_deck(setup, code_lines, path, lambda analyses: _control(alters, analyses), DRIFT_CODE)
+
+
 def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0):
     vdd = setup.vdd * supply_scale
     stop = delay_stop(deskew_codes)
@@ -1044,6 +1053,7 @@ def run_blocks(setup, values, workers=None):
             ("ramp",)),
         Job("delay_low", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_LOW, "delay_low")),
             ("ramp",)),
+        Job("jitter", with_codes(lambda codes: jitter_deck(setup, values, codes)), ("ramp",)),
         Job("demux", demux_deck(setup)),
         Job("drift_temp", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_DRIFT, "drift_temp",
                                                                temp_step=10.0)), ("ramp",)),
@@ -1094,6 +1104,7 @@ def read_blocks(setup, folders, serial_order):
     serializer_delay = read_serializer(setup.raw(folders["serializer"] / "serializer.raw"), setup.vdd)
     demux_delay = read_demux(setup.raw(folders["demux"] / "demux.raw"), setup.vdd, serial_order)
     settle_time, settle_node = read_settle(setup.raw(folders["settle"] / "settle.raw"))
+    clock_jitter = jitter.read_jitter(setup.raw(folders["jitter"] / "jitter.raw"), setup.vdd)
 
     notes = {
         "responses": "even slicer input (S2D output, differential), replica at code_reference, no mismatch, "
@@ -1121,7 +1132,8 @@ def read_blocks(setup, folders, serial_order):
         gain=gain, deskew_codes=delays.codes, ck_delay=delays.ck, ckb_delay=delays.ckb, duty_ck=delays.duty_ck,
         duty_ckb=delays.duty_ckb, serializer_delay=serializer_delay, demux_delay=demux_delay,
         settle_time=settle_time, drift=drifts, slicer_sensitivity=trips.sensitivity,
-        slicer_aperture=APERTURE_ASSUMED, notes=notes)
+        slicer_aperture=APERTURE_ASSUMED, notes=notes,
+        clock_jitter={"early": clock_jitter.early, "late": clock_jitter.late})
 
     level_low, level_high = float(rise[0]), float(rise[-1])
     # a search that ends on an end code still trusts its threshold there, as the logic would flag it
@@ -1158,6 +1170,11 @@ def read_blocks(setup, folders, serial_order):
         "demux_delay_ps": demux_delay * 1e12,
         "settle_ns": settle_time * 1e9,
         "crosstalk_peak_mv": max(float(np.max(np.abs(value))) for value in crosstalk.values()) * 1e3,
+        "clock_jitter_early_ps": clock_jitter.early * 1e12,
+        "clock_jitter_late_ps": clock_jitter.late * 1e12,
+        "clock_tie_pp_ps": clock_jitter.tie_pp * 1e12,
+        "jitter_edges": clock_jitter.edges,
+        "jitter_cpu_s": setup.cpu_seconds.get("jitter", 0.0),
     }
     assumptions = {"slicer_aperture_ps": APERTURE_ASSUMED * 1e12}
     return Measured(parameters, codes, figures, assumptions)

@@ -24,6 +24,8 @@ class LinkParameters:
     the driver at mid, where the reference search places every threshold. Each crosstalk response is the change at
     the victim's slicer input for one neighbour edge launched on the victim's bit grid, the neighbours otherwise
     held low.
+    clock_jitter holds the early and late peaks of the sampling edges against the launches of the bits they sample,
+    from one noiseless transient; a file without it serves the logic but gives no timing budget.
     serializer_delay runs from the 2 GHz edge on which the serializer inputs change to the driver input crossing
     of their first bit; demux_delay from the slicer clock edge that decides the first bit of a word to the word
     clock edge on which the word register takes that word.
@@ -54,6 +56,7 @@ class LinkParameters:
     slicer_aperture: float
     ui: float = UI
     notes: dict = field(default_factory=dict)
+    clock_jitter: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.rise = _frozen(self.rise)
@@ -93,6 +96,13 @@ class LinkParameters:
         for name in ("temp_10c", "supply_1pct"):
             if name not in self.drift:
                 raise MeasurementError(f"drift term {name} missing")
+        if self.clock_jitter:
+            wrong = sorted(set(self.clock_jitter) ^ {"early", "late"})
+            values = [self.clock_jitter.get(name) for name in ("early", "late")]
+            if wrong or not all(isinstance(value, (int, float)) and np.isfinite(value) and value >= 0
+                                for value in values):
+                raise MeasurementError(f"clock jitter must give finite early and late peaks of at least zero, "
+                                       f"not {self.clock_jitter}")
 
     @property
     def level_low(self):
@@ -136,7 +146,7 @@ def read_parameters(path):
     except json.JSONDecodeError as error:
         raise MeasurementError(f"{path}: not a parameter file ({error})") from None
     names = {item.name for item in fields(LinkParameters)}
-    missing = sorted(name for name in names if name not in record and name not in ("ui", "notes"))
+    missing = sorted(name for name in names if name not in record and name not in ("ui", "notes", "clock_jitter"))
     unknown = sorted(set(record) - names)
     if missing or unknown:
         raise MeasurementError(f"{path}: fields missing {missing}, unknown {unknown}")
