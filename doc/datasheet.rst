@@ -915,10 +915,61 @@ Link budget
 -----------
 
 The model bench simulates the blocks at the corner (edge responses at the slicer input, crosstalk, noise, seed 1's
-offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling) and builds
-the worst-case eye at the threshold by peak-distortion analysis of the double-edge response. The margins are
-estimates at 1e-12 for the group, from the model bench in ``signoff run signoff/overtia.toml`` (model on schematic
-blocks).
+offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling and the
+sampling-edge jitter) and builds the worst-case eye by peak-distortion analysis of the double-edge response. Both
+margins are one-sided. Each is counted for each side of the eye, every term is removed from the side it costs, and
+the margin is taken at the smaller side. The margins are estimates at 1e-12 for the group, from the model bench run
+by ``signoff sim signoff/overtia.toml model --corner X`` with every block deck simulated by the bench itself (model
+on schematic blocks).
+
+Voltage
+~~~~~~~
+
+Each side is measured at the sampling point from seed 1's trained threshold. The distance from that threshold to the
+worst-case ones and zeros already holds the driver's mid-level error, so that error is not removed again. The
+reference search keeps the last code that decides zero at the mid level, so every lane's threshold lies between its
+crossing and one replica step above it. Seed 1's even slicer sits a residual r above its crossing, so the ones side
+loses one step less r and the zeros side loses r. Noise is removed as 7.03 times its rms, the one-sided Q at
+1e-12, followed by the slicer sensitivity and the crosstalk that pulls toward the threshold on that side.
+
+Timing
+~~~~~~
+
+Each side starts from half the worst-case width at the trained thresholds, where every one must clear the highest
+threshold (one step above the crossing) and every zero the lowest, each with the crosstalk at that phase. Each side
+then loses the shifts of the sampling point toward it, which are listed below.
+
+* Drift of the clock-minus-data delay for 10 C and 1% of supply, either way.
+* The sweep's centring error, on the side it moves toward, at both ends of the threshold range.
+* Half a deskew step.
+* Half the ck-to-ckb spacing error. The sweep centres the even and odd phases together, so each misses its own eye
+  by half the spacing, one early and one late. The spacing is taken at its worst over the codes at which the sweep
+  can keep its first whole eye, up to 1.5 UI past the delay at code 0.
+
+Half the assumed 5 ps slicer aperture follows, then the clock jitter against the data (its early peak on the early
+side and its late peak on the late side, with no Q), and 7.03 times the root-sum-square of the random terms. These
+are an assumed 0.5 ps rms for each of the clock and data edges and the noise divided by the slope of the eye's edge
+on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
+
+Clock jitter
+~~~~~~~~~~~~
+
+ngspice's devices are silent in a transient, so the jitter it shows is deterministic and is removed as a bound,
+not multiplied by Q. The jitter deck holds the model's whole delay path at its true delays: both drivers and
+channels, the data front end, the clock lane and spine, and the lane clocking at deskew code 64 with its slicer and
+divider loads. Both serialisers run on the shared 8 GHz lines, with PRBS7 on the data and PRBS15 on all four
+neighbours, timed as in the lane. Each rising edge of ck and ckb between 2.5 and 7.5 ns is measured from the data
+driver input crossing that opens the bit it samples and to the crossing that closes it. The early and late peaks are
+the largest shortfalls against the median of each phase, so a static skew or spacing error, counted above, is not
+counted twice. The channel's ISI and crosstalk at the slicer input are already in the worst-case eye, which is why
+the data crossings are taken where the bits are launched. The clock edge that samples a bit leaves the transmitter
+several periods before the bit, so a disturbance common to both launches cancels only at low frequency, and this
+measurement keeps what does not.
+
+At tt the deck gave early and late peaks of 2.54 and 1.58 ps at its 2 ps step and 2.55 and 1.60 ps at 1 ps (the
+jitter deck alone, run outside signoff, schematic). The lane bench prints the same peaks from every slicer clock edge
+of the transistor lane over the compared bits, with the worst distance from those edges to the slicer-input crossings
+at each slicer's own trip point.
 
 .. list-table::
    :header-rows: 1
@@ -926,51 +977,181 @@ blocks).
    * - term
      - tt
      - ss
-   * - worst-case margin at the threshold (mV)
-     - +277.4
-     - +141.6
-   * - residual offset, half a replica step (mV)
-     - -6.6
-     - -4.5
-   * - driver mid-level error (mV)
-     - -97.5
-     - -4.3
-   * - noise, 14.07 x rms (mV)
-     - -99.2
-     - -85.6
-   * - crosstalk (mV)
-     - -10.4
-     - -12.9
-   * - slicer sensitivity (mV)
-     - -0.4
-     - -0.4
-   * - voltage margin (mV)
-     - +63.3
-     - +33.9
-   * - worst-case width at the threshold (ps)
-     - +58.0
-     - +51.0
-   * - random jitter, 14.07 x 0.5 ps rms assumed (ps)
-     - -7.0
-     - -7.0
-   * - half a deskew step (ps)
+     - ff
+   * - ones side: worst-case ones above the trained threshold (mV)
+     - +169.5
+     - +138.3
+     - +121.6
+   * - ones side: another lane's threshold, one step less r (mV)
+     - -2.8
      - -0.7
-     - -1.0
-   * - sweep centring error (ps)
-     - 0.0
-     - -0.2
-   * - residual duty-cycle error (ps)
-     - -7.8
-     - -1.3
-   * - slicer aperture, assumed (ps)
-     - -5.0
-     - -5.0
-   * - clock-minus-data drift, 10 C and 1% supply (ps)
-     - -7.9
-     - -10.1
-   * - timing margin (UI)
-     - 0.472
-     - 0.421
+     - -2.2
+   * - ones side: crosstalk pulling a one down (mV)
+     - -7.7
+     - -10.2
+     - -4.3
+   * - ones side: margin (mV)
+     - +109.1
+     - +84.3
+     - +69.3
+   * - zeros side: worst-case zeros below the trained threshold (mV)
+     - +439.6
+     - +270.2
+     - +477.9
+   * - zeros side: another lane's threshold at its crossing, r (mV)
+     - -10.4
+     - -8.3
+     - -10.7
+   * - zeros side: crosstalk pulling a zero up (mV)
+     - -10.4
+     - -12.5
+     - -5.9
+   * - zeros side: margin (mV)
+     - +368.8
+     - +206.2
+     - +415.5
+   * - either side: slicer sensitivity (mV)
+     - -0.4
+     - -0.4
+     - -0.4
+   * - either side: noise, 7.03 x rms (mV)
+     - -49.5
+     - -42.8
+     - -45.4
+   * - voltage margin (mV)
+     - +109.1
+     - +84.3
+     - +69.3
+   * - half the worst-case width at the trained thresholds (ps)
+     - +28.62
+     - +24.51
+     - +28.62
+   * - either side: half a deskew step (ps)
+     - -0.70
+     - -1.00
+     - -0.54
+   * - either side: clock-minus-data drift, 10 C and 1% supply (ps)
+     - -7.93
+     - -10.09
+     - -5.99
+   * - either side: half the ck-to-ckb spacing error (ps)
+     - -5.47 (code 79)
+     - -2.77 (code 0)
+     - -7.04 (code 109)
+   * - either side: half the assumed 5 ps aperture (ps)
+     - -2.50
+     - -2.50
+     - -2.50
+   * - early side: sweep centring error (ps)
+     - -0.10
+     - -0.69
+     - -0.07
+   * - early side: clock jitter, early peak (ps)
+     - -2.54
+     - -7.11
+     - -1.57
+   * - early side: random, 7.03 x rss (ps)
+     - -5.23
+     - -6.14
+     - -5.17
+   * - early side: margin (ps)
+     - +4.15
+     - -5.78
+     - +5.74
+   * - late side: sweep centring error (ps)
+     - -0.00
+     - -0.00
+     - -0.00
+   * - late side: clock jitter, late peak (ps)
+     - -1.58
+     - -5.57
+     - -1.64
+   * - late side: random, 7.03 x rss (ps)
+     - -5.08
+     - -5.29
+     - -5.06
+   * - late side: margin (ps)
+     - +5.36
+     - -2.71
+     - +5.84
+   * - timing margin, twice the smaller side (UI)
+     - 0.133
+     - -0.185
+     - 0.184
+   * - ck time-interval error in the jitter deck, peak to peak (ps)
+     - 4.39
+     - 9.63
+     - 3.34
+   * - jitter deck, block decks (CPU s)
+     - 221, 840
+     - 180, 739
+     - 326, 1289
 
-The slicer aperture is an assumed 5 ps, and
-the slicer sensitivity is the resolution of its ramped transient, an upper bound.
+At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is missed there. From a half width of
+24.5 ps the early side loses 10.1 ps of drift, 7.1 ps of clock jitter and 6.1 ps of random terms. With the clock
+trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
+-1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
+
+The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
+the sampling point, the spacing error and the clock jitter now cost each side in full.
+
+Sources of the clock jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Variants of the jitter deck at ss, each run once outside signoff (schematic), locate the jitter. The time-interval
+error (TIE) is taken against a straight line through each node's rising edges from 2.5 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - jitter deck at ss
+     - early, late peaks (ps)
+     - ck TIE, peak to peak (ps)
+   * - as in the model bench
+     - 7.11, 5.57
+     - 9.63
+   * - clock serialiser on its own 50 ohm 8 GHz source
+     - 7.10, 5.58
+     - 9.63
+   * - clock lane on its own bias_gen
+     - 7.21, 5.59
+     - 9.87
+   * - the clock trace's two neighbours quiet
+     - 2.35, 1.66
+     - 2.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - TIE along the clock path, peak to peak (ps)
+     - tt
+     - ss
+     - ss, clock neighbours quiet
+   * - clock driver input
+     - 0.09
+     - 0.05
+     - 0.04
+   * - clock pad
+     - 5.56
+     - 5.48
+     - 0.25
+   * - clock receiver pad
+     - 1.79
+     - 6.67
+     - 0.24
+   * - spine
+     - 4.69
+     - 10.03
+     - 2.17
+   * - ck
+     - 4.39
+     - 9.63
+     - 2.29
+
+Most of the jitter is crosstalk from the clock trace's two neighbours. The clock driver's input is clean, so the
+shared 8 GHz lines and the data serialiser add nothing in this deck, and a bias_gen of its own for the clock lane
+changes nothing. The crosstalk moves the clock pad's edges by about 5.5 ps at tt and ss, and at ss the clock
+receiver's slower edges turn it into 10 ps at the spine. With the clock neighbours quiet, about 2.2 ps remains at the
+spine, where the receiver's input is clean. The crosstalk enters on the trace, so no small change inside a cell
+removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
+both change the channel or the architecture. No circuit was changed for it.

@@ -662,3 +662,19 @@ Edge deck from an unsettled bias
    first, and the bench fails when nb or pb moves by more than 2 mV from the start to the end of the run. With the
    earlier rx_deskew at ss the run then started settled (0.7 mV of drift) and still counted 22 of 32 cycles at ck,
    so the lost cycles were the line's and not the bias's.
+
+Link budget
+-----------
+
+Jitter deck with every clock stuck
+   The first jitter deck at tt ran to its end with the data and clock driver inputs, the spine and ck all within
+   1 mV of a rail. The lane clocking in the delay path names its divider outputs ck4 and ck4b, and the deck gave the
+   transmit divider's outputs the same names, so two dividers fought on one net and neither toggled. The transmit
+   clocks are now tx_ck4, tx_ck4b, tx_ck2 and tx_ck2b.
+
+A longer step for the jitter deck
+   To bring the jitter deck under 150 CPU s its step was raised from 2 ps to 4 ps at tt. After two minutes the 4 ps
+   run had reached 2.8 ns of transient and a 1 ps run started beside it 3.8 ns, so the step is set by the edges in
+   the circuit and a longer one buys nothing. Not kept. The deck keeps 2 ps, where the 1 ps run agreed within
+   0.02 ps on both peaks, and costs 180 to 221 CPU s at tt and ss and 326 at ff, where every transient takes a 1 ps
+   maximum step.
