@@ -436,9 +436,9 @@ def clock_edges(data, offset, count, measured, vdd):
             margins.append(jitter.edge_margins(edges, crossings(time, clocks[clock][1], trip)))
     except MeasurementError as error:
         raise LaneError(f"clock edges: {error}") from None
-    print(f"clock_jitter_early_ps = {found.early * 1e12:.2f}")
-    print(f"clock_jitter_late_ps = {found.late * 1e12:.2f}")
-    print(f"clock_tie_pp_ps = {found.tie_pp * 1e12:.2f}")
+    print(f"lane_clock_jitter_early_ps = {found.early * 1e12:.2f}")
+    print(f"lane_clock_jitter_late_ps = {found.late * 1e12:.2f}")
+    print(f"lane_clock_tie_pp_ps = {found.tie_pp * 1e12:.2f}")
     print(f"edge_margin_early_ps = {min(early for early, _ in margins) * 1e12:.1f}")
     print(f"edge_margin_late_ps = {min(late for _, late in margins) * 1e12:.1f}")
 

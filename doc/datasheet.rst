@@ -665,8 +665,9 @@ The lane bench first runs the model bench's block simulations at the corner, tra
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
 neighbours. The figures are from the lane bench in ``signoff run signoff/overtia.toml`` (schematic, transistors).
-The eye width and the edge distances are taken at the slicer's threshold, the zero of the differential S2D output,
-and the height is the inner opening at the best phase.
+In that run the eye width and the edge distances were taken at the zero of the differential S2D output. The lane
+bench now takes them at each slicer's own trip point (Link budget). The height is the inner opening at the best
+phase.
 
 .. list-table::
    :header-rows: 1
@@ -969,7 +970,29 @@ measurement keeps what does not.
 At tt the deck gave early and late peaks of 2.54 and 1.58 ps at its 2 ps step and 2.55 and 1.60 ps at 1 ps (the
 jitter deck alone, run outside signoff, schematic). The lane bench prints the same peaks from every slicer clock edge
 of the transistor lane over the compared bits, with the worst distance from those edges to the slicer-input crossings
-at each slicer's own trip point.
+at each slicer's own trip point. It reads the lane's eye at that trip point too, which its own ramp deck measures
+(seed 1's even slicer trips at -16.0, -14.3 and -16.7 mV of S2D output at tt, ss and ff), and compares it with the
+model's eye at the even slicer's threshold, which maps onto the same trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane bench at tt (schematic, ``signoff sim signoff/overtia.toml lane --corner tt``)
+     - figure
+   * - bits compared, errors
+     - 140, 0
+   * - eye height (mV), width at the trip point (UI)
+     - 588.8, 0.913
+   * - ones above, zeros below the trip point (mV)
+     - 174.6, 381.2
+   * - model error against the transistor eye (%)
+     - 6.8
+   * - sampling-edge jitter against the data, early and late peaks (ps)
+     - 2.33, 2.24
+   * - ck time-interval error, peak to peak (ps)
+     - 5.02
+   * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
+     - 25.3, 23.5
 
 .. list-table::
    :header-rows: 1
@@ -1152,6 +1175,7 @@ Most of the jitter is crosstalk from the clock trace's two neighbours. The clock
 shared 8 GHz lines and the data serialiser add nothing in this deck, and a bias_gen of its own for the clock lane
 changes nothing. The crosstalk moves the clock pad's edges by about 5.5 ps at tt and ss, and at ss the clock
 receiver's slower edges turn it into 10 ps at the spine. With the clock neighbours quiet, about 2.2 ps remains at the
-spine, where the receiver's input is clean. The crosstalk enters on the trace, so no small change inside a cell
+spine, where the receiver's input is clean, and the same variant at a 1 ps step gave 2.26 and 1.62 ps, so the
+remainder is not the time step. The crosstalk enters on the trace, so no small change inside a cell
 removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
 both change the channel or the architecture. No circuit was changed for it.

@@ -204,3 +204,14 @@ def test_edge_margins_skip_bits_without_a_crossing():
     assert edge_margins(edges, arrivals) == pytest.approx((20e-12, UI - 20e-12), abs=1e-18)
     with pytest.raises(MeasurementError, match="at least"):
         edge_margins(edges[:3], arrivals)
+
+
+def test_model_deck_drives_the_delay_path_neighbours():
+    from overtia import blocks
+
+    deck = blocks.jitter_deck(Setup(), None, {"even": 30, "odd": 31, "clock": 32})
+    assert deck.count("_source ") == 4
+    for name in ("data_left", "data_right", "clock_left", "clock_right"):
+        assert f"r{name}_in {name}_in 0 50" not in deck
+    assert "Xslicer_even evenp evenn ck" in deck and "Xdiv4 ck ckb rb ck4 ck4b" in deck
+    assert "write jitter.raw" in deck

@@ -1119,6 +1119,8 @@ def read_blocks(setup, folders, serial_order):
         "delays": "from the clock driver input edge (rising for ck, falling for ckb) to the slicer clock, seed 1, "
                   "clock replica at its searched code; data from the data driver input to the slicer input",
         "drift": f"change of the clock-minus-data delay at deskew code {DRIFT_CODE}",
+        "clock_jitter": f"sampling edges against the data launches, deskew code {DRIFT_CODE}, PRBS on the data and "
+                        "every neighbour; peaks from the median of each phase",
         "settle": f"idle to within {SETTLE_TOLERANCE['analog'] * 1e3:g} mV (TIA, replicas, nb, pb) and "
                   f"{SETTLE_TOLERANCE['clock_amplifier'] * 1e3:g} mV (rx_clk2cmos amplifier); last: {settle_node}",
         "slicer_sensitivity": "upper bound set by the ramp resolution; every decision finished within half a period",

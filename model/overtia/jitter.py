@@ -19,8 +19,8 @@ NEIGHBOUR_SEEDS = {"data_left": 0x2A5B, "data_right": 0x6D13, "clock_left": 0x1C
 RB_TX = 310e-12
 WORD_CHANGE = 450e-12
 WORD_SPAN = 8 * UI
-# The clock receiver starts from the operating point with the clock driver held, so edges before SETTLED are left
-# out; at ss it skips edges for about 1.5 ns after the clock starts.
+# The first ck edge comes 1.1 ns (tt) to 1.3 ns (ss) into the run and the first periods are short, so edges before
+# SETTLED are left out.
 SETTLED = 2.5e-9
 STOP = 7.5e-9
 TIME_STEP = "2p"
