@@ -678,3 +678,11 @@ A longer step for the jitter deck
    the circuit and a longer one buys nothing. Not kept. The deck keeps 2 ps, where the 1 ps run agreed within
    0.02 ps on both peaks, and costs 180 to 221 CPU s at tt and ss and 326 at ff, where every transient takes a 1 ps
    maximum step.
+
+Timing budget below zero at ss
+   Counted per side with the measured clock jitter, the timing margin at ss reads -0.185 UI (model bench at ss), so
+   the budget_timing row is missed there. The early side starts from a half width of 24.5 ps and loses 10.1 ps of
+   drift, 7.1 ps of clock jitter and 6.1 ps of random terms. Variants of the jitter deck put most of the jitter on
+   the clock trace's two neighbours (2.35 ps early with them quiet, against 7.11 ps) and none on the shared 8 GHz
+   lines or the shared bias. The crosstalk enters on the trace and the drift comes from the length of the clock
+   path, so neither has a small fix inside a cell. Not fixed.
