@@ -1174,7 +1174,9 @@ error (TIE) is taken against a straight line through each node's rising edges fr
 Most of the jitter is crosstalk from the clock trace's two neighbours. The clock driver's input is clean, so the
 shared 8 GHz lines and the data serialiser add nothing in this deck, and a bias_gen of its own for the clock lane
 changes nothing. The crosstalk moves the clock pad's edges by about 5.5 ps at tt and ss, and at ss the clock
-receiver's slower edges turn it into 10 ps at the spine. With the clock neighbours quiet, about 2.2 ps remains at the
+receiver's slower edges turn it into 10 ps at the spine. Most of that growth is in the clock lane's TIA: at ss the
+TIE is 6.67 ps peak to peak at the receiver pad, 9.57 ps at the TIA output against the replica, 9.61 ps at the S2D
+output and 10.95 ps at rx_clk2cmos's output. With the clock neighbours quiet, about 2.2 ps remains at the
 spine, where the receiver's input is clean, and the same variant at a 1 ps step gave 2.26 and 1.62 ps, so the
 remainder is not the time step. The crosstalk enters on the trace, so no small change inside a cell
 removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
