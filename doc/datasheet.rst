@@ -952,47 +952,8 @@ side and its late peak on the late side, with no Q), and 7.03 times the root-sum
 are an assumed 0.5 ps rms for each of the clock and data edges and the noise divided by the slope of the eye's edge
 on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
 
-Clock jitter
-~~~~~~~~~~~~
-
-ngspice's devices are silent in a transient, so the jitter it shows is deterministic and is removed as a bound,
-not multiplied by Q. The jitter deck holds the model's whole delay path at its true delays: both drivers and
-channels, the data front end, the clock lane and spine, and the lane clocking at deskew code 64 with its slicer and
-divider loads. Both serialisers run on the shared 8 GHz lines, with PRBS7 on the data and PRBS15 on all four
-neighbours, timed as in the lane. Each rising edge of ck and ckb between 2.5 and 7.5 ns is measured from the data
-driver input crossing that opens the bit it samples and to the crossing that closes it. The early and late peaks are
-the largest shortfalls against the median of each phase, so a static skew or spacing error, counted above, is not
-counted twice. The channel's ISI and crosstalk at the slicer input are already in the worst-case eye, which is why
-the data crossings are taken where the bits are launched. The clock edge that samples a bit leaves the transmitter
-several periods before the bit, so a disturbance common to both launches cancels only at low frequency, and this
-measurement keeps what does not.
-
-At tt the deck gave early and late peaks of 2.54 and 1.58 ps at its 2 ps step and 2.55 and 1.60 ps at 1 ps (the
-jitter deck alone, run outside signoff, schematic). The lane bench prints the same peaks from every slicer clock edge
-of the transistor lane over the compared bits, with the worst distance from those edges to the slicer-input crossings
-at each slicer's own trip point. It reads the lane's eye at that trip point too, which its own ramp deck measures
-(seed 1's even slicer trips at -16.0, -14.3 and -16.7 mV of S2D output at tt, ss and ff), and compares it with the
-model's eye at the even slicer's threshold, which maps onto the same trip point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lane bench at tt (schematic, ``signoff sim signoff/overtia.toml lane --corner tt``)
-     - figure
-   * - bits compared, errors
-     - 140, 0
-   * - eye height (mV), width at the trip point (UI)
-     - 588.8, 0.913
-   * - ones above, zeros below the trip point (mV)
-     - 174.6, 381.2
-   * - model error against the transistor eye (%)
-     - 6.8
-   * - sampling-edge jitter against the data, early and late peaks (ps)
-     - 2.33, 2.24
-   * - ck time-interval error, peak to peak (ps)
-     - 5.02
-   * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
-     - 25.3, 23.5
+The figures are from the model bench at each corner (``signoff sim signoff/overtia.toml model --corner X``, with no
+stored block decks). CPU times are of this shared machine and vary by about a quarter from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -1117,6 +1078,48 @@ trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.
+
+Clock jitter
+~~~~~~~~~~~~
+
+ngspice's devices are silent in a transient, so the jitter it shows is deterministic and is removed as a bound,
+not multiplied by Q. The jitter deck holds the model's whole delay path at its true delays: both drivers and
+channels, the data front end, the clock lane and spine, and the lane clocking at deskew code 64 with its slicer and
+divider loads. Both serialisers run on the shared 8 GHz lines, with PRBS7 on the data and PRBS15 on all four
+neighbours, timed as in the lane. Each rising edge of ck and ckb between 2.5 and 7.5 ns is measured from the data
+driver input crossing that opens the bit it samples and to the crossing that closes it. The early and late peaks are
+the largest shortfalls against the median of each phase, so a static skew or spacing error, counted above, is not
+counted twice. The channel's ISI and crosstalk at the slicer input are already in the worst-case eye, which is why
+the data crossings are taken where the bits are launched. The clock edge that samples a bit leaves the transmitter
+several periods before the bit, so a disturbance common to both launches cancels only at low frequency, and this
+measurement keeps what does not.
+
+At tt the deck gave early and late peaks of 2.54 and 1.58 ps at its 2 ps step and 2.55 and 1.60 ps at 1 ps (the
+jitter deck alone, run outside signoff, schematic). The lane bench prints the same peaks from every slicer clock edge
+of the transistor lane over the compared bits, with the worst distance from those edges to the slicer-input crossings
+at each slicer's own trip point. It reads the lane's eye at that trip point too, which its own ramp deck measures
+(seed 1's even slicer trips at -16.0, -14.3 and -16.7 mV of S2D output at tt, ss and ff), and compares it with the
+model's eye at the even slicer's threshold, which maps onto the same trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane bench at tt (schematic, ``signoff sim signoff/overtia.toml lane --corner tt``)
+     - figure
+   * - bits compared, errors
+     - 140, 0
+   * - eye height (mV), width at the trip point (UI)
+     - 588.8, 0.913
+   * - ones above, zeros below the trip point (mV)
+     - 174.6, 381.2
+   * - model error against the transistor eye (%)
+     - 6.8
+   * - sampling-edge jitter against the data, early and late peaks (ps)
+     - 2.33, 2.24
+   * - ck time-interval error, peak to peak (ps)
+     - 5.02
+   * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
+     - 25.3, 23.5
 
 Sources of the clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
