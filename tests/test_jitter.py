@@ -215,3 +215,23 @@ def test_model_deck_drives_the_delay_path_neighbours():
         assert f"r{name}_in {name}_in 0 50" not in deck
     assert "Xslicer_even evenp evenn ck" in deck and "Xdiv4 ck ckb rb ck4 ck4b" in deck
     assert "write jitter.raw" in deck
+
+
+def test_model_deck_takes_the_lane_mismatch(tmp_path):
+    from conftest import load_bench
+    from overtia import blocks, mismatch
+
+    lane = load_bench("lane")
+    bench = lane.Bench("tt", None, tmp_path / "lane")
+    values = lane.mismatch_table(bench)
+    deck = blocks.jitter_deck(bench, values, {"even": 30, "odd": 31, "clock": 32})
+    block = tmp_path / "jitter_block.sp"
+    instances = [line for line in deck.splitlines() if line.startswith("X")]
+    block.write_text(".subckt jitter_block\n" + "\n".join(instances) + "\n.ends\n")
+    files = bench.subcircuit_files() + [bench.channel, block]
+    expected = mismatch.check_block_against_lane(lane.SEED, files, "slice", "jitter_block",
+                                                  blocks.DELAY_PREFIXES | blocks.SERIALIZER_PREFIXES,
+                                                  lane_instance="xslice", block_instance="")
+    written = [line for line in deck.splitlines() if line.startswith("alter @")]
+    assert sorted(written) == sorted(expected)
+    assert any("xserializer." in line for line in written) and any("xclock_serializer." in line for line in written)
