@@ -1184,3 +1184,9 @@ spine, where the receiver's input is clean, and the same variant at a 1 ps step 
 remainder is not the time step. The crosstalk enters on the trace, so no small change inside a cell
 removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
 both change the channel or the architecture. No circuit was changed for it.
+
+The peaks depend on where the neighbours' edges fall against the clock's. With every neighbour source moved by half
+a UI the jitter deck gave 3.67 and 2.77 ps at tt and 2.24 and 1.98 ps at ss (ck TIE 4.69 and 2.63 ps peak to peak).
+The bench sources are not timed from the serialisers, so neither alignment is the group's own. The model bench keeps
+the lane's timing, so that its figure and the lane's describe the same run, and no sweep over the neighbours' phase
+is made, which would multiply the deck's cost.
