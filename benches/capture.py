@@ -6,11 +6,12 @@ import sys
 import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from overtia import mismatch, neighbours, prbs, rawfile, spice, timing
+from overtia import blocks, mismatch, neighbours, prbs, rawfile, spice, timing
 from overtia.spice import CORNERS, SimulationError, bits, code_nodes, flatten, sources
 from overtia.errors import MeasurementError
 
@@ -20,41 +21,74 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 SEEDS = tuple(range(1, 11))
 WORKERS = 2
-CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "rx_demux2", "clk_div2",
-         "rx_deskew", "clk_split", "clk_buf", "bias_gen")
+CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "rx_demux2", "clk_div2",
+         "rx_deskew", "clk_split", "clk_buf", "rx_clk2cmos", "bias_gen")
 # A draw depends only on the seed and the instance path, so the table of the lane's own instance path
 # gives every device here the value it has in the lane.
 LANE_INSTANCE = "xslice.xlane"
 PARENTS = ("rx_frontend", "rx_demux8", "rx_lane")
 PREFIXES = {f"xslice.xlane.{name}.": f"{name}." for name in (
-    "xclock_buffer", "xdeskew", "xsplit", "xdiv4", "xdiv2", "xdiv1", "xslicer_even", "xslicer_odd",
-    "xretime_even", "xdemux_even", "xdemux_odd")}
+    "xdiv4", "xdiv2", "xdiv1", "xslicer_even", "xslicer_odd", "xretime_even", "xdemux_even", "xdemux_odd")}
+FRONT_PREFIXES = {
+    **{f"xslice.xlane.{name}.": f"{name}." for name in (
+        "xdiv4", "xdiv2", "xslicer_even", "xslicer_odd", "xretime_even")},
+    **{f"xslice.xlane.xdemux_{side}.{rank}.": f"{rank}_{side}." for side in ("even", "odd")
+       for rank in ("xrank1", "xrank2a", "xrank2b")},
+}
 
-# stimulus
-DESKEW_CODE = 64
-CLOCK_RESISTANCE = 50
-CLOCK_EDGE = 20e-12
-CLOCK_DELAY = 50e-12
+# clock path deck, at the lane's own mismatch seed
+CLOCK_SEED = 1
+CLOCK_PREFIXES = {
+    "xslice.xserializer.": "xserializer.", "xslice.xclock_serializer.": "xclock_serializer.",
+    "xslice.xdriver.": "xdriver.",
+    "xslice.xbias.": "xbias.", "xslice.xclock_driver.": "xclock_driver.", "xslice.xclock.": "xclock.",
+    "xslice.xlane.xclock_buffer.": "xclock_buffer.", "xslice.xlane.xdeskew.": "xdeskew.",
+    "xslice.xlane.xsplit.": "xsplit.", "xslice.xlane.xslicer_even.": "xslicer_even.",
+    "xslice.xlane.xslicer_odd.": "xslicer_odd.", "xslice.xlane.xretime_even.": "xretime_even.",
+    "xslice.xlane.xdiv4.": "xdiv4.", "xslice.xlane.xdiv2.": "xdiv2.",
+    "xslice.xlane.xdemux_even.xrank1.": "xrank1_even.", "xslice.xlane.xdemux_odd.xrank1.": "xrank1_odd.",
+}
+CLOCK_NEIGHBOURS = {"left": 0x1C47, "right": 0x5E29}
+# The sweep keeps the centre, start + (length - 1) // 2, of an error-free run of at least 8 codes that has
+# an error code at each end. The lowest such run is codes 1 to 8 and the highest 119 to 126, so the trained
+# code lies between 4 and 122; a longer run only moves its centre inwards.
+DESKEW_CODES = (4, 122)
+DRIVER_EDGE = 20e-12
+# the transmit dividers leave reset as in the lane, and the clock serializer toggles from there
+RB_TX = 310e-12
+TOGGLE_START = RB_TX + 50e-12
+# At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, and after a code step the
+# deskew loads still creep at ss for about seven periods.
+FIRST_WINDOW = TOGGLE_START + 24 * CLOCK_PERIOD
+CODE_SETTLE = 8 * CLOCK_PERIOD
+WINDOW_PERIODS = 24
+
+# capture deck stimulus
+CLOCK_RESISTANCE = 100
+FIRST_EDGE = 150e-12
 DATA_RESISTANCE = 100
 DATA_EDGE = 25e-12
 SUPPLY_RAMP = 100e-12
-# the clock leaves the deskew line cleanly only after about 0.75 ns at ss, and the dividers wait for it
-RESET_RELEASE = 800e-12
+RESET_RELEASE = 400e-12
 PREAMBLE_BITS = 4
 # Each block is followed by its complement, so every node of every rank flips from word to word, whatever the
 # framing of the dividers.
 BLOCK_BITS = 16
-BLOCKS = 3
-LATENCY_ALLOWANCE = 1.5e-9
-# The lane's eye leaves its worst compared bit 156 mV above the threshold at tt and 192 mV at ss, so the
-# smaller overdrive sits just below both. The larger is a long run settled at the slicer input.
-SMALL_OVERDRIVE = 0.150
-SMALL_BITS = 28
+# PRBS7 from bit 61 gives each slicer two rising and two falling decisions inside every block
+BLOCK_START = 61
+# Setup is read at the slicer row's 20 mV, where the decision comes latest, and hold at the largest
+# settled overdrive, where it comes earliest.
+SMALL_OVERDRIVE = 0.020
+# The whole path to the word register runs at every clock extreme for the seeds in FULL_SEEDS, and the
+# slicer side alone (slicers, retime and the first rank loaded by the second) for the other seeds, because
+# the later ranks sample a hundred picoseconds or more from any data change.
+FULL_SEEDS = (1,)
+SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.5e-9},
+          "full": {"blocks": 3, "small_bits": 28, "latency": 1.5e-9}}
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
-PHASE_STOP = 1.5e-9
-PHASE_WINDOW = 0.5e-9
+OPTRAN = "optran 1 1 1 1p 2n 0"
 
 # receive interfaces: sampling clock, its sampling edges, and the data nodes it takes
 RANKS = {
@@ -66,7 +100,8 @@ SLICER_INTERFACES = {
     "retime": ("ckb", "rise", ["qeven"]),
     "rank1_odd": ("ck4b", "both", ["qodd"]),
 }
-INTERFACES = {**SLICER_INTERFACES, "rank1_even": ("ck4b", "both", ["retimed"]), **RANKS}
+FRONT_INTERFACES = {**SLICER_INTERFACES, "rank1_even": ("ck4b", "both", ["retimed"])}
+INTERFACES = {**FRONT_INTERFACES, **RANKS}
 ORDER = ("retime", "rank1_even", "rank1_odd", "rank2", "rank3", "word")
 
 
@@ -77,16 +112,18 @@ class CaptureError(Exception):
 class Bench:
     def __init__(self, corner="tt", folder=None):
         try:
-            setup = spice.Setup(corner, folder=folder, default_folder="build/capture", cells=CELLS, root=ROOT)
+            self.setup = spice.Setup(corner, folder=folder, default_folder="build/capture", cells=CELLS, root=ROOT)
         except SimulationError as error:
             raise CaptureError(str(error)) from None
-        self.corner = setup.corner
-        self.vdd = setup.vdd
-        self.folder = setup.folder
-        self.header = setup.header
-        self.netlist = setup.netlist
-        self.environment = setup.environment
-        self.channel = setup.channel
+        self.corner = self.setup.corner
+        self.vdd = self.setup.vdd
+        self.folder = self.setup.folder
+        self.header = self.setup.header
+        self.netlist = self.setup.netlist
+        self.environment = self.setup.environment
+        self.channel = self.setup.channel
+        # the fast process stalls at 2 ps, as in every other transient of this project
+        self.time_step = self.setup.max_step or TIME_STEP
         self.cpu_seconds = 0.0
         self.lock = threading.Lock()
 
@@ -131,6 +168,13 @@ def _echoed(text, names, what):
         except ValueError:
             raise CaptureError(f"{what}: {name} is not a number ({found[0]!r})") from None
     return values
+
+
+def _raw(path, stop):
+    try:
+        return rawfile.read_raw(path, stop)
+    except MeasurementError as error:
+        raise CaptureError(str(error)) from None
 
 
 # slicer input levels
@@ -188,96 +232,304 @@ def measure_levels(bench):
     return Levels(_echoed(text, names, "levels deck"))
 
 
-# clock phase at the slicers
+# clock path from the clock driver to the slicer clocks
 
-def _supply():
-    # The latches' operating point needs source stepping, which cost more than the transient, so the supply
-    # ramps up from zero and the transient starts with uic.
-    return f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})\n"
+def lane_table(bench, seed, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / f"mismatch_seed{seed}.txt"
+    try:
+        values = mismatch.write_table(seed, "slice", bench.setup.subcircuit_files(), table, instance="xslice")
+        if mismatch.read_table(table) != values:
+            raise CaptureError(f"{table} does not read back as written")
+        return values
+    except MeasurementError as error:
+        raise CaptureError(f"mismatch table, seed {seed}: {error}") from None
 
 
-def _clocking(bench, reset):
-    clock = f"{CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:g} {CLOCK_PERIOD:g}"
+def clock_code(bench, values, folder):
+    # the clock replica takes the code where the seeded clock chain balances at the mid level
+    text = bench.run(folder, "dc", blocks.dc_deck(bench.setup, values))
+    try:
+        sweep = blocks.read_dc(text)
+        return int(round(blocks.crossing_code(sweep.clock, 0.0, "clock chain", clamp=True)))
+    except (MeasurementError, SimulationError) as error:
+        raise CaptureError(f"clock code: {error}") from None
+
+
+def windows(codes=DESKEW_CODES):
+    found, begin = [], FIRST_WINDOW
+    for index in range(len(codes)):
+        if index:
+            begin = found[-1][1] + CODE_SETTLE
+        found.append((begin, begin + WINDOW_PERIODS * CLOCK_PERIOD))
+    return found
+
+
+def _deskew_steps(vdd, codes, spans):
+    # the first code is in place for the operating point, the next steps in through 1k with a real edge
+    lines = []
+    for position, node in enumerate(code_nodes("deskew", 7)):
+        levels = [bits(code, 7)[position] * vdd for code in codes]
+        points = [(0, levels[0])]
+        for index in range(1, len(codes)):
+            change = spans[index - 1][1]
+            points += [(change, levels[index - 1]), (change + DRIVER_EDGE, levels[index])]
+        lines.append(f"vcode_{node} {node}_src 0 {neighbours.pwl_text(points)}")
+        lines.append(f"rcode_{node} {node}_src {node} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def _clock_neighbours(count, vdd):
+    lines = []
+    for side, seed in CLOCK_NEIGHBOURS.items():
+        points = neighbours.pwl_points(neighbours.prbs15(count, seed), DRIVER_EDGE, vdd)
+        lines.append(f"vclock_{side} clock_{side}_bits 0 {neighbours.pwl_text(points)}")
+        lines.append(f"rclock_{side}_source clock_{side}_bits clock_{side}_in {neighbours.SOURCE_RESISTANCE}")
+        lines.append(f"rclock_{side}_end clock_{side}_out 0 50")
+    return "\n".join(lines) + "\n"
+
+
+def clock_stop():
+    return windows()[-1][1] + CLOCK_PERIOD
+
+
+def clock_deck(bench, values, code, common_mode):
+    vdd = bench.vdd
+    stop = clock_stop()
+    codes = code_nodes("codec", 6)
     deskew = code_nodes("deskew", 7)
-    return f"""* bench 8 GHz clock through 50 ohm into the lane clocking
-vck clock_src 0 pulse(0 {{vdd}} {clock})
-rck clock_src clock {CLOCK_RESISTANCE}
-{sources("code", deskew, bits(DESKEW_CODE, 7), bench.vdd)}
-vrb rb_src 0 {reset}
-rrb rb_src rb 200
-Xclock_buffer clock buffered vdd 0 clk_buf
+    alters = mismatch.alter_lines(values, CLOCK_PREFIXES) if values is not None else []
+    inputs = [f"v{node} {node}_src 0 {common_mode + sign * SMALL_OVERDRIVE / 4:g}\nr{node} {node}_src {node} "
+              f"{DATA_RESISTANCE}" for node, sign in (("evenp", 1), ("evenn", -1), ("oddp", -1), ("oddn", 1))]
+    loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "lane_ck2", "lane_ck2b", "qeven", "qevenb",
+             "qodd", "qoddb", "retimed", "evenp", "evenn", "oddp", "oddn", "a0_even", "a1_even", "a0_odd", "a1_odd",
+             "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
+    words = [f"d{k}" for k in range(8)]
+    return f"""clock path from the bench 8 GHz clock to the slicer clocks at deskew codes {" and ".join(map(str, DESKEW_CODES))}
+{bench.setup.includes()}
+vsupply vdd 0 {{vdd}}
+{sources("ctl", ["stby", "hold", "mid"], [0, 0, 0], vdd)}
+{sources("ctl", ["oe", "rb", "run"], [1, 1, 1], vdd)}
+{sources("ctl", words, [0] * 8, vdd)}
+{sources("code", codes, bits(code, 6), vdd)}
+{_deskew_steps(vdd, DESKEW_CODES, windows())}
+Xbias nb pb stby vdd 0 bias_gen
+
+* bench clock I and IB through 50 ohm, the transmit dividers and the clock serializer as in the lane
+{blocks.bench_clock()}vrb_tx rb_tx_src 0 pwl(0 0 {RB_TX:g} 0 {RB_TX + 15e-12:g} {{vdd}})
+rrb_tx rb_tx_src rb_tx 200
+Xserializer {" ".join(words)} ck8 ck8b rb_tx ck4 ck4b ck2 ck2b serial vdd 0 tx_serializer
+Xclock_serializer run ck8 ck8b ck4 ck4b clock_d vdd 0 clock_serializer
+Xdriver serial mid oe data_pad vdd 0 tx_driver
+rdata_pad data_pad 0 {{50*rscale}}
+
+* clock driver and channel with both neighbours running
+Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
+Xclock_channel clock_left_in clock_pad clock_right_in clock_left_out clock_in clock_right_out interposer
+{_clock_neighbours(int(stop / UI) + 2, vdd)}
+* clock receiver and spine, then one lane's clocking
+Xclock clock_in {" ".join(codes)} nb pb stby hold spine vdd 0 clock_lane
+Xclock_buffer spine buffered vdd 0 clk_buf
 Xdeskew buffered delayed {" ".join(deskew)} vdd 0 rx_deskew
 Xsplit delayed ck ckb vdd 0 clk_split
-Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
-{"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in ("buffered", "delayed", "ck", "ckb", "ck4", "ck4b"))}"""
 
-
-def phase_deck(bench, levels):
-    common = f"{levels.common_mode:g}"
-    return f"""clock phase at the slicers
-{bench.includes()}
-{_supply()}{_clocking(bench, "0")}
-vinp inp 0 {levels.common_mode + SMALL_OVERDRIVE / 2:g}
-vinn inn 0 {common}
-Xslicer_even inp inn ck qeven qevenb vdd 0 rx_slicer
-Xslicer_odd inp inn ckb qodd qoddb vdd 0 rx_slicer
+* slicer clock loads as in the lane
+{chr(10).join(inputs)}
+Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
+Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
 Xretime_even qeven ck ckb retimed vdd 0 rx_retime
+Xdiv4 ck ckb rb lane_ck4 lane_ck4b vdd 0 clk_div2
+Xdiv2 lane_ck4 lane_ck4b rb lane_ck2 lane_ck2b vdd 0 clk_div2
+Xrank1_even retimed lane_ck4b a0_even a1_even vdd 0 rx_demux2
+Xrank1_odd qodd lane_ck4b a0_odd a1_odd vdd 0 rx_demux2
+{"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in loads)}
+.options klu
 {SHUNT}
 .control
 set filetype=binary
-tran {TIME_STEP} {PHASE_STOP:g} uic
-write phase.raw v(ck) v(ckb)
+{OPTRAN}
+{chr(10).join(alters)}
+save v(ck) v(ckb)
+tran {bench.time_step} {stop:.12g}
+write clock.raw
 .endc
 .end
 """
 
 
-def measure_phases(bench, levels):
-    folder = bench.folder / "phase"
-    _check(bench.run(folder, "phase", phase_deck(bench, levels)), "phase deck")
-    data = _raw(folder / "phase.raw", PHASE_STOP)
-    phases = []
-    for node in ("ck", "ckb"):
-        edges = timing.crossings(data["time"], data[f"v({node})"], bench.vdd / 2, "rise", node)
-        edges = edges[edges > PHASE_STOP - PHASE_WINDOW]
-        if len(edges) < 3:
-            raise CaptureError(f"phase deck: only {len(edges)} rising {node} edges in its last "
-                               f"{PHASE_WINDOW * 1e9:g} ns")
-        angle = np.exp(2j * np.pi * edges / CLOCK_PERIOD)
-        if abs(np.mean(angle)) < 0.99:
-            raise CaptureError(f"phase deck: {node} edges do not repeat at 8 GHz")
-        phases.append(float(np.angle(np.mean(angle)) % (2 * np.pi) * CLOCK_PERIOD / (2 * np.pi)))
-    return tuple(phases)
+@dataclass(frozen=True)
+class ClockExtremes:
+    high_min: float
+    high_max: float
+    period_min: float
+    period_max: float
+    ckb_high_min: float
+    ckb_high_max: float
+    # ckb's rise after ck's fall and ckb's fall after ck's rise, averaged over the window
+    rise_offset: float
+    fall_offset: float
+    edge: float
+    cycles: int
+
+
+def _edges(time, v, level, edge, what):
+    try:
+        return timing.crossings(time, v, level, edge, what)
+    except MeasurementError as error:
+        raise CaptureError(str(error)) from None
+
+
+def _nearest(events, at, what):
+    index = np.clip(np.searchsorted(events, at), 1, len(events) - 1)
+    nearer = np.where(np.abs(events[index - 1] - at) < np.abs(events[index] - at), index - 1, index)
+    found = events[nearer] - at
+    if np.any(np.abs(found) > UI):
+        raise CaptureError(f"{what}: an edge lies more than a UI from its partner")
+    return found
+
+
+def _edge_time(time, v, vdd, edge, window, what):
+    # 10-90% transition time of every full edge that starts inside the window
+    low = _edges(time, v, 0.1 * vdd, edge, what)
+    high = _edges(time, v, 0.9 * vdd, edge, what)
+    starts, ends = (low, high) if edge == "rise" else (high, low)
+    starts = starts[(starts >= window[0]) & (starts <= window[1])]
+    index = np.searchsorted(ends, starts)
+    keep = index < len(ends)
+    if not keep.any():
+        raise CaptureError(f"{what}: no whole {edge} edge in the window")
+    spans = ends[index[keep]] - starts[keep]
+    if np.any(spans <= 0) or np.any(spans > UI):
+        raise CaptureError(f"{what}: a {edge} edge takes {spans.max() * 1e12:.1f} ps")
+    return spans
+
+
+def clock_extremes(time, ck, ckb, vdd, window, what="clock"):
+    time = np.asarray(time, dtype=float)
+    for name, v in (("ck", ck), ("ckb", ckb)):
+        if v is None:
+            raise CaptureError(f"{what}: v({name}) missing from the raw file")
+        if np.shape(v) != time.shape:
+            raise CaptureError(f"{what}: v({name}) and time differ in shape")
+        if not np.all(np.isfinite(v)):
+            raise CaptureError(f"{what}: v({name}) holds a value that is not finite")
+    half = vdd / 2
+    begin, end = window
+    found = {}
+    for name, v in (("ck", ck), ("ckb", ckb)):
+        rises = _edges(time, v, half, "rise", name)
+        falls = _edges(time, v, half, "fall", name)
+        rises = rises[(rises >= begin) & (rises <= end)]
+        if len(rises) < 3:
+            raise CaptureError(f"{what}: only {len(rises)} rising {name} edges in the window")
+        # each high runs from a rising edge to the next falling edge, inside the last whole period
+        index = np.searchsorted(falls, rises[:-1])
+        if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] > rises[1:]):
+            raise CaptureError(f"{what}: {name} does not fall once in every period")
+        found[name] = (rises, falls, falls[index] - rises[:-1], np.diff(rises))
+    rises, falls, highs, periods = found["ck"]
+    if periods.min() < CLOCK_PERIOD / 2 or periods.max() > 1.5 * CLOCK_PERIOD:
+        raise CaptureError(f"{what}: ck periods run from {periods.min() * 1e12:.1f} to "
+                           f"{periods.max() * 1e12:.1f} ps, not near the 8 GHz clock")
+    ckb_rises, ckb_falls, ckb_highs, _ = found["ckb"]
+    inside = falls[(falls >= begin) & (falls <= end)]
+    rise_offset = float(np.mean(_nearest(ckb_rises, inside, f"{what}: ckb rise after ck fall")))
+    ckb_inside = ckb_falls[(ckb_falls >= begin) & (ckb_falls <= end)]
+    fall_offset = -float(np.mean(_nearest(rises, ckb_inside, f"{what}: ckb fall after ck rise")))
+    edges = np.concatenate([_edge_time(time, v, vdd, edge, window, f"{what} {name}")
+                            for name, v in (("ck", ck), ("ckb", ckb)) for edge in ("rise", "fall")])
+    return ClockExtremes(float(highs.min()), float(highs.max()), float(periods.min()), float(periods.max()),
+                         float(ckb_highs.min()), float(ckb_highs.max()), rise_offset, fall_offset,
+                         float(np.mean(edges)), len(periods))
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    code: int
+    high: float
+    period: float
+    rise_offset: float
+    fall_offset: float
+    edge: float
+
+    @property
+    def spacing(self):
+        return self.high + self.rise_offset
+
+
+def conditions(extremes):
+    # the even decision is shortest with the shortest high in the longest period, the odd one with the
+    # longest high in the shortest period
+    found = []
+    for code, measured in extremes.items():
+        for name, high, period in (("short", measured.high_min, measured.period_max),
+                                   ("long", measured.high_max, measured.period_min)):
+            found.append(Condition(f"code{code}_{name}", code, high, period, measured.rise_offset,
+                                   measured.fall_offset, measured.edge))
+    return found
+
+
+def measure_clock(bench, levels):
+    folder = bench.folder / "clock"
+    values = lane_table(bench, CLOCK_SEED, folder)
+    code = clock_code(bench, values, folder)
+    text = bench.run(folder, "clock", clock_deck(bench, values, code, levels.common_mode))
+    _check(text, "clock deck")
+    data = _raw(folder / "clock.raw", clock_stop())
+    extremes = {}
+    for deskew, window in zip(DESKEW_CODES, windows()):
+        extremes[deskew] = clock_extremes(data["time"], data.get("v(ck)"), data.get("v(ckb)"), bench.vdd, window,
+                                          f"clock deck, deskew code {deskew}")
+    return code, extremes
 
 
 # capture deck
 
 class Stimulus:
-    def __init__(self, phases, levels, vdd):
+    def __init__(self, condition, levels, vdd, shape="full"):
         self.vdd = vdd
         self.levels = levels
+        self.condition = condition
+        self.shape = shape
+        blocks_count, small_bits, latency = (SHAPES[shape][key] for key in ("blocks", "small_bits", "latency"))
+        period = condition.period
+        if not 0 < condition.spacing < period:
+            raise CaptureError(f"{condition.name}: ckb rises {condition.spacing * 1e12:.1f} ps after ck, "
+                               f"outside its {period * 1e12:.1f} ps period")
         preamble = np.tile([1, 0], PREAMBLE_BITS // 2).astype(np.uint8)
-        block = prbs.prbs7(BLOCK_BITS)
-        blocks = [block if k % 2 == 0 else 1 - block for k in range(BLOCKS)]
+        block = prbs.prbs7(BLOCK_START + BLOCK_BITS)[BLOCK_START:]
+        blocks = [block if k % 2 == 0 else 1 - block for k in range(blocks_count)]
         self.bits = np.concatenate([preamble, *blocks]).astype(np.uint8)
-        self.overdrive = np.where(np.arange(len(self.bits)) < PREAMBLE_BITS + SMALL_BITS, SMALL_OVERDRIVE,
-                                  levels.large)
+        self.overdrive = np.where(np.arange(len(self.bits)) < small_bits, SMALL_OVERDRIVE, levels.large)
 
         # Each slicer gets its own bits, each held for a whole period centred on that slicer's rising clock
-        # edge, because ck is not high for exactly half a period after the deskew line.
-        ck, ckb = phases
-        first = ck + CLOCK_PERIOD * np.ceil((RESET_RELEASE - PREAMBLE_BITS * UI - ck) / CLOCK_PERIOD)
+        # edge, because ck is not high for half a period.
+        first = FIRST_EDGE + period * np.ceil((RESET_RELEASE - PREAMBLE_BITS * period / 2 - FIRST_EDGE) / period)
         index = np.arange(len(self.bits))
-        self.centres = first + (index // 2) * CLOCK_PERIOD + (index % 2) * ((ckb - ck) % CLOCK_PERIOD)
-        self.start = self.centres[PREAMBLE_BITS] - UI
-        self.switch = self.centres[PREAMBLE_BITS + SMALL_BITS] - UI / 2
-        self.end = self.centres[-1] + UI
-        self.stop = float(np.ceil((self.end + LATENCY_ALLOWANCE) / 1e-12)) * 1e-12
+        self.centres = first + (index // 2) * period + (index % 2) * condition.spacing
+        self.start = self.centres[PREAMBLE_BITS] - period / 2
+        self.switch = self.centres[small_bits] - period / 4
+        self.end = self.centres[-1] + period / 2
+        self.stop = float(np.ceil((self.end + latency) / 1e-12)) * 1e-12
+
+    def clocks(self):
+        # ck rises at every period from FIRST_EDGE, ckb follows ck's edges by the measured offsets
+        condition = self.condition
+        ramp = condition.edge / 0.8
+        vdd = self.vdd
+        ck = (f"pulse(0 {vdd:g} {FIRST_EDGE - ramp / 2:.6g} {ramp:.6g} {ramp:.6g} {condition.high - ramp:.6g} "
+              f"{condition.period:.6g})")
+        low = condition.spacing - condition.fall_offset
+        ckb = (f"pulse({vdd:g} 0 {FIRST_EDGE + condition.fall_offset - ramp / 2:.6g} {ramp:.6g} {ramp:.6g} "
+               f"{low - ramp:.6g} {condition.period:.6g})")
+        return (f"vck ck_src 0 {ck}\nrck ck_src ck {CLOCK_RESISTANCE}\n"
+                f"vckb ckb_src 0 {ckb}\nrckb ckb_src ckb {CLOCK_RESISTANCE}\n")
 
     def sources(self, name):
         chosen = slice({"even": 0, "odd": 1}[name], None, 2)
         signed = np.where(self.bits[chosen] == 1, 1.0, -1.0) * self.overdrive[chosen] / 2
-        boundaries = self.centres[chosen][1:] - CLOCK_PERIOD / 2
+        boundaries = self.centres[chosen][1:] - self.condition.period / 2
         ramp = DATA_EDGE / 0.8
         lines = []
         for side, sign in (("p", 1), ("n", -1)):
@@ -291,47 +543,76 @@ class Stimulus:
         return "\n".join(lines) + "\n"
 
 
-def saved_nodes():
-    nodes = {"ck", "ckb", "ck4b", "ck2b", "ck1b", "ck1"}
-    for clock_node, _, data in INTERFACES.values():
+def interfaces(shape):
+    return INTERFACES if shape == "full" else FRONT_INTERFACES
+
+
+def saved_nodes(shape="full"):
+    nodes = {"ck", "ckb"}
+    for clock_node, _, data in interfaces(shape).values():
         nodes.add(clock_node)
         nodes.update(data)
     return sorted(nodes)
 
 
+def _back_end(shape):
+    if shape == "full":
+        outputs = [f"{side}{k}" for side in ("even", "odd") for k in range(8)]
+        return f"""Xdiv1 ck2 ck2b rb ck1 ck1b vdd 0 clk_div2
+Xdemux_even retimed ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[:8])} vdd 0 rx_demux8
+Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[8:])} vdd 0 rx_demux8
+
+* word register inputs
+{"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}"""
+    # the first demux rank of each tree, loaded by the second as in rx_demux8
+    lines = []
+    for side, data in (("even", "retimed"), ("odd", "qodd")):
+        lines += [f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2",
+                  f"Xrank2a_{side} a0_{side} ck2b b0_{side} b1_{side} vdd 0 rx_demux2",
+                  f"Xrank2b_{side} a1_{side} ck2b b2_{side} b3_{side} vdd 0 rx_demux2"]
+        lines += [f"Cw_{node}_{side} {node}_{side} 0 {{cwire}}" for node in ("a0", "a1", "b0", "b1", "b2", "b3")]
+    return "\n".join(lines) + "\n"
+
+
 def capture_deck(bench, stimulus, alters, seed):
-    outputs = [f"{side}{k}" for side in ("even", "odd") for k in range(8)]
     reset = f"pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 15e-12:g} {{vdd}})"
-    wires = ("evenp", "evenn", "oddp", "oddn", "qeven", "qevenb", "qodd", "qoddb", "retimed", "ck2", "ck2b")
-    return f"""capture timing from the slicers to the word register, mismatch seed {seed}
+    wires = ("evenp", "evenn", "oddp", "oddn", "qeven", "qevenb", "qodd", "qoddb", "retimed", "ck", "ckb", "ck4",
+             "ck4b", "ck2", "ck2b")
+    reach = "the word register" if stimulus.shape == "full" else "the first demux rank"
+    return f"""capture timing from the slicers to {reach}, {stimulus.condition.name}, mismatch seed {seed}
 {bench.includes()}
-{_supply()}{_clocking(bench, reset)}Xdiv2 ck4 ck4b rb ck2 ck2b vdd 0 clk_div2
-Xdiv1 ck2 ck2b rb ck1 ck1b vdd 0 clk_div2
+* The latches' operating point needs source stepping, which costs more than the transient, so the supply
+* ramps up from zero and the transient starts with uic.
+vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})
+
+* slicer clocks at the measured clock extreme
+{stimulus.clocks()}vrb rb_src 0 {reset}
+rrb rb_src rb 200
+Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
+Xdiv2 ck4 ck4b rb ck2 ck2b vdd 0 clk_div2
 
 * slicer inputs from bench sources
 {stimulus.sources("even")}{stimulus.sources("odd")}
 Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
 Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
 Xretime_even qeven ck ckb retimed vdd 0 rx_retime
-Xdemux_even retimed ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[:8])} vdd 0 rx_demux8
-Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[8:])} vdd 0 rx_demux8
-
-* word register inputs
-{"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
+{_back_end(stimulus.shape)}
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in wires)}
+.options klu
 {SHUNT}
 .control
 set filetype=binary
 {chr(10).join(alters)}
-save {" ".join(f"v({node})" for node in saved_nodes())}
-tran {TIME_STEP} {stimulus.stop:.12g} uic
+save {" ".join(f"v({node})" for node in saved_nodes(stimulus.shape))}
+tran {bench.time_step} {stimulus.stop:.12g} uic
 write capture.raw
 .endc
 .end
 """
 
 
-def seed_alters(bench, seed, folder):
+def seed_alters(bench, seed, folder, prefixes=PREFIXES):
+    folder.mkdir(parents=True, exist_ok=True)
     flat = folder / "cells_flat.sp"
     flat.write_text(flatten(bench.netlist))
     files = [flat, *(ROOT / "netlist" / f"{name}.sp" for name in PARENTS)]
@@ -340,16 +621,9 @@ def seed_alters(bench, seed, folder):
         values = mismatch.write_table(seed, "rx_lane", files, table, instance=LANE_INSTANCE)
         if mismatch.read_table(table) != values:
             raise CaptureError(f"{table} does not read back as written")
-        return mismatch.alter_lines(values, PREFIXES)
+        return mismatch.alter_lines(values, prefixes)
     except MeasurementError as error:
         raise CaptureError(f"mismatch table, seed {seed}: {error}") from None
-
-
-def _raw(path, stop):
-    try:
-        return rawfile.read_raw(path, stop)
-    except MeasurementError as error:
-        raise CaptureError(str(error)) from None
 
 
 def interface_margins(data, vdd, clock_node, edge, nodes, start, stop, what):
@@ -376,13 +650,14 @@ def interface_margins(data, vdd, clock_node, edge, nodes, start, stop, what):
 
 def measure_capture(data, stimulus, vdd):
     margins = {}
-    stop = stimulus.stop - CLOCK_PERIOD
-    for name, (clock_node, edge, nodes) in INTERFACES.items():
+    period = stimulus.condition.period
+    stop = stimulus.stop - period
+    for name, (clock_node, edge, nodes) in interfaces(stimulus.shape).items():
         margins[name] = interface_margins(data, vdd, clock_node, edge, nodes, stimulus.start, stop, name)
 
     # the slicer interfaces again, split at the change of overdrive
-    windows = {"small": (stimulus.start, stimulus.switch), "large": (stimulus.switch + CLOCK_PERIOD,
-                                                                     stimulus.end + CLOCK_PERIOD)}
+    windows = {"small": (stimulus.start, stimulus.switch), "large": (stimulus.switch + period,
+                                                                     stimulus.end + period)}
     for name, (clock_node, edge, nodes) in SLICER_INTERFACES.items():
         for size, (start, end) in windows.items():
             margins[f"{name}_{size}"] = interface_margins(data, vdd, clock_node, edge, nodes, start, end,
@@ -390,17 +665,33 @@ def measure_capture(data, stimulus, vdd):
     return margins
 
 
-def run_seed(bench, stimulus, seed):
-    folder = bench.folder / f"seed{seed}"
+def run_seed(bench, stimulus, seed, alters):
+    folder = bench.folder / stimulus.shape / stimulus.condition.name / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    alters = seed_alters(bench, seed, folder)
     text = bench.run(folder, "capture", capture_deck(bench, stimulus, alters, seed))
-    _check(text, f"capture deck, seed {seed}")
-    return seed, measure_capture(_raw(folder / "capture.raw", stimulus.stop), stimulus, bench.vdd)
+    _check(text, f"capture deck, {stimulus.condition.name}, seed {seed}")
+    return stimulus.condition.name, seed, stimulus.shape, measure_capture(_raw(folder / "capture.raw", stimulus.stop), stimulus,
+                                                          bench.vdd)
+
+
+def report_clock(code, extremes):
+    print(f"clock_replica_code = {code}")
+    for deskew, found in extremes.items():
+        print(f"ck_high_min_ps_code{deskew} = {found.high_min * 1e12:.1f}")
+        print(f"ck_high_max_ps_code{deskew} = {found.high_max * 1e12:.1f}")
+        print(f"ck_period_min_ps_code{deskew} = {found.period_min * 1e12:.1f}")
+        print(f"ck_period_max_ps_code{deskew} = {found.period_max * 1e12:.1f}")
+        print(f"ckb_high_min_ps_code{deskew} = {found.ckb_high_min * 1e12:.1f}")
+        print(f"ckb_high_max_ps_code{deskew} = {found.ckb_high_max * 1e12:.1f}")
+        print(f"ckb_rise_after_ck_fall_ps_code{deskew} = {found.rise_offset * 1e12:.1f}")
+        print(f"ckb_fall_after_ck_rise_ps_code{deskew} = {found.fall_offset * 1e12:.1f}")
+        print(f"clock_edge_ps_code{deskew} = {found.edge * 1e12:.1f}")
+        print(f"clock_periods_code{deskew} = {found.cycles}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="setup and hold at every receive interface over mismatch seeds")
+    parser = argparse.ArgumentParser(description="setup and hold at every receive interface over mismatch seeds "
+                                                 "and clock extremes")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--folder", help="run folder (default build/capture/CORNER)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
@@ -411,30 +702,48 @@ def main(argv=None):
     try:
         bench = Bench(arguments.corner, arguments.folder)
         levels = measure_levels(bench)
-        phases = measure_phases(bench, levels)
-        stimulus = Stimulus(phases, levels, bench.vdd)
+        code, extremes = measure_clock(bench, levels)
+        report_clock(code, extremes)
+        found = conditions(extremes)
         print(f"input_common_mode_v = {levels.common_mode:.3f}")
-        print(f"ck_to_ckb_ps = {(phases[1] - phases[0]) % CLOCK_PERIOD * 1e12:.1f}")
         print(f"small_overdrive_mv = {SMALL_OVERDRIVE * 1e3:.1f}")
         print(f"large_overdrive_mv = {levels.large * 1e3:.1f}")
+        sys.stdout.flush()
 
+        jobs = []
+        # the whole path's runs measure the slicer side as well, so their seeds need no front run
+        full = [seed for seed in arguments.seeds if seed in FULL_SEEDS]
+        front = [seed for seed in arguments.seeds if seed not in FULL_SEEDS]
+        for shape, seeds, prefixes in (("full", full, PREFIXES), ("front", front, FRONT_PREFIXES)):
+            for seed in seeds:
+                alters = seed_alters(bench, seed, bench.folder / shape / f"seed{seed}", prefixes)
+                jobs += [(Stimulus(condition, levels, bench.vdd, shape), seed, alters) for condition in found]
         with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            results = list(pool.map(lambda seed: run_seed(bench, stimulus, seed), arguments.seeds))
+            results = list(pool.map(lambda job: run_seed(bench, *job), jobs))
     except (CaptureError, MeasurementError, SimulationError) as error:
         print(f"capture bench failed: {error}", file=sys.stderr)
         return 1
 
+    rows = [(name, condition, seed, margins[name]) for condition, seed, _, margins in results for name in margins]
     names = list(ORDER) + [f"{name}_{size}" for name in SLICER_INTERFACES for size in ("small", "large")]
     for name in names:
-        worst = timing.worst(margins[name] for _, margins in results)
+        chosen = [item for row, _, _, item in rows if row == name]
+        if not chosen:
+            print(f"capture bench failed: no run measured {name}", file=sys.stderr)
+            return 1
+        worst = timing.worst(chosen)
         print(f"{name}_setup_ps = {worst.setup * 1e12:.1f}")
         print(f"{name}_hold_ps = {worst.hold * 1e12:.1f}")
-    setups = [(margins[name].setup, seed, name) for seed, margins in results for name in ORDER]
-    holds = [(margins[name].hold, seed, name) for seed, margins in results for name in ORDER]
-    setup, hold = min(setups), min(holds)
+    for condition in found:
+        worst = timing.worst(item for row, name, _, item in rows if name == condition.name and row in ORDER)
+        print(f"{condition.name}_setup_ps = {worst.setup * 1e12:.1f}")
+        print(f"{condition.name}_hold_ps = {worst.hold * 1e12:.1f}")
+    setup = min(((item.setup, seed, name, row) for row, name, seed, item in rows if row in ORDER))
+    hold = min(((item.hold, seed, name, row) for row, name, seed, item in rows if row in ORDER))
     print(f"setup_ps = {setup[0] * 1e12:.1f}")
     print(f"hold_ps = {hold[0] * 1e12:.1f}")
-    print(f"worst setup at {setup[2]}, seed {setup[1]}; worst hold at {hold[2]}, seed {hold[1]}")
+    print(f"worst setup at {setup[3]}, {setup[2]}, seed {setup[1]}; "
+          f"worst hold at {hold[3]}, {hold[2]}, seed {hold[1]}")
     print(f"cpu_s = {bench.cpu_seconds:.0f}")
     print(f"wall_s = {clock.time() - began:.0f}")
     return 0
