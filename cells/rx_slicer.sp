@@ -10,8 +10,8 @@ Nm5 outa outb vdd vdd pmos_lvt l=20n nfin=2 $ regeneration, sized with Nm3
 Nm6 outb outa vdd vdd pmos_lvt l=20n nfin=2 $ regeneration, matches Nm5
 
 * reset
-Nm7 outa ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge in half a period at 8 GHz
-Nm8 outb ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge in half a period at 8 GHz
+Nm7 outa ck vdd vdd pmos_lvt l=20n nfin=2 $ precharge within a 34 ps ck low at ss, where 1 fin left 20 mV undecided
+Nm8 outb ck vdd vdd pmos_lvt l=20n nfin=2 $ matches Nm7
 Nm9 xa ck vdd vdd pmos_lvt l=20n nfin=2 $ precharges the pair drains so no memory is left
 Nm10 xb ck vdd vdd pmos_lvt l=20n nfin=2 $ precharges the pair drains so no memory is left
 
