@@ -747,37 +747,95 @@ devices from a failed Newton iterate. Every transient on the fast process takes 
 Receive capture
 ---------------
 
-The capture bench drives both slicers from bench sources through 100 ohm, with the lane's own clocking from a bench
-8 GHz clock (clk_buf, rx_deskew at code 64, clk_split, three clk_div2), and measures setup and hold at every
-receive interface from the slicer's SR output to the word register. The overdrive is 150 mV, just below the
-smallest compared bit of the lane's eye, and the settled level of a long run. Figures are the worst over mismatch
-seeds 1 to 10 and both overdrives, from the capture bench in ``signoff run signoff/overtia.toml`` (schematic).
+The capture bench first runs the clock path as the lane has it, from the bench 8 GHz clock through the transmit
+dividers, the clock serializer, the clock driver and the channel with both neighbours sending PRBS15, to the clock
+receiver, the spine, clk_buf, rx_deskew and clk_split, loaded by both slicers, rx_retime, the lane dividers and the
+first demux rank. The deskew code is 4 for 24 periods and then 122 for 24 more. These are the lowest and highest
+codes the sweep can choose, because it keeps the centre, start + (length - 1) / 2 rounded down, of an error-free run
+of at least 8 codes with an error code at each end. The clock path carries mismatch seed 1, and the clock replica
+takes the code where that seed's clock chain balances at the mid level.
 
-.. list-table::
+From each code's window the bench reads the shortest and longest ck high and ck period, and the mean offsets of
+ckb's edges from ck's. Two clock extremes follow at each code: the shortest high in the longest period, which
+leaves the even decision least time before rx_retime closes, and the longest high in the shortest period, which
+leaves the odd decision least time before the first demux rank samples it. Bench sources then drive ck and ckb
+through 100 ohm at each extreme, with ramps of the measured 10 to 90% edge time, and drive the slicer inputs
+through 100 ohm at the input common mode of the front end. The first bits are decided at 20 mV, the slicer row's
+overdrive, where the decision comes latest, and the rest at the settled overdrive of a long run, where it comes
+earliest. Mismatch seed 1 runs the whole path to the word register at all four extremes, and seeds 2 to 10 run
+the slicer side (slicers, rx_retime, the first demux rank loaded by the second, and the lane dividers).
+
+Margins are measured at each receive interface from the data change to the sampling clock edge at half the
+supply. They leave out each latch's own write time.
+
+.. list-table:: Clock extremes at the slicers, capture bench (schematic)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - ck high (ps)
+     - ck period (ps)
+     - ckb high (ps)
+   * - tt
+     - 4
+     - 59.9 to 63.2
+     - 123.2 to 128.0
+     - 63.7 to 66.6
+   * - tt
+     - 122
+     - 76.0 to 79.7
+     - 122.8 to 127.2
+     - 46.6 to 49.4
+   * - ss
+     - 4
+     - 55.6 to 70.9
+     - 118.6 to 131.9
+     - 61.9 to 71.3
+   * - ss
+     - 122
+     - 67.8 to 82.0
+     - 115.7 to 131.5
+     - 46.1 to 57.5
+   * - ff
+     - 4
+     - 57.8 to 58.8
+     - 124.4 to 125.9
+     - 67.0 to 67.9
+   * - ff
+     - 122
+     - 75.4 to 76.5
+     - 124.2 to 125.8
+     - 49.4 to 50.3
+
+.. list-table:: Worst setup and hold over seeds 1 to 10 and the four clock extremes, capture bench (schematic)
    :header-rows: 1
 
    * - corner
      - worst setup (ps)
-     - interface
+     - where
      - worst hold (ps)
-     - interface
+     - where
    * - tt
-     - 41.1
-     - odd slicer to rank 1
-     - 61.2
-     - even slicer to rx_retime
+     - 28.3
+     - odd slicer to rank 1, code 122, longest high
+     - 47.7
+     - odd slicer to rank 1, code 4, shortest high
    * - ss
-     - 33.3
-     - odd slicer to rank 1
-     - 60.3
-     - even slicer to rx_retime
+     - 16.4
+     - odd slicer to rank 1, code 122, longest high
+     - 48.8
+     - odd slicer to rank 1, code 4, shortest high
    * - ff
-     - 44.2
-     - odd slicer to rank 1
-     - 60.3
-     - even slicer to rx_retime
+     - 36.2
+     - odd slicer to rank 1, code 122, longest high
+     - 42.6
+     - odd slicer to rank 1, code 4, shortest high
 
-Before the retiming, the same deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
+The figures come from ``signoff sim signoff/overtia.toml capture`` at each corner. The bench took 1,464, 1,319 and
+2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period leaves ck low for
+33.6 ps, about 10 ps less than any single cycle of the clock run, and rx_slicer's output precharge is 2 fins so that
+20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps
+of hold.
 
 Slicer offset
 -------------

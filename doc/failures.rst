@@ -480,6 +480,35 @@ Retiming flip-flop missed a falling even bit at ss
    deskew code 71 made no error. The master's PMOS stack is now 2 fins, and the same ss deck then made no error in 138 bits, with the
    retimed output falling 73 ps after ck rose.
 
+Clock extremes without the clock serializer
+   The first clock-path deck of the capture bench drove the clock driver from a bench source. Its ss periods at
+   the slicer spread only from 123.7 to 126.8 ps, against 115.8 to 133.3 ps in the lane, because the period spread
+   at the driver input comes from the clock serializer. The deck now starts at the bench 8 GHz clock, with the
+   transmit dividers of tx_serializer and the clock serializer as in the lane, and at ss the periods spread from
+   115.7 to 131.9 ps and ck stays high for 55.7 to 82.1 ps.
+
+Slicer-side decks with too few decisions
+   The slicer-side capture deck first used the first 16 bits of PRBS7, whose odd half holds a single one near the
+   end, so the odd slicer made no falling decision inside the 20 mV window and the bench stopped. The blocks now
+   start at PRBS7 bit 61, which gives each slicer two rising and two falling decisions in every block.
+
+Slicer left 20 mV undecided after a short ck low at ss
+   With ck at its longest high (82.1 ps) in the shortest period (115.7 ps), both measured at deskew code 122 at ss,
+   ck is low for 33.6 ps, and the even slicer did not change its output once in the 20 mV window (seed 1). No single
+   cycle of that clock run is low for less than 43.9 ps, and with that low the same deck gave at least 31.3 ps of
+   setup and hold. The 1-fin precharge devices on the sense amplifier outputs do not restore them within 34 ps at
+   ss, so the SR latch keeps its last state. Nm7 and Nm8 of rx_slicer are now 2 fins. The deck at the same
+   condition then gave at least 21.0 ps at every interface, and the slicer bench at ss still decides 20 mV with no
+   error (falling decision 41.59 ps after ck rises).
+
+Capture bench above its CPU budget
+   The capture bench aims at 800 CPU s a corner. Four clock extremes over ten seeds make 40 capture runs, and one
+   run of the whole path from the slicers to the word register took about 85 CPU s at ss, so the slicer side alone
+   (about 20 CPU s at ss) runs for seeds 2 to 10 and the whole path for seed 1. With the clock-path run (about
+   150 CPU s at ss) the bench took 1,464, 1,319 and 2,235 CPU s at tt, ss and ff in ``signoff sim`` on a shared
+   machine, against 2,150 to 2,330 before for ten runs on one clean clock. The fast process takes 1 ps steps. The
+   budget is not met.
+
 Link model
 ----------
 
