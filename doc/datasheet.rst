@@ -832,10 +832,10 @@ supply. They leave out each latch's own write time.
      - odd slicer to rank 1, code 4, shortest high
 
 The figures come from ``signoff sim signoff/overtia.toml capture`` at each corner. The bench took 1,464, 1,319 and
-2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period leaves ck low for
-33.6 ps, about 10 ps less than any single cycle of the clock run, and rx_slicer's output precharge is 2 fins so that
-20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps
-of hold.
+2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period
+leaves ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock run, and rx_slicer's output
+precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
+0.9 ps of setup and 4.5 ps of hold.
 
 Slicer offset
 -------------
