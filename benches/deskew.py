@@ -277,7 +277,9 @@ def main(argv=None):
     print(f"max_step_ps = {worst.largest * 1e12:.3f}")
     print(f"max_step_code = {worst.at}")
     print(f"min_step_ps = {min(found.smallest for found in measured.values()) * 1e12:.3f}")
-    print(f"range_ps = {min(found.range for found in measured.values()) * 1e12:.2f}")
+    shortest = min(found.range for found in measured.values())
+    print(f"range_ps = {shortest * 1e12:.2f}")
+    print(f"sweep_range_margin_ps = {deskew.sweep_range_margin(shortest, worst.largest) * 1e12:.2f}")
     for edge, found in measured.items():
         print(f"{edge}_delay_code0_ps = {found.delays[0] * 1e12:.2f}")
         print(f"{edge}_delay_code127_ps = {found.delays[-1] * 1e12:.2f}")

@@ -133,3 +133,15 @@ def test_spans_cover_every_code_once_from_thermometer_boundaries():
     parts = bench.spans()
     assert [code for part in parts for code in part] == list(range(128))
     assert all(part[0] % 8 == 0 for part in parts)
+
+
+def test_sweep_range_margin_known_answer():
+    assert deskew.sweep_range_margin(140e-12, 2e-12) == pytest.approx(11e-12)
+    assert deskew.sweep_range_margin(109.9e-12, 1.31e-12) == pytest.approx(-17.72e-12)
+
+
+def test_sweep_range_margin_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        deskew.sweep_range_margin(float("nan"), 2e-12)
+    with pytest.raises(MeasurementError):
+        deskew.sweep_range_margin(140e-12, -1e-12)

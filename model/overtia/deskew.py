@@ -126,3 +126,11 @@ def phase(source, target, window, period=CLOCK_PERIOD, what="delay"):
         raise MeasurementError(f"{what}: delays spread from {delays.min() * 1e12:.1f} to "
                                f"{delays.max() * 1e12:.1f} ps")
     return float(np.angle(np.mean(angle)) % (2 * np.pi) * period / (2 * np.pi))
+
+
+def sweep_range_margin(range_, largest, ui=CLOCK_PERIOD / 2):
+    """Range left over two UI and two of the largest steps, which the training sweep needs to see an eye with
+    errors at both ends wherever the lane's skew falls."""
+    if not (np.isfinite(range_) and np.isfinite(largest)) or largest < 0:
+        raise MeasurementError(f"range {range_} and largest step {largest} do not give a margin")
+    return float(range_ - 2 * ui - 2 * largest)
