@@ -952,7 +952,7 @@ its place in the stream, so a lost or repeated word counts as an error even when
 runs from the word clock on which the sequencer sees Sleep cleared to the first receive word that equals its transmit
 word, and every entry into training step 1 between idle and that word counts as a retraining. The replay runs on the
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
-model of a corner costs about 16 CPU minutes of block simulations.
+model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
 The figures below are from the wake bench in ``signoff run signoff/overtia.toml`` (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
 counts come from the logic on the model.

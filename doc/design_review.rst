@@ -252,3 +252,121 @@ DR-13 to DR-23 are the findings.
        codes in four transients and anchors the whole clock path at codes 0, 64 and 127 (1,400 to 1,570 CPU s a
        corner, over its 360 s budget).
      - The offset and deskew benches at every corner; CI wall time in the README.
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+The landed project was run again on a fresh clone, the cells, the logic and the model were read, each corner's
+slicer clock was measured from the lanes of the sign-off run, the logic was run on held-out cases, and the model's
+eye and budgets were recomputed by an independent script. DR-24 to DR-35 are the findings on the project, and R3-1
+to R3-3 the findings on the revised plan. DR-36 and R3-4, on energy over mismatch and the logic's flow, come with
+the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-24
+     - The model, lane and latency benches took block decks from one store of finished runs, so the model bench ran
+       none of its own in the sign-off run.
+     - serious
+     - The store and its tests were removed. The latency bench runs only the decks its delays need.
+     - The model and latency benches print ``blocks_cpu_s`` and the CPU time of every deck they ran.
+   * - DR-25
+     - rx_deskew's range at ff is 109.9 ps, below two UI and two steps, so at ff lane skews from 27.0 to 37.5 ps
+       find no eye with errors at both ends.
+     - fatal
+     - Open. A rebuilt line of balanced loads met the range at every corner but lost the first clock pulse after a
+       rest at ss and was not landed (Design failures, Balanced deskew line for the training range).
+     - Row deskew_range_sweep on the deskew bench at every corner (pending at ff). The logic bench cases
+       ``test_phase_sweep_tt``, ``_ss`` and ``_ff`` sweep the skew over one UI at each corner's line from
+       ``tests/cases/deskew_lines.toml``; the ff case is a listed miss.
+   * - DR-26
+     - A 20 mV even decision at ss leaves rx_retime about 16 ps at the lane's shortest ck high, and the capture
+       bench drove 150 mV on a clean clock.
+     - serious
+     - The capture bench runs setup at 20 mV and hold at the largest overdrive on the clock extremes of its own
+       clock-path run. rx_slicer's output precharge was widened to 2 fins, because 20 mV was left undecided after a
+       34 ps ck low at ss.
+     - Rows capture_setup and capture_hold at every corner, seeds 1 to 10.
+   * - DR-27
+     - ck's time-interval error in the lanes is 5.1, 11.9 and 3.4 ps peak to peak, and the budget removed nothing
+       for it.
+     - serious
+     - The model bench measures the sampling edge against the data launches in a deck of both paths with the
+       neighbours and serialisers running, and removes each peak on its side. Most of it is crosstalk from the clock
+       trace's neighbours, which no cell of the receiver removes.
+     - Model bench figures ``clock_jitter_early_ps`` and ``clock_jitter_late_ps``, lane bench
+       ``lane_clock_jitter_early_ps`` and ``lane_clock_jitter_late_ps``; ``tests/test_jitter.py``.
+   * - DR-28
+     - The ck-to-ckb spacing error grows with code (1.4, 10.5 and 18.6 ps at codes 0, 64 and 127 at tt) while the
+       budget read the duty term at code 64.
+     - moderate
+     - The budget takes the spacing error at its worst over the codes where the sweep can keep its first eye. The
+       line itself is unchanged (DR-25).
+     - Model bench; ``test_spacing_error_in_both_orders``.
+   * - DR-29
+     - ``make lane-seed2`` ran the model alone.
+     - moderate
+     - The target passes ``--lane``.
+     - ``make lane-seed2``, recorded in the README (140 bits, 0 errors at tt).
+   * - DR-30
+     - The model's delay decks and the deskew bench left out rx_retime's clock gates, and some bench ports had no
+       source impedance or capacitors without cscale.
+     - moderate
+     - rx_retime and the lane's wires are in the delay path; the demux deck's rb, the capture deck's slicer inputs
+       and clocks are driven through resistors, and word-register loads scale with cscale. The deskew bench's
+       cell-level sweep deck still lacks the clock gates (pending item deskew).
+     - model_agreement; the decks as read.
+   * - DR-31
+     - The spec group spent about 20,000 CPU s, most in capture, lane and deskew.
+     - serious
+     - One delay deck over nine codes, shorter demux and segment windows, a capture deck of the capture path alone
+       for seeds 2 to 10.
+     - Bench CPU seconds and CI wall time in the README; pending item bench-cpu.
+   * - DR-32
+     - The sequencer kept the later widest run where the datasheet's rule takes the first run at least three
+       quarters of the widest.
+     - moderate
+     - Each lane keeps four runs and takes the first at least three quarters of the widest.
+     - Logic bench case ``test_unequal_eyes``; ``tests/test_logic_sweeps.py``.
+   * - DR-33
+     - The threshold sits at the driver's mid level, not the eye centre.
+     - moderate
+     - A data-eye centring step after the reference search, beyond the specification. Not built yet.
+     - None yet.
+   * - DR-34
+     - The timing budget took each shift of the sampling point once from the whole width.
+     - serious
+     - Both margins are one-sided: half the width at the trained threshold, less each shift toward that side.
+     - Model bench per-side terms; ``test_a_shifted_sampling_point_costs_the_side_it_moves_toward``. Row
+       budget_timing is pending at ss.
+   * - DR-35
+     - The voltage budget removed half a step of residual and 14.07 times the noise from a one-sided margin, and
+       the lane's eye was read at the S2D output's zero.
+     - moderate
+     - The ones side loses one step less seed 1's residual, the zeros side the residual, noise is 7.03 times the
+       rms, and the lane reads its eye at each slicer's own trip point.
+     - ``test_the_residual_splits_between_the_sides_and_leaves_the_margins``; model and lane benches.
+   * - R3-1
+     - The revised voltage margin removed the mid-level error again from a distance that already holds it.
+     - serious
+     - Each side is measured from the trained threshold with no separate mid-level term.
+     - ``test_a_moved_threshold_moves_each_side_once_by_exactly_that_amount``.
+   * - R3-2
+     - The clock's deterministic jitter was multiplied by Q, and the random terms were added linearly.
+     - serious
+     - Jitter peaks are removed with no Q; Q applies to the root-sum-square of the random terms.
+     - ``test_common_modulation_cancels_slowly_and_doubles_at_half_the_inverse_lag``,
+       ``test_clock_jitter_peaks_stay_on_their_sides``.
+   * - R3-3
+     - Capture at the shortest ck high gives the odd path its best case.
+     - serious
+     - Capture runs at both clock extremes and at deskew codes 4 and 122, the lowest and highest the sweep can
+       choose.
+     - Rows capture_setup and capture_hold.

@@ -332,6 +332,57 @@ Deskew first edges after a stop
    discard the first edges after the clock restarts. With the transmission-gate loads the first edge at ck
    after a restart is 8.4 ps late at ss (wake bench, code 127).
 
+Balanced deskew line for the training range (attempt 1, not landed)
+   The sweep needs a range of two UI and two of the largest steps at every corner, and the line above gives 109.9 ps
+   at ff. A rebuilt rx_deskew was tried: 64 stages of 3-fin inverters, balanced transmission-gate loads (2 nmos and 2
+   pmos fins, 0.37 fF) on every load, a half load for bit 0, the binary loads on the first four nodes and the 15
+   thermometer groups of four nodes after them (group 15 nearest the input), and a skewed pair of stages at the
+   input that widens high pulses by about 10 ps, taken back by the output stages (3 and 1 fins, then 1 and 4). Its
+   deskew bench stepped all 128 codes in one transient at one clock phase and anchored codes 0, 64 and 127 through
+   the whole clock path.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (schematic, deskew bench)
+        - tt
+        - ss
+        - ff
+      * - largest, smallest step (ps)
+        - 2.136, 0.983
+        - 3.514, 1.087
+        - 1.455, 0.708
+      * - range, rising and falling output (ps)
+        - 194.47, 194.41
+        - 294.63, 295.87
+        - 135.46, 135.47
+      * - range less two UI and two largest steps (ps)
+        - 65.14
+        - 162.61
+        - 7.55
+      * - ck-to-ckb spacing error at codes 0, 64, 127 (ps)
+        - 2.0, 1.3, 1.7
+        - -2.5, -2.7, -2.8
+        - -0.1, -0.4, -0.2
+      * - code-0 delay, rising output (ps)
+        - 238.05
+        - 313.93
+        - 193.58
+      * - bench CPU time (s)
+        - 461
+        - 503
+        - 617
+
+   Balanced loads without the skew pair lost a pulse 38 ps high at ss and code 127 (0.4 fF), or left 117.7 ps of
+   range at ff (0.25 fF), because a balanced line narrows every pulse that is short against its loaded nodes' edges.
+   With the skew pair every figure above was met, but the wake bench at ss failed. Its edge deck's operating point
+   failed gmin and source stepping and the bias drifted 30.4 mV, which the bench refuses. Without the deck's
+   transient operating point (a trial) the bias held within 0.7 mV and 32 of 32 cycles arrived, but 8 pulses of ck
+   were runts, the shortest 28 ps against 37.5 ps. The first pulse after a rest leaves this line about as wide as it
+   came in, where the line above widens it by about 12 ps. Plain output stages that keep the skew made the edge
+   deck's operating point fail outright. The line was not landed, because wake_clock_edges is a met row, and the
+   logic bench's ff phase sweep stays a listed miss (row deskew_range_sweep pending).
+
 Clock converter duty cycle
    rx_clk2cmos gave 34% duty at 50 mV input, because its mirror-load output centred below the inverter threshold.
    The tail and mirror were doubled and the first inverter's NMOS widened, giving 48% at tt and 44% at ss.

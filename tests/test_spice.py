@@ -87,3 +87,34 @@ def test_a_transient_operating_point_is_recorded(tmp_path):
         (tmp_path / f"{name}.err").write_text("Note: Starting dynamic gmin stepping\n" + note)
         setup._check(name, tmp_path, 0, True)
     assert setup.fell_back == ["delay_low"]
+
+
+OP_FAILED = "time step too small: Error: Transient op failed, timestep too small"
+
+
+def test_an_operating_point_failed_under_klu_is_run_again_without_it():
+    setup = FakeSetup([OP_FAILED, None])
+    setup.klu = True
+    assert setup.run("drift_supply", DECK) == "done"
+    assert ".options klu" in setup.decks[0] and ".options klu" not in setup.decks[1]
+    assert "tran 2p 8.35e-09\n" in setup.decks[1] and GEAR not in setup.decks[1]
+    assert setup.retried == ["drift_supply (without KLU)"]
+
+
+def test_without_klu_the_retries_go_on_with_a_max_step_and_gear():
+    setup = FakeSetup([OP_FAILED, "time step too small", "time step too small", None])
+    setup.klu = True
+    assert setup.run("drift_supply", DECK) == "done"
+    assert not any(".options klu" in deck for deck in setup.decks[1:])
+    assert GEAR in setup.decks[3] and "0 1p" in setup.decks[3]
+    assert setup.retried == ["drift_supply (without KLU)", "drift_supply (max step)",
+                             "drift_supply (max step and gear)"]
+
+
+@pytest.mark.parametrize("klu, failure", [(False, OP_FAILED), (True, "time step too small")])
+def test_klu_is_kept_unless_it_was_used_and_the_operating_point_failed(klu, failure):
+    setup = FakeSetup([failure, None])
+    setup.klu = klu
+    assert setup.run("delay", DECK) == "done"
+    assert (".options klu" in setup.decks[1]) is klu
+    assert setup.retried == ["delay (max step)"]

@@ -21,6 +21,7 @@ CELLS = ("tx_mux2", "tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", 
 PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clock_lane", "rx_lane", "slice")
 WORKERS = 2
 GEAR = ".option method=gear"
+TRANSIENT_OP_FAILED = "Transient op failed"
 MAX_STEP = "1p"
 # processes whose every transient takes MAX_STEP from the start (see run)
 LIMITED_PROCESSES = ("ff",)
@@ -114,9 +115,11 @@ class Setup:
         # regeneration, and then with gear integration as well. Every retry is recorded with the deck's figures.
         # On the fast process every transient takes the 1 ps step from the start, because 2 ps steps stall there
         # in most decks; tt and ss keep 2 ps, which gave the same bits and eyes as 1 ps at a third less CPU.
+        plain = text
         if self.klu:
             text = with_klu(text)
         if transient and self.max_step:
+            plain = with_max_step(plain, self.max_step)
             text = with_max_step(text, self.max_step)
         try:
             return self._run(name, text, folder, transient)
@@ -124,8 +127,15 @@ class Setup:
             if not transient or "time step too small" not in str(error):
                 raise
             failure = error
+        # Under KLU gmin and source stepping can fail where the default solver's converge (the tt delay deck at
+        # 1.01 vdd), and OPTRAN's transient operating point then leaves the bias unsettled or fails as well, so
+        # such a deck runs again without KLU. No time step mends an operating point.
+        retries = []
+        if TRANSIENT_OP_FAILED in str(failure) and plain != text:
+            text = plain
+            retries.append(("without KLU", text))
         limited = with_max_step(text)
-        retries = [("max step", limited)]
+        retries.append(("max step", limited))
         if GEAR not in text:
             retries.append(("max step and gear", limited.replace(".control\n", f"{GEAR}\n.control\n", 1)))
         for how, retry in retries:
