@@ -433,6 +433,16 @@ Reference off the eye centre
    mid level lies about 124 mV from the centre of the inner eye. The TIA is not linear between its two levels
    (M1 at 10.1 mA in a one and 2.1 mA in a zero). The smaller side, not half the eye, is the voltage margin.
 
+Delay deck's operating point under KLU at 1.01 vdd
+   In a sign-off run the tt model and lane benches stopped in drift_supply, the delay deck at 1.01 times vdd, with
+   "Transient op failed, timestep too small", and the retries with a 1 ps step and gear integration failed the same
+   way. The deck first ran after rx_retime and the lane's wires joined the delay path and the slicer's precharge
+   was widened. Under KLU dynamic and true gmin stepping and source stepping failed and left nan in every node, so
+   OPTRAN's transient could not start from them. With gmin and source stepping skipped, OPTRAN's transient found an
+   operating point with nb at 0.329 V, while the default solver's gmin stepping converged on 0.421 V, so a transient
+   operating point would have timed the clock on an unsettled bias. A deck whose operating point fails under KLU
+   now runs again without KLU before the step and gear retries, and the retry is named in the bench's figures.
+
 Lane CPU time
    The lane costs about 4.4 CPU seconds a simulated bit at tt and 5.2 at ss, four to five times the figure
    expected, because 1,942 BSIM-CMG devices cost about 25 ms a Newton iteration. The two rx_demux8 (378 devices

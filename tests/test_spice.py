@@ -118,3 +118,11 @@ def test_klu_is_kept_unless_it_was_used_and_the_operating_point_failed(klu, fail
     assert setup.run("delay", DECK) == "done"
     assert (".options klu" in setup.decks[1]) is klu
     assert setup.retried == ["delay (max step)"]
+
+
+def test_a_deck_that_names_klu_itself_runs_again_without_it():
+    setup = FakeSetup([OP_FAILED, None])
+    deck = DECK.replace(".control\n", ".options klu\n.option rshunt=1e9\n.control\n")
+    assert setup.run("sweep2", deck) == "done"
+    assert ".options klu" not in setup.decks[1] and ".option rshunt=1e9" in setup.decks[1]
+    assert setup.retried == ["sweep2 (without KLU)"]

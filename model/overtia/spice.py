@@ -22,6 +22,7 @@ PARENTS = ("tx_serializer", "clock_serializer", "rx_frontend", "rx_demux8", "clo
 WORKERS = 2
 GEAR = ".option method=gear"
 TRANSIENT_OP_FAILED = "Transient op failed"
+KLU_LINE = re.compile(r"^[ \t]*\.options?[ \t]+klu[ \t]*\n", re.MULTILINE | re.IGNORECASE)
 MAX_STEP = "1p"
 # processes whose every transient takes MAX_STEP from the start (see run)
 LIMITED_PROCESSES = ("ff",)
@@ -115,11 +116,9 @@ class Setup:
         # regeneration, and then with gear integration as well. Every retry is recorded with the deck's figures.
         # On the fast process every transient takes the 1 ps step from the start, because 2 ps steps stall there
         # in most decks; tt and ss keep 2 ps, which gave the same bits and eyes as 1 ps at a third less CPU.
-        plain = text
         if self.klu:
             text = with_klu(text)
         if transient and self.max_step:
-            plain = with_max_step(plain, self.max_step)
             text = with_max_step(text, self.max_step)
         try:
             return self._run(name, text, folder, transient)
@@ -128,11 +127,11 @@ class Setup:
                 raise
             failure = error
         # Under KLU gmin and source stepping can fail where the default solver's converge (the tt delay deck at
-        # 1.01 vdd), and OPTRAN's transient operating point then leaves the bias unsettled or fails as well, so
-        # such a deck runs again without KLU. No time step mends an operating point.
+        # 1.01 vdd, the ff deskew sweep), and OPTRAN's transient operating point then leaves the bias unsettled or
+        # fails as well, so such a deck runs again without KLU. No time step mends an operating point.
         retries = []
-        if TRANSIENT_OP_FAILED in str(failure) and plain != text:
-            text = plain
+        if TRANSIENT_OP_FAILED in str(failure) and KLU_LINE.search(text):
+            text = KLU_LINE.sub("", text)
             retries.append(("without KLU", text))
         limited = with_max_step(text)
         retries.append(("max step", limited))

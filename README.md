@@ -119,7 +119,8 @@ decks on the path from the transmit word register to the receive word register (
 responses, noise, the delay deck and the demux deck, with the code sweeps and ramp that the delay deck's codes come
 from), and its model holds crosstalk, drift and settling at zero. Every deck except the noise deck runs under the
 KLU solver, because under the default solver the delay decks at ss and ff find no operating point and start from
-an unsettled transient.
+an unsettled transient. A deck whose operating point fails under KLU (the tt drift deck at 1.01 times vdd) runs
+again without it, and the bench names it in `blocks_retried`.
 
 The delay decks carry rx_lane's loads on ck and ckb: both slicers, rx_retime's clock gates, the first divider and
 the lane's wire capacitance. One delay deck replaced two decks of five codes that each ran the 3 ns settling
