@@ -24,35 +24,37 @@ circuits rather than a CDR.
 ## Results
 
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
-(`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named. Its replica and
-deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of that corner.
-The budget figures are estimates from the link model, fitted to block simulations of the same corner by the model
-bench. The specification's limit is given where it has one.
+(`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named, on a fresh
+clone of commit 5fdc4a4 (the deskew bench at ff from a `signoff sim` of the same tree with the KLU retry that the
+next commit extends to it). Its replica and deskew codes are the ones that the logic (`rtl/`) found when it trained
+the group on the link model of that corner. The budget figures are estimates from the link model, fitted to block
+simulations of the same corner by the model bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 61 | 38, 40, 42, 21 | 21, 24, 28, 88 | |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 60 | 38, 41, 42, 20 | 21, 24, 28, 86 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 588.8 | 521.2 | 556.7 | 80 at ss |
-| slicer-input eye width at the threshold (UI) | 0.899 | 0.754 | 0.941 | 0.55 at ss |
-| ones above and zeros below the threshold at the sampling point (mV) | 158.6, 397.1 | 216.6, 286.0 | 121.8, 410.8 | |
-| sampling point to eye edges at the threshold, left and right (ps) | 24.1, 23.7 | 25.2, 19.5 | 22.7, 23.9 | |
-| model eye against transistor eye, larger error (%) | 6.8 | 9.2 | 11.4 | 20 |
+| slicer-input eye height (mV, differential, inner opening) | 588.5 | 522.9 | 556.7 | 80 at ss |
+| slicer-input eye width at the even slicer's trip point (UI) | 0.913 | 0.773 | 0.952 | 0.55 at ss |
+| even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
+| ones above and zeros below the trip point at the sampling point (mV) | 172.0, 378.3 | 224.7, 281.0 | 131.0, 394.0 | |
+| sampling point to eye edges at the trip point, left and right (ps) | 23.6, 24.9 | 24.5, 21.6 | 23.3, 24.8 | |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 24.2, 24.7 | 25.3, 20.6 | 22.6, 24.2 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.26, 2.19 | 7.07, 8.81 | 1.41, 2.43 | |
+| model eye against transistor eye, larger error (%) | 6.9 | 9.6 | 11.4 | 20 |
 | energy (pJ/bit) | 0.705 | 0.616 | 0.944 | 1.0 at tt |
-| lane CPU time (CPU s a simulated bit, shared machine) | 4.2 | 4.1 | 6.7 | |
-| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | 28.7 | at least 0 |
-| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.472 | 0.421 | 0.521 | at least 0 |
+| lane deck CPU time (CPU s a simulated bit, shared machine) | 3.36 | 3.11 | 5.31 | |
+| voltage margin at 1e-12, smaller side (mV, model estimate) | 109.1 | 84.3 | 69.5 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.134 | -0.203 | 0.183 | at least 0 |
 
-Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
-the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
-At ff the transients once stalled with "timestep too small", because ngspice restarts the BSIM-CMG devices from a
-failed Newton iterate. Every transient on the fast process now takes a 1 ps maximum step, which is why the ff lane
-costs more CPU time a bit. The ss timing budget read 0.052 UI in the previous sign-off run, because the model's
-delay decks fell back to a 2 ns transient operating point at ss and read ck's duty cycle (38% high) while the bias
-was still settling. The lane bench's decks now run under KLU, which converges there, and rx_deskew's
-transmission-gate loads shortened the clock path by about 40 ps at ss, so ck is high for 50.6% of the period and
-the ss budget is 0.421 UI.
+Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
+margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
+edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where the early side
+loses 10.5 ps of clock-minus-data drift, a 7.1 ps jitter peak that the clock trace's neighbours put on the
+forwarded clock, and 6.1 ps of random terms from a 24.5 ps half width (`signoff/pending`). The margins printed
+before this budget (0.472, 0.421 and 0.521 UI) took each shift of the sampling point once from the whole width.
+The stretch row timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
 
 `make lane-seed2` runs the tt lane with mismatch seed 2 and neighbour patterns drawn from seed 2, the lane that
 made errors before rx_retime was added. After the delay path gained rx_retime's clock gates it trained to codes 27,
@@ -61,26 +63,43 @@ made errors before rx_retime was added. After the delay path gained rx_retime's 
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 41.1, 61.2 | 33.3, 60.3 | 44.2, 60.3 | 15 each |
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 28.3, 47.7 | 16.4, 48.8 | 36.2, 42.6 | 15 each |
 | deskew (schematic, all 128 codes) | largest step, range (ps) | 1.71, 152.8 | 2.49, 226.6 | 1.31, 109.9 | 4, at least 70 |
-| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.49 | 32.3, 3.59 | 10 after |
+| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 24.4 | 96.7 | -17.8 | at least 0 (design target) |
+| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.50 | 33.3, 3.60 | 10 after |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.8 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
 | frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
 | frontend (schematic, rscale 0.8 to 1.2) | R_in at mid (ohm) | 42.3 to 52.0 | 62.8 to 66.5 | 36.6 to 68.6 | 36 to 54 (design target) |
 | tx (schematic) | transmit pad bits wrong of 32, line current in a one and a zero (mA) | 0, 3.68, -3.66 | 0, 2.62, -2.95 | 0, 5.14, -4.59 | 0 wrong |
-| slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.8, 28.5 | 0, 25.1, 41.6 | 0, 13.6, 21.0 | 0 wrong |
+| slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.9, 28.6 | 0, 25.1, 41.6 | 0, 13.6, 21.1 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
-| logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
+| logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 20, 0, 1, 0 | | | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone took 3,350 s (56 minutes) of wall time on 8 cores: 2,994 s for the specification
-group and 290 s for the faults. In that run the model and latency benches still took their block decks from the
-lane bench through a shared store, which has since been removed (Block simulations). The capture bench's last seeds
-at ff close the run.
+`make check` on a fresh clone of commit 5fdc4a4 with an empty HOME took 3,478 s (58 minutes) of wall time on 8
+cores: 3,233 s for the specification group and 208 s for the faults. Its deskew bench at ff stopped in an operating
+point that failed under KLU, which the next commit retries without KLU; that bench, run alone with `signoff sim` on
+the same tree and the retry, gave the ff figures above in 1,108 CPU s. The other figures of this page are from that
+run. The CPU seconds of each bench in it were these (shared machine, every bench single-threaded workers):
+
+| bench | tt | ss | ff | budget a corner |
+|---|---|---|---|---|
+| capture | 1,712 | 1,617 | 2,326 | 800 |
+| deskew | 1,129 | 1,028 | 1,108 | 600 |
+| model (its own block decks) | 811 | 740 | 1,251 | 600 |
+| lane (its own block decks, then the lane deck) | 1,671 | 1,524 | 2,532 | |
+| offset | 343 | 305 | 454 | |
+| wake | 386 | 294 | 486 | |
+| latency (its own block decks) | | 345 | | |
+
+The capture bench runs the whole capture path for seed 1 and the slicer side for seeds 2 to 10 at four clock
+conditions, the deskew bench still sweeps the line of the last sign-off run, and the model's block decks now
+include the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget yet (`signoff/pending`,
+bench-cpu). The ff lane (blocks, training and a 1 ps transient, 2,532 CPU s) closes the run.
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
 line is the slicer's threshold.
