@@ -101,8 +101,8 @@ conditions, the deskew bench still sweeps the line of the last sign-off run, and
 include the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget yet (`signoff/pending`,
 bench-cpu). The ff lane (blocks, training and a 1 ps transient, 2,532 CPU s) closes the run.
 
-The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
-line is the slicer's threshold.
+The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit 5fdc4a4 at tt, ss
+and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
 
 ![slicer-input eye at tt](doc/eye_tt.png)
 ![slicer-input eye at ss](doc/eye_ss.png)
