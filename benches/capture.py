@@ -83,8 +83,12 @@ SMALL_OVERDRIVE = 0.020
 # slicer side alone (slicers, retime and the first rank loaded by the second) for the other seeds, because
 # the later ranks sample a hundred picoseconds or more from any data change.
 FULL_SEEDS = (1,)
-SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.5e-9},
-          "full": {"blocks": 3, "small_bits": 28, "latency": 1.5e-9}}
+# The front runs stop a quarter nanosecond after the last bit. Every sampling edge that follows a last data
+# change comes within 20 ps of the end of the bits at tt, and measure_capture refuses a run where one does not.
+# The whole path's last word changes between 0.7 and 0.8 ns after the end of the bits at tt, and 1.1 ns keeps
+# 0.3 ns for the slower corners.
+SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.25e-9},
+          "full": {"blocks": 3, "small_bits": 28, "latency": 1.1e-9}}
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
@@ -125,13 +129,14 @@ class Bench:
         # the fast process stalls at 2 ps, as in every other transient of this project
         self.time_step = self.setup.max_step or TIME_STEP
         self.cpu_seconds = 0.0
+        self.cpu_by_kind = {}
         self.lock = threading.Lock()
 
     def includes(self, parents=("rx_frontend", "rx_demux8")):
         files = [self.header, self.netlist, *(ROOT / "netlist" / f"{name}.sp" for name in parents), self.channel]
         return "\n".join(f".include {path}" for path in files) + "\n"
 
-    def run(self, folder, name, text):
+    def run(self, folder, name, text, kind=None):
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
@@ -142,8 +147,11 @@ class Bench:
             # wait4 gives this child's own CPU time while other workers run beside it
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
         with self.lock:
-            self.cpu_seconds += usage.ru_utime + usage.ru_stime
+            self.cpu_seconds += seconds
+            kind = kind or name
+            self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + seconds
         text = log.read_text(errors="replace")
         if process.returncode != 0:
             raise CaptureError(f"ngspice exited with {process.returncode} on {deck}, see {log}")
@@ -248,7 +256,7 @@ def lane_table(bench, seed, folder):
 
 def clock_code(bench, values, folder):
     # the clock replica takes the code where the seeded clock chain balances at the mid level
-    text = bench.run(folder, "dc", blocks.dc_deck(bench.setup, values))
+    text = bench.run(folder, "dc", blocks.dc_deck(bench.setup, values), "clock")
     try:
         sweep = blocks.read_dc(text)
         return int(round(blocks.crossing_code(sweep.clock, 0.0, "clock chain", clamp=True)))
@@ -626,7 +634,8 @@ def seed_alters(bench, seed, folder, prefixes=PREFIXES):
         raise CaptureError(f"mismatch table, seed {seed}: {error}") from None
 
 
-def interface_margins(data, vdd, clock_node, edge, nodes, start, stop, what):
+def interface_margins(data, vdd, clock_node, edge, nodes, start, stop, what, closed=False):
+    # closed: the last change of every node must be sampled by an edge inside the window
     threshold = vdd / 2
     time = data["time"]
     try:
@@ -642,6 +651,9 @@ def interface_margins(data, vdd, clock_node, edge, nodes, start, stop, what):
                 raise CaptureError(f"{what}: {node} makes {rises} rising and {falls} falling changes, "
                                    "so the pattern does not exercise it")
             changes = timing.crossings(time, vector, threshold, "both", node)
+            if closed and not np.any((edges > changes[-1]) & (edges <= stop)):
+                raise CaptureError(f"{what}: {node} changes at {changes[-1] * 1e12:.1f} ps with no sampling edge "
+                                   f"after it before {stop * 1e12:.1f} ps")
             result.append(timing.setup_hold(changes, edges, start, stop, f"{what} {node}"))
         return timing.worst(result)
     except MeasurementError as error:
@@ -653,7 +665,8 @@ def measure_capture(data, stimulus, vdd):
     period = stimulus.condition.period
     stop = stimulus.stop - period
     for name, (clock_node, edge, nodes) in interfaces(stimulus.shape).items():
-        margins[name] = interface_margins(data, vdd, clock_node, edge, nodes, stimulus.start, stop, name)
+        margins[name] = interface_margins(data, vdd, clock_node, edge, nodes, stimulus.start, stop, name,
+                                          closed=name in FRONT_INTERFACES)
 
     # the slicer interfaces again, split at the change of overdrive
     windows = {"small": (stimulus.start, stimulus.switch), "large": (stimulus.switch + period,
@@ -668,7 +681,7 @@ def measure_capture(data, stimulus, vdd):
 def run_seed(bench, stimulus, seed, alters):
     folder = bench.folder / stimulus.shape / stimulus.condition.name / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    text = bench.run(folder, "capture", capture_deck(bench, stimulus, alters, seed))
+    text = bench.run(folder, "capture", capture_deck(bench, stimulus, alters, seed), stimulus.shape)
     _check(text, f"capture deck, {stimulus.condition.name}, seed {seed}")
     return stimulus.condition.name, seed, stimulus.shape, measure_capture(_raw(folder / "capture.raw", stimulus.stop), stimulus,
                                                           bench.vdd)
@@ -744,6 +757,8 @@ def main(argv=None):
     print(f"hold_ps = {hold[0] * 1e12:.1f}")
     print(f"worst setup at {setup[3]}, {setup[2]}, seed {setup[1]}; "
           f"worst hold at {hold[3]}, {hold[2]}, seed {hold[1]}")
+    for kind in ("levels", "clock", "full", "front"):
+        print(f"cpu_s_{kind} = {bench.cpu_by_kind.get(kind, 0.0):.0f}")
     print(f"cpu_s = {bench.cpu_seconds:.0f}")
     print(f"wall_s = {clock.time() - began:.0f}")
     return 0

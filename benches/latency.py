@@ -28,38 +28,26 @@ class LatencyError(Exception):
 def link_parameters(bench, folders):
     # Crosstalk, drift and settling are not simulated here and enter the model as zero. None of them is a delay,
     # and the words are counted after training.
-    nominal, _, reference = blocks._sweeps(folders)
-    trips, crossing, _ = blocks._searched(bench, folders)
-    replica_step = -blocks.replica_slope(nominal.even, reference)
-    mid_level = float(nominal.even[reference])
-    offsets = {name: mid_level - (crossing[name] - reference) * replica_step for name in crossing}
-
-    rise_data = bench.raw(folders["rise"] / "rise.raw")
-    _, rise = blocks.edge_response(rise_data, bench.vdd)
-    _, fall = blocks.edge_response(bench.raw(folders["fall"] / "fall.raw"), bench.vdd)
-    pad = rise_data["v(data_in)"]
-    delays = blocks.absolute_delays(blocks.read_phases(bench.raw(folders["delay"] / "delay.raw"), bench.vdd,
-                                                       blocks.DESKEW_CODES))
-    serializer = blocks.read_serializer(bench.raw(folders["serializer"] / "serializer.raw"), bench.vdd)
-    demux = blocks.read_demux(bench.raw(folders["demux"] / "demux.raw"), bench.vdd, lane.serial_order())
-    quiet = np.zeros(len(rise))
+    path = blocks.read_data_path(bench, folders, lane.serial_order())
+    delays = path.delays
+    quiet = np.zeros(len(path.rise))
     parameters = LinkParameters(
-        corner=bench.corner, vdd=bench.vdd, step=blocks.RESPONSE_STEP, rise=rise, fall=fall,
+        corner=bench.corner, vdd=bench.vdd, step=blocks.RESPONSE_STEP, rise=path.rise, fall=path.fall,
         crosstalk={name: quiet for name in ("left_rise", "left_fall", "right_rise", "right_fall")},
-        noise_rms=blocks.read_noise((folders["noise"] / "noise.log").read_text(errors="replace")),
-        code_reference=reference, replica_step=replica_step, offsets=offsets, mid_level=mid_level,
-        gain=float((rise[-1] - rise[0]) / (pad[-1] - pad[0])), deskew_codes=delays.codes, ck_delay=delays.ck,
-        ckb_delay=delays.ckb, duty_ck=delays.duty_ck, duty_ckb=delays.duty_ckb, serializer_delay=serializer,
-        demux_delay=demux, settle_time=0.0, drift={"temp_10c": 0.0, "supply_1pct": 0.0},
-        slicer_sensitivity=trips.sensitivity, slicer_aperture=blocks.APERTURE_ASSUMED,
+        noise_rms=path.noise, code_reference=path.reference, replica_step=path.replica_step,
+        offsets=path.offsets, mid_level=path.mid_level, gain=path.gain, deskew_codes=delays.codes,
+        ck_delay=delays.ck, ckb_delay=delays.ckb, duty_ck=delays.duty_ck, duty_ckb=delays.duty_ckb,
+        serializer_delay=path.serializer_delay, demux_delay=path.demux_delay, settle_time=0.0,
+        drift={"temp_10c": 0.0, "supply_1pct": 0.0}, slicer_sensitivity=path.trips.sensitivity,
+        slicer_aperture=blocks.APERTURE_ASSUMED,
         notes={"latency": "crosstalk, drift and settling not simulated by the latency bench, held at zero"})
     figures = {
-        "serializer_delay_ps": serializer * 1e12,
-        "pad_to_slicer_ps": blocks.pad_delay(rise_data, rise[0], rise[-1]) * 1e12,
+        "serializer_delay_ps": path.serializer_delay * 1e12,
+        "pad_to_slicer_ps": path.pad_to_slicer * 1e12,
         "data_delay_even_ps": delays.even * 1e12,
         "ck_delay_code0_ps": delays.ck[0] * 1e12,
         "ck_delay_code127_ps": delays.ck[-1] * 1e12,
-        "demux_delay_ps": demux * 1e12,
+        "demux_delay_ps": path.demux_delay * 1e12,
     }
     return parameters, figures
 

@@ -570,6 +570,24 @@ Capture bench above its CPU budget
    machine, against 2,150 to 2,330 before for ten runs on one clean clock. The fast process takes 1 ps steps. The
    budget is not met.
 
+Several seeds in one capture deck
+   To share the time steps of the shared clock and data sources, the slicer-side paths of seeds 2 and 3 at tt
+   (code4_short) were put into one deck as two instances of one subcircuit on the same bench sources, each through
+   its own 100 ohm. The deck took 48.2 CPU s against 16.2 and 16.6 s for the two decks run alone beside it, because
+   every time point now solves both paths and the two seeds' decisions fall at slightly different times. Not kept.
+
+A 4 ps step for the capture decks at tt
+   With the maximum step raised from 2 ps to 4 ps, the slicer-side decks of seed 6 stopped with "Timestep too small"
+   on node ck, at 1.49 ns (code4_short) and at 0.15 ns (code122_long), and at 8 ps code4_short stopped at 0.15 ns.
+   About half of the 2,381 time points of a 2 ps deck sit at the maximum step, so 4 ps would have saved about a
+   quarter. Not kept.
+
+A 2 ps step for the capture decks at ff
+   At ff two slicer-side decks (seed 6, code4_short and code122_long, run with the tt clock extremes) ran at 2 ps in
+   57.7 CPU s against 69.0 s at the 1 ps that every ff transient takes, but their margins moved by up to 0.93 ps
+   (rank1_odd setup at code122_long, 32.57 ps against 33.50 ps). Halving the step changes the figures, so the ff
+   capture decks keep 1 ps. Not kept.
+
 Link model
 ----------
 
@@ -768,6 +786,15 @@ Model bench above its CPU budget at ff (open)
    transient there takes a 1 ps maximum step. Reading the delay deck's first code earlier was tried on the
    waveforms: after 16 periods instead of 24, ck's phase at code 64 lies 0.03 ps (ff) to 0.25 ps (ss) and its duty
    0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
+
+A shorter jitter deck
+   The tt jitter deck of the model bench runs to 7.5 ns and reads the edges after 2.5 ns. Read from the same run up
+   to 6.5 ns instead, the late peak falls from 1.80 to 1.14 ps, and up to 6.0 ns the early peak falls from 2.64 to
+   2.38 ps. The peaks are extremes over the edges read, so a shorter run reports less jitter. Not kept.
+
+Shorter clock windows in the capture bench
+   The clock extremes at deskew code 122 come from the last period of their 24-period window at tt: one period
+   fewer gives a shortest high of 76.3 ps and a shortest period of 123.6 ps against 76.0 and 122.8 ps. Not kept.
 
 Wake bench
 ----------

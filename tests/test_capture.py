@@ -273,3 +273,47 @@ def test_interfaces_watch_both_demux_trees():
         assert sum(node.startswith(side) for node in nodes) == 8
     assert capture.INTERFACES["retime"][:2] == ("ckb", "rise")
     assert capture.INTERFACES["word"][:2] == ("ck1", "rise")
+
+
+def square_wave(time, events, first=0.0):
+    # level changes at the given times with 4 ps linear edges
+    points, level = [(0.0, first)], first
+    for at in events:
+        points += [(at - 2e-12, level), (at + 2e-12, VDD - level)]
+        level = VDD - level
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+def interface_data(changes, edges):
+    time = np.arange(0.0, 1.2e-9, STEP)
+    clock = square_wave(time, [at for edge in edges for at in (edge, edge + 30e-12)])
+    return {"time": time, "v(ck)": clock, "v(q)": square_wave(time, changes)}
+
+
+def test_closed_window_reads_setup_and_hold_of_every_change():
+    # rising edges at 200, 400, ... ps, the data changes 150 ps after one edge and 30 ps before the next
+    edges = 200e-12 * np.arange(1, 6)
+    data = interface_data([350e-12, 570e-12, 770e-12], edges)
+    found = capture.interface_margins(data, VDD, "ck", "rise", ["q"], 0.1e-9, 1.1e-9, "test", closed=True)
+    assert found.setup == pytest.approx(30e-12, abs=0.1e-12)
+    assert found.hold == pytest.approx(150e-12, abs=0.1e-12)
+
+
+def test_closed_window_refuses_a_change_that_no_edge_samples():
+    edges = 200e-12 * np.arange(1, 5)
+    data = interface_data([350e-12, 570e-12, 870e-12], edges)
+    found = capture.interface_margins(data, VDD, "ck", "rise", ["q"], 0.1e-9, 1.1e-9, "test")
+    assert found.setup == pytest.approx(30e-12, abs=0.1e-12)
+    with pytest.raises(capture.CaptureError, match="no sampling edge"):
+        capture.interface_margins(data, VDD, "ck", "rise", ["q"], 0.1e-9, 1.1e-9, "test", closed=True)
+    with pytest.raises(capture.CaptureError, match="no sampling edge"):
+        capture.interface_margins(interface_data([250e-12, 370e-12, 450e-12], edges), VDD, "ck", "rise", ["q"],
+                                  0.1e-9, 0.5e-9, "test", closed=True)
+
+
+def test_front_window_reaches_past_the_last_bit():
+    # the edge after the last change comes within 20 ps of the end of the bits at tt
+    front = capture.Stimulus(CONDITION, Levels, VDD, "front")
+    assert front.stop - CONDITION.period - front.end >= 100e-12
+    assert front.stop - front.end < 0.3e-9

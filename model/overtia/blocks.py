@@ -1087,11 +1087,33 @@ def measure(setup, values, serial_order, workers=None):
     return read_blocks(setup, run_blocks(setup, values, workers), serial_order)
 
 
-def read_blocks(setup, folders, serial_order):
+@dataclass
+class DataPath:
+    nominal: Sweep
+    seeded: Sweep
+    reference: int
+    trips: Trips
+    crossing: dict
+    codes: dict
+    replica_step: float
+    mid_level: float
+    offsets: dict
+    rise: np.ndarray
+    fall: np.ndarray
+    gain: float
+    pad_to_slicer: float
+    noise: float
+    sweep: Phases
+    delays: Delays
+    serializer_delay: float
+    demux_delay: float
+
+
+def read_data_path(setup, folders, serial_order):
+    """The decks from the transmit word register to the receive one, which the model and latency benches share."""
     nominal, seeded, reference = _sweeps(folders)
     trips, crossing, codes = _searched(setup, folders)
-    slope = replica_slope(nominal.even, reference)
-    replica_step = -slope
+    replica_step = -replica_slope(nominal.even, reference)
     mid_level = float(nominal.even[reference])
     offsets = {name: mid_level - (crossing[name] - reference) * replica_step for name in crossing}
 
@@ -1099,21 +1121,29 @@ def read_blocks(setup, folders, serial_order):
     _, rise = edge_response(rise_data, setup.vdd)
     _, fall = edge_response(setup.raw(folders["fall"] / "fall.raw"), setup.vdd)
     pad = rise_data["v(data_in)"]
-    gain = float((rise[-1] - rise[0]) / (pad[-1] - pad[0]))
-    pad_to_slicer = pad_delay(rise_data, rise[0], rise[-1])
+    sweep = read_phases(setup.raw(folders["delay"] / "delay.raw"), setup.vdd, DESKEW_CODES)
+    return DataPath(
+        nominal=nominal, seeded=seeded, reference=reference, trips=trips, crossing=crossing, codes=codes,
+        replica_step=replica_step, mid_level=mid_level, offsets=offsets, rise=rise, fall=fall,
+        gain=float((rise[-1] - rise[0]) / (pad[-1] - pad[0])), pad_to_slicer=pad_delay(rise_data, rise[0], rise[-1]),
+        noise=read_noise(_log_text(folders, "noise")), sweep=sweep, delays=absolute_delays(sweep),
+        serializer_delay=read_serializer(setup.raw(folders["serializer"] / "serializer.raw"), setup.vdd),
+        demux_delay=read_demux(setup.raw(folders["demux"] / "demux.raw"), setup.vdd, serial_order))
+
+
+def read_blocks(setup, folders, serial_order):
+    path = read_data_path(setup, folders, serial_order)
+    nominal, seeded, reference, trips, crossing = path.nominal, path.seeded, path.reference, path.trips, path.crossing
+    rise, delays, offsets, noise = path.rise, path.delays, path.offsets, path.noise
+
     crosstalk = {}
     for side in ("left", "right"):
         responses = crosstalk_responses(setup.raw(folders[f"crosstalk_{side}"] / f"crosstalk_{side}.raw"),
                                         setup.vdd)
         crosstalk[f"{side}_rise"], crosstalk[f"{side}_fall"] = responses
-    noise = read_noise(_log_text(folders, "noise"))
 
-    sweep = read_phases(setup.raw(folders["delay"] / "delay.raw"), setup.vdd, DESKEW_CODES)
-    delays = absolute_delays(sweep)
-    drifts = {key: drift(sweep, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT))
+    drifts = {key: drift(path.sweep, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT))
               for name, key in (("drift_temp", "temp_10c"), ("drift_supply", "supply_1pct"))}
-    serializer_delay = read_serializer(setup.raw(folders["serializer"] / "serializer.raw"), setup.vdd)
-    demux_delay = read_demux(setup.raw(folders["demux"] / "demux.raw"), setup.vdd, serial_order)
     settle_time, settle_node = read_settle(setup.raw(folders["settle"] / "settle.raw"))
     clock_jitter = jitter.read_jitter(setup.raw(folders["jitter"] / "jitter.raw"), setup.vdd)
 
@@ -1140,10 +1170,10 @@ def read_blocks(setup, folders, serial_order):
         "pad_mid": float(nominal.pad[reference]), "crossing_codes": crossing,
     }
     parameters = LinkParameters(
-        corner=setup.corner, vdd=setup.vdd, step=RESPONSE_STEP, rise=rise, fall=fall, crosstalk=crosstalk,
-        noise_rms=noise, code_reference=reference, replica_step=replica_step, offsets=offsets, mid_level=mid_level,
-        gain=gain, deskew_codes=delays.codes, ck_delay=delays.ck, ckb_delay=delays.ckb, duty_ck=delays.duty_ck,
-        duty_ckb=delays.duty_ckb, serializer_delay=serializer_delay, demux_delay=demux_delay,
+        corner=setup.corner, vdd=setup.vdd, step=RESPONSE_STEP, rise=rise, fall=path.fall, crosstalk=crosstalk,
+        noise_rms=noise, code_reference=reference, replica_step=path.replica_step, offsets=offsets,
+        mid_level=path.mid_level, gain=path.gain, deskew_codes=delays.codes, ck_delay=delays.ck,
+        ckb_delay=delays.ckb, duty_ck=delays.duty_ck, duty_ckb=delays.duty_ckb, serializer_delay=path.serializer_delay, demux_delay=path.demux_delay,
         settle_time=settle_time, drift=drifts, slicer_sensitivity=trips.sensitivity,
         slicer_aperture=APERTURE_ASSUMED, notes=notes,
         clock_jitter={"early": clock_jitter.early, "late": clock_jitter.late})
@@ -1155,12 +1185,12 @@ def read_blocks(setup, folders, serial_order):
     figures = {
         "search_out_of_range": sum(beyond),
         "code_reference": reference,
-        "replica_step_mv": replica_step * 1e3,
-        "mid_level_mv": mid_level * 1e3,
-        "mid_level_error_mv": (mid_level - (level_low + level_high) / 2) * 1e3,
+        "replica_step_mv": path.replica_step * 1e3,
+        "mid_level_mv": path.mid_level * 1e3,
+        "mid_level_error_mv": (path.mid_level - (level_low + level_high) / 2) * 1e3,
         "level_low_mv": level_low * 1e3,
         "level_high_mv": level_high * 1e3,
-        "gain": gain,
+        "gain": path.gain,
         "noise_rms_mv": noise * 1e3,
         "offset_even_mv": offsets["even"] * 1e3,
         "offset_odd_mv": offsets["odd"] * 1e3,
@@ -1170,7 +1200,7 @@ def read_blocks(setup, folders, serial_order):
         "comparator_trip_clock_mv": trips.clock * 1e3,
         "slicer_sensitivity_mv": trips.sensitivity * 1e3,
         "data_delay_even_ps": delays.even * 1e12,
-        "pad_to_slicer_ps": pad_to_slicer * 1e12,
+        "pad_to_slicer_ps": path.pad_to_slicer * 1e12,
         "data_delay_odd_ps": delays.odd * 1e12,
         "ck_delay_code0_ps": delays.ck[0] * 1e12,
         "ck_delay_code127_ps": delays.ck[-1] * 1e12,
@@ -1179,8 +1209,8 @@ def read_blocks(setup, folders, serial_order):
         "duty_ckb": delays.duty_ckb,
         "drift_temp_ps": drifts["temp_10c"] * 1e12,
         "drift_supply_ps": drifts["supply_1pct"] * 1e12,
-        "serializer_delay_ps": serializer_delay * 1e12,
-        "demux_delay_ps": demux_delay * 1e12,
+        "serializer_delay_ps": path.serializer_delay * 1e12,
+        "demux_delay_ps": path.demux_delay * 1e12,
         "settle_ns": settle_time * 1e9,
         "crosstalk_peak_mv": max(float(np.max(np.abs(value))) for value in crosstalk.values()) * 1e3,
         "clock_jitter_early_ps": clock_jitter.early * 1e12,
@@ -1190,4 +1220,4 @@ def read_blocks(setup, folders, serial_order):
         "jitter_cpu_s": setup.cpu_seconds.get("jitter", 0.0),
     }
     assumptions = {"slicer_aperture_ps": APERTURE_ASSUMED * 1e12}
-    return Measured(parameters, codes, figures, assumptions)
+    return Measured(parameters, path.codes, figures, assumptions)
