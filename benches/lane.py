@@ -376,12 +376,11 @@ def report(bench, data, stimulus, measured, codes):
         error = model_error_pct(model_eye, eyes["even"][1])
     except MeasurementError as problem:
         raise LaneError(f"model eye: {problem}") from None
-    print_figures({"model_eye_height_mv": f"{model_eye.height_mv:.1f}",
-                   "model_eye_width_ui": f"{model_eye.width_ui:.3f}",
-                   "transistor_even_eye_height_mv": f"{eyes['even'][1].height_mv:.1f}",
-                   "transistor_even_eye_width_ui": f"{eyes['even'][1].width_ui:.3f}",
-                   "model_error_pct": f"{error:.1f}"})
-    clock_edges(data, eyes["even"][0], len(bits), measured, bench.vdd)
+    figures = {"model_eye_height_mv": f"{model_eye.height_mv:.1f}", "model_eye_width_ui": f"{model_eye.width_ui:.3f}",
+               "transistor_even_eye_height_mv": f"{eyes['even'][1].height_mv:.1f}",
+               "transistor_even_eye_width_ui": f"{eyes['even'][1].width_ui:.3f}", "model_error_pct": f"{error:.1f}"}
+    for name, text in (figures | clock_edges(data, eyes["even"][0], len(bits), measured, bench.vdd)).items():
+        print(f"{name} = {text}")
 
     # energy while the compared bits cross the slicer input
     offset = eyes["even"][0]
@@ -432,16 +431,10 @@ def clock_edges(data, offset, count, measured, vdd):
             margins.append(jitter.edge_margins(edges, crossings(time, clocks[clock][1], trip)))
     except MeasurementError as error:
         raise LaneError(f"clock edges: {error}") from None
-    print_figures({"lane_clock_jitter_early_ps": f"{found.early * 1e12:.2f}",
-                   "lane_clock_jitter_late_ps": f"{found.late * 1e12:.2f}",
-                   "lane_clock_tie_pp_ps": f"{found.tie_pp * 1e12:.2f}",
-                   "edge_margin_early_ps": f"{min(early for early, _ in margins) * 1e12:.1f}",
-                   "edge_margin_late_ps": f"{min(late for _, late in margins) * 1e12:.1f}"})
-
-
-def print_figures(figures):
-    for name, text in figures.items():
-        print(f"{name} = {text}")
+    return {"lane_clock_jitter_early_ps": f"{found.early * 1e12:.2f}",
+            "lane_clock_jitter_late_ps": f"{found.late * 1e12:.2f}", "lane_clock_tie_pp_ps": f"{found.tie_pp * 1e12:.2f}",
+            "edge_margin_early_ps": f"{min(early for early, _ in margins) * 1e12:.1f}",
+            "edge_margin_late_ps": f"{min(late for _, late in margins) * 1e12:.1f}"}
 
 
 def print_cost(started):

@@ -573,7 +573,7 @@ Capture bench above its CPU budget
 Several seeds in one capture deck
    To share the time steps of the shared clock and data sources, the slicer-side paths of seeds 2 and 3 at tt
    (code4_short) were put into one deck as two instances of one subcircuit on the same bench sources, each through
-   its own 100 ohm. The deck took 48.2 CPU s against 16.2 and 16.6 s for the two decks run alone beside it, because
+   its own 100 ohm. The deck took 48.2 CPU s against 16.2 and 16.6 s for the same two decks run apart, because
    every time point now solves both paths and the two seeds' decisions fall at slightly different times. Not kept.
 
 A 4 ps step for the capture decks at tt

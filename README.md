@@ -97,9 +97,114 @@ run. The CPU seconds of each bench in it were these (shared machine, every bench
 | latency (its own block decks) | | 345 | | |
 
 The capture bench runs the whole capture path for seed 1 and the slicer side for seeds 2 to 10 at four clock
-conditions, the deskew bench still sweeps the line of the last sign-off run, and the model's block decks now
-include the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget yet (`signoff/pending`,
+conditions, the deskew bench still sweeps the line of the last sign-off run, and the model's block decks include
+the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget (`signoff/pending`,
 bench-cpu). The ff lane (blocks, training and a 1 ps transient, 2,532 CPU s) closes the run.
+
+The capture runs now stop closer to the last bit: the slicer-side runs 0.25 ns after it instead of 0.5 ns, and
+the whole-path runs 1.1 ns after it instead of 1.5 ns. At tt every sampling edge that follows the last data change
+of a slicer-side run comes within 20 ps of the end of the bits, and the last word of a whole-path run changes 0.7 to
+0.8 ns after it. The bench refuses a run in which a slicer output or the retimed bit changes with no sampling edge
+after it inside the window. Read again over the waveforms of the 40 capture runs at tt from before the change,
+every margin of every run came out the same with the shorter windows. The capture runs take 7.7% fewer time points
+at tt (80,280 against 86,931 on the slicer side, 14,821 against 15,998 on the whole path), and the clock-path run
+is unchanged (7,062). The bench now prints the CPU seconds of its levels deck, its clock path (code sweep and
+clock-path run), its whole-path runs and its slicer-side runs. The model bench's block decks are unchanged.
+
+The tables compare both benches before and after, from `signoff sim signoff/overtia.toml capture --corner tt` (and
+`--corner ss`, `--corner ff`) and `signoff sim signoff/overtia.toml model --corner tt` (and ss, ff), schematic
+blocks with model estimates for the budget. The runs before are of commit 099da25 at tt. At ss and ff the only
+figures before are the clock extremes in the datasheet (Receive capture) and what this page and `signoff/pending`
+give from the sign-off run of commit 5fdc4a4 (worst setup and hold, margins, the ss early-side terms and CPU
+seconds, the last taken with three corners side by side); the rest of that run's output was not kept. No figure
+moved at tt, and at ss and ff every figure kept from before came out the same. Every run shared the machine with
+two other benches, so the CPU seconds of unchanged decks moved by up to 40% between runs (the model's delay deck
+took 232 and 167 CPU s at tt, its settling deck 30 and 41), more than the cut itself, and the time points are the
+firmer measure.
+
+The capture bench:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| clock replica code | 28 | 28 |  | 41 |  | 24 |
+| code 4: ck high, shortest and longest (ps) | 59.9, 63.2 | 59.9, 63.2 | 55.6, 70.9 | 55.6, 70.9 | 57.8, 58.8 | 57.8, 58.8 |
+| code 4: ck period, shortest and longest (ps) | 123.2, 128.0 | 123.2, 128.0 | 118.6, 131.9 | 118.6, 131.9 | 124.4, 125.9 | 124.4, 125.9 |
+| code 4: ckb high, shortest and longest (ps) | 63.7, 66.6 | 63.7, 66.6 | 61.9, 71.3 | 61.9, 71.3 | 67.0, 67.9 | 67.0, 67.9 |
+| code 4: ckb rise after ck fall, ckb fall after ck rise (ps) | 0.5, 1.7 | 0.5, 1.7 |  | 0.7, 2.6 |  | 0.5, 1.3 |
+| code 4: clock edge (ps), periods read | 8.7, 23 | 8.7, 23 |  | 11.6, 23 |  | 7.1, 23 |
+| code 122: ck high, shortest and longest (ps) | 76.0, 79.7 | 76.0, 79.7 | 67.8, 82.0 | 67.8, 82.0 | 75.4, 76.5 | 75.4, 76.5 |
+| code 122: ck period, shortest and longest (ps) | 122.8, 127.2 | 122.8, 127.2 | 115.7, 131.5 | 115.7, 131.5 | 124.2, 125.8 | 124.2, 125.8 |
+| code 122: ckb high, shortest and longest (ps) | 46.6, 49.4 | 46.6, 49.4 | 46.1, 57.5 | 46.1, 57.5 | 49.4, 50.3 | 49.4, 50.3 |
+| code 122: ckb rise after ck fall, ckb fall after ck rise (ps) | 0.6, 1.7 | 0.6, 1.7 |  | 0.7, 2.6 |  | 0.5, 1.3 |
+| code 122: clock edge (ps), periods read | 8.6, 23 | 8.6, 23 |  | 11.6, 23 |  | 7.0, 23 |
+| slicer input common mode (V), small and large overdrive (mV) | 0.534, 20.0, 426.1 | 0.534, 20.0, 426.1 |  | 0.458, 20.0, 309.3 |  | 0.582, 20.0, 512.0 |
+| retime: setup, hold (ps) | 35.6, 55.3 | 35.6, 55.3 |  | 23.1, 50.0 |  | 38.2, 57.7 |
+| rank1 even: setup, hold (ps) | 43.0, 55.8 | 43.0, 55.8 |  | 32.6, 50.1 |  | 48.1, 54.5 |
+| rank1 odd: setup, hold (ps) | 28.3, 47.7 | 28.3, 47.7 |  | 16.4, 48.8 |  | 36.2, 42.6 |
+| rank2: setup, hold (ps) | 109.5, 124.5 | 109.5, 124.5 |  | 97.4, 92.1 |  | 113.5, 118.9 |
+| rank3: setup, hold (ps) | 234.1, 230.8 | 234.1, 230.8 |  | 215.9, 202.8 |  | 238.8, 243.0 |
+| word: setup, hold (ps) | 372.4, 505.0 | 372.4, 505.0 |  | 379.1, 475.0 |  | 371.6, 515.8 |
+| retime small: setup, hold (ps) | 35.6, 57.4 | 35.6, 57.4 |  | 23.1, 53.0 |  | 38.2, 59.3 |
+| retime large: setup, hold (ps) | 40.6, 55.3 | 40.6, 55.3 |  | 30.0, 50.0 |  | 42.3, 57.7 |
+| rank1 odd small: setup, hold (ps) | 28.3, 47.7 | 28.3, 47.7 |  | 16.4, 48.8 |  | 36.2, 42.6 |
+| rank1 odd large: setup, hold (ps) | 35.5, 58.1 | 35.5, 58.1 |  | 23.4, 52.9 |  | 41.8, 56.3 |
+| code4 short: setup, hold (ps) | 35.6, 47.7 | 35.6, 47.7 |  | 23.1, 48.8 |  | 38.2, 42.6 |
+| code4 long: setup, hold (ps) | 38.9, 59.1 | 38.9, 59.1 |  | 30.5, 64.0 |  | 39.2, 55.4 |
+| code122 short: setup, hold (ps) | 38.1, 61.9 | 38.1, 61.9 |  | 35.3, 60.3 |  | 39.0, 59.7 |
+| code122 long: setup, hold (ps) | 28.3, 55.3 | 28.3, 55.3 |  | 16.4, 50.0 |  | 36.2, 57.7 |
+| worst setup, worst hold (ps) | 28.3, 47.7 | 28.3, 47.7 | 16.4, 48.8 | 16.4, 48.8 | 36.2, 42.6 | 36.2, 42.6 |
+| CPU s: levels, clock path, whole path, slicer side |  | 2, 276, 364, 863 |  | 1, 292, 433, 915 |  | 2, 550, 436, 720 |
+| CPU s of the bench (cpu_s) | 1,535 | 1,506 | 1,617 | 1,642 | 2,326 | 1,708 |
+| wall s of the bench on 2 workers (wall_s) | 944 | 909 |  | 971 |  | 1,138 |
+| time points of the capture runs: slicer side, whole path, clock path | 86,931, 15,998, 7,062 | 80,280, 14,821, 7,062 |  | 79,560, 14,680, 7,036 |  | 127,478, 23,637, 12,094 |
+| wall s of `signoff sim` | 945 | 910 |  | 972 |  | 1,139 |
+
+The model bench, in the same runs:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| search codes out of range, code reference | 0, 33 | 0, 33 |  | 0, 46 |  | 0, 29 |
+| replica step, mid level, mid level error (mV) | -13.15, 7.29, 97.52 | -13.15, 7.29, 97.52 |  | -9.00, 1.78, -4.31 |  | -12.87, 3.30, 134.65 |
+| levels low and high (mV), gain | -430.343, 249.874, 2.004 | -430.343, 249.874, 2.004 |  | -273.600, 285.792, 1.665 |  | -472.083, 209.371, 1.943 |
+| noise rms (mV) | 7.049 | 7.049 |  | 6.083 |  | 6.458 |
+| offsets even, odd, clock (mV) | -87.45, -56.92, -23.75 | -87.45, -56.92, -23.75 |  | -61.84, -41.61, -31.17 |  | -88.83, -53.27, -3.96 |
+| trip points even, odd, clock (mV), sensitivity (mV) | -15.924, -0.517, 34.534, 0.416 | -15.924, -0.517, 34.534, 0.416 |  | -14.254, 0.380, 12.979, 0.415 |  | -16.651, -1.357, 47.941, 0.413 |
+| data delay even, odd, pad to slicer (ps) | 67.57, 67.45, 10.02 | 67.57, 67.45, 10.02 |  | 78.75, 78.38, 13.40 |  | 59.92, 59.68, 8.29 |
+| ck delay at codes 0 and 127, ckb at code 0 (ps) | 396.45, 548.59, 395.76 | 396.45, 548.59, 395.76 |  | 513.40, 740.42, 507.47 |  | 320.71, 431.55, 318.54 |
+| duty ck, ckb | 0.5609, 0.4478 | 0.5609, 0.4478 |  | 0.5044, 0.5115 |  | 0.5523, 0.4492 |
+| drift for 10 C and 1% supply (ps) | 3.68, -4.33 | 3.68, -4.33 |  | 4.09, -6.37 |  | 3.09, -2.92 |
+| serializer and demux delay (ps) | 484.5, 1,914.1 | 484.5, 1,914.1 |  | 480.4, 1,928.5 |  | 486.9, 1,907.3 |
+| settling (ns), crosstalk peak (mV) | 2.867, 4.614 | 2.867, 4.614 |  | 4.123, 6.802 |  | 2.039, 4.285 |
+| clock jitter early, late, TIE p-p (ps) | 2.64, 1.80, 4.53 | 2.64, 1.80, 4.53 |  | 7.12, 5.50, 9.83 |  | 1.66, 1.59, 3.37 |
+| jitter edges read, jitter deck CPU s | 79, 267 | 79, 204 | -, 229 | 79, 185 | -, 382 | 79, 353 |
+| voltage margin (mV), timing margin (UI) | 109.14, 0.1336 | 109.14, 0.1336 | 84.3, -0.203 | 84.33, -0.2032 | 69.5, 0.183 | 69.45, 0.1827 |
+| ones side: worst case, residual, crosstalk, sensitivity, noise, margin (mV) | 169.49, -2.69, -7.69, -0.42, -49.55, 109.14 | 169.49, -2.69, -7.69, -0.42, -49.55, 109.14 |  | 138.32, -0.65, -10.16, -0.42, -42.76, 84.33 |  | 121.63, -2.08, -4.29, -0.41, -45.40, 69.45 |
+| zeros side: worst case, residual, crosstalk, sensitivity, noise, margin (mV) | 439.67, -10.46, -10.41, -0.42, -49.55, 368.83 | 439.67, -10.46, -10.41, -0.42, -49.55, 368.83 |  | 270.20, -8.35, -12.50, -0.42, -42.76, 206.18 |  | 478.00, -10.79, -5.93, -0.41, -45.40, 415.47 |
+| early side: half width, centring, deskew step, drift, duty, aperture, jitter, random, margin (ps) | 28.62, -0.10, -0.71, -8.01, -5.26, -2.50, -2.64, -5.23, 4.17 | 28.62, -0.10, -0.71, -8.01, -5.26, -2.50, -2.64, -5.23, 4.17 | 24.5, -, -, -10.5, -, -, -7.1, -6.1, -6.35 | 24.51, -0.69, -0.99, -10.46, -2.96, -2.50, -7.12, -6.14, -6.35 |  | 28.62, -0.06, -0.54, -6.01, -6.97, -2.50, -1.66, -5.17, 5.71 |
+| late side: half width, centring, deskew step, drift, duty, aperture, jitter, random, margin (ps) | 28.62, -0.00, -0.71, -8.01, -5.26, -2.50, -1.80, -5.08, 5.26 | 28.62, -0.00, -0.71, -8.01, -5.26, -2.50, -1.80, -5.08, 5.26 |  | 24.51, -0.00, -0.99, -10.46, -2.96, -2.50, -5.50, -5.29, -3.20 |  | 28.62, -0.00, -0.54, -6.01, -6.97, -2.50, -1.59, -5.06, 5.95 |
+| blocks retried, transient operating points | 1, 0 | 1, 0 |  | 0, 0 |  | 0, 0 |
+| CPU s: delay, drift temp, drift supply | 232, 67, 100 | 167, 62, 110 |  | 157, 55, 47 |  | 313, 102, 80 |
+| CPU s: demux, ramp, settle, serializer | 74, 30, 30, 19 | 53, 20, 41, 26 |  | 46, 16, 23, 15 |  | 85, 17, 40, 19 |
+| CPU s: crosstalk left, right, rise, fall | 19, 16, 12, 7 | 18, 19, 10, 11 |  | 11, 14, 7, 5 |  | 13, 11, 5, 6 |
+| CPU s: dc nominal, dc seed, noise | 8, 2, 1 | 6, 2, 1 |  | 1, 2, 0 |  | 1, 1, 1 |
+| CPU s of the block decks (blocks_cpu_s) | 882 | 749 | 740 | 583 | 1,251 | 1,047 |
+| wall s of the block decks on 2 workers | 448 | 384 |  | 298 |  | 533 |
+| wall s of `signoff sim` | 450 | 387 |  | 300 |  | 534 |
+
+Neither bench meets its budget. The capture bench's clock-path run alone takes 276 to 292 CPU s at tt and ss and
+550 at ff, where it takes 1 ps steps, and each of its 36 slicer-side runs needs its start-up, 16 bits at 20 mV and
+16 at the largest overdrive. In the runs before, the worst margin of some run came from the last bits at 20 mV and
+from the second half of the bits at the largest overdrive, and the worst hold (47.7 ps at tt) from the first rank 1
+edge after the dividers leave reset. Two seeds' paths in one deck cost 47% more than the two decks apart, and a
+4 ps step stalls at tt (design failures). The model's block decks took 583 CPU s at ss in this run against 740 in
+the sign-off run, with the same decks. At tt their jitter, delay and drift decks alone take 543 to 666 CPU s, and
+reading the jitter deck over fewer edges or the delay decks' first code earlier moves their figures.
+
+Halving the step moves the capture margins. With 1 ps instead of 2 ps at tt, seed 6's slicer-side runs at
+code4_short and code122_long (tt clock extremes) read up to 1.62 ps more rank 1 setup on the odd side and up to
+0.25 ps less hold, for 73.1 CPU s against 58.0. At ff the same two runs at 2 ps moved by up to 0.93 ps against the
+1 ps that ff takes. The tt capture figures therefore carry up to about 1.6 ps of integration error in setup,
+pessimistic, and 0.25 ps in hold, optimistic. The ss runs were not checked (`signoff/pending`, lane-step).
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit 5fdc4a4 at tt, ss
 and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
