@@ -588,6 +588,13 @@ A 2 ps step for the capture decks at ff
    (rank1_odd setup at code122_long, 32.57 ps against 33.50 ps). Halving the step changes the figures, so the ff
    capture decks keep 1 ps. Not kept.
 
+A 2 ps step for the clock-path run at ff
+   The capture bench's clock-path run at ff ran to its end at 2 ps in 257 CPU s, against 550 at the 1 ps that ff
+   takes, but its clock extremes moved by up to 0.61 ps (shortest ck period at code 4, 123.82 ps against 124.43 ps,
+   and 0.57 ps on the longest ckb high). Not kept. The tt run at 1 ps instead of its 2 ps moved them by up to
+   0.75 ps (longest ckb high at code 122, 50.11 ps against 49.36 ps), so the tt extremes are not settled in the
+   step either.
+
 Link model
 ----------
 

@@ -204,7 +204,9 @@ Halving the step moves the capture margins. With 1 ps instead of 2 ps at tt, see
 code4_short and code122_long (tt clock extremes) read up to 1.62 ps more rank 1 setup on the odd side and up to
 0.25 ps less hold, for 73.1 CPU s against 58.0. At ff the same two runs at 2 ps moved by up to 0.93 ps against the
 1 ps that ff takes. The tt capture figures therefore carry up to about 1.6 ps of integration error in setup,
-pessimistic, and 0.25 ps in hold, optimistic. The ss runs were not checked (`signoff/pending`, lane-step).
+pessimistic, and 0.25 ps in hold, optimistic. The clock-path run moves as well: at tt 1 ps moved its extremes by up
+to 0.75 ps against 2 ps, and at ff 2 ps (257 CPU s instead of 550) moved them by up to 0.61 ps against 1 ps. The ss
+runs were not checked (`signoff/pending`, lane-step).
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit 5fdc4a4 at tt, ss
 and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
