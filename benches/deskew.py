@@ -10,31 +10,39 @@ from overtia.errors import MeasurementError
 from overtia.spice import Job, SimulationError, bits, code_nodes, sources
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "clk_div2", "rx_deskew", "clk_split",
+         "clk_buf", "rx_clk2cmos", "bias_gen")
 UI = 62.5e-12
 PERIOD = 2 * UI
 CODES = 128
-SPANS = 4
+SPANS = 2
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 20e-12
 CLOCK_START = 50e-12
 
-# cell sweep segments
-# A change of the binary bits moves loads on the last four stages only, so an edge that leaves 60 ps after the
-# change has passed them at the new code. A thermometer change moves loads along the line, so every edge in
-# flight is flushed first. A load switched in starts from vdd, where its holder kept it, so the first edge of
-# each direction through it is up to 1.6 ps late at tt, and only later edges count. From rest the first falling
-# edges at ss drift by 2 ps over three periods, so a run's first code waits four.
-LENGTHS = {"first": CLOCK_START + 11 * PERIOD, "flush": 7 * PERIOD, "binary": 2.5 * PERIOD}
-SETTLES = {"first": CLOCK_START + 4 * PERIOD, "flush": PERIOD, "binary": 60e-12 + PERIOD}
+# cell sweep timing
+# The code steps 35 ps before a clock edge leaves the source, every 1.5 periods, so the edge that follows and the
+# one after it enter the line at the new code and pass the binary loads on its first four nodes before the next
+# step. A thermometer step waits until the last counted edges have passed the group it switches in, which sits
+# 16 stages nearer the input for every group below 15, so the line never has to empty.
+FIRST_PERIODS = 4
+FIRST_SETTLE = CLOCK_START + 2 * PERIOD
+LEAD = 35e-12
+SETTLE = 30e-12
+BINARY = 1.5 * PERIOD
+GROUP_STAGE_WAIT = 4 * 6e-12
+TAIL = 6 * PERIOD
+BINARY_NODE = 4
+GROUPS = 15
 
 # anchor deck through the whole clock path
 ANCHORS = (0, 64, 127)
 PATTERN_STEP = 100e-12
 PATTERN_TOGGLE = PATTERN_STEP + 2 * PERIOD
 # At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, so the first code is read
-# 3 ns into it.
+# 3 ns into it. A later code is read after the line has emptied, 5 periods at ss and code 127.
 ANCHOR_FIRST = PATTERN_TOGGLE + 24 * PERIOD
-ANCHOR_SEGMENT = 10 * PERIOD
+ANCHOR_SEGMENT = 8 * PERIOD
 ANCHOR_WINDOW = 3 * PERIOD
 RAMP = 20e-12 / 0.8
 
@@ -43,15 +51,30 @@ def _pwl(points):
     return neighbours.pwl_text(points)
 
 
+def group_node(group):
+    # last node of a thermometer group, group 15 first after the binary loads
+    return BINARY_NODE + 4 * (GROUPS + 1 - group)
+
+
 def spans(count=CODES, parts=SPANS):
-    # each span starts on a thermometer boundary, so its first segment costs no extra flush
+    # each span starts on a thermometer boundary, so its first segment switches no group in
     size = -(-count // parts // 8) * 8
     return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
 
 
 def sweep_plan(codes):
-    segments = deskew.plan(codes, LENGTHS, SETTLES)
-    return segments, segments[-1].end
+    """Code segments of one run and its stop time."""
+    change = CLOCK_START + SOURCE_EDGE / 2 + 2 * FIRST_PERIODS * UI - LEAD
+    segments = [deskew.Segment(codes[0], 0.0, change, FIRST_SETTLE)]
+    for index, code in enumerate(codes[1:], 1):
+        group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
+        # whole half periods keep every step at the same phase of the clock
+        wait = UI * np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI) if group else 0.0
+        segments.append(deskew.Segment(code, change, change + BINARY + wait, SETTLE, group))
+        change += BINARY + wait
+    if len(codes) > 1 and codes[1] % 8 == 0:
+        raise MeasurementError(f"a sweep from code {codes[0]} switches a thermometer group in at once")
+    return segments, change + TAIL
 
 
 def code_sources(codes, changes, vdd, edge=CODE_EDGE):
@@ -60,11 +83,18 @@ def code_sources(codes, changes, vdd, edge=CODE_EDGE):
     for position, node in enumerate(code_nodes("deskew", 7)):
         levels = [vdd * bits(code, 7)[position] for code in codes]
         points = [(0, levels[0])]
+        # a bit that does not change gets no breakpoint, which would cut the time step for nothing
         for index in range(1, len(codes)):
-            points += [(changes[index], levels[index - 1]), (changes[index] + edge, levels[index])]
-        lines.append(f"vcode_{node} {node}_src 0 {_pwl(points)}")
+            if levels[index] != levels[index - 1]:
+                points += [(changes[index], levels[index - 1]), (changes[index] + edge, levels[index])]
+        lines.append(f"vcode_{node} {node}_src 0 {_pwl(points) if len(points) > 1 else f'{levels[0]:g}'}")
         lines.append(f"rcode_{node} {node}_src {node} 1k")
     return "\n".join(lines) + "\n"
+
+
+def probes():
+    nodes = [BINARY_NODE] + [group_node(group) for group in range(1, GROUPS + 1)]
+    return [f"v(xdeskew.n{node})" for node in nodes]
 
 
 def sweep_deck(setup, codes, name="sweep"):
@@ -81,10 +111,11 @@ rclock clock_src spine {{100*rscale}}
 Xclock_buffer spine buffered vdd 0 clk_buf
 Xdeskew buffered delayed {" ".join(code_nodes("deskew", 7))} vdd 0 rx_deskew
 {code_sources(codes, [segment.start for segment in segments], vdd)}
-* the lane's loads behind the line: splitter, both slicers and the first divider
+* the lane's loads behind the line: splitter, both slicers, the even retiming flip-flop and the first divider
 Xsplit delayed ck ckb vdd 0 clk_split
 Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
 Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
+Xretime_even qeven ck ckb retimed vdd 0 rx_retime
 Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
 vinp inp_src 0 0.57
 vinn inn_src 0 0.53
@@ -98,6 +129,11 @@ Cw_buffered buffered 0 {{cwire}}
 Cw_delayed delayed 0 {{cwire}}
 Cw_ck ck 0 {{cwire}}
 Cw_ckb ckb 0 {{cwire}}
+Cw_qeven qeven 0 {{cwire}}
+Cw_qevenb qevenb 0 {{cwire}}
+Cw_qodd qodd 0 {{cwire}}
+Cw_qoddb qoddb 0 {{cwire}}
+Cw_retimed retimed 0 {{cwire}}
 Cw_ck4 ck4 0 {{cwire}}
 Cw_ck4b ck4b 0 {{cwire}}
 
@@ -105,7 +141,7 @@ Cw_ck4b ck4b 0 {{cwire}}
 .control
 set filetype=binary
 tran 1p {stop:g}
-write {name}.raw v(buffered) v(delayed)
+write {name}.raw v(buffered) v(delayed) {" ".join(probes())}
 .endc
 .end
 """
@@ -118,10 +154,15 @@ def read_sweep(data, vdd, codes):
         raise MeasurementError(f"sweep of codes {codes[0]} to {codes[-1]} ends at {time_points[-1] * 1e9:.3f} ns")
     half = vdd / 2
     found = {}
+    # every probed node is an even number of stages from the input, so it moves the way the input does
     for edge, crossings in (("rise", words.rising_edges), ("fall", deskew.falling_edges)):
-        source = crossings(time_points, data["v(buffered)"], half)
-        target = crossings(time_points, data["v(delayed)"], half)
-        found[edge] = deskew.code_delays(source, target, segments, f"{edge}, codes {codes[0]} to {codes[-1]}")
+        entered = crossings(time_points, data["v(buffered)"], half)
+        left = crossings(time_points, data["v(delayed)"], half)
+        binary_done = crossings(time_points, data[f"v(xdeskew.n{BINARY_NODE})"], half)
+        group_done = {group: crossings(time_points, data[f"v(xdeskew.n{group_node(group)})"], half)
+                      for group in range(1, GROUPS + 1)}
+        found[edge] = deskew.code_delays(entered, left, binary_done, group_done, segments,
+                                         f"{edge}, codes {codes[0]} to {codes[-1]}")
     return found
 
 
@@ -247,11 +288,12 @@ def main(argv=None):
                                                  "from the pads at the anchor codes, at one corner")
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), default="tt")
     parser.add_argument("--folder", help="run folder (default build/deskew/CORNER)")
-    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        setup = spice.Setup(arguments.corner, folder=arguments.folder, default_folder="build/deskew", root=ROOT)
+        setup = spice.Setup(arguments.corner, folder=arguments.folder, default_folder="build/deskew",
+                            cells=CELLS, root=ROOT)
         parts = spans()
         jobs = [Job("dc", blocks.dc_deck(setup, None), steady=True),
                 Job("anchor", lambda folders: anchor_deck(setup, replica_codes(
@@ -269,15 +311,17 @@ def main(argv=None):
         anchors = read_anchor(setup.raw(folders["anchor"] / "anchor.raw"),
                               dict(zip(codes, np.add(delays["rise"], delays["fall"]) / 2)))
         codes_used = replica_codes((folders["dc"] / "dc.log").read_text(errors="replace"))
+        largest, at, smallest, shortest = deskew.worst(measured)
+        margin = deskew.sweep_range_margin(shortest, largest)
     except (MeasurementError, SimulationError) as error:
         print(f"deskew bench failed: {error}", file=sys.stderr)
         return 1
 
-    worst = max(measured.values(), key=lambda found: found.largest)
-    print(f"max_step_ps = {worst.largest * 1e12:.3f}")
-    print(f"max_step_code = {worst.at}")
-    print(f"min_step_ps = {min(found.smallest for found in measured.values()) * 1e12:.3f}")
-    print(f"range_ps = {min(found.range for found in measured.values()) * 1e12:.2f}")
+    print(f"max_step_ps = {largest * 1e12:.3f}")
+    print(f"max_step_code = {at}")
+    print(f"min_step_ps = {smallest * 1e12:.3f}")
+    print(f"range_ps = {shortest * 1e12:.2f}")
+    print(f"sweep_range_margin_ps = {margin * 1e12:.2f}")
     for edge, found in measured.items():
         print(f"{edge}_delay_code0_ps = {found.delays[0] * 1e12:.2f}")
         print(f"{edge}_delay_code127_ps = {found.delays[-1] * 1e12:.2f}")
@@ -286,6 +330,9 @@ def main(argv=None):
     for clock in ("ck", "ckb"):
         for code in ANCHORS:
             print(f"{clock}_pad_delay_code{code}_ps = {anchors[clock][code] * 1e12:.1f}")
+    for code in ANCHORS:
+        # ckb rises on the falling pad edge, half a period after the rising one that ck follows
+        print(f"spacing_error_code{code}_ps = {(anchors['ckb'][code] - anchors['ck'][code]) * 1e12:.1f}")
     print(f"data_pad_delay_ps = {anchors['data'] * 1e12:.1f}")
     print(f"clock_lead_code0_ps = {(anchors['ck'][0] - anchors['data']) * 1e12:.1f}")
     for name, code in codes_used.items():

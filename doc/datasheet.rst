@@ -36,6 +36,14 @@ rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane i
 buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
 clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
 
+rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
+transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a thermometer of 15 groups, each of
+four two-unit loads on four neighbouring nodes, and the lower bits switch one, two and four units on the first
+four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
+edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
+pulses by about 10 ps and the output stages take it back, so the first pulse after a rest, about 38 ps high at ss,
+crosses the loaded nodes wide enough to survive.
+
 Slice ports
 -----------
 

@@ -352,6 +352,21 @@ Slicer held its decision on the fast process
    tt, ss and ff at every pairing of 0 and 105 C with 0.665 and 0.735 V, decides 5 mV right at those ff points, at
    tt, ss and ss at 0 C, and at tt with a 0.567 or 0.6 V common mode, and resolves 1.4 to 4.4 ps sooner.
 
+Balanced deskew loads lose a narrow pulse
+   The transmission-gate loads of the earlier line had their larger half matched to the node's rest level, which
+   loads the edges of a rising input more than those of a falling one, so the ck-to-ckb spacing error grew from
+   1.4 ps at code 0 to 18.6 ps at code 127 (tt). Balanced gates (2 nmos and 2 pmos fins on every load, 0.25 to
+   0.4 fF) kept rise and fall within 0.4 ps of each other at both ends of the code range, and 0.4 fF gave 139.5 ps
+   of range at ff. But at ss and code 127 no pulse of a clock 38 ps high left the line, the width that the first
+   pulse after a restart has at the line input, and a clock 46 ps high came out 40.6 ps high. With 0.25 fF a pulse
+   38 ps high came out at 31.9 ps, but the range at ff was only 117.7 ps. A balanced line narrows every pulse that
+   is short against its loaded nodes' edges, where the earlier split widened high pulses in proportion to the load
+   (38 ps in, 49.8 ps out at ss). These figures come from a deck of rx_deskew with its spine buffer and the lane's
+   loads at one code (schematic). The kept line adds a skewed pair of stages at its input that widens high pulses
+   by about 10 ps and takes it back in its output stages, so the pulse crosses the loaded nodes wide and the skew
+   is the same at every code. A first output pair (3 and 1 fins, then 2 and 4) left a 6.9 ps spacing error at
+   code 0 (tt) and was replaced by 3 and 1, then 1 and 4.
+
 Lane
 ----
 

@@ -42,48 +42,87 @@ def test_paired_delays_refuses_garbled_input():
         deskew.paired_delays(np.arange(3) * 1e-10, np.array([]), "test")
 
 
-SETTLES = {"first": PERIOD, "flush": PERIOD, "binary": 60e-12}
+GROUPS = 15
 
 
-def sweep(codes, delay_of, binary=1.5 * PERIOD, flush=7 * PERIOD, first=7 * PERIOD):
-    segments = deskew.plan(codes, {"first": first, "flush": flush, "binary": binary}, SETTLES)
-    stop = segments[-1].end
+def group_reach(group):
+    # time from entering the line to leaving a thermometer group, group 15 nearest the input
+    return 20e-12 + 15e-12 * (GROUPS + 1 - group)
 
-    def delay_at(time):
-        # an edge in flight across a change takes a delay that is neither code's
+
+def sweep_segments(codes, binary=1.5 * PERIOD, wait=20e-12, first=3 * PERIOD):
+    segments = [deskew.Segment(codes[0], 0.0, first, PERIOD)]
+    for index, code in enumerate(codes[1:], 1):
+        group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
+        length = binary + (group_reach(group) + wait if group else 0.0)
+        segments.append(deskew.Segment(code, segments[-1].end, segments[-1].end + length, 30e-12, group))
+    return segments
+
+
+def sweep_edges(segments, delay_of, reach=10e-12):
+    """Edges through a line whose binary loads are passed reach after entry and group g group_reach(g) after."""
+    entered = np.arange(50e-12, segments[-1].end, PERIOD / 2)
+    changes = [segment.start for segment in segments[1:]]
+
+    def code_at(time):
         for segment in segments:
             if segment.start <= time < segment.end:
-                return delay_of(segment.code)
-        return delay_of(codes[-1])
+                return segment.code
+        return segments[-1].code
 
-    source, target = line(delay_at, stop + 1e-9)
-    # An edge in flight across a binary change takes the new delay, because those loads sit at the end of the
-    # line, unless it is leaving just then. Across a thermometer change it takes neither code's delay.
-    for index, segment in enumerate(segments[1:], 1):
-        crossing = (source < segment.start) & (target > segment.start)
-        if segment.flush:
-            target[crossing] += 17e-12
-        else:
-            late = crossing & (target > segment.start + 30e-12)
-            target[late] += delay_of(segment.code) - delay_of(segments[index - 1].code)
-            target[crossing & ~late] += 17e-12
-    return segments, source, target
+    left = []
+    for time in entered:
+        delay = delay_of(code_at(time))
+        # a change while the edge is on the binary nodes, or on a group that the change switches in,
+        # gives a delay that is neither code's
+        if any(time < change < time + reach for change in changes):
+            delay += 7e-12
+        for segment in segments:
+            if segment.group and time < segment.end < time + group_reach(segment.group):
+                delay += 13e-12
+        left.append(time + delay)
+    binary_done = entered + reach
+    group_done = {group: entered + group_reach(group) for group in range(1, GROUPS + 1)}
+    return entered, np.array(left), binary_done, group_done
+
+
+def delay_of(code):
+    return 300e-12 + 1.5e-12 * code + (2e-12 if code >= 8 else 0)
 
 
 def test_code_delays_known_answer():
-    codes = list(range(6, 19))
-    delay_of = lambda code: 300e-12 + 1.5e-12 * code + (2e-12 if code >= 8 else 0)
-    segments, source, target = sweep(codes, delay_of)
-    found = deskew.code_delays(source, target, segments, "test")
+    codes = list(range(4, 19))
+    segments = sweep_segments(codes)
+    found = deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
     assert np.allclose(found, [delay_of(code) for code in codes], atol=1e-15)
-    assert [segment.flush for segment in segments][:4] == [True, False, True, False]
+    assert [segment.group for segment in segments if segment.group] == [1, 2]
+
+
+def test_code_delays_skips_an_edge_in_a_group_that_is_switched_in():
+    codes = list(range(4, 10))
+    segments = sweep_segments(codes, wait=-group_reach(1) + 62.5e-12)
+    # the last edge of code 7 is still on group 1 when it is switched in
+    with pytest.raises(MeasurementError, match="at code 7 alone"):
+        deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
 
 
 def test_code_delays_refuses_short_segment():
-    codes = list(range(6, 10))
-    segments, source, target = sweep(codes, lambda code: 300e-12 + 1.5e-12 * code, flush=2 * PERIOD)
-    with pytest.raises(MeasurementError, match="at code 8 alone"):
-        deskew.code_delays(source, target, segments, "test")
+    codes = list(range(4, 10))
+    segments = sweep_segments(codes, binary=40e-12)
+    with pytest.raises(MeasurementError, match="alone"):
+        deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
+
+
+def test_code_delays_refuses_garbled_probes():
+    codes = list(range(4, 10))
+    segments = sweep_segments(codes)
+    entered, left, binary_done, group_done = sweep_edges(segments, delay_of)
+    with pytest.raises(MeasurementError, match="edges at the binary loads"):
+        deskew.code_delays(entered, left, binary_done[:3], group_done, segments, "test")
+    with pytest.raises(MeasurementError, match="outside"):
+        deskew.code_delays(entered, left, binary_done + 1e-9, group_done, segments, "test")
+    with pytest.raises(MeasurementError, match="no probe"):
+        deskew.code_delays(entered, left, binary_done, {}, segments, "test")
 
 
 @pytest.mark.parametrize("delays, largest, at", [([0, 1, 4, 5], 3, 1), ([0, 3, 4, 5], 3, 0), ([0, 1, 2, 5], 3, 2)])
@@ -112,6 +151,38 @@ def test_steps_refuses_garbled_input():
         deskew.steps([0, 1, 2], [0, float("nan"), 2e-12], "test")
 
 
+def steps_of(delays):
+    return deskew.steps([0, 1, 2, 3], np.array(delays) * 1e-12, "test")
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_worst_takes_each_figure_from_the_edge_that_sets_it(order):
+    # the rising edge has the larger step, the falling edge the shorter range and the smaller step
+    edges = {"rise": steps_of([0, 1, 5, 6]), "fall": steps_of([0, 1, 0.5, 3])}
+    largest, at, smallest, shortest = deskew.worst({edge: edges[edge] for edge in order})
+    assert largest == pytest.approx(4e-12)
+    assert at == 1
+    assert smallest == pytest.approx(-0.5e-12)
+    assert shortest == pytest.approx(3e-12)
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(MeasurementError):
+        deskew.worst({})
+
+
+def test_sweep_range_margin_known_answer():
+    assert deskew.sweep_range_margin(140e-12, 2e-12) == pytest.approx(11e-12)
+    assert deskew.sweep_range_margin(109.9e-12, 1.31e-12) == pytest.approx(-17.72e-12)
+
+
+def test_sweep_range_margin_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        deskew.sweep_range_margin(float("nan"), 2e-12)
+    with pytest.raises(MeasurementError):
+        deskew.sweep_range_margin(140e-12, -1e-12)
+
+
 def test_phase_and_whole_periods():
     source = np.arange(0, 2e-9, PERIOD)
     target = source + 420e-12
@@ -133,3 +204,23 @@ def test_spans_cover_every_code_once_from_thermometer_boundaries():
     parts = bench.spans()
     assert [code for part in parts for code in part] == list(range(128))
     assert all(part[0] % 8 == 0 for part in parts)
+
+
+def test_sweep_plan_steps_at_one_clock_phase():
+    bench = load_bench("deskew")
+    for part in bench.spans():
+        segments, stop = bench.sweep_plan(part)
+        assert [segment.code for segment in segments] == part
+        changes = np.array([segment.start for segment in segments[1:]])
+        # every step is LEAD before a source edge, so the same edges follow it
+        phase = (changes + bench.LEAD - bench.CLOCK_START - bench.SOURCE_EDGE / 2) % bench.UI
+        assert np.allclose(np.minimum(phase, bench.UI - phase), 0, atol=1e-15)
+        assert [segment.group for segment in segments if segment.group] == \
+            [code // 8 for code in part[1:] if code % 8 == 0]
+        assert stop >= segments[-1].end + bench.TAIL * (1 - 1e-12)
+
+
+def test_sweep_plan_refuses_a_start_below_a_step():
+    bench = load_bench("deskew")
+    with pytest.raises(MeasurementError):
+        bench.sweep_plan([7, 8, 9])

@@ -40,38 +40,40 @@ class Segment:
     code: int
     start: float
     end: float
-    # a segment entered by a thermometer change counts edges from their entry, the others from their exit
-    flush: bool
     settle: float
+    # thermometer group switched in at the end of the segment, 0 for none
+    group: int = 0
 
 
-def plan(codes, lengths, settles):
-    """Code segments of one run, from the line at rest: a long first one, long ones where the thermometer part
-    changes and short ones where only the binary part changes.
+def code_delays(entered, left, binary_done, group_done, segments, what):
+    """Mean delay a code segment, from the edges that crossed the line at that code alone.
 
-    lengths and settles are dictionaries keyed by first, flush and binary.
+    entered, left and binary_done are the times at which each edge of one direction entered the line, left it and
+    passed the last node that carries binary loads; group_done maps a thermometer group to the times at which the
+    same edges passed its last node. An edge counts for a segment when it entered the segment's settle time after
+    the change, passed the binary loads before the next change and, where that change switches a thermometer
+    group in, passed the group too.
     """
-    segments = []
-    time = 0.0
-    for index, code in enumerate(codes):
-        kind = "first" if index == 0 else "flush" if code // 8 != codes[index - 1] // 8 else "binary"
-        segments.append(Segment(code, time, time + lengths[kind], kind != "binary", settles[kind]))
-        time += lengths[kind]
-    return segments
+    entered, left, delays = paired_delays(entered, left, what)
+    count = len(left)
 
+    def crossings(times, name):
+        times = np.asarray(times, dtype=float)
+        if len(times) < count:
+            raise MeasurementError(f"{what}: {len(times)} edges at {name} for {count} through the line")
+        times = times[:count]
+        if np.any(times <= entered) or np.any(times >= left):
+            raise MeasurementError(f"{what}: an edge at {name} lies outside its crossing of the line")
+        return times
 
-def code_delays(source, target, segments, what):
-    """Mean delay a code segment, from the edges that crossed the whole line at that code alone.
-
-    After a thermometer change an edge counts when it entered the segment's settle time after the change, and
-    after a change of the binary loads at the end of the line when it left that long after it. Every edge
-    counted must leave before the next change.
-    """
-    entered, left, delays = paired_delays(source, target, what)
+    binary_done = crossings(binary_done, "the binary loads")
     result = []
     for segment in segments:
-        begin = entered if segment.flush else left
-        chosen = (begin >= segment.start + segment.settle) & (left <= segment.end)
+        chosen = (entered >= segment.start + segment.settle) & (binary_done <= segment.end)
+        if segment.group:
+            if segment.group not in group_done:
+                raise MeasurementError(f"{what}: no probe on thermometer group {segment.group}")
+            chosen &= crossings(group_done[segment.group], f"group {segment.group}") <= segment.end
         if not chosen.any():
             raise MeasurementError(f"{what}: no edge crossed the line at code {segment.code} alone "
                                    f"({segment.start * 1e12:.0f} to {segment.end * 1e12:.0f} ps)")
@@ -103,6 +105,23 @@ def steps(codes, delays, what):
     worst = int(np.argmax(np.abs(step)))
     return Steps(codes, list(delays), float(abs(step[worst])), float(step.min()), codes[worst],
                  float(delays[-1] - delays[0]))
+
+
+def worst(found):
+    """Largest step, its code, the smallest step and the shorter range over the edges of {edge: Steps}."""
+    if not found:
+        raise MeasurementError("no edge measured")
+    largest = max(found.values(), key=lambda steps: steps.largest)
+    return (largest.largest, largest.at, min(steps.smallest for steps in found.values()),
+            min(steps.range for steps in found.values()))
+
+
+def sweep_range_margin(range_, largest, ui=CLOCK_PERIOD / 2):
+    """Range left over two UI and two of the largest steps, which the training sweep needs to see an eye with
+    errors at both ends wherever the lane's skew falls."""
+    if not (np.isfinite(range_) and np.isfinite(largest)) or largest < 0:
+        raise MeasurementError(f"range {range_} and largest step {largest} do not give a margin")
+    return float(range_ - 2 * ui - 2 * largest)
 
 
 def whole_periods(phase, estimate, period=CLOCK_PERIOD):
