@@ -15,7 +15,7 @@ CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime"
 UI = 62.5e-12
 PERIOD = 2 * UI
 CODES = 128
-SPANS = 2
+SPANS = 1
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 20e-12
 CLOCK_START = 50e-12
@@ -24,14 +24,16 @@ CLOCK_START = 50e-12
 # The code steps 35 ps before a clock edge leaves the source, every 1.5 periods, so the edge that follows and the
 # one after it enter the line at the new code and pass the binary loads on its first four nodes before the next
 # step. A thermometer step waits until the last counted edges have passed the group it switches in, which sits
-# 16 stages nearer the input for every group below 15, so the line never has to empty.
+# 4 stages further from the input for every group below 15, so the line never has to empty. The first edge after
+# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as it
+# passes at tt.
 FIRST_PERIODS = 4
 FIRST_SETTLE = CLOCK_START + 2 * PERIOD
 LEAD = 35e-12
 SETTLE = 30e-12
 BINARY = 1.5 * PERIOD
-GROUP_STAGE_WAIT = 4 * 6e-12
-TAIL = 6 * PERIOD
+GROUP_STAGE_WAIT = 4 * 5e-12
+TAIL = 5 * PERIOD
 BINARY_NODE = 4
 GROUPS = 15
 
@@ -40,10 +42,10 @@ ANCHORS = (0, 64, 127)
 PATTERN_STEP = 100e-12
 PATTERN_TOGGLE = PATTERN_STEP + 2 * PERIOD
 # At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, so the first code is read
-# 3 ns into it. A later code is read after the line has emptied, 5 periods at ss and code 127.
-ANCHOR_FIRST = PATTERN_TOGGLE + 24 * PERIOD
-ANCHOR_SEGMENT = 8 * PERIOD
-ANCHOR_WINDOW = 3 * PERIOD
+# 2.25 ns into it. A later code is read after the line has emptied, 5 periods at ss and code 127.
+ANCHOR_FIRST = PATTERN_TOGGLE + 18 * PERIOD
+ANCHOR_SEGMENT = 7 * PERIOD
+ANCHOR_WINDOW = 2 * PERIOD
 RAMP = 20e-12 / 0.8
 
 
@@ -70,8 +72,9 @@ def sweep_plan(codes):
         group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
         # whole half periods keep every step at the same phase of the clock
         wait = UI * np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI) if group else 0.0
-        segments.append(deskew.Segment(code, change, change + BINARY + wait, SETTLE, group))
-        change += BINARY + wait
+        entry = UI if code % 8 == 0 else 0.0
+        segments.append(deskew.Segment(code, change, change + entry + BINARY + wait, entry + SETTLE, group))
+        change += entry + BINARY + wait
     if len(codes) > 1 and codes[1] % 8 == 0:
         raise MeasurementError(f"a sweep from code {codes[0]} switches a thermometer group in at once")
     return segments, change + TAIL
@@ -185,6 +188,8 @@ def anchor_stop():
 
 
 def anchor_deck(setup, replica_codes, name="anchor"):
+    # The anchor takes the step of the model's delay deck and the lane, 2 ps at tt and ss and 1 ps on the fast
+    # process (set by the setup), so its delays are those of the clock path that they see.
     vdd = setup.vdd
     stop = anchor_stop()
     nodes = code_nodes("codee", 6) + code_nodes("codeo", 6) + code_nodes("codec", 6)
@@ -210,7 +215,7 @@ rdata_d data_d_src data_d 200
 .control
 set filetype=binary
 {blocks.OPTRAN}
-tran 1p {stop:g}
+tran 2p {stop:g}
 write {name}.raw v(clock_in) v(data_in) v(ck) v(ckb) v(evenp) v(evenn)
 .endc
 .end
