@@ -24,9 +24,10 @@ CLOCK_START = 50e-12
 # The code steps 35 ps before a clock edge leaves the source, every 1.5 periods, so the edge that follows and the
 # one after it enter the line at the new code and pass the binary loads on its first four nodes before the next
 # step. A thermometer step waits until the last counted edges have passed the group it switches in, which sits
-# 4 stages further from the input for every group below 15, so the line never has to empty. The first edge after
-# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as it
-# passes at tt.
+# 4 stages further from the input for every group below 15, so the line never has to empty. The first period after
+# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as its
+# first edge passes at tt. A whole period keeps the rising edge first at every code of a group, which makes the
+# steps within each group the same at ss.
 FIRST_PERIODS = 4
 FIRST_SETTLE = CLOCK_START + 2 * PERIOD
 LEAD = 35e-12
@@ -44,8 +45,8 @@ PATTERN_TOGGLE = PATTERN_STEP + 2 * PERIOD
 # At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, so the first code is read
 # 2.25 ns into it. A later code is read after the line has emptied, 5 periods at ss and code 127.
 ANCHOR_FIRST = PATTERN_TOGGLE + 18 * PERIOD
-ANCHOR_SEGMENT = 7 * PERIOD
-ANCHOR_WINDOW = 2 * PERIOD
+ANCHOR_SEGMENT = 8 * PERIOD
+ANCHOR_WINDOW = 3 * PERIOD
 RAMP = 20e-12 / 0.8
 
 
@@ -72,7 +73,7 @@ def sweep_plan(codes):
         group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
         # whole half periods keep every step at the same phase of the clock
         wait = UI * np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI) if group else 0.0
-        entry = UI if code % 8 == 0 else 0.0
+        entry = PERIOD if code % 8 == 0 else 0.0
         segments.append(deskew.Segment(code, change, change + entry + BINARY + wait, entry + SETTLE, group))
         change += entry + BINARY + wait
     if len(codes) > 1 and codes[1] % 8 == 0:

@@ -219,7 +219,7 @@ def test_sweep_plan_steps_at_one_clock_phase():
             [code // 8 for code in part[1:] if code % 8 == 0]
         assert stop >= segments[-1].end + bench.TAIL * (1 - 1e-12)
         # the first edge after a thermometer step is left out
-        assert all(segment.settle == pytest.approx(bench.SETTLE + (bench.UI if segment.code % 8 == 0 else 0))
+        assert all(segment.settle == pytest.approx(bench.SETTLE + (bench.PERIOD if segment.code % 8 == 0 else 0))
                    for segment in segments[1:])
 
 
