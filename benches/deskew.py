@@ -24,10 +24,12 @@ CLOCK_START = 50e-12
 # The code steps 35 ps before a clock edge leaves the source, every 1.5 periods, so the edge that follows and the
 # one after it enter the line at the new code and pass the binary loads on its first four nodes before the next
 # step. A thermometer step waits until the last counted edges have passed the group it switches in, which sits
-# 4 stages further from the input for every group below 15, so the line never has to empty. The first period after
-# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as its
-# first edge passes at tt. A whole period keeps the rising edge first at every code of a group, which makes the
-# steps within each group the same at ss.
+# 4 stages further from the input for every group below 15, so the line never has to empty. The first edge after
+# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as it
+# passes at tt. At ss the rising delay read at a code depends by up to 0.7 ps on whether the rising edge is the
+# first or the second counted, so every code takes the same order in every group: the falling edge first at even
+# codes, the rising edge first at odd ones, which gave the smaller steps. A thermometer step skips one or two
+# edges to keep it.
 FIRST_PERIODS = 4
 FIRST_SETTLE = CLOCK_START + 2 * PERIOD
 LEAD = 35e-12
@@ -67,15 +69,20 @@ def spans(count=CODES, parts=SPANS):
 
 def sweep_plan(codes):
     """Code segments of one run and its stop time."""
-    change = CLOCK_START + SOURCE_EDGE / 2 + 2 * FIRST_PERIODS * UI - LEAD
+    index = 2 * FIRST_PERIODS
+    change = CLOCK_START + SOURCE_EDGE / 2 + index * UI - LEAD
     segments = [deskew.Segment(codes[0], 0.0, change, FIRST_SETTLE)]
-    for index, code in enumerate(codes[1:], 1):
-        group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
+    for position, code in enumerate(codes[1:], 1):
+        group = codes[position + 1] // 8 if position + 1 < len(codes) and codes[position + 1] % 8 == 0 else 0
         # whole half periods keep every step at the same phase of the clock
-        wait = UI * np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI) if group else 0.0
-        entry = PERIOD if code % 8 == 0 else 0.0
-        segments.append(deskew.Segment(code, change, change + entry + BINARY + wait, entry + SETTLE, group))
-        change += entry + BINARY + wait
+        wait = int(np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI)) if group else 0
+        skip = 0
+        if code % 8 == 0:
+            skip = 1 if (index + 1) % 2 != code % 2 else 2
+        length = skip + 3 + wait
+        segments.append(deskew.Segment(code, change, change + length * UI, skip * UI + SETTLE, group))
+        change += length * UI
+        index += length
     if len(codes) > 1 and codes[1] % 8 == 0:
         raise MeasurementError(f"a sweep from code {codes[0]} switches a thermometer group in at once")
     return segments, change + TAIL

@@ -575,18 +575,17 @@ the bits sent.
      - ``deskew``
 
 The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
-through all 128 codes in four transient runs at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers
-and the first clk_div2 behind it. Each code's delay is the mean over the edges that crossed the whole line at that
-code alone, leaving out the first edge of each direction through newly switched loads. The largest step is the
-largest change between neighbouring codes of either output edge, and the range is the smaller of the two edges'
-ranges. Every load is a transmission gate whose larger half matches the level at which its node rests, so a load
-left at rest holds its running level. The line is not monotonic at the thermometer boundaries: at tt every step onto
-a multiple of 8 is negative on the rising output (-0.5 to -1.1 ps), and the smallest step is -0.61 ps at ss and
--1.20 ps at ff, against mean steps of 1.2, 1.8 and 0.9 ps (listed in ``signoff/pending``). One further run
-drives both interposer traces and times the receive pads against the slicer clock pins at codes 0, 64 and 127 and
-against the even slicer input, with every replica code at the mid level. At code 0 the clock path leads the data
-path by 322 ps at tt, 430 ps at ss and 259 ps at ff, most of it the line's own insertion delay. Every figure is from
-the deskew bench in ``signoff run signoff/overtia.toml``.
+through all 128 codes in one transient at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers, the
+even rx_retime and the first clk_div2 behind it. The code steps every 1.5 periods at one phase of the clock. A
+code's delay is that of the rising and the falling edge that entered the line at that code and passed the binary
+loads before the next step, and, where that step switches a thermometer group in, passed that group too. The first
+period after a thermometer step is left out. The largest step is the largest change between neighbouring codes of
+either output edge, and the range is the smaller of the two edges' ranges. The sweep range margin is the range
+less two UI and two largest steps, which the training sweep needs to find an eye with errors at both ends at any
+lane skew. One further run drives both interposer traces and times the receive pads against the slicer clock pins
+at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
+step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
+the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
 
 Crossed corners
 ---------------

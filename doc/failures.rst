@@ -365,7 +365,27 @@ Balanced deskew loads lose a narrow pulse
    loads at one code (schematic). The kept line adds a skewed pair of stages at its input that widens high pulses
    by about 10 ps and takes it back in its output stages, so the pulse crosses the loaded nodes wide and the skew
    is the same at every code. A first output pair (3 and 1 fins, then 2 and 4) left a 6.9 ps spacing error at
-   code 0 (tt) and was replaced by 3 and 1, then 1 and 4.
+   code 0 (tt) and was replaced by 3 and 1, then 1 and 4. The skew pair costs about 8 ps of insertion delay: the
+   kept line is 238.1 ps at code 0 at tt (rising output, deskew bench) against 229.9 ps for the earlier one.
+
+Deskew bench read a group before its decode settled
+   The first run of the cheaper deskew bench (tt) read a falling step of -0.70 ps into code 120 and 4.11 ps out of
+   it, so the largest step was 4.106 ps. Code 120 switches in group 15, which sits next to the binary loads and has
+   the deepest decode (three expansion stages), and the first edge after the step passed its nodes while their gates
+   were still turning on. The bench now leaves out the first edge after every thermometer step, which costs one UI
+   for each, and the same corner then gave 2.159 ps with every step positive. That run was also over its CPU budget
+   (643 CPU s: two sweep runs of 263 and 222 CPU s and an anchor of 157 CPU s at a 1 ps step over 5.35 ns). The sweep
+   is now one run, and the anchor takes the 2 ps step of the model's delay deck and the lane at tt and ss and reads
+   its first code 2.25 ns after the clock starts instead of 3 ns, which gave 535 CPU s at tt.
+
+   Skipping one UI after a thermometer step failed at ss: the largest step was 4.04 ps (code 93 to 94, rising),
+   with 0.63 ps into code 93. A segment of 1.5 periods counts a rising and a falling edge in turn, and the extra UI
+   swapped which of them came first in every other group. At ss the delay read at a code depends on that order by
+   up to 0.7 ps, so the steps of one group differed from those of the next. Skipping a whole period keeps the order
+   the same in every group, and a sweep of codes 80 to 96 at ss then gave the same steps in both groups, the largest
+   3.30 ps. Two loads of one unit for bit 1 on two nodes, with one of bit 2's loads on the first node, made it worse
+   (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit weights as
+   they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
 
 Lane
 ----

@@ -218,9 +218,14 @@ def test_sweep_plan_steps_at_one_clock_phase():
         assert [segment.group for segment in segments if segment.group] == \
             [code // 8 for code in part[1:] if code % 8 == 0]
         assert stop >= segments[-1].end + bench.TAIL * (1 - 1e-12)
-        # the first edge after a thermometer step is left out
-        assert all(segment.settle == pytest.approx(bench.SETTLE + (bench.PERIOD if segment.code % 8 == 0 else 0))
-                   for segment in segments[1:])
+        # one or two edges are left out after a thermometer step, so the falling edge comes first at even codes
+        for segment in segments[1:]:
+            skipped = (segment.settle - bench.SETTLE) / bench.UI
+            assert skipped == pytest.approx(round(skipped))
+            assert round(skipped) in ((1, 2) if segment.code % 8 == 0 else (0,))
+            first = round((segment.start + segment.settle - bench.SETTLE + bench.LEAD - bench.CLOCK_START
+                           - bench.SOURCE_EDGE / 2) / bench.UI)
+            assert first % 2 == (1 if segment.code % 2 == 0 else 0)
 
 
 def test_sweep_plan_refuses_a_start_below_a_step():
