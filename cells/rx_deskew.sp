@@ -18,7 +18,7 @@ Cw_store store vss {cwire}
 * one unit of switched load, for the least significant bit
 .subckt deskew_load_half line on onb vdd vss
 Nn line on store vss nmos_slvt l=20n nfin=1 $ half the two-unit switch
-Np line onb store vdd pmos_slvt l=20n nfin=1 $ half the two-unit switch
+Np line onb store vdd pmos_slvt l=20n nfin=1
 Nh store on vdd vdd pmos_lvt l=20n nfin=1 $ holder, minimum
 Cs store vss {0.1f*cscale}
 Cw_store store vss {cwire}
@@ -26,25 +26,25 @@ Cw_store store vss {cwire}
 
 * thermometer expansion, either = high or low, both = high and low
 .subckt deskew_expand high low either eitherb both bothb vdd vss
-Nor1 orx high vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum
-Nor2 eitherb low orx vdd pmos_lvt l=20n nfin=1 $ static decode, minimum
-Nor3 eitherb high vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum
-Nor4 eitherb low vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum
-Nand1 bothb high vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum
-Nand2 bothb low vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum
-Nand3 bothb high andx vss nmos_lvt l=20n nfin=1 $ static decode, minimum
-Nand4 andx low vss vss nmos_lvt l=20n nfin=1 $ static decode, minimum
-Neither1 either eitherb vdd vdd pmos_lvt l=20n nfin=1 $ drives four switch gates, minimum
-Neither2 either eitherb vss vss nmos_lvt l=20n nfin=1 $ drives four switch gates, minimum
-Nboth1 both bothb vdd vdd pmos_lvt l=20n nfin=1 $ drives four switch gates, minimum
-Nboth2 both bothb vss vss nmos_lvt l=20n nfin=1 $ drives four switch gates, minimum
+Nor1 orx high vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size throughout
+Nor2 eitherb low orx vdd pmos_lvt l=20n nfin=1
+Nor3 eitherb high vss vss nmos_lvt l=20n nfin=1
+Nor4 eitherb low vss vss nmos_lvt l=20n nfin=1
+Nand1 bothb high vdd vdd pmos_lvt l=20n nfin=1
+Nand2 bothb low vdd vdd pmos_lvt l=20n nfin=1
+Nand3 bothb high andx vss nmos_lvt l=20n nfin=1
+Nand4 andx low vss vss nmos_lvt l=20n nfin=1
+Neither1 either eitherb vdd vdd pmos_lvt l=20n nfin=1 $ drives four switch gates, settled well before an edge
+Neither2 either eitherb vss vss nmos_lvt l=20n nfin=1
+Nboth1 both bothb vdd vdd pmos_lvt l=20n nfin=1
+Nboth2 both bothb vss vss nmos_lvt l=20n nfin=1
 Cw_orx orx vss {cwire}
 Cw_andx andx vss {cwire}
 .ends deskew_expand
 
 .subckt deskew_inverter in out vdd vss
 Np out in vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Nn out in vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Nn out in vss vss nmos_lvt l=20n nfin=1
 .ends deskew_inverter
 
 .subckt rx_deskew in out code6 code5 code4 code3 code2 code1 code0 vdd vss
@@ -148,7 +148,7 @@ Nx2 x n64 vss vss nmos_lvt l=20n nfin=1 $ slow fall, light load on the last node
 No1 out x vdd vdd pmos_lvt l=20n nfin=1 $ slow rise
 No2 out x vss vss nmos_lvt l=20n nfin=4 $ fast fall, drives clk_split and its wire
 
-* binary loads at the input, so a change of the low bits acts on the edges that enter after it
+* binary loads near the input, so a change of the low bits acts only on the edges that enter after it
 Xb0 n1 code0 code0b vdd vss deskew_load_half
 Xb1 n2 code1 code1b vdd vss deskew_load
 Xb2a n3 code2 code2b vdd vss deskew_load

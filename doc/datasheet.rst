@@ -579,7 +579,8 @@ through all 128 codes in one transient at 8 GHz, with the lane's clk_buf in fron
 even rx_retime and the first clk_div2 behind it. The code steps every 1.5 periods at one phase of the clock. A
 code's delay is that of the rising and the falling edge that entered the line at that code and passed the binary
 loads before the next step, and, where that step switches a thermometer group in, passed that group too. The first
-period after a thermometer step is left out. The largest step is the largest change between neighbouring codes of
+one or two edges after a thermometer step are left out, so that every code counts its edges in the same order in
+each group. The largest step is the largest change between neighbouring codes of
 either output edge, and the range is the smaller of the two edges' ranges. The sweep range margin is the range
 less two UI and two largest steps, which the training sweep needs to find an eye with errors at both ends at any
 lane skew. One further run drives both interposer traces and times the receive pads against the slicer clock pins

@@ -378,14 +378,17 @@ Deskew bench read a group before its decode settled
    is now one run, and the anchor takes the 2 ps step of the model's delay deck and the lane at tt and ss and reads
    its first code 2.25 ns after the clock starts instead of 3 ns, which gave 535 CPU s at tt.
 
-   Skipping one UI after a thermometer step failed at ss: the largest step was 4.04 ps (code 93 to 94, rising),
-   with 0.63 ps into code 93. A segment of 1.5 periods counts a rising and a falling edge in turn, and the extra UI
-   swapped which of them came first in every other group. At ss the delay read at a code depends on that order by
-   up to 0.7 ps, so the steps of one group differed from those of the next. Skipping a whole period keeps the order
-   the same in every group, and a sweep of codes 80 to 96 at ss then gave the same steps in both groups, the largest
-   3.30 ps. Two loads of one unit for bit 1 on two nodes, with one of bit 2's loads on the first node, made it worse
-   (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit weights as
-   they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
+   Skipping one UI after a thermometer step failed at ss: the largest step was 4.04 ps (code 93 to 94, rising), with
+   0.63 ps into code 93. A segment of 1.5 periods counts a rising and a falling edge in turn, and the skipped UI,
+   like the group waits, swapped which of them came first in some groups. At ss the rising delay read at a code
+   depends on that order by up to 0.7 ps (the cause was not found), so the steps of one group differed from those of
+   the next. Skipping a whole period failed the same way (4.302 ps, code 125 to 126), because the waits still swapped
+   the order in some groups. The bench now skips one or two edges after each thermometer step so that every code
+   counts its edges in the same order, the falling edge first at even codes, which gave the smaller steps in a sweep
+   of codes 80 to 96 at ss (largest 3.30 ps). Which of the two orders reads the delay of a code held for long was not
+   checked. Two loads of one unit for bit 1 on two nodes, with one of bit 2's loads on the first node, made that
+   sweep worse (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit
+   weights as they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
 
 Lane
 ----
