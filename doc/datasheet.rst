@@ -539,37 +539,47 @@ the bits sent.
      - 30.9
      - ``demux``
    * - deskew delay at code 0, rising and falling output (ps)
-     - 229.9, 230.3
-     - 303.2, 304.3
-     - 186.8, 186.9
+     - 238.05, 239.08
+     - 313.93, 315.84
+     - 193.58, 194.17
      - ``deskew``
    * - deskew range over 128 codes, rising and falling output (ps)
-     - 152.8, 169.9
-     - 226.6, 242.7
-     - 109.9, 128.4
+     - 194.47, 194.41
+     - 294.63, 295.87
+     - 135.46, 135.47
      - ``deskew``
    * - deskew largest step over 128 codes (ps)
-     - 1.71
-     - 2.49
-     - 1.31
+     - 2.14
+     - 3.51
+     - 1.46
      - ``deskew``
    * - deskew smallest step over 128 codes (ps)
-     - -1.06
-     - -0.61
-     - -1.20
+     - 0.98
+     - 1.09
+     - 0.71
+     - ``deskew``
+   * - deskew range less two UI and two largest steps (ps)
+     - 65.1
+     - 162.6
+     - 7.6
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
-     - 334.4, 410.1, 487.2
-     - 442.6, 555.4, 669.4
-     - 269.8, 323.9, 379.6
+     - 347.0, 443.8, 539.1
+     - 457.0, 604.9, 751.1
+     - 276.6, 344.8, 412.1
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
-     - 335.8, 420.6, 505.8
-     - 440.1, 561.1, 682.0
-     - 269.5, 333.4, 397.8
+     - 349.0, 445.2, 540.8
+     - 454.5, 602.2, 748.3
+     - 276.5, 344.5, 411.9
+     - ``deskew``
+   * - ck-to-ckb spacing error at deskew codes 0, 64, 127 (ps)
+     - 2.0, 1.3, 1.7
+     - -2.5, -2.7, -2.8
+     - -0.1, -0.4, -0.2
      - ``deskew``
    * - data pad to even slicer input (ps)
-     - 11.9
+     - 11.8
      - 12.9
      - 10.6
      - ``deskew``
@@ -587,6 +597,10 @@ lane skew. One further run drives both interposer traces and times the receive p
 at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
 step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
 the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
+The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner, not from a whole sign-off
+run. The bench took 461, 503 and 617 CPU s at tt, ss and ff on a shared machine, so ff is over its 600 CPU s budget.
+The other benches that hold rx_deskew (model, lane, latency and capture) and the figures in their sections were
+run on the earlier line, and only the wake bench has been run at ss on this one.
 
 Crossed corners
 ---------------
