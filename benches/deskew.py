@@ -79,7 +79,7 @@ def sweep_plan(codes):
         skip = 0
         if code % 8 == 0:
             skip = 1 if (index + 1) % 2 != code % 2 else 2
-        length = skip + 3 + wait
+        length = skip + round(BINARY / UI) + wait
         segments.append(deskew.Segment(code, change, change + length * UI, skip * UI + SETTLE, group))
         change += length * UI
         index += length
