@@ -390,6 +390,16 @@ Deskew bench read a group before its decode settled
    sweep worse (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit
    weights as they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
 
+Wake edge deck unsettled with the balanced deskew line
+   With the balanced line, ``signoff sim signoff/overtia.toml wake --corner ss`` stopped before it counted any edge:
+   in the edge deck, dynamic and true gmin stepping and source stepping all failed, the operating point came from
+   the 2 ns transient, and nb moved by 30.4 mV over the run, so the bench's drift check refused it. The same deck run
+   as a plain ``op`` without the bench's ``optran 0 1 1`` line converged by dynamic gmin stepping with the new line,
+   where the earlier line failed gmin and source stepping too. With the ``optran`` line the new line failed dynamic
+   gmin stepping again. No fix was found in the time, so the first pulse after a rest at ss through the new line is
+   not proven by the wake bench. It was checked only on rx_deskew with its buffer and lane loads at code 127, where a
+   clock 38 ps high left the line 38.9 ps high.
+
 Lane
 ----
 
