@@ -600,9 +600,9 @@ the falling clock pad edge to ckb less that from the rising edge to ck, the ck-t
 The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner, not from a whole sign-off
 run. The bench took 461, 503 and 617 CPU s at tt, ss and ff on a shared machine, so ff is over its 600 CPU s budget.
 The other benches that hold rx_deskew (model, lane, latency and capture) and the figures in their sections were
-run on the earlier line. The wake bench at ss stopped in its edge deck with this line, before counting any edge
-(design failures), so the first pulse after a rest was checked only on the line with its buffer and loads, where
-a clock 38 ps high at code 127 and ss left it 38.9 ps high.
+run on the earlier line. With this line the wake bench at ss stopped in its edge deck before counting any edge,
+and in a trial without the deck's optran line it counted 8 runts at ck after a rest (design failures), so the first
+pulse after a rest is not met at ss.
 
 Crossed corners
 ---------------

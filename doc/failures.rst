@@ -390,15 +390,19 @@ Deskew bench read a group before its decode settled
    sweep worse (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit
    weights as they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
 
-Wake edge deck unsettled with the balanced deskew line
-   With the balanced line, ``signoff sim signoff/overtia.toml wake --corner ss`` stopped before it counted any edge:
-   in the edge deck, dynamic and true gmin stepping and source stepping all failed, the operating point came from
-   the 2 ns transient, and nb moved by 30.4 mV over the run, so the bench's drift check refused it. The same deck run
-   as a plain ``op`` without the bench's ``optran 0 1 1`` line converged by dynamic gmin stepping with the new line,
-   where the earlier line failed gmin and source stepping too. With the ``optran`` line the new line failed dynamic
-   gmin stepping again. No fix was found in the time, so the first pulse after a rest at ss through the new line is
-   not proven by the wake bench. It was checked only on rx_deskew with its buffer and lane loads at code 127, where a
-   clock 38 ps high left the line 38.9 ps high.
+Wake bench at ss with the balanced deskew line
+   With the balanced line, signoff sim signoff/overtia.toml wake --corner ss stopped before it counted any edge: in
+   the edge deck, dynamic and true gmin stepping and source stepping all failed, the operating point came from the 2
+   ns transient, and nb moved by 30.4 mV over the run, so the bench's drift check refused it. The same deck run as a
+   plain op without the bench's optran 0 1 1 line converged by dynamic gmin stepping with the new line, where the
+   earlier line failed gmin and source stepping too, and with the optran line the new line failed dynamic gmin
+   stepping again. With that line taken out of the edge deck (a trial, not kept), the ss bench ran with 0.7 mV of
+   bias drift and received 32 of 32 cycles, but counted 8 runts at ck, the shortest 28 ps against the 37.5 ps limit,
+   so edge_errors was 8 (wake 19 word clocks, no retraining). The output stages take back the input skew, so the
+   first pulse after a rest leaves the line about as wide as it came, where the earlier line widened it by about 12
+   ps, and some restart phases bring it to the line narrower than 38 ps. Plain output stages (2 and 4 fins), which
+   keep the skew, made the edge deck's operating point fail outright (time step too small) in the same trial. No fix
+   was found in the time, so wake_clock_edges is missed at ss with this line.
 
 Lane
 ----
