@@ -42,7 +42,8 @@ four two-unit loads on four neighbouring nodes, and the lower bits switch one, t
 four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
 edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
 pulses by about 10 ps and the output stages take it back, so the first pulse after a rest, about 38 ps high at ss,
-crosses the loaded nodes wide enough to survive.
+crosses the loaded nodes wide enough to survive. It leaves the line no wider than it came, which is too narrow at
+ck for some restart phases at ss (wake bench).
 
 Slice ports
 -----------
