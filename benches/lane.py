@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from overtia import blocks, budget, energy, eye, mismatch, neighbours, prbs, spice, words
+from overtia import blocks, budget, energy, eye, jitter, mismatch, neighbours, prbs, spice, words
 from overtia.compare import model_error_pct, pattern_eye
 from overtia.errors import MeasurementError
+from overtia.timing import crossings
 from overtia.spice import SimulationError, bits as _bits, channel as _channel, code_nodes as _code_nodes
 from overtia.spice import sources as _sources
 
@@ -89,16 +90,13 @@ class Bench(spice.Setup):
     # lane the same bits and eye for about 15% less CPU.
     klu = True
 
-    def __init__(self, corner="tt", netlist=None, folder=None, seed=SEED, neighbour_seed=None, store=True):
+    def __init__(self, corner="tt", netlist=None, folder=None, seed=SEED, neighbour_seed=None):
         self.seed = seed
         self.neighbour_seeds = neighbour_seeds(neighbour_seed)
         try:
             super().__init__(corner, netlist, folder, "build/lane", CELLS, ROOT)
         except SimulationError as error:
             raise LaneError(str(error)) from None
-        # the model, lane and latency benches of a corner run the same block decks
-        if store:
-            self.store = spice.Store(ROOT / "build" / "store")
 
 
 def _neighbour_sources(name, count, vdd, seeds=NEIGHBOUR_SEEDS):
@@ -155,10 +153,9 @@ def print_block_cost(bench, wall):
     print(f"blocks_transient_op = {len(bench.fell_back)}")
     if bench.fell_back:
         print(f"transient operating point after gmin and source stepping failed: {', '.join(bench.fell_back)}")
-    # decks taken from the store cost this bench nothing; their CPU time is the run that made them
-    print(f"blocks_from_store = {len(bench.stored)}")
     print(f"blocks_cpu_s = {sum(bench.cpu_seconds.values()):.0f}")
-    print(f"blocks_stored_cpu_s = {sum(bench.stored.values()):.0f}")
+    for name, seconds in bench.cpu_seconds.items():
+        print(f"cpu_s_{name} = {seconds:.0f}")
     print(f"blocks_wall_s = {wall:.0f}")
 
 
@@ -249,7 +246,7 @@ def lane_deck(bench, values, codes, deskew, stimulus):
     code_nodes = _code_nodes("codee", 6) + _code_nodes("codeo", 6) + _code_nodes("codec", 6)
     code_levels = _bits(codes[0], 6) + _bits(codes[1], 6) + _bits(codes[2], 6)
     outputs = [f"even{k}" for k in range(8)] + [f"odd{k}" for k in range(8)]
-    saves = (["v(ck1)", "v(data_pad)", "v(clock_pad)", "v(data_in)", "v(clock_in)"]
+    saves = (["v(ck1)", "v(data_pad)", "v(clock_pad)", "v(data_in)", "v(clock_in)", "v(xslice.serial)"]
              + [f"v(xslice.xlane.{node})" for node in ("evenp", "evenn", "oddp", "oddn", "ck", "ckb")]
              + [f"@n.{tia_path(bench)}.nm1[ids]"] + [f"v({node})" for node in outputs]
              + [f"i(v{group})" for group in SUPPLIES] + [f"v({node})" for node in SUPPLIES.values()])
@@ -274,7 +271,7 @@ Xslice d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b run rb_tx mid_data oe_data mid_clock oe_
 + {" ".join(outputs)} ck1 ck1b {" ".join(SUPPLIES.values())} 0 slice
 
 * word register inputs
-{"".join(f"cload_{node} {node} 0 1f{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
+{"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}
 * channels with their neighbours
 {_channel("data", "data_pad", "data_in")}{_channel("clock", "clock_pad", "clock_in")}
 {_neighbour_sources("data", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}{_neighbour_sources("clock", int(stop / UI) + 2, vdd, bench.neighbour_seeds)}
@@ -351,15 +348,16 @@ def report(bench, data, stimulus, measured, codes):
     print(f"bits_compared = {len(index)}")
     print(f"bit_errors = {errors}")
 
-    # eyes at both slicer inputs at the slicer threshold (zero), sampled where each slicer clock rises
+    # eyes at both slicer inputs at each slicer's own trip point, sampled where each slicer clock rises
     start = stimulus.change(first // 8)
     eyes = {}
     for name, clock_node in (("even", "ck"), ("odd", "ckb")):
         v = data[f"v(xslice.xlane.{name}p)"] - data[f"v(xslice.xlane.{name}n)"]
         offset = bit_start(time, v, bits, start)
         phase = sampling_phase(time, data[f"v(xslice.xlane.{clock_node})"], offset, len(bits), bench.vdd)
+        trip = measured.figures[f"slicer_trip_{name}_mv"] * 1e-3
         try:
-            eyes[name] = offset, eye.measure_eye(time, v, offset, bits, threshold=0.0, sample_phase=phase)
+            eyes[name] = offset, eye.measure_eye(time, v, offset, bits, threshold=trip, sample_phase=phase)
         except MeasurementError as error:
             raise LaneError(f"{name} eye: {error}") from None
     measures = [measured_eye for _, measured_eye in eyes.values()]
@@ -370,9 +368,9 @@ def report(bench, data, stimulus, measured, codes):
     print(f"margin_left_ps = {min(item.margin_left_ps for item in measures):.1f}")
     print(f"margin_right_ps = {min(item.margin_right_ps for item in measures):.1f}")
 
-    # the model over the same bits, at the threshold that maps onto the even slicer's zero
+    # the model over the same bits, at the even slicer's threshold, which maps onto its trip point
     parameters = measured.parameters
-    threshold = parameters.threshold("even", codes[0]) - measured.figures["slicer_trip_even_mv"] * 1e-3
+    threshold = parameters.threshold("even", codes[0])
     try:
         model_eye = pattern_eye(parameters, bits, stimulus.serial[:first], threshold)
         error = model_error_pct(model_eye, eyes["even"][1])
@@ -383,6 +381,7 @@ def report(bench, data, stimulus, measured, codes):
     print(f"transistor_even_eye_height_mv = {eyes['even'][1].height_mv:.1f}")
     print(f"transistor_even_eye_width_ui = {eyes['even'][1].width_ui:.3f}")
     print(f"model_error_pct = {error:.1f}")
+    clock_edges(data, eyes["even"][0], len(bits), measured, bench.vdd)
 
     # energy while the compared bits cross the slicer input
     offset = eyes["even"][0]
@@ -415,6 +414,31 @@ def report(bench, data, stimulus, measured, codes):
              opening_mv=eyes["even"][1].opening_mv, bits=len(index), corner=bench.corner)
 
 
+def clock_edges(data, offset, count, measured, vdd):
+    # every slicer clock edge over the compared bits, against the data launches and the slicer-input crossings
+    time = data["time"]
+    stop = offset + count * UI
+    clocks = {}
+    for clock, name in (("ck", "even"), ("ckb", "odd")):
+        clocks[clock] = (data[f"v(xslice.xlane.{clock})"],
+                         data[f"v(xslice.xlane.{name}p)"] - data[f"v(xslice.xlane.{name}n)"])
+    try:
+        found = jitter.clock_jitter(time, data["v(xslice.serial)"], clocks, vdd, offset, stop)
+        margins = []
+        for clock, name in (("ck", "even"), ("ckb", "odd")):
+            edges = words.rising_edges(time, clocks[clock][0], vdd / 2)
+            edges = edges[(edges > offset) & (edges < stop)]
+            trip = measured.figures[f"slicer_trip_{name}_mv"] * 1e-3
+            margins.append(jitter.edge_margins(edges, crossings(time, clocks[clock][1], trip)))
+    except MeasurementError as error:
+        raise LaneError(f"clock edges: {error}") from None
+    print(f"lane_clock_jitter_early_ps = {found.early * 1e12:.2f}")
+    print(f"lane_clock_jitter_late_ps = {found.late * 1e12:.2f}")
+    print(f"lane_clock_tie_pp_ps = {found.tie_pp * 1e12:.2f}")
+    print(f"edge_margin_early_ps = {min(early for early, _ in margins) * 1e12:.1f}")
+    print(f"edge_margin_late_ps = {min(late for _, late in margins) * 1e12:.1f}")
+
+
 def print_cost(started):
     # this process and every child it waited for, the simulations and the training included
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -433,13 +457,12 @@ def main(argv=None):
     parser.add_argument("--neighbour-seed", type=int,
                         help="draw the four neighbour PRBS15 seeds from this number (default the fixed set)")
     parser.add_argument("--workers", type=int, default=spice.WORKERS, help="parallel block simulations")
-    parser.add_argument("--no-store", action="store_true", help="run every block deck, taking none from build/store")
     arguments = parser.parse_args(argv)
     started = monotonic()
 
     try:
         bench = Bench(arguments.corner, arguments.netlist, arguments.folder, arguments.seed,
-                      arguments.neighbour_seed, not arguments.no_store)
+                      arguments.neighbour_seed)
         print(f"mismatch_seed = {bench.seed}")
         values = mismatch_table(bench)
         measured, path = block_parameters(bench, values, arguments.workers)

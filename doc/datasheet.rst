@@ -395,7 +395,7 @@ at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the driv
    * - 4 deskew sweep
      - PRBS7 on every lane for 32 words, then each Deskew code from 0 to 127 for 64 counted words. Among the
        error-free runs with errors at both ends, the centre of the first one at least three quarters as wide as the
-       widest is taken. A widest run shorter than 8 codes is no eye.
+       widest is taken (the lower middle code of an even run). A widest run shorter than 8 codes is no eye.
      - 9377
      - 16384
    * - 5 word alignment
@@ -406,7 +406,50 @@ at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the driv
 
 The sweep prefers the first eye to the widest one because eyes repeat every UI with the same width in time, and a
 code step that varies along the line would otherwise let lanes settle on eyes several UI apart, more than the read
-offset can absorb.
+offset can absorb. The run taken is always one that was wider than every run before it, so each lane keeps the
+start and width of the last four such runs and chooses among them when the sweep ends. Only when more than four of
+them lie within a quarter of the widest is the oldest lost, and a later eye is then taken.
+
+The sweep accepts only a run with errors at both ends, so the line's range must hold a whole eye after the first
+error band wherever that band falls, which is about two UI and two steps. The logic bench sweeps the starting phase
+of the group over one UI in 32 skews of 1.95 ps at each corner's line and eye width, sixteen lanes at a training. The
+line is straight at the corner's mean step (range over 127 codes), and the model's first-order edges are set to the
+corner's eye width at the threshold. A trained lane passes when its sampling point lies within two of the corner's
+largest steps of the centre of the eye that the rule takes on the model's noiseless eyes. The table gives the
+figures of the logic bench on the model with the line figures of the sign-off run at commit 5e93e73.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line and result
+     - tt
+     - ss
+     - ff
+   * - range (ps), deskew bench
+     - 152.8
+     - 226.6
+     - 109.9
+   * - largest step (ps), deskew bench
+     - 1.71
+     - 2.49
+     - 1.31
+   * - eye width at the threshold (UI), lane bench
+     - 0.899
+     - 0.754
+     - 0.941
+   * - skews trained of 32
+     - 32
+     - 32
+     - 26
+   * - worst distance from the eye centre (codes, ps)
+     - 0.65, 0.78
+     - 0.55, 0.98
+     - 0.53, 0.45
+
+At ff the skews from 27.34 to 37.11 ps (skew 0 being the model's nominal phase) find no eye, and the case stands as a
+listed miss of the logic bench until the line reaches 127 ps at every corner. A further case trains the group on a
+line of three straight sections stepping 2.9, 2.32 and 1.93 ps a code, whose error-free runs measure about 20, 26 and
+30 codes, and checks that every lane takes the centre of the second run.
 
 The marker word carries ones in bits 7 to 0, a zero in bit 8, the low six bits of the transmit word count in bits
 14 to 9 and a zero in bit 15. Its eight ones are the only such run in the marker stream, so they fix the slip, and the
@@ -690,8 +733,9 @@ The lane bench first runs the model bench's block simulations at the corner, tra
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
 neighbours. The figures are from the lane bench in ``signoff run signoff/overtia.toml`` (schematic, transistors).
-The eye width and the edge distances are taken at the slicer's threshold, the zero of the differential S2D output,
-and the height is the inner opening at the best phase.
+In that run the eye width and the edge distances were taken at the zero of the differential S2D output. The lane
+bench now takes them at each slicer's own trip point (Link budget). The height is the inner opening at the best
+phase.
 
 .. list-table::
    :header-rows: 1
@@ -772,37 +816,95 @@ devices from a failed Newton iterate. Every transient on the fast process takes 
 Receive capture
 ---------------
 
-The capture bench drives both slicers from bench sources through 100 ohm, with the lane's own clocking from a bench
-8 GHz clock (clk_buf, rx_deskew at code 64, clk_split, three clk_div2), and measures setup and hold at every
-receive interface from the slicer's SR output to the word register. The overdrive is 150 mV, just below the
-smallest compared bit of the lane's eye, and the settled level of a long run. Figures are the worst over mismatch
-seeds 1 to 10 and both overdrives, from the capture bench in ``signoff run signoff/overtia.toml`` (schematic).
+The capture bench first runs the clock path as the lane has it, from the bench 8 GHz clock through the transmit
+dividers, the clock serializer, the clock driver and the channel with both neighbours sending PRBS15, to the clock
+receiver, the spine, clk_buf, rx_deskew and clk_split, loaded by both slicers, rx_retime, the lane dividers and the
+first demux rank. The deskew code is 4 for 24 periods and then 122 for 24 more. These are the lowest and highest
+codes the sweep can choose, because it keeps the centre, start + (length - 1) / 2 rounded down, of an error-free run
+of at least 8 codes with an error code at each end. The clock path carries mismatch seed 1, and the clock replica
+takes the code where that seed's clock chain balances at the mid level.
 
-.. list-table::
+From each code's window the bench reads the shortest and longest ck high and ck period, and the mean offsets of
+ckb's edges from ck's. Two clock extremes follow at each code: the shortest high in the longest period, which
+leaves the even decision least time before rx_retime closes, and the longest high in the shortest period, which
+leaves the odd decision least time before the first demux rank samples it. Bench sources then drive ck and ckb
+through 100 ohm at each extreme, with ramps of the measured 10 to 90% edge time, and drive the slicer inputs
+through 100 ohm at the input common mode of the front end. The first bits are decided at 20 mV, the slicer row's
+overdrive, where the decision comes latest, and the rest at the settled overdrive of a long run, where it comes
+earliest. Mismatch seed 1 runs the whole path to the word register at all four extremes, and seeds 2 to 10 run
+the slicer side (slicers, rx_retime, the first demux rank loaded by the second, and the lane dividers).
+
+Margins are measured at each receive interface from the data change to the sampling clock edge at half the
+supply. They leave out each latch's own write time.
+
+.. list-table:: Clock extremes at the slicers, capture bench (schematic)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - ck high (ps)
+     - ck period (ps)
+     - ckb high (ps)
+   * - tt
+     - 4
+     - 59.9 to 63.2
+     - 123.2 to 128.0
+     - 63.7 to 66.6
+   * - tt
+     - 122
+     - 76.0 to 79.7
+     - 122.8 to 127.2
+     - 46.6 to 49.4
+   * - ss
+     - 4
+     - 55.6 to 70.9
+     - 118.6 to 131.9
+     - 61.9 to 71.3
+   * - ss
+     - 122
+     - 67.8 to 82.0
+     - 115.7 to 131.5
+     - 46.1 to 57.5
+   * - ff
+     - 4
+     - 57.8 to 58.8
+     - 124.4 to 125.9
+     - 67.0 to 67.9
+   * - ff
+     - 122
+     - 75.4 to 76.5
+     - 124.2 to 125.8
+     - 49.4 to 50.3
+
+.. list-table:: Worst setup and hold over seeds 1 to 10 and the four clock extremes, capture bench (schematic)
    :header-rows: 1
 
    * - corner
      - worst setup (ps)
-     - interface
+     - where
      - worst hold (ps)
-     - interface
+     - where
    * - tt
-     - 41.1
-     - odd slicer to rank 1
-     - 61.2
-     - even slicer to rx_retime
+     - 28.3
+     - odd slicer to rank 1, code 122, longest high
+     - 47.7
+     - odd slicer to rank 1, code 4, shortest high
    * - ss
-     - 33.3
-     - odd slicer to rank 1
-     - 60.3
-     - even slicer to rx_retime
+     - 16.4
+     - odd slicer to rank 1, code 122, longest high
+     - 48.8
+     - odd slicer to rank 1, code 4, shortest high
    * - ff
-     - 44.2
-     - odd slicer to rank 1
-     - 60.3
-     - even slicer to rx_retime
+     - 36.2
+     - odd slicer to rank 1, code 122, longest high
+     - 42.6
+     - odd slicer to rank 1, code 4, shortest high
 
-Before the retiming, the same deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
+The figures come from ``signoff sim signoff/overtia.toml capture`` at each corner. The bench took 1,464, 1,319 and
+2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period
+leaves ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock run, and rx_slicer's output
+precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
+0.9 ps of setup and 4.5 ps of hold.
 
 Slicer offset
 -------------
@@ -875,7 +977,7 @@ its place in the stream, so a lost or repeated word counts as an error even when
 runs from the word clock on which the sequencer sees Sleep cleared to the first receive word that equals its transmit
 word, and every entry into training step 1 between idle and that word counts as a retraining. The replay runs on the
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
-model of a corner costs about 16 CPU minutes of block simulations.
+model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
 The figures below are from the wake bench in ``signoff run signoff/overtia.toml`` (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
 counts come from the logic on the model.
@@ -940,10 +1042,44 @@ Link budget
 -----------
 
 The model bench simulates the blocks at the corner (edge responses at the slicer input, crosstalk, noise, seed 1's
-offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling) and builds
-the worst-case eye at the threshold by peak-distortion analysis of the double-edge response. The margins are
-estimates at 1e-12 for the group, from the model bench in ``signoff run signoff/overtia.toml`` (model on schematic
-blocks).
+offsets and the replica step, clock and data delays at nine deskew codes, duty cycle, drift, settling and the
+sampling-edge jitter) and builds the worst-case eye by peak-distortion analysis of the double-edge response. Both
+margins are one-sided. Each is counted for each side of the eye, every term is removed from the side it costs, and
+the margin is taken at the smaller side. The margins are estimates at 1e-12 for the group, from the model bench run
+by ``signoff sim signoff/overtia.toml model --corner X`` with every block deck simulated by the bench itself (model
+on schematic blocks).
+
+Voltage
+~~~~~~~
+
+Each side is measured at the sampling point from seed 1's trained threshold. The distance from that threshold to the
+worst-case ones and zeros already holds the driver's mid-level error, so that error is not removed again. The
+reference search keeps the last code that decides zero at the mid level, so every lane's threshold lies between its
+crossing and one replica step above it. Seed 1's even slicer sits a residual r above its crossing, so the ones side
+loses one step less r and the zeros side loses r. Noise is removed as 7.03 times its rms, the one-sided Q at
+1e-12, followed by the slicer sensitivity and the crosstalk that pulls toward the threshold on that side.
+
+Timing
+~~~~~~
+
+Each side starts from half the worst-case width at the trained thresholds, where every one must clear the highest
+threshold (one step above the crossing) and every zero the lowest, each with the crosstalk at that phase. Each side
+then loses the shifts of the sampling point toward it, which are listed below.
+
+* Drift of the clock-minus-data delay for 10 C and 1% of supply, either way.
+* The sweep's centring error, on the side it moves toward, at both ends of the threshold range.
+* Half a deskew step.
+* Half the ck-to-ckb spacing error. The sweep centres the even and odd phases together, so each misses its own eye
+  by half the spacing, one early and one late. The spacing is taken at its worst over the codes at which the sweep
+  can keep its first whole eye, up to 1.5 UI past the delay at code 0.
+
+Half the assumed 5 ps slicer aperture follows, then the clock jitter against the data (its early peak on the early
+side and its late peak on the late side, with no Q), and 7.03 times the root-sum-square of the random terms. These
+are an assumed 0.5 ps rms for each of the clock and data edges and the noise divided by the slope of the eye's edge
+on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
+
+The figures are from the model bench at each corner (``signoff sim signoff/overtia.toml model --corner X``, with no
+stored block decks). CPU times are of this shared machine and vary by about a quarter from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -951,51 +1087,232 @@ blocks).
    * - term
      - tt
      - ss
-   * - worst-case margin at the threshold (mV)
-     - +277.4
-     - +141.6
-   * - residual offset, half a replica step (mV)
-     - -6.6
-     - -4.5
-   * - driver mid-level error (mV)
-     - -97.5
-     - -4.3
-   * - noise, 14.07 x rms (mV)
-     - -99.2
-     - -85.6
-   * - crosstalk (mV)
-     - -10.4
-     - -12.9
-   * - slicer sensitivity (mV)
-     - -0.4
-     - -0.4
-   * - voltage margin (mV)
-     - +63.3
-     - +33.9
-   * - worst-case width at the threshold (ps)
-     - +58.0
-     - +51.0
-   * - random jitter, 14.07 x 0.5 ps rms assumed (ps)
-     - -7.0
-     - -7.0
-   * - half a deskew step (ps)
+     - ff
+   * - ones side: worst-case ones above the trained threshold (mV)
+     - +169.5
+     - +138.3
+     - +121.6
+   * - ones side: another lane's threshold, one step less r (mV)
+     - -2.8
      - -0.7
-     - -1.0
-   * - sweep centring error (ps)
-     - 0.0
-     - -0.2
-   * - residual duty-cycle error (ps)
-     - -7.8
-     - -1.3
-   * - slicer aperture, assumed (ps)
-     - -5.0
-     - -5.0
-   * - clock-minus-data drift, 10 C and 1% supply (ps)
-     - -7.9
-     - -10.1
-   * - timing margin (UI)
-     - 0.472
-     - 0.421
+     - -2.2
+   * - ones side: crosstalk pulling a one down (mV)
+     - -7.7
+     - -10.2
+     - -4.3
+   * - ones side: margin (mV)
+     - +109.1
+     - +84.3
+     - +69.3
+   * - zeros side: worst-case zeros below the trained threshold (mV)
+     - +439.6
+     - +270.2
+     - +477.9
+   * - zeros side: another lane's threshold at its crossing, r (mV)
+     - -10.4
+     - -8.3
+     - -10.7
+   * - zeros side: crosstalk pulling a zero up (mV)
+     - -10.4
+     - -12.5
+     - -5.9
+   * - zeros side: margin (mV)
+     - +368.8
+     - +206.2
+     - +415.5
+   * - either side: slicer sensitivity (mV)
+     - -0.4
+     - -0.4
+     - -0.4
+   * - either side: noise, 7.03 x rms (mV)
+     - -49.5
+     - -42.8
+     - -45.4
+   * - voltage margin (mV)
+     - +109.1
+     - +84.3
+     - +69.3
+   * - half the worst-case width at the trained thresholds (ps)
+     - +28.62
+     - +24.51
+     - +28.62
+   * - either side: half a deskew step (ps)
+     - -0.70
+     - -1.00
+     - -0.54
+   * - either side: clock-minus-data drift, 10 C and 1% supply (ps)
+     - -7.93
+     - -10.09
+     - -5.99
+   * - either side: half the ck-to-ckb spacing error (ps)
+     - -5.47 (code 79)
+     - -2.77 (code 0)
+     - -7.04 (code 109)
+   * - either side: half the assumed 5 ps aperture (ps)
+     - -2.50
+     - -2.50
+     - -2.50
+   * - early side: sweep centring error (ps)
+     - -0.10
+     - -0.69
+     - -0.07
+   * - early side: clock jitter, early peak (ps)
+     - -2.54
+     - -7.11
+     - -1.57
+   * - early side: random, 7.03 x rss (ps)
+     - -5.23
+     - -6.14
+     - -5.17
+   * - early side: margin (ps)
+     - +4.15
+     - -5.78
+     - +5.74
+   * - late side: sweep centring error (ps)
+     - -0.00
+     - -0.00
+     - -0.00
+   * - late side: clock jitter, late peak (ps)
+     - -1.58
+     - -5.57
+     - -1.64
+   * - late side: random, 7.03 x rss (ps)
+     - -5.08
+     - -5.29
+     - -5.06
+   * - late side: margin (ps)
+     - +5.36
+     - -2.71
+     - +5.84
+   * - timing margin, twice the smaller side (UI)
+     - 0.133
+     - -0.185
+     - 0.184
+   * - ck time-interval error in the jitter deck, peak to peak (ps)
+     - 4.39
+     - 9.63
+     - 3.34
+   * - jitter deck, block decks (CPU s)
+     - 221, 840
+     - 180, 739
+     - 326, 1289
 
-The slicer aperture is an assumed 5 ps, and
-the slicer sensitivity is the resolution of its ramped transient, an upper bound.
+At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is missed there. From a half width of
+24.5 ps the early side loses 10.1 ps of drift, 7.1 ps of clock jitter and 6.1 ps of random terms. With the clock
+trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
+-1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
+
+The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
+the sampling point, the spacing error and the clock jitter now cost each side in full.
+
+Clock jitter
+~~~~~~~~~~~~
+
+ngspice's devices are silent in a transient, so the jitter it shows is deterministic and is removed as a bound,
+not multiplied by Q. The jitter deck holds the model's whole delay path at its true delays: both drivers and
+channels, the data front end, the clock lane and spine, and the lane clocking at deskew code 64 with its slicer and
+divider loads. Both serialisers run on the shared 8 GHz lines, with PRBS7 on the data and PRBS15 on all four
+neighbours, timed as in the lane. Each rising edge of ck and ckb between 2.5 and 7.5 ns is measured from the data
+driver input crossing that opens the bit it samples and to the crossing that closes it. The early and late peaks are
+the largest shortfalls against the median of each phase, so a static skew or spacing error, counted above, is not
+counted twice. The channel's ISI and crosstalk at the slicer input are already in the worst-case eye, which is why
+the data crossings are taken where the bits are launched. The clock edge that samples a bit leaves the transmitter
+several periods before the bit, so a disturbance common to both launches cancels only at low frequency, and this
+measurement keeps what does not.
+
+At tt the deck gave early and late peaks of 2.54 and 1.58 ps at its 2 ps step and 2.55 and 1.60 ps at 1 ps (the
+jitter deck alone, run outside signoff, schematic). The lane bench prints the same peaks from every slicer clock edge
+of the transistor lane over the compared bits, with the worst distance from those edges to the slicer-input crossings
+at each slicer's own trip point. It reads the lane's eye at that trip point too, which its own ramp deck measures
+(seed 1's even slicer trips at -16.0, -14.3 and -16.7 mV of S2D output at tt, ss and ff), and compares it with the
+model's eye at the even slicer's threshold, which maps onto the same trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane bench at tt (schematic, ``signoff sim signoff/overtia.toml lane --corner tt``)
+     - figure
+   * - bits compared, errors
+     - 140, 0
+   * - eye height (mV), width at the trip point (UI)
+     - 588.8, 0.913
+   * - ones above, zeros below the trip point (mV)
+     - 174.6, 381.2
+   * - model error against the transistor eye (%)
+     - 6.8
+   * - sampling-edge jitter against the data, early and late peaks (ps)
+     - 2.33, 2.24
+   * - ck time-interval error, peak to peak (ps)
+     - 5.02
+   * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
+     - 25.3, 23.5
+
+Sources of the clock jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Variants of the jitter deck at ss, each run once outside signoff (schematic), locate the jitter. The time-interval
+error (TIE) is taken against a straight line through each node's rising edges from 2.5 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - jitter deck at ss
+     - early, late peaks (ps)
+     - ck TIE, peak to peak (ps)
+   * - as in the model bench
+     - 7.11, 5.57
+     - 9.63
+   * - clock serialiser on its own 50 ohm 8 GHz source
+     - 7.10, 5.58
+     - 9.63
+   * - clock lane on its own bias_gen
+     - 7.21, 5.59
+     - 9.87
+   * - the clock trace's two neighbours quiet
+     - 2.35, 1.66
+     - 2.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - TIE along the clock path, peak to peak (ps)
+     - tt
+     - ss
+     - ss, clock neighbours quiet
+   * - clock driver input
+     - 0.09
+     - 0.05
+     - 0.04
+   * - clock pad
+     - 5.56
+     - 5.48
+     - 0.25
+   * - clock receiver pad
+     - 1.79
+     - 6.67
+     - 0.24
+   * - spine
+     - 4.69
+     - 10.03
+     - 2.17
+   * - ck
+     - 4.39
+     - 9.63
+     - 2.29
+
+Most of the jitter is crosstalk from the clock trace's two neighbours. The clock driver's input is clean, so the
+shared 8 GHz lines and the data serialiser add nothing in this deck, and a bias_gen of its own for the clock lane
+changes nothing. The crosstalk moves the clock pad's edges by about 5.5 ps at tt and ss, and at ss the clock
+receiver's slower edges turn it into 10 ps at the spine. Most of that growth is in the clock lane's TIA: at ss the
+TIE is 6.67 ps peak to peak at the receiver pad, 9.57 ps at the TIA output against the replica, 9.61 ps at the S2D
+output and 10.95 ps at rx_clk2cmos's output. With the clock neighbours quiet, about 2.2 ps remains at the
+spine, where the receiver's input is clean, and the same variant at a 1 ps step gave 2.26 and 1.62 ps, so the
+remainder is not the time step. The crosstalk enters on the trace, so no small change inside a cell
+removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
+both change the channel or the architecture. No circuit was changed for it.
+
+The peaks depend on where the neighbours' edges fall against the clock's. With every neighbour source moved by half
+a UI the jitter deck gave 3.67 and 2.77 ps at tt and 2.24 and 1.98 ps at ss (ck TIE 4.69 and 2.63 ps peak to peak).
+The bench sources are not timed from the serialisers, so neither alignment is the group's own. The model bench keeps
+the lane's timing, so that its figure and the lane's describe the same run, and no sweep over the neighbours' phase
+is made, which would multiply the deck's cost.

@@ -332,6 +332,57 @@ Deskew first edges after a stop
    discard the first edges after the clock restarts. With the transmission-gate loads the first edge at ck
    after a restart is 8.4 ps late at ss (wake bench, code 127).
 
+Balanced deskew line for the training range (attempt 1, not landed)
+   The sweep needs a range of two UI and two of the largest steps at every corner, and the line above gives 109.9 ps
+   at ff. A rebuilt rx_deskew was tried: 64 stages of 3-fin inverters, balanced transmission-gate loads (2 nmos and 2
+   pmos fins, 0.37 fF) on every load, a half load for bit 0, the binary loads on the first four nodes and the 15
+   thermometer groups of four nodes after them (group 15 nearest the input), and a skewed pair of stages at the
+   input that widens high pulses by about 10 ps, taken back by the output stages (3 and 1 fins, then 1 and 4). Its
+   deskew bench stepped all 128 codes in one transient at one clock phase and anchored codes 0, 64 and 127 through
+   the whole clock path.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (schematic, deskew bench)
+        - tt
+        - ss
+        - ff
+      * - largest, smallest step (ps)
+        - 2.136, 0.983
+        - 3.514, 1.087
+        - 1.455, 0.708
+      * - range, rising and falling output (ps)
+        - 194.47, 194.41
+        - 294.63, 295.87
+        - 135.46, 135.47
+      * - range less two UI and two largest steps (ps)
+        - 65.14
+        - 162.61
+        - 7.55
+      * - ck-to-ckb spacing error at codes 0, 64, 127 (ps)
+        - 2.0, 1.3, 1.7
+        - -2.5, -2.7, -2.8
+        - -0.1, -0.4, -0.2
+      * - code-0 delay, rising output (ps)
+        - 238.05
+        - 313.93
+        - 193.58
+      * - bench CPU time (s)
+        - 461
+        - 503
+        - 617
+
+   Balanced loads without the skew pair lost a pulse 38 ps high at ss and code 127 (0.4 fF), or left 117.7 ps of
+   range at ff (0.25 fF), because a balanced line narrows every pulse that is short against its loaded nodes' edges.
+   With the skew pair every figure above was met, but the wake bench at ss failed. Its edge deck's operating point
+   failed gmin and source stepping and the bias drifted 30.4 mV, which the bench refuses. Without the deck's
+   transient operating point (a trial) the bias held within 0.7 mV and 32 of 32 cycles arrived, but 8 pulses of ck
+   were runts, the shortest 28 ps against 37.5 ps. The first pulse after a rest leaves this line about as wide as it
+   came in, where the line above widens it by about 12 ps. Plain output stages that keep the skew made the edge
+   deck's operating point fail outright. The line was not landed, because wake_clock_edges is a met row, and the
+   logic bench's ff phase sweep stays a listed miss (row deskew_range_sweep pending).
+
 Clock converter duty cycle
    rx_clk2cmos gave 34% duty at 50 mV input, because its mirror-load output centred below the inverter threshold.
    The tail and mirror were doubled and the first inverter's NMOS widened, giving 48% at tt and 44% at ss.
@@ -434,6 +485,16 @@ Reference off the eye centre
    mid level lies about 124 mV from the centre of the inner eye. The TIA is not linear between its two levels
    (M1 at 10.1 mA in a one and 2.1 mA in a zero). The smaller side, not half the eye, is the voltage margin.
 
+Delay deck's operating point under KLU at 1.01 vdd
+   In a sign-off run the tt model and lane benches stopped in drift_supply, the delay deck at 1.01 times vdd, with
+   "Transient op failed, timestep too small", and the retries with a 1 ps step and gear integration failed the same
+   way. The deck first ran after rx_retime and the lane's wires joined the delay path and the slicer's precharge
+   was widened. Under KLU dynamic and true gmin stepping and source stepping failed and left nan in every node, so
+   OPTRAN's transient could not start from them. With gmin and source stepping skipped, OPTRAN's transient found an
+   operating point with nb at 0.329 V, while the default solver's gmin stepping converged on 0.421 V, so a transient
+   operating point would have timed the clock on an unsettled bias. A deck whose operating point fails under KLU
+   now runs again without KLU before the step and gear retries, and the retry is named in the bench's figures.
+
 Lane CPU time
    The lane costs about 4.4 CPU seconds a simulated bit at tt and 5.2 at ss, four to five times the figure
    expected, because 1,942 BSIM-CMG devices cost about 25 ms a Newton iteration. The two rx_demux8 (378 devices
@@ -532,6 +593,35 @@ Retiming flip-flop missed a falling even bit at ss
    deskew code 71 made no error. The master's PMOS stack is now 2 fins, and the same ss deck then made no error in 138 bits, with the
    retimed output falling 73 ps after ck rose.
 
+Clock extremes without the clock serializer
+   The first clock-path deck of the capture bench drove the clock driver from a bench source. Its ss periods at
+   the slicer spread only from 123.7 to 126.8 ps, against 115.8 to 133.3 ps in the lane, because the period spread
+   at the driver input comes from the clock serializer. The deck now starts at the bench 8 GHz clock, with the
+   transmit dividers of tx_serializer and the clock serializer as in the lane, and at ss the periods spread from
+   115.7 to 131.9 ps and ck stays high for 55.7 to 82.1 ps.
+
+Slicer-side decks with too few decisions
+   The slicer-side capture deck first used the first 16 bits of PRBS7, whose odd half holds a single one near the
+   end, so the odd slicer made no falling decision inside the 20 mV window and the bench stopped. The blocks now
+   start at PRBS7 bit 61, which gives each slicer two rising and two falling decisions in every block.
+
+Slicer left 20 mV undecided after a short ck low at ss
+   With ck at its longest high (82.1 ps) in the shortest period (115.7 ps), both measured at deskew code 122 at ss,
+   ck is low for 33.6 ps, and the even slicer did not change its output once in the 20 mV window (seed 1). No single
+   cycle of that clock run is low for less than 43.9 ps, and with that low the same deck gave at least 31.3 ps of
+   setup and hold. The 1-fin precharge devices on the sense amplifier outputs do not restore them within 34 ps at
+   ss, so the SR latch keeps its last state. Nm7 and Nm8 of rx_slicer are now 2 fins. The deck at the same
+   condition then gave at least 21.0 ps at every interface, and the slicer bench at ss still decides 20 mV with no
+   error (falling decision 41.59 ps after ck rises).
+
+Capture bench above its CPU budget
+   The capture bench aims at 800 CPU s a corner. Four clock extremes over ten seeds make 40 capture runs, and one
+   run of the whole path from the slicers to the word register took about 85 CPU s at ss, so the slicer side alone
+   (about 20 CPU s at ss) runs for seeds 2 to 10 and the whole path for seed 1. With the clock-path run (about
+   150 CPU s at ss) the bench took 1,464, 1,319 and 2,235 CPU s at tt, ss and ff in ``signoff sim`` on a shared
+   machine, against 2,150 to 2,330 before for ten runs on one clean clock. The fast process takes 1 ps steps. The
+   budget is not met.
+
 Link model
 ----------
 
@@ -593,6 +683,45 @@ Lanes on different eyes after the sweep
    The sweep now keeps the first run with errors at both ends and replaces it only when a later run is the widest
    so far and the kept run is narrower than three quarters of it, so every lane takes the same eye. The logic bench
    case with the ss delays on the tt figures checks that every lane samples within one UI of the earliest.
+
+Kept run replaced by a wider later run
+   The sweep reconsidered its kept run only when a new widest run appeared, so with runs of 20, 26 and 30 codes it
+   kept the first until the third and then took the third, where the rule of the training table gives the second,
+   one UI earlier. The model's straight line makes every eye equal, so no case saw it. On a line of three sections
+   stepping 2.9, 2.32 and 1.93 ps a code (the logic bench's unequal-eye case, model), the sequencer of commit
+   cc9e619 trained all 16 lanes to codes 68 to 73, the centres of their third runs, against 38 to 43 for the
+   second. Each lane now keeps the last four runs that were the widest so far and takes the first of them at least
+   three quarters as wide as the widest when the sweep ends. The case passes with every lane within 1.5 codes of
+   the second run's centre. A sequencer that takes the widest kept run alone failed it as well.
+
+Kept runs indexed in three dimensions
+   Icarus 13 stopped with "A reference to a net or variable is not allowed in a constant expression" on
+   ``kept_length_q[i][0]``, a lane's slot of a three-dimensional packed array indexed in a loop. Each lane's kept
+   runs are one 28-bit word, shifted by seven bits when a run is added, and slot 0 is its low seven bits.
+
+Phase sweep ran on the nominal figures
+   The first phase sweep printed the same worst distance (35.92 codes, 61.68 ps) at tt and ff and trained all 32
+   skews at ff, because the helper that starts a training built the model from the nominal figures and never
+   received the corner's. The corner's parameters are now passed to it, and ff finds no eye at six skews as the
+   design review's run did.
+
+Eye centre taken from runs the sweep cannot see
+   With the rule applied to runs on a fine grid of codes, the tt sweep read a worst distance of 35.9 codes, because a
+   run whose first error lay between codes 0 and 1 counted on the fine grid but not on whole codes. The run is now
+   chosen on whole codes, as the sweep sees it, and only its eye's edges are found between codes.
+
+Noise at the end of the range
+   At ss one skew (29.30 ps) trained to code 13 where the noiseless model's rule gave the eye centred at 47.8, one
+   UI later. Code 0 lay within one code of that eye's first edge, so noise made it an error and the run after it
+   qualified. The check takes both readings of an open end code that lies within one code of an eye edge.
+
+Deskew sweep finds no eye at ff (listed miss)
+   The logic bench's phase sweep at ff (range 109.9 ps, largest step 1.31 ps, eye 0.941 UI, line figures of the
+   sign-off run at commit 5e93e73, model) trained 26 of 32 skews. The sequencer ended with "no eye" for the
+   skews from 27.34 to 37.11 ps, because the first error band then falls so far into the range that no whole
+   eye with errors at both ends follows it within 109.9 ps. The trained skews lay within 0.53 codes
+   (0.45 ps) of the eye centre. The fix is the line's range, at least two UI and two steps (127 ps) at every
+   corner. The ff case stays in the logic bench as a listed miss until that line's figures are typed in.
 
 Model bench
 -----------
@@ -676,6 +805,22 @@ Delay decks started off their bias point
    and eye as before at every corner (586.6, 516.6 and 558.1 mV) for 912, 942 and 1,502 CPU s (1,051, 1,110 and 1,733
    on the loaded machine before).
 
+Block decks shared between benches (withdrawn)
+   With the store of finished block runs the model bench of the sign-off run ran no deck of its own at any corner
+   (15 decks taken from the store, 0 CPU s), nor did the latency bench, so their budget and latency figures were the
+   lane bench's simulations. Benches may share no results, so the store and its tests were removed and every bench
+   runs its own decks. The cost was won back in the decks instead: the two delay decks, which both ran the 3 ns
+   settling segment at code 64, became one deck over the same nine codes, each later code is read after eight
+   periods instead of ten, and the demux deck stops 0.7 ns earlier. The model bench's block decks went from 577 to
+   510 CPU s at tt and from 497 to 440 at ss with rx_retime's clock gates added to the delay path, and the latency
+   bench runs only the decks on its path (293 CPU s at ss).
+
+Model bench above its CPU budget at ff (open)
+   At ff the model bench's block decks took 763 and 801 CPU s in two runs against 600 a corner, because every
+   transient there takes a 1 ps maximum step. Reading the delay deck's first code earlier was tried on the
+   waveforms: after 16 periods instead of 24, ck's phase at code 64 lies 0.03 ps (ff) to 0.25 ps (ss) and its duty
+   0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
+
 Wake bench
 ----------
 
@@ -714,3 +859,27 @@ Edge deck from an unsettled bias
    first, and the bench fails when nb or pb moves by more than 2 mV from the start to the end of the run. With the
    earlier rx_deskew at ss the run then started settled (0.7 mV of drift) and still counted 22 of 32 cycles at ck,
    so the lost cycles were the line's and not the bias's.
+
+Link budget
+-----------
+
+Jitter deck with every clock stuck
+   The first jitter deck at tt ran to its end with the data and clock driver inputs, the spine and ck all within
+   1 mV of a rail. The lane clocking in the delay path names its divider outputs ck4 and ck4b, and the deck gave the
+   transmit divider's outputs the same names, so two dividers fought on one net and neither toggled. The transmit
+   clocks are now tx_ck4, tx_ck4b, tx_ck2 and tx_ck2b.
+
+A longer step for the jitter deck
+   To bring the jitter deck under 150 CPU s its step was raised from 2 ps to 4 ps at tt. After two minutes the 4 ps
+   run had reached 2.8 ns of transient and a 1 ps run started beside it 3.8 ns, so the step is set by the edges in
+   the circuit and a longer one buys nothing. Not kept. The deck keeps 2 ps, where the 1 ps run agreed within
+   0.02 ps on both peaks, and costs 180 to 221 CPU s at tt and ss and 326 at ff, where every transient takes a 1 ps
+   maximum step.
+
+Timing budget below zero at ss
+   Counted per side with the measured clock jitter, the timing margin at ss reads -0.185 UI (model bench at ss), so
+   the budget_timing row is missed there. The early side starts from a half width of 24.5 ps and loses 10.1 ps of
+   drift, 7.1 ps of clock jitter and 6.1 ps of random terms. Variants of the jitter deck put most of the jitter on
+   the clock trace's two neighbours (2.35 ps early with them quiet, against 7.11 ps) and none on the shared 8 GHz
+   lines or the shared bias. The crosstalk enters on the trace and the drift comes from the length of the clock
+   path, so neither has a small fix inside a cell. Not fixed.

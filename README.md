@@ -24,61 +24,85 @@ circuits rather than a CDR.
 ## Results
 
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
-(`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named. Its replica and
-deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of that corner.
-The budget figures are estimates from the link model, fitted to block simulations of the same corner by the model
-bench. The specification's limit is given where it has one.
+(`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named, on a fresh
+clone of commit 5fdc4a4 (the deskew bench at ff from a `signoff sim` of the same tree with the KLU retry that the
+next commit extends to it). Its replica and deskew codes are the ones that the logic (`rtl/`) found when it trained
+the group on the link model of that corner. The budget figures are estimates from the link model, fitted to block
+simulations of the same corner by the model bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 61 | 38, 40, 42, 21 | 21, 24, 28, 88 | |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 60 | 38, 41, 42, 20 | 21, 24, 28, 86 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 588.8 | 521.2 | 556.7 | 80 at ss |
-| slicer-input eye width at the threshold (UI) | 0.899 | 0.754 | 0.941 | 0.55 at ss |
-| ones above and zeros below the threshold at the sampling point (mV) | 158.6, 397.1 | 216.6, 286.0 | 121.8, 410.8 | |
-| sampling point to eye edges at the threshold, left and right (ps) | 24.1, 23.7 | 25.2, 19.5 | 22.7, 23.9 | |
-| model eye against transistor eye, larger error (%) | 6.8 | 9.2 | 11.4 | 20 |
+| slicer-input eye height (mV, differential, inner opening) | 588.5 | 522.9 | 556.7 | 80 at ss |
+| slicer-input eye width at the even slicer's trip point (UI) | 0.913 | 0.773 | 0.952 | 0.55 at ss |
+| even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
+| ones above and zeros below the trip point at the sampling point (mV) | 172.0, 378.3 | 224.7, 281.0 | 131.0, 394.0 | |
+| sampling point to eye edges at the trip point, left and right (ps) | 23.6, 24.9 | 24.5, 21.6 | 23.3, 24.8 | |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 24.2, 24.7 | 25.3, 20.6 | 22.6, 24.2 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.26, 2.19 | 7.07, 8.81 | 1.41, 2.43 | |
+| model eye against transistor eye, larger error (%) | 6.9 | 9.6 | 11.4 | 20 |
 | energy (pJ/bit) | 0.705 | 0.616 | 0.944 | 1.0 at tt |
-| lane CPU time (CPU s a simulated bit, shared machine) | 4.2 | 4.1 | 6.7 | |
-| voltage margin at 1e-12 (mV, model estimate) | 63.3 | 33.9 | 28.7 | at least 0 |
-| timing margin at 1e-12 (UI, model estimate, 0.5 ps rms jitter assumed) | 0.472 | 0.421 | 0.521 | at least 0 |
+| lane deck CPU time (CPU s a simulated bit, shared machine) | 3.36 | 3.11 | 5.31 | |
+| voltage margin at 1e-12, smaller side (mV, model estimate) | 109.1 | 84.3 | 69.5 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.134 | -0.203 | 0.183 | at least 0 |
 
-Before rx_retime's master was widened, the ss lane read one even zero as a one although its sample lay 300 mV below
-the threshold, because the flip-flop did not write a falling input within a short ck high phase (`doc/failures.rst`).
-At ff the transients once stalled with "timestep too small", because ngspice restarts the BSIM-CMG devices from a
-failed Newton iterate. Every transient on the fast process now takes a 1 ps maximum step, which is why the ff lane
-costs more CPU time a bit. The ss timing budget read 0.052 UI in the previous sign-off run, because the model's
-delay decks fell back to a 2 ns transient operating point at ss and read ck's duty cycle (38% high) while the bias
-was still settling. The lane bench's decks now run under KLU, which converges there, and rx_deskew's
-transmission-gate loads shortened the clock path by about 40 ps at ss, so ck is high for 50.6% of the period and
-the ss budget is 0.421 UI.
+Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
+margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
+edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where the early side
+loses 10.5 ps of clock-minus-data drift, a 7.1 ps jitter peak that the clock trace's neighbours put on the
+forwarded clock, and 6.1 ps of random terms from a 24.5 ps half width (`signoff/pending`). The margins printed
+before this budget (0.472, 0.421 and 0.521 UI) took each shift of the sampling point once from the whole width.
+The stretch row timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
+
+`make lane-seed2` runs the tt lane with mismatch seed 2 and neighbour patterns drawn from seed 2, the lane that
+made errors before rx_retime was added. After the delay path gained rx_retime's clock gates it trained to codes 27,
+25 and 28 and deskew code 61, compared 140 bits with no error, and gave a 606.8 mV, 0.937 UI eye, a model error of
+2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s, 2.95 CPU s a simulated bit).
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10) | worst setup, worst hold (ps) | 41.1, 61.2 | 33.3, 60.3 | 44.2, 60.3 | 15 each |
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 28.3, 47.7 | 16.4, 48.8 | 36.2, 42.6 | 15 each |
 | deskew (schematic, all 128 codes) | largest step, range (ps) | 1.71, 152.8 | 2.49, 226.6 | 1.31, 109.9 | 4, at least 70 |
-| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.49 | 32.3, 3.59 | 10 after |
+| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 24.4 | 96.7 | -17.8 | at least 0 (design target) |
+| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.50 | 33.3, 3.60 | 10 after |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.8 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
 | frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
 | frontend (schematic, rscale 0.8 to 1.2) | R_in at mid (ohm) | 42.3 to 52.0 | 62.8 to 66.5 | 36.6 to 68.6 | 36 to 54 (design target) |
 | tx (schematic) | transmit pad bits wrong of 32, line current in a one and a zero (mA) | 0, 3.68, -3.66 | 0, 2.62, -2.95 | 0, 5.14, -4.59 | 0 wrong |
-| slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.8, 28.5 | 0, 25.1, 41.6 | 0, 13.6, 21.0 | 0 wrong |
+| slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.9, 28.6 | 0, 25.1, 41.6 | 0, 13.6, 21.1 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
-| logic (Icarus on the model) | cases, failures, unknown outputs after reset | 17, 0, 0 | | | |
+| logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 20, 0, 1, 0 | | | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone took 3,350 s (56 minutes) of wall time on 8 cores: 2,994 s for the specification
-group and 290 s for the faults. The model and latency benches take their block decks from the lane bench through a
-store keyed by the decks' contents (`build/store`), so each corner's block decks run once. The capture bench's last
-seeds at ff close the run.
+`make check` on a fresh clone of commit 5fdc4a4 with an empty HOME took 3,478 s (58 minutes) of wall time on 8
+cores: 3,233 s for the specification group and 208 s for the faults. Its deskew bench at ff stopped in an operating
+point that failed under KLU, which the next commit retries without KLU; that bench, run alone with `signoff sim` on
+the same tree and the retry, gave the ff figures above in 1,108 CPU s. The other figures of this page are from that
+run. The CPU seconds of each bench in it were these (shared machine, every bench single-threaded workers):
 
-The eyes below were drawn by `benches/plot_eye.py` from the lanes of that sign-off run at tt, ss and ff. The zero
-line is the slicer's threshold.
+| bench | tt | ss | ff | budget a corner |
+|---|---|---|---|---|
+| capture | 1,712 | 1,617 | 2,326 | 800 |
+| deskew | 1,129 | 1,028 | 1,108 | 600 |
+| model (its own block decks) | 811 | 740 | 1,251 | 600 |
+| lane (its own block decks, then the lane deck) | 1,671 | 1,524 | 2,532 | |
+| offset | 343 | 305 | 454 | |
+| wake | 386 | 294 | 486 | |
+| latency (its own block decks) | | 345 | | |
+
+The capture bench runs the whole capture path for seed 1 and the slicer side for seeds 2 to 10 at four clock
+conditions, the deskew bench still sweeps the line of the last sign-off run, and the model's block decks now
+include the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget yet (`signoff/pending`,
+bench-cpu). The ff lane (blocks, training and a 1 ps transient, 2,532 CPU s) closes the run.
+
+The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit 5fdc4a4 at tt, ss
+and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
 
 ![slicer-input eye at tt](doc/eye_tt.png)
 ![slicer-input eye at ss](doc/eye_ss.png)
@@ -89,6 +113,7 @@ line is the slicer's threshold.
 | command | what it does |
 |---|---|
 | `make lane CORNER=tt` | runs the block simulations and the link model, trains the group on the model with the logic, then runs the transistor lane on those codes at one corner (tt when CORNER is not given); it prints bits sent, compared and in error, the eye at the threshold, the energy, the model's error against the transistor eye and the other figures above, and names any row that is missed |
+| `make lane-seed2` | runs the lane bench with the transistor lane at tt with mismatch seed 2 and neighbour patterns drawn from seed 2, in `build/lane/tt-seed2` |
 | `make budget CORNER=ss` | runs the block simulations of one corner, writes the link model's parameters into the run folder and prints the voltage and timing budget as a table of terms (model estimates) |
 | `make deskew CORNER=ss` | runs the deskew bench at one corner: rx_deskew at every code behind the lane's spine buffer and in front of its clock loads, and the delays from the clock pad to the slicer clocks at codes 0, 64 and 127 and from the data pad to the slicer input |
 | `make offset CORNER=ss` | runs the offset bench at one corner: DC sweeps and a slicer ramp for each of mismatch seeds 1 to 30, then the logic's reference searches in Icarus on those trip points; it prints the worst pad-referred offset before and after the search, per slicer with its seed, the codes found and the searches out of range |
@@ -102,14 +127,78 @@ item stands in `signoff/pending` with its reason. The tools used are ngspice 45 
 under `$PDK_ROOT`, GNU make, Icarus Verilog 13 for the logic bench, and Python 3.11 with numpy, scipy, matplotlib,
 pytest and cocotb 2.1 in `.venv`.
 
-The model, lane and latency benches of one corner run the same block simulations. Each finished block run is kept
-in `build/store` under a key made of the deck, the contents of every file it includes, the `.spiceinit` in effect
-and the ngspice version, and a bench that asks for a deck already there copies the run into its own folder. A bench
-that asks for a deck that another bench is running waits for it. The benches print how many decks they took from
-the store (`blocks_from_store`) and the CPU time of those they ran (`blocks_cpu_s`). Removing `build/store` makes
-every bench run its block decks again. The lane bench runs its decks under the KLU solver, except the noise
-deck, because under the default solver the delay decks at ss and ff find no operating point and start from an
-unsettled transient.
+## Block simulations
+
+The model, lane and latency benches each run their own block decks at the corner and share no results, and none
+of them writes a cache. Each prints the CPU time of its block decks (`blocks_cpu_s`) and of every deck (`cpu_s_`
+and the deck's name). The model and lane benches run every block deck, among them two DC code sweeps, the slicer
+ramp, one delay deck that steps the deskew code through 64, 0, 16, 32, 48, 80, 96, 112 and 127, and two drift
+decks at code 64. The model interpolates the clock delay between those nine codes. The latency bench runs only the
+decks on the path from the transmit word register to the receive word register (serializer, rise and fall
+responses, noise, the delay deck and the demux deck, with the code sweeps and ramp that the delay deck's codes come
+from), and its model holds crosstalk, drift and settling at zero. Every deck except the noise deck runs under the
+KLU solver, because under the default solver the delay decks at ss and ff find no operating point and start from
+an unsettled transient. A deck whose operating point fails under KLU (the tt drift deck at 1.01 times vdd) runs
+again without it, and the bench names it in `blocks_retried`.
+
+The delay decks carry rx_lane's loads on ck and ckb: both slicers, rx_retime's clock gates, the first divider and
+the lane's wire capacitance. One delay deck replaced two decks of five codes that each ran the 3 ns settling
+segment at code 64. Each later code is read over the last three of eight periods instead of ten, and the demux
+deck stops 2.3 ns after its falling step instead of 3 ns. Read from the earlier runs' waveforms, the phases after
+eight periods lie within 0.03 ps of those after ten at tt, ss and ff, and the demux delay read from a run cut 2.0
+ns after the fall is the same at every corner.
+
+The table compares the model bench before and after these changes, from `signoff sim signoff/overtia.toml model
+--corner tt` and `--corner ss` (schematic block decks, model figures). The runs before were made on the tree with
+the store removed, so every deck ran in the bench itself. The codes are those at which seed 1's chains cross their
+trip points in the search at the mid level.
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| voltage margin (mV) | 63.32 | 63.32 | 33.90 | 33.90 |
+| timing margin (UI) | 0.4724 | 0.4721 | 0.4209 | 0.4111 |
+| model eye at the level centre, height (mV) and width at the threshold (ps) | 277.41, 58.03 | 277.41, 58.03 | 141.64, 50.99 | 141.64, 50.99 |
+| search codes even, odd, clock | 25.79, 28.12, 30.64 | 25.79, 28.12, 30.64 | 38.93, 41.08, 42.34 | 38.93, 41.08, 42.34 |
+| data delay to the even slicer input (ps) | 67.46 | 67.57 | 78.64 | 78.75 |
+| ck delay at codes 0 and 127 (ps) | 394.17, 546.22 | 396.16, 548.32 | 510.01, 737.22 | 513.05, 740.05 |
+| ck duty cycle at code 64 | 0.5626 | 0.5620 | 0.5062 | 0.5055 |
+| drift for 10 C and for 1% supply (ps) | 3.83, -4.10 | 3.68, -4.34 | 3.77, -6.32 | 4.08, -6.38 |
+| serializer and demux delay (ps) | 484.5, 1914.0 | 484.5, 1914.0 | 480.4, 1927.6 | 480.4, 1928.4 |
+| block decks' CPU time (s) | 577 | 510 | 497 | 440 |
+| block decks' wall time on 2 workers (s) | 295 | 267 | 255 | 224 |
+
+The delays, duty cycle and drift moved because of the added clock loads, not because of the cheaper decks. The
+single delay deck without the added loads, run at tt on the same codes and mismatch table, gave every ck and ckb
+delay of the two decks before to within 0.01 ps and the same data delays and duty cycles. The eight-period
+segments and the shorter demux deck moved no printed figure by more than 0.02 ps at tt and ss. At ss the clock
+loads cost 0.6 ps of timing margin (duty-cycle term 0.24 ps, drift 0.37 ps), and the demux delay rose by 0.8 ps
+because the word register loads now scale with cscale. At ff the model bench after the changes gave a voltage
+margin of 28.68 mV and a timing margin of 0.5226 UI, and its block decks took 801 CPU s (348 in the delay deck,
+100 in the demux deck and 109 and 104 in the drift decks), above the 600 CPU s a corner that the architecture
+allows, because every transient at ff takes a 1 ps maximum step. An earlier ff run of the same decks before the
+eight-period segments took 763 CPU s.
+
+The machine was shared with other simulations while these runs were made, so the CPU time of a deck whose text
+did not change varied by up to a factor of two between runs (rise 6 and 11 s at tt, settling 18 to 31 s). The
+table gives each deck of the model bench at tt in CPU s, before the changes, with the single delay deck at ten
+periods a code and the clock loads, and after every change.
+
+| deck | before | single delay deck | after |
+|---|---|---|---|
+| delay (delay_low and delay_high before) | 147 + 146 | 216 | 190 |
+| demux | 67 | 70 | 59 |
+| drift_temp, drift_supply | 47, 54 | 65, 59 | 62, 69 |
+| settle | 31 | 18 | 26 |
+| ramp | 21 | 19 | 21 |
+| serializer | 17 | 17 | 25 |
+| crosstalk_left, crosstalk_right | 12, 15 | 14, 11 | 13, 16 |
+| rise, fall | 7, 7 | 6, 6 | 11, 8 |
+| dc_nominal, dc_seed, noise | 4, 1, 1 | 4, 2, 1 | 6, 2, 1 |
+| total | 577 | 507 | 510 |
+
+`signoff sim signoff/overtia.toml latency --corner ss` ran its nine decks in 293 CPU s (189 s of wall time) and
+counted 3.83 word clocks from the transmit to the receive word register, as it did with ten periods a code (284 CPU
+s).
 
 ## Repository
 
