@@ -11,6 +11,8 @@ Xs2d_load replica tia loadp loadn nb vdd vdd vss rx_s2d
 Xcmos outp outn hold cmos stby vdd vss rx_clk2cmos
 
 * spine
+* Twelve drivers, where eight left the spine between 0 and 0.54 V at ss, so that the lane buffers cut its high
+* pulses by 10 ps and the first pulse after a rest by 20 ps (wake bench, edge deck).
 Xspine_pre cmos spine_in vdd vss clk_buf
 Xspine0 spine_in spine vdd vss clk_buf
 Xspine1 spine_in spine vdd vss clk_buf
@@ -20,6 +22,10 @@ Xspine4 spine_in spine vdd vss clk_buf
 Xspine5 spine_in spine vdd vss clk_buf
 Xspine6 spine_in spine vdd vss clk_buf
 Xspine7 spine_in spine vdd vss clk_buf
+Xspine8 spine_in spine vdd vss clk_buf
+Xspine9 spine_in spine vdd vss clk_buf
+Xspine10 spine_in spine vdd vss clk_buf
+Xspine11 spine_in spine vdd vss clk_buf
 
 * Fifteen lane clock inputs (one clk_buf input each, 0.29 fF by charge at tt) and the spine wire, 640 um
 * for sixteen lanes at a 40 um pitch at an estimated 0.2 fF/um, lumped at the spine driver.
