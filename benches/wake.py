@@ -83,10 +83,11 @@ SHUNT = ".option rshunt=1e9"
 OPTRAN = "optran 1 1 1 1p 2n 0"
 # When gmin and source stepping both fail, ngspice takes the operating point from 2 ns of transient, which left
 # nb 32 mV low at ss and still moving through the run (pb 190 mV high with another deskew line). The edge deck
-# therefore takes nodesets from a deck of the bias and the clock lane alone and lets ngspice try a plain Newton
-# iteration first. With both, gmin stepping reached the settled point at ss where it had failed before. The bench
-# fails when the bias still moves between the start and the end of the run.
-EDGE_OPTRAN = "optran 0 1 1 1p 2n 0"
+# therefore starts from nodesets at every node: the whole edge circuit is first solved at rest, and the levels of a
+# deck of the bias and the clock lane alone are set over its own. Under an optran line gmin stepping failed at ss
+# even from those nodesets, where a plain Newton iteration without the line converged at once, so the edge deck
+# has none. A failed operating point then stops the run, and the bench also fails when the bias still moves
+# between the start and the end of the run.
 BIAS_NODES = ("nb", "pb")
 BIAS_DRIFT = 2e-3
 
@@ -106,7 +107,8 @@ def _step(vdd, at, rising, delay=0.0):
 
 
 def _control(analyses, optran=OPTRAN):
-    return "\n".join([SHUNT, ".control", "set filetype=binary", optran, *analyses, ".endc", ".end", ""])
+    lines = [optran] if optran else []
+    return "\n".join([SHUNT, ".control", "set filetype=binary", *lines, *analyses, ".endc", ".end", ""])
 
 
 def _code_lines(setup, codes):
@@ -288,7 +290,8 @@ def read_bias(text):
     return {**{node: found.pop(node) for node in BIAS_NODES}, **found}
 
 
-def edges_deck(setup, codes, plan, bias):
+def edges_deck(setup, codes, plan, bias, rest=False):
+    """The stop and restart transient, or with rest the same circuit's operating point with every node printed."""
     nodes, code_lines = _code_lines(setup, codes)
     vdd = setup.vdd
     points = [(0.0, 0.0)]
@@ -346,7 +349,8 @@ Xdiv1 ck2r ck2b rb_rx ck1r ck1b vdd 0 clk_div2
 {chr(10).join(loads)}
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in WIRED)}
 {"".join(f".nodeset v({node})={level:.6f}{chr(10)}" for node, level in bias.items())}
-{_control([f"save {' '.join(saved)}", f"tran 2p {plan.end:g}", "write edges.raw"], EDGE_OPTRAN)}"""
+{_control(["op", "print all"]) if rest else
+ _control([f"save {' '.join(saved)}", f"tran 2p {plan.end:g}", "write edges.raw"], None)}"""
 
 
 def crossings(time, v, level):
@@ -629,6 +633,9 @@ def main(argv=None):
         # clock stop and restart on transistors beside the logic replay on the model
         plan = schedule()
         bias = read_bias(setup.run("bias", bias_deck(setup, codes), setup.folder / "bias", transient=False))
+        rest = read_bias(setup.run("rest", edges_deck(setup, codes, plan, bias, rest=True), setup.folder / "rest",
+                                   transient=False))
+        bias = {**rest, **bias}
         with ThreadPoolExecutor(max_workers=1) as pool:
             edges = pool.submit(setup.run, "edges", edges_deck(setup, codes, plan, bias), setup.folder / "edges")
             replay_start = monotonic()

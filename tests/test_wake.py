@@ -233,3 +233,24 @@ def test_bias_levels_read_from_the_printed_operating_point():
         wake.read_bias("nb = 4.781143e-01\n")
     with pytest.raises(MeasurementError, match="no number"):
         wake.read_bias("nb = 4.78e-01\npb = nan(ind)x\n")
+
+
+class DeckSetup:
+    vdd = 0.7
+
+    def includes(self):
+        return ".include cells\n"
+
+
+def test_rest_deck_solves_the_edge_circuit_and_prints_every_node():
+    codes = {"even": 30, "odd": 31, "clock": 32}
+    plan = wake.schedule()
+    bias = {"nb": 0.478, "pb": 0.279}
+    edges = wake.edges_deck(DeckSetup(), codes, plan, bias)
+    rest = wake.edges_deck(DeckSetup(), codes, plan, bias, rest=True)
+    circuit = edges[:edges.index(".option rshunt")]
+    assert rest.startswith(circuit)
+    assert ".nodeset v(nb)=0.478000" in circuit
+    assert "\nop\nprint all\n" in rest and "\ntran " not in rest
+    assert "optran" not in edges and "\ntran 2p " in edges and "print all" not in edges
+    assert wake.OPTRAN in rest
