@@ -32,7 +32,9 @@ leaves less of the trim range for mismatch at ss than the design intends. A repl
 tried and not kept (design failures, Replica-bias loop for the DC point).
 
 The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
-rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Each lane
+rx_clk2cmos and drives a spine from twelve clk_buf in parallel, loaded by one real lane and fifteen lumped lane
+inputs (132 fF at tt). Eight drivers left the spine between 0 and 0.54 V at ss, which cut the first high pulse after
+a rest to 28 ps at ck (design failures). Each lane
 buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
 clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
 
@@ -41,9 +43,9 @@ transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a the
 four two-unit loads on four neighbouring nodes, and the lower bits switch one, two and four units on the first
 four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
 edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
-pulses by about 10 ps and the output stages take it back, so the first pulse after a rest, about 38 ps high at ss,
-crosses the loaded nodes wide enough to survive. It leaves the line no wider than it came, which is too narrow at
-ck for some restart phases at ss (wake bench).
+pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded nodes wide enough to
+survive and the line adds no duty error. The first pulse after a rest reaches ck 53.4 ps high at ss and code 127,
+against 61.3 ps for the running pulses (wake bench).
 
 Slice ports
 -----------
@@ -608,24 +610,24 @@ the bits sent.
      - 7.6
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
-     - 347.0, 443.8, 539.1
-     - 457.0, 604.9, 751.1
-     - 276.6, 344.8, 412.1
+     - 346.1, 443.0, 538.1
+     - 456.3, 604.2, 749.9
+     - 276.9, 345.2, 412.3
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
-     - 349.0, 445.2, 540.8
-     - 454.5, 602.2, 748.3
-     - 276.5, 344.5, 411.9
+     - 346.4, 442.8, 538.3
+     - 456.2, 604.1, 750.1
+     - 274.8, 342.9, 410.3
      - ``deskew``
    * - ck-to-ckb spacing error at deskew codes 0, 64, 127 (ps)
-     - 2.0, 1.3, 1.7
-     - -2.5, -2.7, -2.8
-     - -0.1, -0.4, -0.2
+     - 0.3, -0.1, 0.3
+     - -0.1, -0.1, 0.2
+     - -2.1, -2.3, -2.0
      - ``deskew``
    * - data pad to even slicer input (ps)
-     - 11.8
-     - 12.9
-     - 10.6
+     - 11.9
+     - 13.0
+     - 10.7
      - ``deskew``
 
 The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
@@ -641,12 +643,10 @@ lane skew. One further run drives both interposer traces and times the receive p
 at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
 step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
 the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
-The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner, not from a whole sign-off
-run. The bench took 461, 503 and 617 CPU s at tt, ss and ff on a shared machine, so ff is over its 600 CPU s budget.
-The other benches that hold rx_deskew (model, lane, latency and capture) and the figures in their sections were
-run on the earlier line. With this line the wake bench at ss stopped in its edge deck before counting any edge,
-and in a trial without the deck's optran line it counted 8 runts at ck after a rest (design failures), so the first
-pulse after a rest is not met at ss.
+The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner on commit b810c39 (the
+spine of twelve drivers), not from a whole sign-off run. The cell sweep does not hold the spine and gave the same
+figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s
+budget. The latency and lane benches and the figures in their sections were run on the earlier line.
 
 Crossed corners
 ---------------

@@ -455,6 +455,43 @@ Wake bench at ss with the balanced deskew line
    keep the skew, made the edge deck's operating point fail outright (time step too small) in the same trial. No fix
    was found in the time, so wake_clock_edges is missed at ss with this line.
 
+Balanced deskew line behind a stronger spine (attempt 2)
+   The balanced line was kept as it was and the narrow first pulse was traced through the wake bench's edge deck at
+   ss (code 127, the first three bursts, signal nodes saved along the clock path). rx_clk2cmos put out the first
+   pulse after a rest 58.6 ps high and the running ones 62.6 to 63.3 ps high, but the spine, driven by eight clk_buf
+   in parallel into 132 fF at tt (158 fF at ss), swung only from 0 to 0.54 V. The lane's clk_buf cut its high pulses
+   to 38.5 ps in the first pulse and 50 to 54 ps in the running ones, and the lane buffer to 32.7 and 47 to 50.5 ps.
+   The line widened them by 11 ps at its input and took that back at its output, so ck was 27.8 ps high in the first
+   pulse and about 56 ps in the running ones. The runts were made by the spine, not by the line, the receiver or
+   rx_clk2cmos's hold gate, and the earlier line only hid them by widening high pulses by 12 ps at code 127.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - spine drivers (edge deck at ss, first three bursts)
+        - 8
+        - 12
+        - 16
+      * - high pulse at the spine, first and running (ps)
+        - 38.5, 53.6
+        - 49.8, 57.3
+        - 52.9, 58.5
+      * - high pulse at ck, first and running (ps)
+        - 27.8, 56.5
+        - 52.8, 61.6
+        - 56.4, 63.4
+      * - first rising edge at ck (ns)
+        - 1.9715
+        - 1.9610
+        - 1.9566
+
+   Twelve drivers were taken, because they leave ck's running high time nearest half the period at ss. With them
+   the edge deck's operating point failed gmin stepping again (nb moved 30.4 mV), even when every node was given a
+   nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
+   once by plain Newton iteration without the deck's optran line and failed gmin stepping with it, so the edge deck
+   now starts from those nodesets and has no optran line. Its operating point no longer falls back to a transient,
+   which the drift check refused anyway. The wake bench then met every row at ss (figures in the datasheet).
+
 Lane
 ----
 

@@ -18,10 +18,7 @@ WORKERS = 2
 
 # Cases that fail today stay in and are printed as listed misses, outside failures. A listed miss that passes
 # counts as a failure until it is taken off this list.
-LISTED_MISSES = {
-    "test_phase_sweep_ff": "the ff line of the sign-off run at commit 5e93e73 spans 109.9 ps, short of two UI "
-                           "and two steps, so some skews find no eye with errors at both ends",
-}
+LISTED_MISSES = {}
 SWEEP_CASE = "test_phase_sweep_"
 SWEEP_FIGURES = ("skews", "trained", "no_eye", "worst_centre_codes", "worst_centre_ps")
 
