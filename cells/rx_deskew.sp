@@ -69,8 +69,9 @@ Xc1 code1 code1b vdd vss deskew_inverter
 Xc2 code2 code2b vdd vss deskew_inverter
 
 * input skew
-* The first pulse after a rest reaches the line about 38 ps high at ss, and a balanced line loaded at code 127
-* loses it. These two stages widen high pulses by about 10 ps, and the output stages take it back.
+* A balanced line loaded at code 127 loses a pulse 38 ps high at ss, and the first pulse after a rest comes in
+* narrower than the running ones. These two stages widen high pulses by about 10 ps, and the output stages take
+* it back.
 Nwa1 w1 in vdd vdd pmos_lvt l=20n nfin=1 $ slow rise, widens the low pulse at w1
 Nwa2 w1 in vss vss nmos_lvt l=20n nfin=3 $ fast fall
 Nwb1 w2 w1 vdd vdd pmos_lvt l=20n nfin=3 $ fast rise

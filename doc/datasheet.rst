@@ -979,7 +979,8 @@ word, and every entry into training step 1 between idle and that word counts as 
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
 model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
-The figures below are from the wake bench in ``signoff run signoff/overtia.toml`` (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
+The figures below are from ``signoff sim signoff/overtia.toml wake --corner X`` on commit 3e620e4 (schematic, no
+mismatch). The settling and the clock run are transistor simulations, and the word
 counts come from the logic on the model.
 
 .. list-table::
@@ -991,7 +992,7 @@ counts come from the logic on the model.
      - ff
      - limit
    * - settling from standby (ns), slowest node
-     - 2.91, pb
+     - 2.93, pb
      - 4.18, pb
      - 2.10, pb
      -
@@ -1001,7 +1002,7 @@ counts come from the logic on the model.
      - 3
      -
    * - receive supply current in standby and active (mA)
-     - 2.98, 23.53
+     - 2.95, 23.53
      - 2.82, 20.60
      - 3.77, 31.08
      -
@@ -1011,10 +1012,15 @@ counts come from the logic on the model.
      - 34, 34
      - equal
    * - first edge after a restart late by (ps)
-     - 2.5
-     - 8.4
-     - 2.3
+     - 2.2
+     - 5.6
+     - 2.4
      -
+   * - shortest pulse at the serializer output and ck (ps)
+     - 57.9
+     - 53.4
+     - 56.2
+     - 37.5
    * - wake to first error-free word (word clocks)
      - 17
      - 19
@@ -1036,7 +1042,9 @@ reached the dividers), because a load left at rest charged to the full supply. I
 by node, keep the rest level at the running level, and every cycle now arrives at tt, ss and ff. The model replay
 counts every cycle sent, so only the transistor run can show a loss.
 
-The bench took 375 CPU s at tt, 368 at ss and 661 at ff, where every transient takes a 1 ps maximum step.
+The edge deck starts from nodesets at every node, taken from an operating point of the same circuit at rest with
+the bias deck's levels over them, and runs without an optran line, because gmin stepping under that line failed at
+ss. The bench took 407 CPU s at tt, 230 at ss and 579 at ff, where every transient takes a 1 ps maximum step.
 
 Link budget
 -----------
