@@ -847,34 +847,34 @@ supply. They leave out each latch's own write time.
      - ckb high (ps)
    * - tt
      - 4
-     - 59.9 to 63.2
-     - 123.2 to 128.0
-     - 63.7 to 66.6
+     - 60.5 to 63.6
+     - 123.1 to 128.3
+     - 63.2 to 66.0
    * - tt
      - 122
-     - 76.0 to 79.7
-     - 122.8 to 127.2
-     - 46.6 to 49.4
+     - 59.6 to 63.0
+     - 122.7 to 127.2
+     - 63.1 to 65.9
    * - ss
      - 4
-     - 55.6 to 70.9
-     - 118.6 to 131.9
-     - 61.9 to 71.3
+     - 60.6 to 73.8
+     - 119.3 to 132.4
+     - 58.2 to 66.3
    * - ss
      - 122
-     - 67.8 to 82.0
-     - 115.7 to 131.5
-     - 46.1 to 57.5
+     - 60.0 to 70.7
+     - 114.8 to 132.2
+     - 54.8 to 67.7
    * - ff
      - 4
-     - 57.8 to 58.8
-     - 124.4 to 125.9
-     - 67.0 to 67.9
+     - 57.4 to 58.4
+     - 124.4 to 126.0
+     - 67.4 to 68.4
    * - ff
      - 122
-     - 75.4 to 76.5
+     - 57.2 to 58.2
      - 124.2 to 125.8
-     - 49.4 to 50.3
+     - 67.6 to 68.6
 
 .. list-table:: Worst setup and hold over seeds 1 to 10 and the four clock extremes, capture bench (schematic)
    :header-rows: 1
@@ -885,24 +885,27 @@ supply. They leave out each latch's own write time.
      - worst hold (ps)
      - where
    * - tt
-     - 28.3
-     - odd slicer to rank 1, code 122, longest high
-     - 47.7
-     - odd slicer to rank 1, code 4, shortest high
+     - 35.3
+     - even slicer to rx_retime, code 122, shortest high
+     - 45.7
+     - odd slicer to rank 1, code 122, shortest high
    * - ss
-     - 16.4
+     - 26.7
      - odd slicer to rank 1, code 122, longest high
-     - 48.8
-     - odd slicer to rank 1, code 4, shortest high
+     - 53.7
+     - odd slicer to rank 1, code 122, shortest high
    * - ff
-     - 36.2
-     - odd slicer to rank 1, code 122, longest high
-     - 42.6
-     - odd slicer to rank 1, code 4, shortest high
+     - 37.5
+     - even slicer to rx_retime, code 122, shortest high
+     - 41.5
+     - odd slicer to rank 1, code 122, shortest high
 
-The figures come from ``signoff sim signoff/overtia.toml capture`` at each corner. The bench took 1,464, 1,319 and
-2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period
-leaves ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock run, and rx_slicer's output
+The tt and ss figures come from ``signoff sim signoff/overtia.toml capture --corner X`` on commit 3e620e4, with the
+balanced rx_deskew and the spine of twelve drivers, which took 1,306 and 1,694 CPU s on a shared machine. The ff
+figures come from ``benches/capture.py --corner ff --workers 1`` on the same tree (2,108 CPU s, 1 ps steps). With
+the earlier line at ss the
+longest high in the shortest period left ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock
+run, and rx_slicer's output
 precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
 0.9 ps of setup and 4.5 ps of hold.
 
@@ -1209,6 +1212,13 @@ At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is m
 24.5 ps the early side loses 10.1 ps of drift, 7.1 ps of clock jitter and 6.1 ps of random terms. With the clock
 trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
 -1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
+
+With the balanced rx_deskew and the spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner ss``
+on commit 3e620e4 (schematic) gave a timing margin of -0.105 UI. The early side is -3.28 ps, with 10.68 ps of drift,
+a 5.64 ps early jitter peak, 6.14 ps of random terms and 0.97 ps for half the spacing error at the trained code
+(16), and the late side is -1.91 ps. The jitter deck's time-interval error was 10.4 ps peak to peak, and its
+operating point came from a transient after gmin and source stepping failed. The block decks took 898 CPU s. tt and
+ff were not rerun on this line.
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.
