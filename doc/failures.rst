@@ -490,7 +490,15 @@ Balanced deskew line behind a stronger spine (attempt 2)
    nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
    once by plain Newton iteration without the deck's optran line and failed gmin stepping with it, so the edge deck
    now starts from those nodesets and has no optran line. Its operating point no longer falls back to a transient,
-   which the drift check refused anyway. The wake bench then met every row at ss (figures in the datasheet).
+   which the drift check refused anyway. The wake bench then met every row at tt, ss and ff, with 0 runts and the
+   shortest pulse 57.9, 53.4 and 56.2 ps (``signoff sim signoff/overtia.toml wake --corner X``, schematic).
+
+   The deskew bench's anchor through the whole clock path then gave ck-to-ckb spacing errors of 0.3, -0.1 and 0.3 ps
+   at codes 0, 64 and 127 at tt, -0.1, -0.1 and 0.2 ps at ss and -2.1, -2.3 and -2.0 ps at ff, against 2.0 to -2.8
+   ps behind eight drivers. In the capture bench ck was 60.0 to 73.8 ps high at ss at both clock extremes (55.6 to
+   82.0 ps with the earlier line), and the worst setup rose from 16.4 to 26.7 ps at ss. The model bench at ss gave
+   an early timing side of -3.28 ps (-0.105 UI) against -6.35 ps, with the clock jitter's early peak down from 7.1
+   to 5.64 ps, so budget_timing is still missed at ss.
 
 Lane
 ----
