@@ -459,9 +459,9 @@ Balanced deskew line behind a stronger spine (attempt 2)
    The balanced line was kept as it was and the narrow first pulse was traced through the wake bench's edge deck at
    ss (code 127, the first three bursts, signal nodes saved along the clock path). rx_clk2cmos put out the first
    pulse after a rest 58.6 ps high and the running ones 62.6 to 63.3 ps high, but the spine, driven by eight clk_buf
-   in parallel into 132 fF at tt (158 fF at ss), swung only from 0 to 0.54 V. The lane's clk_buf cut its high pulses
-   to 38.5 ps in the first pulse and 50 to 54 ps in the running ones, and the lane buffer to 32.7 and 47 to 50.5 ps.
-   The line widened them by 11 ps at its input and took that back at its output, so ck was 27.8 ps high in the first
+   in parallel into 132 fF at tt (158 fF at ss), swung only from 0 to 0.54 V, so at half the supply its high pulses
+   were 38.5 ps in the first pulse and 50 to 54 ps in the running ones, and the lane's clk_buf cut them to 32.7 and
+   47 to 50.5 ps. The line widened them by 11 ps at its input and took that back at its output, so ck was 27.8 ps high in the first
    pulse and about 56 ps in the running ones. The runts were made by the spine, not by the line, the receiver or
    rx_clk2cmos's hold gate, and the earlier line only hid them by widening high pulses by 12 ps at code 127.
 
@@ -494,7 +494,7 @@ Balanced deskew line behind a stronger spine (attempt 2)
    shortest pulse 57.9, 53.4 and 56.2 ps (``signoff sim signoff/overtia.toml wake --corner X``, schematic).
 
    The deskew bench's anchor through the whole clock path then gave ck-to-ckb spacing errors of 0.3, -0.1 and 0.3 ps
-   at codes 0, 64 and 127 at tt, -0.1, -0.1 and 0.2 ps at ss and -2.1, -2.3 and -2.0 ps at ff, against 2.0 to -2.8
+   at codes 0, 64 and 127 at tt, -0.1, -0.1 and 0.2 ps at ss and -2.1, -2.3 and -2.0 ps at ff, against -2.8 to 2.0
    ps behind eight drivers. In the capture bench ck was 60.0 to 73.8 ps high at ss at both clock extremes (55.6 to
    82.0 ps with the earlier line), and the worst setup rose from 16.4 to 26.7 ps at ss. The model bench at ss gave
    an early timing side of -3.28 ps (-0.105 UI) against -6.35 ps, with the clock jitter's early peak down from 7.1
