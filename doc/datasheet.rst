@@ -1213,12 +1213,53 @@ At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is m
 trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
 -1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
 
-With the balanced rx_deskew and the spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner ss``
-on commit 3e620e4 (schematic) gave a timing margin of -0.105 UI. The early side is -3.28 ps, with 10.68 ps of drift,
-a 5.64 ps early jitter peak, 6.14 ps of random terms and 0.97 ps for half the spacing error at the trained code
-(16), and the late side is -1.91 ps. The jitter deck's time-interval error was 10.4 ps peak to peak, and its
-operating point came from a transient after gmin and source stepping failed. The block decks took 898 CPU s. tt and
-ff were not rerun on this line.
+With the balanced rx_deskew and the spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner X``
+on commit 3e620e4 (schematic) gave the figures below. The table above is from the earlier line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - voltage margin (mV)
+     - +109.14
+     - +84.33
+     - +69.45
+   * - either side: clock-minus-data drift (ps)
+     - -8.79
+     - -10.68
+     - -6.37
+   * - either side: half the ck-to-ckb spacing error at the trained code, 16 (ps)
+     - -0.54
+     - -0.97
+     - -1.60
+   * - early and late side: clock jitter peak (ps)
+     - -2.48, -1.62
+     - -5.64, -5.80
+     - -1.68, -1.62
+   * - early and late side: margin (ps)
+     - +8.22, +9.33
+     - -3.28, -1.91
+     - +10.70, +10.92
+   * - timing margin, twice the smaller side (UI)
+     - 0.263
+     - -0.105
+     - 0.342
+   * - ck time-interval error in the jitter deck, peak to peak (ps)
+     - 4.72
+     - 10.41
+     - 3.40
+   * - block decks (CPU s)
+     - 601
+     - 898
+     - 1,054
+
+The spacing error no longer grows with code, so the duty term falls from 5.47 and 7.04 ps to 0.54 and 1.60 ps at
+tt and ff. At ss budget_timing is still missed, by 3.28 ps on the early side. The drift grew by 0.4 to 0.9 ps. The
+operating points of the tt drift deck and the ss jitter deck came from a transient after gmin and source stepping
+failed.
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.
