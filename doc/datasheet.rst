@@ -31,12 +31,11 @@ code that matches the TIA at mid runs from 17 to beyond 63 over the corners and 
 leaves less of the trim range for mismatch at ss than the design intends. A replica-bias loop that fixed it was
 tried and not kept (design failures, Replica-bias loop for the DC point).
 
-The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
-rx_clk2cmos and drives a spine from twelve clk_buf in parallel, loaded by one real lane and fifteen lumped lane
-inputs (132 fF at tt). Eight drivers left the spine between 0 and 0.54 V at ss, which cut the first high pulse after
-a rest to 28 ps at ck (design failures). Each lane
-buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
-clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
+The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in rx_clk2cmos
+and drives a spine from twelve clk_buf in parallel, loaded by one real lane and fifteen lumped lane inputs (132 fF
+at tt). Eight drivers left the spine between 0 and 0.54 V at ss, which cut the first high pulse after a rest to 28
+ps at ck (design failures). Each lane buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three
+clk_div2 give the 4, 2 and 1 GHz clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
 
 rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
 transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a thermometer of 15 groups, each of
@@ -645,8 +644,9 @@ step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The
 the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
 The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner on commit b810c39 (the
 spine of twelve drivers), not from a whole sign-off run. The cell sweep does not hold the spine and gave the same
-figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s
-budget. The latency and lane benches and the figures in their sections were run on the earlier line.
+figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench
+took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s budget. The
+latency and lane benches and the figures in their sections were run on the earlier line.
 
 Crossed corners
 ---------------
