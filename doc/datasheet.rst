@@ -646,7 +646,10 @@ The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at e
 spine of twelve drivers), not from a whole sign-off run. The cell sweep does not hold the spine and gave the same
 figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench
 took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s budget. The
-latency and lane benches and the figures in their sections were run on the earlier line.
+lane bench at tt on the same tree (``signoff sim signoff/overtia.toml lane --corner tt``, schematic, seed 1) trained
+deskew code 48 and received 140 bits with 0 errors, an eye of 586.1 mV and 0.914 UI, 0.705 pJ/bit and 7.3% model
+agreement. The lane at ss and ff and the latency bench were not run on this line, and the figures in their sections
+are from the earlier one.
 
 Crossed corners
 ---------------
