@@ -31,10 +31,20 @@ code that matches the TIA at mid runs from 17 to beyond 63 over the corners and 
 leaves less of the trim range for mismatch at ss than the design intends. A replica-bias loop that fixed it was
 tried and not kept (design failures, Replica-bias loop for the DC point).
 
-The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
-rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Each lane
-buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
-clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
+The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in rx_clk2cmos
+and drives a spine from twelve clk_buf in parallel, loaded by one real lane and fifteen lumped lane inputs (132 fF
+at tt). Eight drivers left the spine between 0 and 0.54 V at ss, which cut the first high pulse after a rest to 28
+ps at ck (design failures). Each lane buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three
+clk_div2 give the 4, 2 and 1 GHz clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
+
+rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
+transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a thermometer of 15 groups, each of
+four two-unit loads on four neighbouring nodes, and the lower bits switch one, two and four units on the first
+four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
+edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
+pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded nodes wide enough to
+survive and the line adds no duty error. The first pulse after a rest reaches ck 53.4 ps high at ss and code 127,
+against 61.3 ps for the running pulses (wake bench).
 
 Slice ports
 -----------
@@ -574,54 +584,72 @@ the bits sent.
      - 30.9
      - ``demux``
    * - deskew delay at code 0, rising and falling output (ps)
-     - 229.9, 230.3
-     - 303.2, 304.3
-     - 186.8, 186.9
+     - 238.05, 239.08
+     - 313.93, 315.84
+     - 193.58, 194.17
      - ``deskew``
    * - deskew range over 128 codes, rising and falling output (ps)
-     - 152.8, 169.9
-     - 226.6, 242.7
-     - 109.9, 128.4
+     - 194.47, 194.41
+     - 294.63, 295.87
+     - 135.46, 135.47
      - ``deskew``
    * - deskew largest step over 128 codes (ps)
-     - 1.71
-     - 2.49
-     - 1.31
+     - 2.14
+     - 3.51
+     - 1.46
      - ``deskew``
    * - deskew smallest step over 128 codes (ps)
-     - -1.06
-     - -0.61
-     - -1.20
+     - 0.98
+     - 1.09
+     - 0.71
+     - ``deskew``
+   * - deskew range less two UI and two largest steps (ps)
+     - 65.1
+     - 162.6
+     - 7.6
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
-     - 334.4, 410.1, 487.2
-     - 442.6, 555.4, 669.4
-     - 269.8, 323.9, 379.6
+     - 346.1, 443.0, 538.1
+     - 456.3, 604.2, 749.9
+     - 276.9, 345.2, 412.3
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
-     - 335.8, 420.6, 505.8
-     - 440.1, 561.1, 682.0
-     - 269.5, 333.4, 397.8
+     - 346.4, 442.8, 538.3
+     - 456.2, 604.1, 750.1
+     - 274.8, 342.9, 410.3
+     - ``deskew``
+   * - ck-to-ckb spacing error at deskew codes 0, 64, 127 (ps)
+     - 0.3, -0.1, 0.3
+     - -0.1, -0.1, 0.2
+     - -2.1, -2.3, -2.0
      - ``deskew``
    * - data pad to even slicer input (ps)
      - 11.9
-     - 12.9
-     - 10.6
+     - 13.0
+     - 10.7
      - ``deskew``
 
 The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
-through all 128 codes in four transient runs at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers
-and the first clk_div2 behind it. Each code's delay is the mean over the edges that crossed the whole line at that
-code alone, leaving out the first edge of each direction through newly switched loads. The largest step is the
-largest change between neighbouring codes of either output edge, and the range is the smaller of the two edges'
-ranges. Every load is a transmission gate whose larger half matches the level at which its node rests, so a load
-left at rest holds its running level. The line is not monotonic at the thermometer boundaries: at tt every step onto
-a multiple of 8 is negative on the rising output (-0.5 to -1.1 ps), and the smallest step is -0.61 ps at ss and
--1.20 ps at ff, against mean steps of 1.2, 1.8 and 0.9 ps (listed in ``signoff/pending``). One further run
-drives both interposer traces and times the receive pads against the slicer clock pins at codes 0, 64 and 127 and
-against the even slicer input, with every replica code at the mid level. At code 0 the clock path leads the data
-path by 322 ps at tt, 430 ps at ss and 259 ps at ff, most of it the line's own insertion delay. Every figure is from
-the deskew bench in ``signoff run signoff/overtia.toml``.
+through all 128 codes in one transient at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers, the
+even rx_retime and the first clk_div2 behind it. The code steps every 1.5 periods at one phase of the clock. A
+code's delay is that of the rising and the falling edge that entered the line at that code and passed the binary
+loads before the next step, and, where that step switches a thermometer group in, passed that group too. The first
+one or two edges after a thermometer step are left out, so that every code counts its edges in the same order in
+each group. The largest step is the largest change between neighbouring codes of
+either output edge, and the range is the smaller of the two edges' ranges. The sweep range margin is the range
+less two UI and two largest steps, which the training sweep needs to find an eye with errors at both ends at any
+lane skew. One further run drives both interposer traces and times the receive pads against the slicer clock pins
+at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
+step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
+the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
+The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner on commit b810c39 (the
+spine of twelve drivers), not from a whole sign-off run. The cell sweep does not hold the spine and gave the same
+figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench
+took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s budget. The
+lane bench at tt on the same tree (``signoff sim signoff/overtia.toml lane --corner tt``, schematic, seed 1) trained
+deskew code 48 and received 140 bits with 0 errors, an eye of 586.1 mV and 0.914 UI, 0.705 pJ/bit and 7.3% model
+agreement. The lane at ss and ff and the latency bench were not run on this line, and the figures in their sections
+are from the earlier one.
 
 Crossed corners
 ---------------
@@ -822,34 +850,34 @@ supply. They leave out each latch's own write time.
      - ckb high (ps)
    * - tt
      - 4
-     - 59.9 to 63.2
-     - 123.2 to 128.0
-     - 63.7 to 66.6
+     - 60.5 to 63.6
+     - 123.1 to 128.3
+     - 63.2 to 66.0
    * - tt
      - 122
-     - 76.0 to 79.7
-     - 122.8 to 127.2
-     - 46.6 to 49.4
+     - 59.6 to 63.0
+     - 122.7 to 127.2
+     - 63.1 to 65.9
    * - ss
      - 4
-     - 55.6 to 70.9
-     - 118.6 to 131.9
-     - 61.9 to 71.3
+     - 60.6 to 73.8
+     - 119.3 to 132.4
+     - 58.2 to 66.3
    * - ss
      - 122
-     - 67.8 to 82.0
-     - 115.7 to 131.5
-     - 46.1 to 57.5
+     - 60.0 to 70.7
+     - 114.8 to 132.2
+     - 54.8 to 67.7
    * - ff
      - 4
-     - 57.8 to 58.8
-     - 124.4 to 125.9
-     - 67.0 to 67.9
+     - 57.4 to 58.4
+     - 124.4 to 126.0
+     - 67.4 to 68.4
    * - ff
      - 122
-     - 75.4 to 76.5
+     - 57.2 to 58.2
      - 124.2 to 125.8
-     - 49.4 to 50.3
+     - 67.6 to 68.6
 
 .. list-table:: Worst setup and hold over seeds 1 to 10 and the four clock extremes, capture bench (schematic)
    :header-rows: 1
@@ -860,24 +888,27 @@ supply. They leave out each latch's own write time.
      - worst hold (ps)
      - where
    * - tt
-     - 28.3
-     - odd slicer to rank 1, code 122, longest high
-     - 47.7
-     - odd slicer to rank 1, code 4, shortest high
+     - 35.3
+     - even slicer to rx_retime, code 122, shortest high
+     - 45.7
+     - odd slicer to rank 1, code 122, shortest high
    * - ss
-     - 16.4
+     - 26.7
      - odd slicer to rank 1, code 122, longest high
-     - 48.8
-     - odd slicer to rank 1, code 4, shortest high
+     - 53.7
+     - odd slicer to rank 1, code 122, shortest high
    * - ff
-     - 36.2
-     - odd slicer to rank 1, code 122, longest high
-     - 42.6
-     - odd slicer to rank 1, code 4, shortest high
+     - 37.5
+     - even slicer to rx_retime, code 122, shortest high
+     - 41.5
+     - odd slicer to rank 1, code 122, shortest high
 
-The figures come from ``signoff sim signoff/overtia.toml capture`` at each corner. The bench took 1,464, 1,319 and
-2,235 CPU s at tt, ss and ff on a shared machine, ff with 1 ps steps. At ss the longest high in the shortest period
-leaves ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock run, and rx_slicer's output
+The tt and ss figures come from ``signoff sim signoff/overtia.toml capture --corner X`` on commit 3e620e4, with the
+balanced rx_deskew and the spine of twelve drivers, which took 1,306 and 1,694 CPU s on a shared machine. The ff
+figures come from ``benches/capture.py --corner ff --workers 1`` on the same tree (2,108 CPU s, 1 ps steps). With
+the earlier line at ss the
+longest high in the shortest period left ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock
+run, and rx_slicer's output
 precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
 0.9 ps of setup and 4.5 ps of hold.
 
@@ -954,7 +985,8 @@ word, and every entry into training step 1 between idle and that word counts as 
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
 model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
-The figures below are from the wake bench in ``signoff run signoff/overtia.toml`` (schematic, no mismatch). The settling and the clock run are transistor simulations, and the word
+The figures below are from ``signoff sim signoff/overtia.toml wake --corner X`` on commit 3e620e4 (schematic, no
+mismatch). The settling and the clock run are transistor simulations, and the word
 counts come from the logic on the model.
 
 .. list-table::
@@ -966,7 +998,7 @@ counts come from the logic on the model.
      - ff
      - limit
    * - settling from standby (ns), slowest node
-     - 2.91, pb
+     - 2.93, pb
      - 4.18, pb
      - 2.10, pb
      -
@@ -976,7 +1008,7 @@ counts come from the logic on the model.
      - 3
      -
    * - receive supply current in standby and active (mA)
-     - 2.98, 23.53
+     - 2.95, 23.53
      - 2.82, 20.60
      - 3.77, 31.08
      -
@@ -986,10 +1018,15 @@ counts come from the logic on the model.
      - 34, 34
      - equal
    * - first edge after a restart late by (ps)
-     - 2.5
-     - 8.4
-     - 2.3
+     - 2.2
+     - 5.6
+     - 2.4
      -
+   * - shortest pulse at the serializer output and ck (ps)
+     - 57.9
+     - 53.4
+     - 56.2
+     - 37.5
    * - wake to first error-free word (word clocks)
      - 17
      - 19
@@ -1011,7 +1048,9 @@ reached the dividers), because a load left at rest charged to the full supply. I
 by node, keep the rest level at the running level, and every cycle now arrives at tt, ss and ff. The model replay
 counts every cycle sent, so only the transistor run can show a loss.
 
-The bench took 375 CPU s at tt, 368 at ss and 661 at ff, where every transient takes a 1 ps maximum step.
+The edge deck starts from nodesets at every node, taken from an operating point of the same circuit at rest with
+the bias deck's levels over them, and runs without an optran line, because gmin stepping under that line failed at
+ss. The bench took 407 CPU s at tt, 230 at ss and 579 at ff, where every transient takes a 1 ps maximum step.
 
 Link budget
 -----------
@@ -1176,6 +1215,54 @@ At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is m
 24.5 ps the early side loses 10.1 ps of drift, 7.1 ps of clock jitter and 6.1 ps of random terms. With the clock
 trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
 -1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
+
+With the balanced rx_deskew and the spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner X``
+on commit 3e620e4 (schematic) gave the figures below. The table above is from the earlier line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - voltage margin (mV)
+     - +109.14
+     - +84.33
+     - +69.45
+   * - either side: clock-minus-data drift (ps)
+     - -8.79
+     - -10.68
+     - -6.37
+   * - either side: half the ck-to-ckb spacing error at the trained code, 16 (ps)
+     - -0.54
+     - -0.97
+     - -1.60
+   * - early and late side: clock jitter peak (ps)
+     - -2.48, -1.62
+     - -5.64, -5.80
+     - -1.68, -1.62
+   * - early and late side: margin (ps)
+     - +8.22, +9.33
+     - -3.28, -1.91
+     - +10.70, +10.92
+   * - timing margin, twice the smaller side (UI)
+     - 0.263
+     - -0.105
+     - 0.342
+   * - ck time-interval error in the jitter deck, peak to peak (ps)
+     - 4.72
+     - 10.41
+     - 3.40
+   * - block decks (CPU s)
+     - 601
+     - 898
+     - 1,054
+
+The spacing error no longer grows with code, so the duty term falls from 5.47 and 7.04 ps to 0.54 and 1.60 ps at
+tt and ff. At ss budget_timing is still missed, by 3.28 ps on the early side. The drift grew by 0.4 to 0.9 ps. The
+operating points of the tt drift deck and the ss jitter deck came from a transient after gmin and source stepping
+failed.
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.

@@ -403,6 +403,103 @@ Slicer held its decision on the fast process
    tt, ss and ff at every pairing of 0 and 105 C with 0.665 and 0.735 V, decides 5 mV right at those ff points, at
    tt, ss and ss at 0 C, and at tt with a 0.567 or 0.6 V common mode, and resolves 1.4 to 4.4 ps sooner.
 
+Balanced deskew loads lose a narrow pulse
+   The transmission-gate loads of the earlier line had their larger half matched to the node's rest level, which
+   loads the edges of a rising input more than those of a falling one, so the ck-to-ckb spacing error grew from
+   1.4 ps at code 0 to 18.6 ps at code 127 (tt). Balanced gates (2 nmos and 2 pmos fins on every load, 0.25 to
+   0.4 fF) kept rise and fall within 0.4 ps of each other at both ends of the code range, and 0.4 fF gave 139.5 ps
+   of range at ff. But at ss and code 127 no pulse of a clock 38 ps high left the line, the width that the first
+   pulse after a restart has at the line input, and a clock 46 ps high came out 40.6 ps high. With 0.25 fF a pulse
+   38 ps high came out at 31.9 ps, but the range at ff was only 117.7 ps. A balanced line narrows every pulse that
+   is short against its loaded nodes' edges, where the earlier split widened high pulses in proportion to the load
+   (38 ps in, 49.8 ps out at ss). These figures come from a deck of rx_deskew with its spine buffer and the lane's
+   loads at one code (schematic). The kept line adds a skewed pair of stages at its input that widens high pulses
+   by about 10 ps and takes it back in its output stages, so the pulse crosses the loaded nodes wide and the skew
+   is the same at every code. A first output pair (3 and 1 fins, then 2 and 4) left a 6.9 ps spacing error at
+   code 0 (tt) and was replaced by 3 and 1, then 1 and 4. The skew pair costs about 8 ps of insertion delay: the
+   kept line is 238.1 ps at code 0 at tt (rising output, deskew bench) against 229.9 ps for the earlier one.
+
+Deskew bench read a group before its decode settled
+   The first run of the cheaper deskew bench (tt) read a falling step of -0.70 ps into code 120 and 4.11 ps out of
+   it, so the largest step was 4.106 ps. Code 120 switches in group 15, which sits next to the binary loads and has
+   the deepest decode (three expansion stages), and the first edge after the step passed its nodes while their gates
+   were still turning on. The bench now leaves out the first edge after every thermometer step, which costs one UI
+   for each, and the same corner then gave 2.159 ps with every step positive. That run was also over its CPU budget
+   (643 CPU s: two sweep runs of 263 and 222 CPU s and an anchor of 157 CPU s at a 1 ps step over 5.35 ns). The sweep
+   is now one run, and the anchor takes the 2 ps step of the model's delay deck and the lane at tt and ss and reads
+   its first code 2.25 ns after the clock starts instead of 3 ns, which gave 535 CPU s at tt.
+
+   Skipping one UI after a thermometer step failed at ss: the largest step was 4.04 ps (code 93 to 94, rising), with
+   0.63 ps into code 93. A segment of 1.5 periods counts a rising and a falling edge in turn, and the skipped UI,
+   like the group waits, swapped which of them came first in some groups. At ss the rising delay read at a code
+   depends on that order by up to 0.7 ps (the cause was not found), so the steps of one group differed from those of
+   the next. Skipping a whole period failed the same way (4.302 ps, code 125 to 126), because the waits still swapped
+   the order in some groups. The bench now skips one or two edges after each thermometer step so that every code
+   counts its edges in the same order, the falling edge first at even codes, which gave the smaller steps in a sweep
+   of codes 80 to 96 at ss (largest 3.30 ps). Which of the two orders reads the delay of a code held for long was not
+   checked. Two loads of one unit for bit 1 on two nodes, with one of bit 2's loads on the first node, made that
+   sweep worse (4.26 ps at the step onto a group), and two unloaded stages ahead of the binary loads left the bit
+   weights as they were (rising 0.93, 1.97 and 3.62 units, falling 0.85, 1.50 and 3.72), so neither was kept.
+
+Wake bench at ss with the balanced deskew line
+   With the balanced line, signoff sim signoff/overtia.toml wake --corner ss stopped before it counted any edge: in
+   the edge deck, dynamic and true gmin stepping and source stepping all failed, the operating point came from the 2
+   ns transient, and nb moved by 30.4 mV over the run, so the bench's drift check refused it. The same deck run as a
+   plain op without the bench's optran 0 1 1 line converged by dynamic gmin stepping with the new line, where the
+   earlier line failed gmin and source stepping too, and with the optran line the new line failed dynamic gmin
+   stepping again. With that line taken out of the edge deck (a trial, not kept), the ss bench ran with 0.7 mV of
+   bias drift and received 32 of 32 cycles, but counted 8 runts at ck, the shortest 28 ps against the 37.5 ps limit,
+   so edge_errors was 8 (wake 19 word clocks, no retraining). The output stages take back the input skew, so the
+   first pulse after a rest leaves the line about as wide as it came, where the earlier line widened it by about 12
+   ps, and some restart phases bring it to the line narrower than 38 ps. Plain output stages (2 and 4 fins), which
+   keep the skew, made the edge deck's operating point fail outright (time step too small) in the same trial. No fix
+   was found in the time, so wake_clock_edges is missed at ss with this line.
+
+Balanced deskew line behind a stronger spine (attempt 2)
+   The balanced line was kept as it was and the narrow first pulse was traced through the wake bench's edge deck at
+   ss (code 127, the first three bursts, signal nodes saved along the clock path). rx_clk2cmos put out the first
+   pulse after a rest 58.6 ps high and the running ones 62.6 to 63.3 ps high, but the spine, driven by eight clk_buf
+   in parallel into 132 fF at tt (158 fF at ss), swung only from 0 to 0.54 V, so at half the supply its high pulses
+   were 38.5 ps in the first pulse and 50 to 54 ps in the running ones, and the lane's clk_buf cut them to 32.7 and
+   47 to 50.5 ps. The line widened them by 11 ps at its input and took that back at its output, so ck was 27.8 ps high in the first
+   pulse and about 56 ps in the running ones. The runts were made by the spine, not by the line, the receiver or
+   rx_clk2cmos's hold gate, and the earlier line only hid them by widening high pulses by 12 ps at code 127.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - spine drivers (edge deck at ss, first three bursts)
+        - 8
+        - 12
+        - 16
+      * - high pulse at the spine, first and running (ps)
+        - 38.5, 53.6
+        - 49.8, 57.3
+        - 52.9, 58.5
+      * - high pulse at ck, first and running (ps)
+        - 27.8, 56.5
+        - 52.8, 61.6
+        - 56.4, 63.4
+      * - first rising edge at ck (ns)
+        - 1.9715
+        - 1.9610
+        - 1.9566
+
+   Twelve drivers were taken, because they leave ck's running high time nearest half the period at ss. With them
+   the edge deck's operating point failed gmin stepping again (nb moved 30.4 mV), even when every node was given a
+   nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
+   once by plain Newton iteration without the deck's optran line and failed gmin stepping with it, so the edge deck
+   now starts from those nodesets and has no optran line. Its operating point no longer falls back to a transient,
+   which the drift check refused anyway. The wake bench then met every row at tt, ss and ff, with 0 runts and the
+   shortest pulse 57.9, 53.4 and 56.2 ps (``signoff sim signoff/overtia.toml wake --corner X``, schematic).
+
+   The deskew bench's anchor through the whole clock path then gave ck-to-ckb spacing errors of 0.3, -0.1 and 0.3 ps
+   at codes 0, 64 and 127 at tt, -0.1, -0.1 and 0.2 ps at ss and -2.1, -2.3 and -2.0 ps at ff, against -2.8 to 2.0
+   ps behind eight drivers. In the capture bench ck was 60.0 to 73.8 ps high at ss at both clock extremes (55.6 to
+   82.0 ps with the earlier line), and the worst setup rose from 16.4 to 26.7 ps at ss. The model bench at ss gave
+   an early timing side of -3.28 ps (-0.105 UI) against -6.35 ps, with the clock jitter's early peak down from 7.1
+   to 5.64 ps, so budget_timing is still missed at ss.
+
 Lane
 ----
 
