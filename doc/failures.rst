@@ -831,3 +831,42 @@ Timing budget below zero at ss
    the clock trace's two neighbours (2.35 ps early with them quiet, against 7.11 ps) and none on the shared 8 GHz
    lines or the shared bias. The crosstalk enters on the trace and the drift comes from the length of the clock
    path, so neither has a small fix inside a cell. Not fixed.
+
+Clock receiver bandwidth against the ss jitter (attempt 1, not kept)
+   The early side at ss loses 7.1 ps to the early peak of the sampling edge's jitter. The model's jitter deck at ss
+   (deskew code 64, schematic, run outside signoff with extra probes) timed the rising clock edges along the path:
+   7.09 ps peak to peak of time-interval error at the receiver pad, 9.25 ps at the TIA output against the replica,
+   9.61 ps at the S2D output, 10.95 ps at rx_clk2cmos's output and 9.83 ps at ck. Two receiver changes were run in
+   the same deck. rx_clk2cmos's amplifier at twice its width (tail, pair and mirror at 8 fins) gave early and late
+   peaks of 7.09 and 5.46 ps, and the clock lane without its standby S2D pair on the TIA output gave 7.10 and
+   5.55 ps, against 7.12 and 5.50 ps. rx_clk2cmos's delay follows the slope of its input (correlation -0.97 over the
+   edges) but spreads by only 1.5 ps peak to peak. The threshold is no lever either: at the TIA output the rising
+   edges jitter least with a low threshold and the falling edges with a high one, and the larger of the two is
+   smallest near the centre, where the threshold already sits. The jitter is made on the trace and in the TIA, so
+   neither change was kept.
+
+Spine at full swing (attempt 2, not kept alone)
+   In the same deck the spine at ss swung only from 0.05 to 0.59 V with edges of 10 mV/ps, because eight clk_buf
+   drive about 160 fF. Its falling edges jittered 14.5 ps peak to peak against 10.7 ps at rx_clk2cmos's output, and
+   it doubled every change of the clock's duty cycle that came from the receiver. With 1% more supply on the clock
+   TIA, replica and S2D alone, the S2D output's high time moved by -2.2 ps and the spine's by -5.9 ps, which is most
+   of the ck drift that the clock front end and the bias show in the per-block split of the datasheet. Two
+   predrivers and 24 buffers give full swing at ss (0.00 to 0.67 V, 26 mV/ps). The model bench at ss (run outside
+   signoff, schematic block decks) then read 9.37 ps of drift against 10.46, early and late jitter peaks of 6.79
+   and 4.47 ps against 7.12 and 5.50, and a ck delay 19 ps shorter. The old spine's shrinking high pulse had
+   hidden part of the lane clocking's ck-to-ckb spacing error, which grows with deskew code (-5.9 ps at code 0 to
+   +7.5 ps at code 127 at ss). With the full spine it ran from +3.2 to +17.6 ps, and the spacing term grew from 2.96
+   to 4.69 ps. The ss timing margin fell from -0.2032 to -0.2131 UI, while tt rose from 0.1336 to 0.1481 UI (model
+   bench outside signoff). Kept only together with attempt 3.
+
+Full spine with a duty offset in rx_clk2cmos (attempt 3, kept, ss still below zero)
+   rx_clk2cmos's first inverter (5 fins up and 2 down, was 2 and 3) trips above the centre of the amplifier's slow
+   output, which moves ckb 6.3 ps (ss) and 4.7 ps (tt) closer to ck than in attempt 2. The spacing error then starts
+   at -3.1 ps (ss) and -4.9 ps (tt) at code 0, and over the codes the sweep can train it reaches 3.1 ps at ss and
+   6.2 ps at tt, against 5.9 and 10.5 ps before. The clock comparator's trip moves by 10 mV (ss) and 17 mV (tt) at
+   the S2D output, and the clock reference search takes it up with one code more. The model bench outside signoff
+   read -0.1051 UI at ss (early side -3.28 ps, late +0.20 ps), 0.2086 UI at tt and 0.2176 UI at ff, against -0.2032
+   and 0.1336 UI from the same bench and 0.183 UI at ff from the sign-off run of commit 5fdc4a4. The ss early side
+   still lacks 3.3 ps. From its 24.5 ps half width it loses 9.3 ps of drift,
+   of which rx_deskew makes 4.85 ps for 1% of supply and 2.40 ps for 10 C at code 64, 6.6 ps of jitter from the
+   clock trace's neighbours and 6.1 ps of random terms. A deskew line with less insertion delay is the lever left.

@@ -11,7 +11,10 @@ Xs2d_load replica tia loadp loadn nb vdd vdd vss rx_s2d
 Xcmos outp outn hold cmos stby vdd vss rx_clk2cmos
 
 * spine
+* Eight buffers left the spine between 0.05 and 0.59 V at ss, so its high pulse shrank with the clock's duty
+* cycle and doubled every duty change from the receiver. Two predrivers and 24 buffers restore full swing.
 Xspine_pre cmos spine_in vdd vss clk_buf
+Xspine_pre1 cmos spine_in vdd vss clk_buf
 Xspine0 spine_in spine vdd vss clk_buf
 Xspine1 spine_in spine vdd vss clk_buf
 Xspine2 spine_in spine vdd vss clk_buf
@@ -20,6 +23,22 @@ Xspine4 spine_in spine vdd vss clk_buf
 Xspine5 spine_in spine vdd vss clk_buf
 Xspine6 spine_in spine vdd vss clk_buf
 Xspine7 spine_in spine vdd vss clk_buf
+Xspine8 spine_in spine vdd vss clk_buf
+Xspine9 spine_in spine vdd vss clk_buf
+Xspine10 spine_in spine vdd vss clk_buf
+Xspine11 spine_in spine vdd vss clk_buf
+Xspine12 spine_in spine vdd vss clk_buf
+Xspine13 spine_in spine vdd vss clk_buf
+Xspine14 spine_in spine vdd vss clk_buf
+Xspine15 spine_in spine vdd vss clk_buf
+Xspine16 spine_in spine vdd vss clk_buf
+Xspine17 spine_in spine vdd vss clk_buf
+Xspine18 spine_in spine vdd vss clk_buf
+Xspine19 spine_in spine vdd vss clk_buf
+Xspine20 spine_in spine vdd vss clk_buf
+Xspine21 spine_in spine vdd vss clk_buf
+Xspine22 spine_in spine vdd vss clk_buf
+Xspine23 spine_in spine vdd vss clk_buf
 
 * Fifteen lane clock inputs (one clk_buf input each, 0.29 fF by charge at tt) and the spine wire, 640 um
 * for sixteen lanes at a 40 um pitch at an estimated 0.2 fF/um, lumped at the spine driver.
