@@ -32,9 +32,12 @@ leaves less of the trim range for mismatch at ss than the design intends. A repl
 tried and not kept (design failures, Replica-bias loop for the DC point).
 
 The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in
-rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Each lane
-buffers the spine, delays it in rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz
-clocks for the demux. rx_clk2cmos holds its output low while hold or stby is high.
+rx_clk2cmos and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Two
+predriving and 24 driving clk_buf keep the spine at full swing at ss. rx_clk2cmos's first inverter trips above
+the centre of its amplifier's output, which shortens the clock's high time by a few picoseconds to offset the
+ck-to-ckb spacing error of the lane clocking (Timing, below). Each lane buffers the spine, delays it in
+rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz clocks for the demux.
+rx_clk2cmos holds its output low while hold or stby is high.
 
 Slice ports
 -----------
@@ -783,6 +786,9 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.462
 
+These figures predate the 24-buffer spine. Its 17 added clk_buf were not measured, because the lane bench was
+not rerun. A sixteenth of the clock receiver counts toward the energy per bit.
+
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
 2 ps), and a stalled deck elsewhere is run again with one, so the ff lane costs 6.7 CPU s a simulated bit against
@@ -881,6 +887,10 @@ leaves ck low for 33.6 ps, about 10 ps less than any single cycle of the ss cloc
 precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
 0.9 ps of setup and 4.5 ps of hold.
 
+The tables above predate the 24-buffer spine and rx_clk2cmos's duty offset. With both, the capture bench at ss
+(run outside signoff, schematic) gave 20.1 ps of setup and 50.3 ps of hold, with ck high 55.8 to 67.6 ps at code
+4 and 70.0 to 79.7 ps at code 122 and the shortest period 117.2 ps. It was not rerun at tt or ff.
+
 Slicer offset
 -------------
 
@@ -921,6 +931,10 @@ The search ends on the highest code that still decides 0, so the offset after tr
 replica step (about 2.6 mV at the pad) until noise moves a decision near the trip point. The ramp rises only. Hand
 runs of the same deck with the ramp falling give seeds 1 and 2 trip points within one ramp step (3.75 mV at the
 slicer input) of the rising ones at tt, ss and ff, so the slicer keeps no memory of its last decision.
+
+The table predates rx_clk2cmos's duty offset, which moves the clock comparator's trip. With it, the offset bench
+run outside signoff (schematic, seeds 1 to 30) gave 3.14, 4.49 and 3.78 mV after trim at tt, ss and ff, no
+search out of range, and clock codes of 28 to 43, 40 to 55 and 26 to 40.
 
 Wake
 ----
@@ -1013,6 +1027,11 @@ counts every cycle sent, so only the transistor run can show a loss.
 
 The bench took 375 CPU s at tt, 368 at ss and 661 at ff, where every transient takes a 1 ps maximum step.
 
+The table predates the 24-buffer spine and rx_clk2cmos's duty offset. With both, ``signoff sim
+signoff/overtia.toml wake --corner ss`` gave 19 word clocks to the first error-free word, no training, 32 of
+32 cycles received, no runt (shortest pulse 49.6 ps) and the first edge after a restart 3.6 ps late. tt and ff
+were not rerun.
+
 Link budget
 -----------
 
@@ -1054,7 +1073,9 @@ are an assumed 0.5 ps rms for each of the clock and data edges and the noise div
 on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
 
 The figures are from the model bench at each corner (``signoff sim signoff/overtia.toml model --corner X``, with no
-stored block decks). CPU times are of this shared machine and vary by about a quarter from run to run.
+stored block decks), with the 24-buffer spine and rx_clk2cmos's duty offset. The ss CPU times are from the same
+bench run outside signoff on three workers, whose margins equal the sign-off ones. CPU times are of this shared
+machine and vary by about a quarter from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -1068,9 +1089,9 @@ stored block decks). CPU times are of this shared machine and vary by about a qu
      - +138.3
      - +121.6
    * - ones side: another lane's threshold, one step less r (mV)
-     - -2.8
+     - -2.7
      - -0.7
-     - -2.2
+     - -2.1
    * - ones side: crosstalk pulling a one down (mV)
      - -7.7
      - -10.2
@@ -1078,15 +1099,15 @@ stored block decks). CPU times are of this shared machine and vary by about a qu
    * - ones side: margin (mV)
      - +109.1
      - +84.3
-     - +69.3
+     - +69.5
    * - zeros side: worst-case zeros below the trained threshold (mV)
-     - +439.6
+     - +439.7
      - +270.2
-     - +477.9
+     - +478.0
    * - zeros side: another lane's threshold at its crossing, r (mV)
-     - -10.4
+     - -10.5
      - -8.3
-     - -10.7
+     - -10.8
    * - zeros side: crosstalk pulling a zero up (mV)
      - -10.4
      - -12.5
@@ -1106,23 +1127,23 @@ stored block decks). CPU times are of this shared machine and vary by about a qu
    * - voltage margin (mV)
      - +109.1
      - +84.3
-     - +69.3
+     - +69.5
    * - half the worst-case width at the trained thresholds (ps)
      - +28.62
      - +24.51
      - +28.62
    * - either side: half a deskew step (ps)
      - -0.70
-     - -1.00
+     - -0.99
      - -0.54
    * - either side: clock-minus-data drift, 10 C and 1% supply (ps)
-     - -7.93
-     - -10.09
-     - -5.99
+     - -7.85
+     - -9.33
+     - -5.84
    * - either side: half the ck-to-ckb spacing error (ps)
-     - -5.47 (code 79)
-     - -2.77 (code 0)
-     - -7.04 (code 109)
+     - -3.10 (code 79)
+     - -1.54 (code 0)
+     - -5.47 (code 109)
    * - either side: half the assumed 5 ps aperture (ps)
      - -2.50
      - -2.50
@@ -1130,55 +1151,109 @@ stored block decks). CPU times are of this shared machine and vary by about a qu
    * - early side: sweep centring error (ps)
      - -0.10
      - -0.69
-     - -0.07
+     - -0.06
    * - early side: clock jitter, early peak (ps)
-     - -2.54
-     - -7.11
-     - -1.57
+     - -2.62
+     - -6.61
+     - -2.24
    * - early side: random, 7.03 x rss (ps)
      - -5.23
      - -6.14
      - -5.17
    * - early side: margin (ps)
-     - +4.15
-     - -5.78
-     - +5.74
+     - +6.52
+     - -3.28
+     - +6.80
    * - late side: sweep centring error (ps)
      - -0.00
      - -0.00
      - -0.00
    * - late side: clock jitter, late peak (ps)
-     - -1.58
-     - -5.57
-     - -1.64
+     - -1.92
+     - -4.66
+     - -1.80
    * - late side: random, 7.03 x rss (ps)
      - -5.08
      - -5.29
      - -5.06
    * - late side: margin (ps)
-     - +5.36
-     - -2.71
-     - +5.84
+     - +7.47
+     - +0.20
+     - +7.40
    * - timing margin, twice the smaller side (UI)
-     - 0.133
-     - -0.185
-     - 0.184
+     - 0.209
+     - -0.105
+     - 0.218
    * - ck time-interval error in the jitter deck, peak to peak (ps)
-     - 4.39
-     - 9.63
-     - 3.34
+     - 4.81
+     - 10.90
+     - 3.30
    * - jitter deck, block decks (CPU s)
-     - 221, 840
-     - 180, 739
-     - 326, 1289
+     - 200, 665
+     - 250, 864
+     - 324, 1047
 
-At ss the timing margin is -0.185 UI, so the budget_timing row (at least 0) is missed there. From a half width of
-24.5 ps the early side loses 10.1 ps of drift, 7.1 ps of clock jitter and 6.1 ps of random terms. With the clock
-trace's neighbours quiet the jitter deck's peaks fall to 2.35 and 1.66 ps, which would leave the early side at
--1.0 ps and the late side at +1.2 ps, so the drift of the long clock path remains the larger lever at ss.
+At ss the timing margin is -0.105 UI, so the budget_timing row (at least 0) is missed there. From a half width of
+24.5 ps the early side loses 9.3 ps of drift, 6.6 ps of clock jitter and 6.1 ps of random terms. With the clock
+trace's neighbours quiet the jitter deck's early peak was 2.35 ps before the spine was widened, which would
+leave the early side near +1 ps, and most of the drift is rx_deskew's (Clock-minus-data drift, below). Before
+the spine and rx_clk2cmos changes the same bench read -0.203, 0.134 and 0.183 UI at ss, tt and ff (sign-off run
+of commit 5fdc4a4).
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.
+
+Clock-minus-data drift
+~~~~~~~~~~~~~~~~~~~~~~
+
+The drift term is the change of the ck delay less that of the even slicer input at deskew code 64, for 10 C and for
+1% of supply, each taken as its magnitude. The table splits it at ss by block. Each row is the model's delay deck at
+code 64 with only that block's devices 10 C warmer (BSIM-CMG's dtemp) or on a supply 1% higher, against the same
+deck with none moved (schematic, decks built by the model package and run outside signoff, design before the spine
+was widened). The rows add up to within 0.7 ps of the whole deck on ck and 1.9 ps on ckb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block moved, ss
+     - 1% supply, ck and ckb (ps)
+     - 10 C, ck and ckb (ps)
+   * - data driver and front end (even slicer input)
+     - +1.06
+     - +0.83
+   * - clock driver
+     - -0.34, -0.24
+     - +0.23, +0.10
+   * - clock TIA, replica and S2D
+     - +2.73, -4.78
+     - +1.29, -1.65
+   * - rx_clk2cmos
+     - -0.57, +0.11
+     - +0.15, +0.28
+   * - spine
+     - -0.79, +0.06
+     - +0.35, +0.08
+   * - lane clk_buf
+     - +0.16, -0.61
+     - +0.06, -0.07
+   * - rx_deskew
+     - -4.85, -4.75
+     - +2.40, +2.36
+   * - clk_split, slicer and divider loads
+     - -0.05, -0.47
+     - +0.08, +0.26
+   * - bias_gen (even slicer input -1.06 ps)
+     - -2.33, +2.98
+     - -0.01, +0.05
+   * - every block (even slicer input -0.32 and +0.84 ps)
+     - -6.69, -5.86
+     - +4.93, +1.47
+
+rx_deskew makes most of the part that ck and ckb share. The clock front end and the bias move ck and ckb apart,
+because they shift the clock's crossing against the replica and so its duty cycle. The eight-buffer spine of that
+design swung only from 0.05 to 0.59 V at ss and doubled every such duty change, which is why those rows were large
+on ck. With the 24-buffer spine the model bench at ss reads 3.22 ps for 10 C and -6.11 ps for 1% of supply, against
+4.09 and -6.37 ps before.
 
 Clock jitter
 ~~~~~~~~~~~~
@@ -1284,7 +1359,9 @@ output and 10.95 ps at rx_clk2cmos's output. With the clock neighbours quiet, ab
 spine, where the receiver's input is clean, and the same variant at a 1 ps step gave 2.26 and 1.62 ps, so the
 remainder is not the time step. The crosstalk enters on the trace, so no small change inside a cell
 removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
-both change the channel or the architecture. No circuit was changed for it.
+both change the channel or the architecture. The TIE figures above are of the eight-buffer spine, which at ss
+added 3.7 ps to the falling edges. The 24-buffer spine follows rx_clk2cmos's output there (10.6 and 10.8 ps peak
+to peak on its rising and falling edges, in the jitter deck outside signoff with only the spine changed).
 
 The peaks depend on where the neighbours' edges fall against the clock's. With every neighbour source moved by half
 a UI the jitter deck gave 3.67 and 2.77 ps at tt and 2.24 and 1.98 ps at ss (ck TIE 4.69 and 2.63 ps peak to peak).
