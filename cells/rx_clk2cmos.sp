@@ -18,9 +18,9 @@ Nm3 d1 d1 vdd vdd pmos_lvt l=20n nfin=4 $ mirror diode, sets the output level ne
 Nm4 y d1 vdd vdd pmos_lvt l=20n nfin=4 $ mirror output, matches Nm3
 
 * rail restore
-* The first inverter trips high on the slow edges of y, which moves ckb about 6 ps (ss) and 5 ps (tt) closer
-* to ck. That centres the ck-to-ckb spacing error of the lane clocking, which grows with deskew code, over the
-* codes the sweep can train.
+* The first inverter trips above the middle of the slow edges of y, which moves ckb about 6 ps (ss) and 5 ps (tt)
+* closer to ck. That centres the ck-to-ckb spacing error of the lane clocking, which grows with deskew code, over
+* the codes the sweep can train.
 Nm5 z y vdd vdd pmos_lvt l=20n nfin=5 $ strong pull-up lifts the trip above the amplifier output centre
 Nm6 z y vss vss nmos_lvt l=20n nfin=2 $ weak pull-down, with Nm5 sets the trip
 Nm7 zb z vdd vdd pmos_lvt l=20n nfin=2 $ restores the edge before the gate

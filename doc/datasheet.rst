@@ -1029,8 +1029,8 @@ The bench took 375 CPU s at tt, 368 at ss and 661 at ff, where every transient t
 
 The table predates the 24-buffer spine and rx_clk2cmos's duty offset. With both, ``signoff sim
 signoff/overtia.toml wake --corner ss`` gave 19 word clocks to the first error-free word, no training, 32 of
-32 cycles received, no runt (shortest pulse 49.6 ps) and the first edge after a restart 3.6 ps late. tt and ff
-were not rerun.
+32 cycles received, no runt (shortest pulse 49.6 ps) and the first edge after a restart 3.6 ps late. The bench
+run outside signoff gave 17 word clocks at tt and at ff, with no training, 34 of 34 cycles received and no runt.
 
 Link budget
 -----------
