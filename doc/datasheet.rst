@@ -1297,6 +1297,12 @@ model's eye at the even slicer's threshold, which maps onto the same trip point.
    * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
      - 25.3, 23.5
 
+The table predates the 24-buffer spine and rx_clk2cmos's duty offset. With both, ``signoff sim
+signoff/overtia.toml lane --corner ss`` compared 139 bits with no error on codes 38, 40 and 43 and deskew
+code 27. The eye was 516.2 mV and 0.769 UI at the trip point (522.9 mV and 0.773 UI in the sign-off run of
+commit 5fdc4a4, on codes 38, 41, 42 and 20), the model error 10.1%, the lane's jitter peaks 6.79 and 6.85 ps
+(7.07 and 8.81 ps before), the worst edge distances 21.5 and 23.0 ps and the energy 0.617 pJ/bit.
+
 Sources of the clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
