@@ -786,8 +786,9 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.462
 
-These figures predate the 24-buffer spine. Its 17 added clk_buf were not measured, because the lane bench was
-not rerun. A sixteenth of the clock receiver counts toward the energy per bit.
+These figures predate the 24-buffer spine. With it, ``signoff sim signoff/overtia.toml lane --corner tt`` gave
+7.632 mW for the whole clock receiver and spine and 0.706 pJ/bit, because a sixteenth of the clock receiver
+counts toward the energy per bit.
 
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
@@ -1302,6 +1303,9 @@ signoff/overtia.toml lane --corner ss`` compared 139 bits with no error on codes
 code 27. The eye was 516.2 mV and 0.769 UI at the trip point (522.9 mV and 0.773 UI in the sign-off run of
 commit 5fdc4a4, on codes 38, 41, 42 and 20), the model error 10.1%, the lane's jitter peaks 6.79 and 6.85 ps
 (7.07 and 8.81 ps before), the worst edge distances 21.5 and 23.0 ps and the energy 0.617 pJ/bit.
+At tt the same bench compared 140 bits with no error on codes 25, 28 and 31 and deskew code 69, with an eye of
+587.5 mV and 0.913 UI, a model error of 7.1%, jitter peaks of 2.54 and 2.31 ps and edge distances of 25.2 and
+26.8 ps. ff was not rerun.
 
 Sources of the clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
