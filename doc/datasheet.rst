@@ -890,7 +890,10 @@ precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a
 
 The tables above predate the 24-buffer spine and rx_clk2cmos's duty offset. With both, the capture bench at ss
 (run outside signoff, schematic) gave 20.1 ps of setup and 50.3 ps of hold, with ck high 55.8 to 67.6 ps at code
-4 and 70.0 to 79.7 ps at code 122 and the shortest period 117.2 ps. It was not rerun at tt or ff.
+4 and 70.0 to 79.7 ps at code 122 and the shortest period 117.2 ps. At tt it gave 30.0 ps of setup (rx_retime,
+code 4, shortest high) and 42.0 ps of hold (odd slicer to rank 1, code 4, shortest high), with ck high 54.4 to
+57.3 ps at code 4, because the shorter ck high at tt moves the odd decision closer to the first rank's sample.
+It was not rerun at ff.
 
 Slicer offset
 -------------
