@@ -867,9 +867,10 @@ Full spine with a duty offset in rx_clk2cmos (attempt 3, kept, ss still below ze
    S2D output, and the clock reference search takes it up with one code more. signoff sim of the model bench read
    -0.1051 UI at ss (early side -3.28 ps, late +0.20 ps), 0.2086 UI at tt and 0.2176 UI at ff, against -0.2032,
    0.1336 and 0.183 UI before (sign-off run of commit 5fdc4a4). Of the rows that read these blocks, wake at ss
-   (signoff sim) reads 19 word clocks and 32 of 32 cycles, and outside signoff the capture bench at ss gives 20.1 ps
-   of setup and 50.3 ps of hold (was 16.4 and 48.8), the offset bench 3.14, 4.49 and 3.78 mV after trim at tt, ss and
-   ff with no search out of range, and the latency bench 3.83 word clocks at ss. The ss early side still lacks 3.3
-   ps. From its 24.5 ps half width it loses 9.3 ps of drift, 6.6 ps of jitter from the clock trace's neighbours and
-   6.1 ps of random terms. In the per-block split made before the change, rx_deskew makes 4.85 ps of the drift for 1%
-   of supply and 2.40 ps for 10 C at code 64, so a deskew line with less insertion delay is the lever left.
+   (signoff sim) reads 19 word clocks and 32 of 32 cycles, and outside signoff the capture bench gives 20.1 and 50.3
+   ps of setup and hold at ss (was 16.4 and 48.8) and 30.0 and 42.0 ps at tt (was 28.3 and 47.7), the offset bench
+   3.14, 4.49 and 3.78 mV after trim at tt, ss and ff with no search out of range, and the latency bench 3.83 word
+   clocks at ss. The ss early side still lacks 3.3 ps. From its 24.5 ps half width it loses 9.3 ps of drift, 6.6 ps
+   of jitter from the clock trace's neighbours and 6.1 ps of random terms. In the per-block split made before the
+   change, rx_deskew makes 4.85 ps of the drift for 1% of supply and 2.40 ps for 10 C at code 64, so a deskew line
+   with less insertion delay is the lever left.
