@@ -35,8 +35,9 @@ The clock lane receives the forwarded clock with a copy of the front end, conver
 and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Two predriving and 24
 driving clk_buf keep the spine at full swing at ss. Eight drivers left it between 0 and 0.54 V at ss, which cut
 the first high pulse after a rest to 28 ps at ck (design failures). Each lane buffers the spine, delays it in
-rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz clocks for the demux. rx_clk2cmos
-holds its output low while hold or stby is high.
+rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz clocks for the demux. The first
+inverter of rx_clk2cmos (2 fins up, 3 down) trips at the centre of its amplifier's output for a 50% duty cycle, and
+rx_clk2cmos holds its output low while hold or stby is high.
 
 rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
 transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a thermometer of 15 groups, each of
@@ -44,8 +45,8 @@ four two-unit loads on four neighbouring nodes, and the lower bits switch one, t
 four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
 edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
 pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded nodes wide enough to
-survive and the line adds no duty error. The first pulse after a rest reaches ck 53.4 ps high at ss and code 127,
-against 61.3 ps for the running pulses (wake bench).
+survive and the line adds no duty error. The shortest pulse at ck over the wake bench's stops and restarts at ss and
+code 127 is 58.7 ps, against 37.5 ps allowed (Wake).
 
 Slice ports
 -----------
@@ -418,7 +419,9 @@ of the group over one UI in 32 skews of 1.95 ps at each corner's line and eye wi
 line is straight at the corner's mean step (range over 127 codes), and the model's first-order edges are set to the
 corner's eye width at the threshold. A trained lane passes when its sampling point lies within two of the corner's
 largest steps of the centre of the eye that the rule takes on the model's noiseless eyes. The table gives the
-figures of the logic bench on the model with the line figures of the sign-off run at commit 5e93e73.
+figures of the logic bench on the model. The line figures are those of the balanced rx_deskew from ``signoff sim
+signoff/overtia.toml deskew --corner X`` on commit b810c39, whose cell sweep does not hold the spine, and the eye
+widths are from the lane bench in the sign-off run of commit 5e93e73.
 
 .. list-table::
    :header-rows: 1
@@ -428,13 +431,13 @@ figures of the logic bench on the model with the line figures of the sign-off ru
      - ss
      - ff
    * - range (ps), deskew bench
-     - 152.8
-     - 226.6
-     - 109.9
+     - 194.5
+     - 294.6
+     - 135.5
    * - largest step (ps), deskew bench
-     - 1.71
-     - 2.49
-     - 1.31
+     - 2.14
+     - 3.51
+     - 1.46
    * - eye width at the threshold (UI), lane bench
      - 0.899
      - 0.754
@@ -442,14 +445,11 @@ figures of the logic bench on the model with the line figures of the sign-off ru
    * - skews trained of 32
      - 32
      - 32
-     - 26
-   * - worst distance from the eye centre (codes, ps)
-     - 0.65, 0.78
-     - 0.55, 0.98
-     - 0.53, 0.45
+     - 32
 
-At ff the skews from 27.34 to 37.11 ps (skew 0 being the model's nominal phase) find no eye, and the case stands as a
-listed miss of the logic bench until the line reaches 127 ps at every corner. A further case trains the group on a
+Every skew trains at every corner, and the ff sweep is no longer a listed miss. On the earlier line, whose range at
+ff was 109.9 ps, the ff skews from 27.34 to 37.11 ps (skew 0 being the model's nominal phase) found no eye (design
+failures, Deskew sweep finds no eye at ff). A further case trains the group on a
 line of three straight sections stepping 2.9, 2.32 and 1.93 ps a code, whose error-free runs measure about 20, 26 and
 30 codes, and checks that every lane takes the centre of the second run.
 
@@ -611,17 +611,17 @@ the bits sent.
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
      - 346.1, 443.0, 538.1
-     - 456.3, 604.2, 749.9
+     - 444.7, 592.4, 738.1
      - 276.9, 345.2, 412.3
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
      - 346.4, 442.8, 538.3
-     - 456.2, 604.1, 750.1
+     - 447.8, 595.5, 740.8
      - 274.8, 342.9, 410.3
      - ``deskew``
    * - ck-to-ckb spacing error at deskew codes 0, 64, 127 (ps)
      - 0.3, -0.1, 0.3
-     - -0.1, -0.1, 0.2
+     - 3.0, 3.1, 2.7
      - -2.1, -2.3, -2.0
      - ``deskew``
    * - data pad to even slicer input (ps)
@@ -643,14 +643,21 @@ lane skew. One further run drives both interposer traces and times the receive p
 at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
 step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
 the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
-The figures are from ``signoff sim signoff/overtia.toml deskew --corner X`` at each corner on commit b810c39 (the
-spine of twelve drivers), not from a whole sign-off run. The cell sweep does not hold the spine and gave the same
-figures as behind eight drivers, while the anchor's pad delays and spacing errors moved by up to 3.0 ps. The bench
-took 572, 611 and 578 CPU s at tt, ss and ff on a shared machine, so ss is 11 s over its 600 CPU s budget. The
-lane bench at tt on the same tree (``signoff sim signoff/overtia.toml lane --corner tt``, schematic, seed 1) trained
-deskew code 48 and received 140 bits with 0 errors, an eye of 586.1 mV and 0.914 UI, 0.705 pJ/bit and 7.3% model
-agreement. The lane at ss and ff and the latency bench were not run on this line, and the figures in their sections
-are from the earlier one.
+The ss figures are from ``signoff sim signoff/overtia.toml deskew --corner ss`` on the design as built (commit
+aa31904), which took 578 CPU s on a shared machine (493 in the sweep, 83 in the anchor). The tt and ff figures are
+from the same command on commit b810c39, whose spine had twelve drivers, and took 572 and 578 CPU s. The cell sweep
+does not hold the spine, and at ss it gave the same figures behind twelve and behind 24 drivers. The anchor's
+delays and spacing errors depend on the spine: at ss the 24-buffer spine shortens the clock pad to ck delay by
+about 12 ps against twelve drivers and moves the spacing error from -0.1 to 0.2 ps to 2.7 to 3.1 ps, still nearly
+the same at every code. The tt and ff anchor rows are therefore of the twelve-driver spine. None of these is from
+a whole sign-off run.
+
+With the balanced rx_deskew behind twelve spine drivers (commit b810c39), ``signoff sim signoff/overtia.toml lane
+--corner tt`` (schematic, seed 1) trained deskew code 48 and received 140 bits with 0 errors, an eye of 586.1 mV
+and 0.914 UI, 0.705 pJ/bit and 7.3% model agreement, and ``signoff sim signoff/overtia.toml latency --corner ss``
+on commit 6c4fb29, with the same line and spine, counted 3.89 word clocks from the transmit to the receive word
+register. The lane of the design as built has not been run, and the figures in the lane sections are from the
+earlier line unless they say otherwise.
 
 Crossed corners
 ---------------
@@ -736,8 +743,10 @@ Lane results
 The lane bench first runs the model bench's block simulations at the corner, trains the group on the link model
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
-neighbours. The figures are from the lane bench in ``signoff run signoff/overtia.toml`` (schematic, transistors).
-In that run the eye width and the edge distances were taken at the zero of the differential S2D output. The lane
+neighbours. The figures are from the lane bench in the sign-off run (``signoff run signoff/overtia.toml``) of
+commit 5e93e73 (schematic, transistors). That tree had the earlier rx_deskew behind eight spine buffers, and the
+lane of the clock path as built (the balanced rx_deskew behind 24 spine buffers) has not been run. In that run the
+eye width and the edge distances were taken at the zero of the differential S2D output. The lane
 bench now takes them at each slicer's own trip point (Link budget). The height is the inner opening at the best
 phase.
 
@@ -812,9 +821,10 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 7.462
 
-These figures predate the 24-buffer spine. With it, ``signoff sim signoff/overtia.toml lane --corner tt`` gave
-7.632 mW for the whole clock receiver and spine and 0.706 pJ/bit, because a sixteenth of the clock receiver
-counts toward the energy per bit.
+These figures are of the eight-buffer spine. With 24 buffers, on the earlier rx_deskew and with the duty offset
+in rx_clk2cmos that was not kept (design failures, Full spine with a duty offset in rx_clk2cmos), ``signoff sim
+signoff/overtia.toml lane --corner tt`` gave 7.632 mW for the whole clock receiver and spine and 0.706 pJ/bit. The
+energy per bit moves little, because only a sixteenth of the clock receiver counts toward it.
 
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
@@ -865,14 +875,14 @@ supply. They leave out each latch's own write time.
      - 63.1 to 65.9
    * - ss
      - 4
-     - 60.6 to 73.8
-     - 119.3 to 132.4
-     - 58.2 to 66.3
+     - 63.4 to 74.9
+     - 119.6 to 132.7
+     - 56.4 to 63.4
    * - ss
      - 122
-     - 60.0 to 70.7
-     - 114.8 to 132.2
-     - 54.8 to 67.7
+     - 63.6 to 72.9
+     - 114.1 to 132.7
+     - 52.3 to 64.8
    * - ff
      - 4
      - 57.4 to 58.4
@@ -965,9 +975,9 @@ replica step (about 2.6 mV at the pad) until noise moves a decision near the tri
 runs of the same deck with the ramp falling give seeds 1 and 2 trip points within one ramp step (3.75 mV at the
 slicer input) of the rising ones at tt, ss and ff, so the slicer keeps no memory of its last decision.
 
-The table predates rx_clk2cmos's duty offset, which moves the clock comparator's trip. With it, the offset bench
-run outside signoff (schematic, seeds 1 to 30) gave 3.14, 4.49 and 3.78 mV after trim at tt, ss and ff, no
-search out of range, and clock codes of 28 to 43, 40 to 55 and 26 to 40.
+The table is from the sign-off run of commit 5e93e73. The sign-off run of commit 5fdc4a4, whose front ends,
+slicers and rx_clk2cmos are those of the design as built, gave 32.5, 70.5 and 33.3 mV before trim and 3.19, 4.50
+and 3.60 mV after it at tt, ss and ff.
 
 Wake
 ----
@@ -1001,9 +1011,9 @@ word, and every entry into training step 1 between idle and that word counts as 
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
 model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
-The figures below are from ``signoff sim signoff/overtia.toml wake --corner X`` on commit 3e620e4 (schematic, no
-mismatch). The settling and the clock run are transistor simulations, and the word
-counts come from the logic on the model.
+The figures below are from ``signoff sim signoff/overtia.toml wake --corner X`` (schematic, no mismatch), at ss
+on the design as built (commit aa31904) and at tt and ff on commit 3e620e4, whose spine had twelve drivers. The
+settling and the clock run are transistor simulations, and the word counts come from the logic on the model.
 
 .. list-table::
    :header-rows: 1
@@ -1035,12 +1045,12 @@ counts come from the logic on the model.
      - equal
    * - first edge after a restart late by (ps)
      - 2.2
-     - 5.6
+     - 5.0
      - 2.4
      -
    * - shortest pulse at the serializer output and ck (ps)
      - 57.9
-     - 53.4
+     - 58.7
      - 56.2
      - 37.5
    * - wake to first error-free word (word clocks)
@@ -1066,12 +1076,8 @@ counts every cycle sent, so only the transistor run can show a loss.
 
 The edge deck starts from nodesets at every node, taken from an operating point of the same circuit at rest with
 the bias deck's levels over them, and runs without an optran line, because gmin stepping under that line failed at
-ss. The bench took 407 CPU s at tt, 230 at ss and 579 at ff, where every transient takes a 1 ps maximum step.
-
-The table predates the 24-buffer spine and rx_clk2cmos's duty offset. With both, ``signoff sim
-signoff/overtia.toml wake --corner ss`` gave 19 word clocks to the first error-free word, no training, 32 of
-32 cycles received, no runt (shortest pulse 49.6 ps) and the first edge after a restart 3.6 ps late. The bench
-run outside signoff gave 17 word clocks at tt and at ff, with no training, 34 of 34 cycles received and no runt.
+ss. The bench took 407 CPU s at tt and 579 at ff on commit 3e620e4, where every transient at ff takes a 1 ps
+maximum step, and 276 CPU s at ss on the design as built, with 0.7 mV of bias drift over the edge deck.
 
 Link budget
 -----------
@@ -1113,136 +1119,80 @@ side and its late peak on the late side, with no Q), and 7.03 times the root-sum
 are an assumed 0.5 ps rms for each of the clock and data edges and the noise divided by the slope of the eye's edge
 on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
 
-The figures are from the model bench at each corner (``signoff sim signoff/overtia.toml model --corner X``, with no
-stored block decks), with the 24-buffer spine and rx_clk2cmos's duty offset. The ss CPU times are from the same
-bench run outside signoff on three workers, whose margins equal the sign-off ones. CPU times are of this shared
-machine and vary by about a quarter from run to run.
+The design as built has been run by the model bench at ss only, with ``signoff sim signoff/overtia.toml model
+--corner ss`` on commit aa31904 (model on schematic block decks, every deck simulated by the bench itself). CPU
+times are of this shared machine and vary by about a quarter from run to run.
 
 .. list-table::
    :header-rows: 1
 
    * - term
-     - tt
      - ss
-     - ff
    * - ones side: worst-case ones above the trained threshold (mV)
-     - +169.5
      - +138.3
-     - +121.6
    * - ones side: another lane's threshold, one step less r (mV)
-     - -2.7
      - -0.7
-     - -2.1
    * - ones side: crosstalk pulling a one down (mV)
-     - -7.7
      - -10.2
-     - -4.3
    * - ones side: margin (mV)
-     - +109.1
      - +84.3
-     - +69.5
    * - zeros side: worst-case zeros below the trained threshold (mV)
-     - +439.7
      - +270.2
-     - +478.0
    * - zeros side: another lane's threshold at its crossing, r (mV)
-     - -10.5
      - -8.3
-     - -10.8
    * - zeros side: crosstalk pulling a zero up (mV)
-     - -10.4
      - -12.5
-     - -5.9
    * - zeros side: margin (mV)
-     - +368.8
      - +206.2
-     - +415.5
    * - either side: slicer sensitivity (mV)
      - -0.4
-     - -0.4
-     - -0.4
    * - either side: noise, 7.03 x rms (mV)
-     - -49.5
      - -42.8
-     - -45.4
    * - voltage margin (mV)
-     - +109.1
      - +84.3
-     - +69.5
    * - half the worst-case width at the trained thresholds (ps)
-     - +28.62
      - +24.51
-     - +28.62
    * - either side: half a deskew step (ps)
-     - -0.70
-     - -0.99
-     - -0.54
+     - -1.17
    * - either side: clock-minus-data drift, 10 C and 1% supply (ps)
-     - -7.85
-     - -9.33
-     - -5.84
+     - -10.03
    * - either side: half the ck-to-ckb spacing error (ps)
-     - -3.10 (code 79)
-     - -1.54 (code 0)
-     - -5.47 (code 109)
+     - -1.34 (code 0)
    * - either side: half the assumed 5 ps aperture (ps)
      - -2.50
-     - -2.50
-     - -2.50
    * - early side: sweep centring error (ps)
-     - -0.10
      - -0.69
-     - -0.06
    * - early side: clock jitter, early peak (ps)
-     - -2.62
-     - -6.61
-     - -2.24
+     - -5.21
    * - early side: random, 7.03 x rss (ps)
-     - -5.23
      - -6.14
-     - -5.17
    * - early side: margin (ps)
-     - +6.52
-     - -3.28
-     - +6.80
+     - -2.58
    * - late side: sweep centring error (ps)
      - -0.00
-     - -0.00
-     - -0.00
    * - late side: clock jitter, late peak (ps)
-     - -1.92
-     - -4.66
-     - -1.80
+     - -6.05
    * - late side: random, 7.03 x rss (ps)
-     - -5.08
      - -5.29
-     - -5.06
    * - late side: margin (ps)
-     - +7.47
-     - +0.20
-     - +7.40
+     - -1.88
    * - timing margin, twice the smaller side (UI)
-     - 0.209
-     - -0.105
-     - 0.218
+     - -0.0825
    * - ck time-interval error in the jitter deck, peak to peak (ps)
-     - 4.81
-     - 10.90
-     - 3.30
+     - 11.22
    * - jitter deck, block decks (CPU s)
-     - 200, 665
-     - 250, 864
-     - 324, 1047
+     - 247, 793
 
-At ss the timing margin is -0.105 UI, so the budget_timing row (at least 0) is missed there. From a half width of
-24.5 ps the early side loses 9.3 ps of drift, 6.6 ps of clock jitter and 6.1 ps of random terms. With the clock
-trace's neighbours quiet the jitter deck's early peak was 2.35 ps before the spine was widened, which would
-leave the early side near +1 ps, and most of the drift is rx_deskew's (Clock-minus-data drift, below). Before
-the spine and rx_clk2cmos changes the same bench read -0.203, 0.134 and 0.183 UI at ss, tt and ff (sign-off run
-of commit 5fdc4a4).
+At ss the timing margin is -0.0825 UI, so the budget_timing row (at least 0) is missed there, by 2.58 ps on the
+early side and 1.88 ps on the late side. From a half width of 24.5 ps each side loses 10.0 ps of clock-minus-data
+drift (3.60 ps for 10 C and 6.44 ps for 1% of supply), the early side 5.2 ps of clock jitter and 6.1 ps of random
+terms, and the late side 6.1 and 5.3 ps. Most of the jitter comes from the clock trace's neighbours (Sources of the
+clock jitter) and most of the drift from rx_deskew (Clock-minus-data drift). The ck-to-ckb spacing error costs 1.34
+ps a side, and on the balanced line it no longer grows with code. The model bench has not been run at tt
+and ff on this design. The figures there are of two other clock paths, given below.
 
-With the balanced rx_deskew and the spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner X``
-on commit 3e620e4 (schematic) gave the figures below. The table above is from the earlier line.
+With the balanced rx_deskew behind a spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner X``
+on commit 3e620e4 (model on schematic block decks) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -1284,10 +1234,11 @@ on commit 3e620e4 (schematic) gave the figures below. The table above is from th
      - 898
      - 1,054
 
-The spacing error no longer grows with code, so the duty term falls from 5.47 and 7.04 ps to 0.54 and 1.60 ps at
-tt and ff. At ss budget_timing is still missed, by 3.28 ps on the early side. The drift grew by 0.4 to 0.9 ps. The
-operating points of the tt drift deck and the ss jitter deck came from a transient after gmin and source stepping
-failed.
+In that run the operating points of the tt drift deck and the ss jitter deck came from a transient after gmin and
+source stepping failed. On the earlier rx_deskew, whose spacing error grows with code, the same bench read -0.203,
+0.134 and 0.183 UI at ss, tt and ff in the sign-off run of commit 5fdc4a4 (eight spine buffers). With 24 spine
+buffers and a duty offset in rx_clk2cmos's first inverter on that line it read -0.105, 0.209 and 0.218 UI, but the
+offset was not kept beside the balanced line (design failures, Full spine with a duty offset in rx_clk2cmos).
 
 The timing_margin_stretch row (0.4 UI) gates nothing. It reads below 0.4 UI at every corner, because the shifts of
 the sampling point, the spacing error and the clock jitter now cost each side in full.
@@ -1341,8 +1292,9 @@ was widened). The rows add up to within 0.7 ps of the whole deck on ck and 1.9 p
 rx_deskew makes most of the part that ck and ckb share. The clock front end and the bias move ck and ckb apart,
 because they shift the clock's crossing against the replica and so its duty cycle. The eight-buffer spine of that
 design swung only from 0.05 to 0.59 V at ss and doubled every such duty change, which is why those rows were large
-on ck. With the 24-buffer spine the model bench at ss reads 3.22 ps for 10 C and -6.11 ps for 1% of supply, against
-4.09 and -6.37 ps before.
+on ck. On the design as built, with the balanced rx_deskew and the 24-buffer spine, the model bench at ss reads
+3.60 ps for 10 C and -6.44 ps for 1% of supply (Timing), against 4.09 and -6.37 ps in the sign-off run of commit
+5fdc4a4.
 
 Clock jitter
 ~~~~~~~~~~~~
@@ -1386,14 +1338,16 @@ model's eye at the even slicer's threshold, which maps onto the same trip point.
    * - worst distance from a slicer clock edge to the crossings of its bit, early and late (ps)
      - 25.3, 23.5
 
-The table predates the 24-buffer spine and rx_clk2cmos's duty offset. With both, ``signoff sim
-signoff/overtia.toml lane --corner ss`` compared 139 bits with no error on codes 38, 40 and 43 and deskew
+The table is of commit ec1fd8c, with the earlier rx_deskew behind eight spine buffers. The lane of the design as
+built has not been run. On the earlier line with the 24-buffer spine and the duty offset in rx_clk2cmos that was
+not kept (design failures, Full spine with a duty offset in rx_clk2cmos), ``signoff sim signoff/overtia.toml lane
+--corner ss`` compared 139 bits with no error on codes 38, 40 and 43 and deskew
 code 27. The eye was 516.2 mV and 0.769 UI at the trip point (522.9 mV and 0.773 UI in the sign-off run of
 commit 5fdc4a4, on codes 38, 41, 42 and 20), the model error 10.1%, the lane's jitter peaks 6.79 and 6.85 ps
 (7.07 and 8.81 ps before), the worst edge distances 21.5 and 23.0 ps and the energy 0.617 pJ/bit.
 At tt the same bench compared 140 bits with no error on codes 25, 28 and 31 and deskew code 69, with an eye of
 587.5 mV and 0.913 UI, a model error of 7.1%, jitter peaks of 2.54 and 2.31 ps and edge distances of 25.2 and
-26.8 ps. ff was not rerun.
+26.8 ps. ff was not run on that configuration. LANEFF
 
 Sources of the clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1459,7 +1413,8 @@ remainder is not the time step. The crosstalk enters on the trace, so no small c
 removes it. A shield between the clock trace and its neighbours, or a differential forwarded clock, would, and
 both change the channel or the architecture. The TIE figures above are of the eight-buffer spine, which at ss
 added 3.7 ps to the falling edges. The 24-buffer spine follows rx_clk2cmos's output there (10.6 and 10.8 ps peak
-to peak on its rising and falling edges, in the jitter deck outside signoff with only the spine changed).
+to peak on its rising and falling edges, in the jitter deck outside signoff with only the spine changed, earlier
+rx_deskew). On the design as built the model bench's jitter deck at ss reads 11.22 ps peak to peak at ck (Timing).
 
 The peaks depend on where the neighbours' edges fall against the clock's. With every neighbour source moved by half
 a UI the jitter deck gave 3.67 and 2.77 ps at tt and 2.24 and 1.98 ps at ss (ck TIE 4.69 and 2.63 ps peak to peak).

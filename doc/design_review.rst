@@ -281,11 +281,13 @@ the flow.
      - rx_deskew's range at ff is 109.9 ps, below two UI and two steps, so at ff lane skews from 27.0 to 37.5 ps
        find no eye with errors at both ends.
      - fatal
-     - Open. A rebuilt line of balanced loads met the range at every corner but lost the first clock pulse after a
-       rest at ss and was not landed (Design failures, Balanced deskew line for the training range).
-     - Row deskew_range_sweep on the deskew bench at every corner (pending at ff). The logic bench cases
-       ``test_phase_sweep_tt``, ``_ss`` and ``_ff`` sweep the skew over one UI at each corner's line from
-       ``tests/cases/deskew_lines.toml``; the ff case is a listed miss.
+     - rx_deskew was rebuilt with balanced transmission-gate loads and thermometer groups, 194.5, 294.6 and 135.5 ps
+       of range at tt, ss and ff. Its first clock pulse after a rest was cut short by the spine, which now has two
+       predrivers and 24 clk_buf and reaches both rails at ss (Design failures, Balanced deskew line behind a
+       stronger spine).
+     - Row deskew_range_sweep on the deskew bench at every corner. The logic bench cases ``test_phase_sweep_tt``,
+       ``_ss`` and ``_ff`` sweep the skew over one UI at each corner's line from ``tests/cases/deskew_lines.toml``
+       and train 32 of 32 skews at every corner.
    * - DR-26
      - A 20 mV even decision at ss leaves rx_retime about 16 ps at the lane's shortest ck high, and the capture
        bench drove 150 mV on a clean clock.
@@ -308,7 +310,7 @@ the flow.
        budget read the duty term at code 64.
      - moderate
      - The budget takes the spacing error at its worst over the codes where the sweep can keep its first eye. The
-       line itself is unchanged (DR-25).
+       balanced rx_deskew of DR-25 passes both edges alike, so the error no longer grows with code.
      - Model bench; ``test_spacing_error_in_both_orders``.
    * - DR-29
      - ``make lane-seed2`` ran the model alone.

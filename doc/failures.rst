@@ -485,7 +485,7 @@ Balanced deskew line behind a stronger spine (attempt 2)
         - 1.9610
         - 1.9566
 
-   Twelve drivers were taken, because they leave ck's running high time nearest half the period at ss. With them
+   Twelve drivers were taken first, because they leave ck's running high time nearest half the period at ss. With them
    the edge deck's operating point failed gmin stepping again (nb moved 30.4 mV), even when every node was given a
    nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
    once by plain Newton iteration without the deck's optran line and failed gmin stepping with it, so the edge deck
@@ -785,13 +785,13 @@ Noise at the end of the range
    UI later. Code 0 lay within one code of that eye's first edge, so noise made it an error and the run after it
    qualified. The check takes both readings of an open end code that lies within one code of an eye edge.
 
-Deskew sweep finds no eye at ff (listed miss)
+Deskew sweep finds no eye at ff (earlier line)
    The logic bench's phase sweep at ff (range 109.9 ps, largest step 1.31 ps, eye 0.941 UI, line figures of the
    sign-off run at commit 5e93e73, model) trained 26 of 32 skews. The sequencer ended with "no eye" for the
    skews from 27.34 to 37.11 ps, because the first error band then falls so far into the range that no whole
    eye with errors at both ends follows it within 109.9 ps. The trained skews lay within 0.53 codes
    (0.45 ps) of the eye centre. The fix is the line's range, at least two UI and two steps (127 ps) at every
-   corner. The ff case stays in the logic bench as a listed miss until that line's figures are typed in.
+   corner. The ff case stood in the logic bench as a listed miss until the balanced line's figures were typed in.
 
 Model bench
 -----------

@@ -8,7 +8,9 @@ The receiver termination is a shunt-feedback NMOS transimpedance amplifier with 
 Carusone, A 20-Gb/s Coaxial Cable Receiver Analog Front-End in 90-nm CMOS Technology, Section III.A. Each slicer phase
 compares the TIA output with a quarter-size replica whose bias code is that phase's offset trim, so the trim adds no
 node to the signal path. The clock is received by a copy of the data receiver, so skew and latency come from matched
-circuits rather than a CDR.
+circuits rather than a CDR. rx_clk2cmos brings the received clock to rail swing, two predrivers and 24 clk_buf
+drive it along the spine to the sixteen lanes, and each lane delays it in rx_deskew, a line of 64 inverters with
+balanced transmission-gate loads switched by a 7-bit code.
 
 ## Block diagram
 
@@ -26,7 +28,9 @@ circuits rather than a CDR.
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
 (`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named, on a fresh
 clone of commit 5fdc4a4 (the deskew bench at ff from a `signoff sim` of the same tree with the KLU retry that the
-next commit extends to it). Its replica and deskew codes are the ones that the logic (`rtl/`) found when it trained
+next commit extends to it). That tree had the earlier rx_deskew, whose ck-to-ckb spacing error grows with code,
+behind a spine of eight clk_buf. The benches of the design as built that have been run so far are in the third
+table below. The lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it trained
 the group on the link model of that corner. The budget figures are estimates from the link model, fitted to block
 simulations of the same corner by the model bench. The specification's limit is given where it has one.
 
@@ -52,7 +56,8 @@ Both margins are one-sided and count each term once, on the side it costs (datas
 margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
 edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where the early side
 loses 10.5 ps of clock-minus-data drift, a 7.1 ps jitter peak that the clock trace's neighbours put on the
-forwarded clock, and 6.1 ps of random terms from a 24.5 ps half width (`signoff/pending`). The margins printed
+forwarded clock, and 6.1 ps of random terms from a 24.5 ps half width. On the design as built it is still missed
+at ss, by less (table below and `signoff/pending`). The margins printed
 before this budget (0.472, 0.421 and 0.521 UI) took each shift of the sampling point once from the whole width.
 The stretch row timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
 
@@ -78,6 +83,25 @@ made errors before rx_retime was added. After the delay path gained rx_retime's 
 | logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 20, 0, 1, 0 | | | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
+
+The logic bench's listed miss was the ff phase sweep on the earlier line. On the balanced line every one of the 32
+skews trains at every corner, and the case is no longer listed.
+
+The design as built (commit aa31904) has so far been run at ss only, each bench with `signoff sim
+signoff/overtia.toml BENCH --corner ss` on a shared machine:
+
+| bench | figure | ss | limit |
+|---|---|---|---|
+| model (model on schematic blocks) | voltage margin (mV), timing margin (UI) | 84.33, -0.0825 | at least 0 each |
+| model (model on schematic blocks) | early and late side (ps), clock jitter early and late peak (ps) | -2.58, -1.88; 5.21, 6.05 | |
+| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.60, -6.44 | |
+| deskew (schematic, all 128 codes) | largest step, range (ps) | 3.51, 294.6 | 4, at least 70 |
+| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 162.6 | at least 0 (design target) |
+| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | 3.0, 3.1, 2.7 | |
+CAPTUREROWS
+| wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 19, 0 | 32, 0 |
+| wake (schematic) | clock cycles sent and received, runts, shortest pulse at ck (ps) | 32, 32, 0, 58.7 | equal, 0, 37.5 |
+| CPU s of the bench | model, deskew, CAPTURECPU, wake | 794, 578, CAPTURECPUV, 276 | |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
 `make check` on a fresh clone of commit 5fdc4a4 with an empty HOME took 3,478 s (58 minutes) of wall time on 8
@@ -113,8 +137,10 @@ clock-path run), its whole-path runs and its slicer-side runs. The model bench's
 
 The tables compare both benches before and after, from `signoff sim signoff/overtia.toml capture --corner tt` (and
 `--corner ss`, `--corner ff`) and `signoff sim signoff/overtia.toml model --corner tt` (and ss, ff), schematic
-blocks with model estimates for the budget. The runs before are of commit 099da25 at tt. At ss and ff the only
-figures before are the clock extremes in the datasheet (Receive capture) and what this page and `signoff/pending`
+blocks with model estimates for the budget. Every run, before and after, was made on the earlier rx_deskew behind
+eight spine buffers, so the tables compare the benches and not the design as built. The runs before are of commit
+099da25 at tt. At ss and ff the only figures before are the clock extremes that the datasheet then gave (Receive
+capture) and what this page and `signoff/pending`
 give from the sign-off run of commit 5fdc4a4 (worst setup and hold, margins, the ss early-side terms and CPU
 seconds, the last taken with three corners side by side); the rest of that run's output was not kept. No figure
 moved at tt, and at ss and ff every figure kept from before came out the same. Every run shared the machine with
@@ -256,8 +282,8 @@ eight periods lie within 0.03 ps of those after ten at tt, ss and ff, and the de
 ns after the fall is the same at every corner.
 
 The table compares the model bench before and after these changes, from `signoff sim signoff/overtia.toml model
---corner tt` and `--corner ss` (schematic block decks, model figures). The runs before were made on the tree with
-the store removed, so every deck ran in the bench itself. The codes are those at which seed 1's chains cross their
+--corner tt` and `--corner ss` (schematic block decks, model figures), on a tree older than both the balanced
+rx_deskew and the wider spine. The runs before were made on the tree with the store removed, so every deck ran in the bench itself. The codes are those at which seed 1's chains cross their
 trip points in the search at the mid level.
 
 | figure | tt before | tt after | ss before | ss after |
