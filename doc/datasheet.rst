@@ -908,31 +908,24 @@ supply. They leave out each latch's own write time.
      - 45.7
      - odd slicer to rank 1, code 122, shortest high
    * - ss
-     - 26.7
+     - 23.9
      - odd slicer to rank 1, code 122, longest high
-     - 53.7
-     - odd slicer to rank 1, code 122, shortest high
+     - 57.5
+     - even slicer to rx_retime, code 122, longest high
    * - ff
      - 37.5
      - even slicer to rx_retime, code 122, shortest high
      - 41.5
      - odd slicer to rank 1, code 122, shortest high
 
-The tt and ss figures come from ``signoff sim signoff/overtia.toml capture --corner X`` on commit 3e620e4, with the
-balanced rx_deskew and the spine of twelve drivers, which took 1,306 and 1,694 CPU s on a shared machine. The ff
-figures come from ``benches/capture.py --corner ff --workers 1`` on the same tree (2,108 CPU s, 1 ps steps). With
-the earlier line at ss the
-longest high in the shortest period left ck low for 33.6 ps, about 10 ps less than any single cycle of the ss clock
-run, and rx_slicer's output
-precharge is 2 fins so that 20 mV is still decided there. Before the retiming, a deck at tt with seed 2 gave rank 1
-0.9 ps of setup and 4.5 ps of hold.
-
-The tables above predate the 24-buffer spine and rx_clk2cmos's duty offset. With both, the capture bench at ss
-(run outside signoff, schematic) gave 20.1 ps of setup and 50.3 ps of hold, with ck high 55.8 to 67.6 ps at code
-4 and 70.0 to 79.7 ps at code 122 and the shortest period 117.2 ps. At tt it gave 30.0 ps of setup (rx_retime,
-code 4, shortest high) and 42.0 ps of hold (odd slicer to rank 1, code 4, shortest high), with ck high 54.4 to
-57.3 ps at code 4, because the shorter ck high at tt moves the odd decision closer to the first rank's sample.
-It was not rerun at ff.
+The ss figures come from ``signoff sim signoff/overtia.toml capture --corner ss`` on the design as built (commit
+aa31904), which took 1,443 CPU s on a shared machine. There the worst setup is seed 6's and the worst hold seed 4's.
+The tt figures come from the same command on commit 3e620e4, with the balanced rx_deskew behind a spine of twelve
+drivers (1,306 CPU s), and the ff figures from ``benches/capture.py --corner ff --workers 1`` on that tree (2,108
+CPU s, 1 ps steps). On that tree the ss bench gave 26.7 ps of setup and 53.7 ps of hold. With the earlier line at
+ss the longest high in the shortest period left ck low for 33.6 ps, about 10 ps less than any single cycle of the
+ss clock run, and rx_slicer's output precharge is 2 fins so that 20 mV is still decided there. Before the
+retiming, a deck at tt with seed 2 gave rank 1 0.9 ps of setup and 4.5 ps of hold.
 
 Slicer offset
 -------------
@@ -1347,7 +1340,7 @@ commit 5fdc4a4, on codes 38, 41, 42 and 20), the model error 10.1%, the lane's j
 (7.07 and 8.81 ps before), the worst edge distances 21.5 and 23.0 ps and the energy 0.617 pJ/bit.
 At tt the same bench compared 140 bits with no error on codes 25, 28 and 31 and deskew code 69, with an eye of
 587.5 mV and 0.913 UI, a model error of 7.1%, jitter peaks of 2.54 and 2.31 ps and edge distances of 25.2 and
-26.8 ps. ff was not run on that configuration. LANEFF
+26.8 ps. ff was not run on that configuration.
 
 Sources of the clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

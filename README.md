@@ -98,10 +98,10 @@ signoff/overtia.toml BENCH --corner ss` on a shared machine:
 | deskew (schematic, all 128 codes) | largest step, range (ps) | 3.51, 294.6 | 4, at least 70 |
 | deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 162.6 | at least 0 (design target) |
 | deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | 3.0, 3.1, 2.7 | |
-CAPTUREROWS
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 23.9, 57.5 | 15 each |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 19, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received, runts, shortest pulse at ck (ps) | 32, 32, 0, 58.7 | equal, 0, 37.5 |
-| CPU s of the bench | model, deskew, CAPTURECPU, wake | 794, 578, CAPTURECPUV, 276 | |
+| CPU s of the bench | model, deskew, capture, wake | 794, 578, 1,443, 276 | |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
 `make check` on a fresh clone of commit 5fdc4a4 with an empty HOME took 3,478 s (58 minutes) of wall time on 8
