@@ -485,9 +485,9 @@ Balanced deskew line behind a stronger spine (attempt 2)
         - 1.9610
         - 1.9566
 
-   Twelve drivers were taken first, because they leave ck's running high time nearest half the period at ss. With them
-   the edge deck's operating point failed gmin stepping again (nb moved 30.4 mV), even when every node was given a
-   nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
+   Twelve drivers were taken first, because they leave ck's running high time nearest half the period at ss. With
+   them the edge deck's operating point failed gmin stepping again (nb moved 30.4 mV), even when every node was given
+   a nodeset from a plain operating point of the same circuit at rest. A short transient of that deck converged at
    once by plain Newton iteration without the deck's optran line and failed gmin stepping with it, so the edge deck
    now starts from those nodesets and has no optran line. Its operating point no longer falls back to a transient,
    which the drift check refused anyway. The wake bench then met every row at tt, ss and ff, with 0 runts and the

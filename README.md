@@ -283,8 +283,9 @@ ns after the fall is the same at every corner.
 
 The table compares the model bench before and after these changes, from `signoff sim signoff/overtia.toml model
 --corner tt` and `--corner ss` (schematic block decks, model figures), on a tree older than both the balanced
-rx_deskew and the wider spine. The runs before were made on the tree with the store removed, so every deck ran in the bench itself. The codes are those at which seed 1's chains cross their
-trip points in the search at the mid level.
+rx_deskew and the wider spine. The runs before were made on the tree with the store removed, so every deck ran in
+the bench itself. The codes are those at which seed 1's chains cross their trip points in the search at the mid
+level.
 
 | figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
