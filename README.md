@@ -27,37 +27,33 @@ balanced transmission-gate loads switched by a 7-bit code.
 
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
 (`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named, on a fresh
-clone of commit 5fdc4a4 (the deskew bench at ff from a `signoff sim` of the same tree with the KLU retry that the
-next commit extends to it). That tree had the earlier rx_deskew, whose ck-to-ckb spacing error grows with code,
-behind a spine of eight clk_buf. The benches of the design as built that have been run so far are in the third
-table below. The lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it trained
-the group on the link model of that corner. The budget figures are estimates from the link model, fitted to block
-simulations of the same corner by the model bench. The specification's limit is given where it has one.
+clone of commit aa31904 (the balanced rx_deskew behind a spine of two predrivers and 24 clk_buf). The lane's
+replica and deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of
+that corner. The budget figures are estimates from the link model, fitted to block simulations of the same corner
+by the model bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 60 | 38, 41, 42, 20 | 21, 24, 28, 86 | |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 53 | 38, 40, 42, 16 | 21, 24, 28, 78 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 588.5 | 522.9 | 556.7 | 80 at ss |
-| slicer-input eye width at the even slicer's trip point (UI) | 0.913 | 0.773 | 0.952 | 0.55 at ss |
+| slicer-input eye height (mV, differential, inner opening) | 562.6 | 519.9 | 558.1 | 80 at ss |
+| slicer-input eye width at the even slicer's trip point (UI) | 0.909 | 0.769 | 0.952 | 0.55 at ss |
 | even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
-| ones above and zeros below the trip point at the sampling point (mV) | 172.0, 378.3 | 224.7, 281.0 | 131.0, 394.0 | |
-| sampling point to eye edges at the trip point, left and right (ps) | 23.6, 24.9 | 24.5, 21.6 | 23.3, 24.8 | |
-| slicer clock edge to its bit's crossings, early and late worst (ps) | 24.2, 24.7 | 25.3, 20.6 | 22.6, 24.2 | |
-| ck jitter against the data launches, early and late peak (ps) | 2.26, 2.19 | 7.07, 8.81 | 1.41, 2.43 | |
-| model eye against transistor eye, larger error (%) | 6.9 | 9.6 | 11.4 | 20 |
-| energy (pJ/bit) | 0.705 | 0.616 | 0.944 | 1.0 at tt |
-| lane deck CPU time (CPU s a simulated bit, shared machine) | 3.36 | 3.11 | 5.31 | |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 27.4, 27.6 | 19.4, 24.1 | 30.0, 28.2 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.64, 2.31 | 6.70, 6.81 | 1.43, 2.42 | |
+| model eye against transistor eye, larger error (%) | 11.8 | 10.7 | 11.1 | 20 |
+| energy (pJ/bit) | 0.705 | 0.617 | 0.945 | 1.0 at tt |
+| lane deck CPU time (CPU s a simulated bit, shared machine) | 7.71 | 2.81 | 4.83 | |
 | voltage margin at 1e-12, smaller side (mV, model estimate) | 109.1 | 84.3 | 69.5 | at least 0 |
-| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.134 | -0.203 | 0.183 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.269 | -0.083 | 0.360 | at least 0 |
 
 Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
 margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
-edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where the early side
-loses 10.5 ps of clock-minus-data drift, a 7.1 ps jitter peak that the clock trace's neighbours put on the
-forwarded clock, and 6.1 ps of random terms from a 24.5 ps half width. On the design as built it is still missed
-at ss, by less (table below and `signoff/pending`). The margins printed
+edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where from a 24.5 ps half
+width each side loses 10.0 ps of clock-minus-data drift, the early side a 5.2 ps jitter peak that the clock trace's
+neighbours put on the forwarded clock and 6.1 ps of random terms, the late side a 6.1 ps peak and 5.3 ps
+(`signoff/pending`). The margins printed
 before this budget (0.472, 0.421 and 0.521 UI) took each shift of the sampling point once from the whole width.
 The stretch row timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
 
@@ -68,11 +64,13 @@ made errors before rx_retime was added. After the delay path gained rx_retime's 
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 28.3, 47.7 | 16.4, 48.8 | 36.2, 42.6 | 15 each |
-| deskew (schematic, all 128 codes) | largest step, range (ps) | 1.71, 152.8 | 2.49, 226.6 | 1.31, 109.9 | 4, at least 70 |
-| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 24.4 | 96.7 | -17.8 | at least 0 (design target) |
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 35.1, 45.5 | 23.9, 57.5 | 37.1, 41.1 | 15 each |
+| deskew (schematic, all 128 codes) | largest step, range (ps) | 2.14, 194.4 | 3.51, 294.6 | 1.46, 135.5 | 4, at least 70 |
+| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 65.1 | 162.6 | 7.6 | at least 0 |
+| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | -2.2, -1.4, -0.8 | 3.0, 3.1, 2.7 | -2.5, -2.7, -2.5 | |
+| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.72, -4.53 | 3.60, -6.44 | 3.24, -2.47 | |
 | offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 4.50 | 33.3, 3.60 | 10 after |
-| latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.8 | | 5 at ss |
+| latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.83 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
 | frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
@@ -80,50 +78,34 @@ made errors before rx_retime was added. After the delay path gained rx_retime's 
 | tx (schematic) | transmit pad bits wrong of 32, line current in a one and a zero (mA) | 0, 3.68, -3.66 | 0, 2.62, -2.95 | 0, 5.14, -4.59 | 0 wrong |
 | slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.9, 28.6 | 0, 25.1, 41.6 | 0, 13.6, 21.1 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
-| logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 20, 0, 1, 0 | | | |
+| logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 20, 0, 0, 0 | | | |
+| logic (Icarus on the model) | phase sweep over one UI: skews trained of 32, worst chosen code from the eye centre (ps) | 32, 1.19 | 32, 1.28 | 32, 0.83 | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 17, 0 | 19, 0 | 17, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
+| wake (schematic) | runts, shortest pulse at ck (ps) | 0, 57.7 | 0, 58.7 | 0, 55.8 | 0, 37.5 |
 
-The logic bench's listed miss was the ff phase sweep on the earlier line. On the balanced line every one of the 32
-skews trains at every corner, and the case is no longer listed.
-
-The design as built (commit aa31904) has so far been run at ss only, each bench with `signoff sim
-signoff/overtia.toml BENCH --corner ss` on a shared machine:
-
-| bench | figure | ss | limit |
-|---|---|---|---|
-| model (model on schematic blocks) | voltage margin (mV), timing margin (UI) | 84.33, -0.0825 | at least 0 each |
-| model (model on schematic blocks) | early and late side (ps), clock jitter early and late peak (ps) | -2.58, -1.88; 5.21, 6.05 | |
-| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.60, -6.44 | |
-| deskew (schematic, all 128 codes) | largest step, range (ps) | 3.51, 294.6 | 4, at least 70 |
-| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 162.6 | at least 0 (design target) |
-| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | 3.0, 3.1, 2.7 | |
-| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 23.9, 57.5 | 15 each |
-| wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 19, 0 | 32, 0 |
-| wake (schematic) | clock cycles sent and received, runts, shortest pulse at ck (ps) | 32, 32, 0, 58.7 | equal, 0, 37.5 |
-| CPU s of the bench | model, deskew, capture, wake | 794, 578, 1,443, 276 | |
+The logic bench's ff phase sweep was a listed miss on the earlier line (range 109.9 ps at ff). On the balanced line
+every one of the 32 skews trains at every corner, and the case is no longer listed.
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone of commit 5fdc4a4 with an empty HOME took 3,478 s (58 minutes) of wall time on 8
-cores: 3,233 s for the specification group and 208 s for the faults. Its deskew bench at ff stopped in an operating
-point that failed under KLU, which the next commit retries without KLU; that bench, run alone with `signoff sim` on
-the same tree and the retry, gave the ff figures above in 1,108 CPU s. The other figures of this page are from that
-run. The CPU seconds of each bench in it were these (shared machine, every bench single-threaded workers):
+`make check` on a fresh clone of commit aa31904 with an empty HOME took 2,725 s (45 minutes) of wall time on 8
+cores: 2,573 s for the specification group and 120 s for the faults. The figures of this page are from that run.
+The CPU seconds of each bench in it were these (every bench with single-threaded workers):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| capture | 1,712 | 1,617 | 2,326 | 800 |
-| deskew | 1,129 | 1,028 | 1,108 | 600 |
-| model (its own block decks) | 811 | 740 | 1,251 | 600 |
-| lane (its own block decks, then the lane deck) | 1,671 | 1,524 | 2,532 | |
-| offset | 343 | 305 | 454 | |
-| wake | 386 | 294 | 486 | |
-| latency (its own block decks) | | 345 | | |
+| capture | 1,418 | 1,346 | 1,990 | 800 |
+| deskew | 504 | 440 | 573 | 600 |
+| model (its own block decks) | 730 | 688 | 1,343 | 600 |
+| lane (its own block decks, then the lane deck) | 2,381 | 1,248 | 2,350 | |
+| offset | 227 | 207 | 303 | |
+| wake | 329 | 243 | 467 | 480 |
+| latency (its own block decks) | | 281 | | |
 
 The capture bench runs the whole capture path for seed 1 and the slicer side for seeds 2 to 10 at four clock
-conditions, the deskew bench still sweeps the line of the last sign-off run, and the model's block decks include
-the clock jitter deck (216, 229 and 382 CPU s), so none of the three meets its budget (`signoff/pending`,
-bench-cpu). The ff lane (blocks, training and a 1 ps transient, 2,532 CPU s) closes the run.
+conditions, and the model's block decks include the clock jitter deck (231, 205 and 353 CPU s), so neither
+meets its budget (`signoff/pending`, bench-cpu). The tt lane (blocks, training and the lane deck, 2,381 CPU s and
+2,509 s of wall time) closes the run.
 
 The capture runs now stop closer to the last bit: the slicer-side runs 0.25 ns after it instead of 0.5 ns, and
 the whole-path runs 1.1 ns after it instead of 1.5 ns. At tt every sampling edge that follows the last data change
@@ -234,7 +216,7 @@ pessimistic, and 0.25 ps in hold, optimistic. The clock-path run moves as well: 
 to 0.75 ps against 2 ps, and at ff 2 ps (257 CPU s instead of 550) moved them by up to 0.61 ps against 1 ps. The ss
 runs were not checked (`signoff/pending`, lane-step).
 
-The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit 5fdc4a4 at tt, ss
+The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit aa31904 at tt, ss
 and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
 
 ![slicer-input eye at tt](doc/eye_tt.png)
