@@ -1173,7 +1173,8 @@ def read_blocks(setup, folders, serial_order):
         corner=setup.corner, vdd=setup.vdd, step=RESPONSE_STEP, rise=rise, fall=path.fall, crosstalk=crosstalk,
         noise_rms=noise, code_reference=reference, replica_step=path.replica_step, offsets=offsets,
         mid_level=path.mid_level, gain=path.gain, deskew_codes=delays.codes, ck_delay=delays.ck,
-        ckb_delay=delays.ckb, duty_ck=delays.duty_ck, duty_ckb=delays.duty_ckb, serializer_delay=path.serializer_delay, demux_delay=path.demux_delay,
+        ckb_delay=delays.ckb, duty_ck=delays.duty_ck, duty_ckb=delays.duty_ckb,
+        serializer_delay=path.serializer_delay, demux_delay=path.demux_delay,
         settle_time=settle_time, drift=drifts, slicer_sensitivity=trips.sensitivity,
         slicer_aperture=APERTURE_ASSUMED, notes=notes,
         clock_jitter={"early": clock_jitter.early, "late": clock_jitter.late})
