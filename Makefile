@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots
+.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots bias-seeds
 
 venv: .venv/installed
 
@@ -32,6 +32,10 @@ offset: venv
 
 wake: venv
 	signoff sim signoff/overtia.toml wake --corner $(CORNER)
+
+# the lane's energy row at seed 1 as LANE_ENERGY gives each seed's implied energy
+bias-seeds: venv
+	$(PYTHON) benches/bias_seeds.py --corner $(CORNER) --sensitivity 12 $(if $(LANE_ENERGY),--lane-energy $(LANE_ENERGY))
 
 logic: venv
 	$(PYTHON) tb/run.py cases
