@@ -826,6 +826,154 @@ in rx_clk2cmos that was not kept (design failures, Full spine with a duty offset
 signoff/overtia.toml lane --corner tt`` gave 7.632 mW for the whole clock receiver and spine and 0.706 pJ/bit. The
 energy per bit moves little, because only a sixteenth of the clock receiver counts toward it.
 
+Energy over mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The energy row is made at mismatch seed 1 alone. The front end and the clock receiver are class A, so their supply
+currents follow the bias that bias_gen hands out on nb and pb, and with it every threshold offset in bias_gen. The
+bias seeds bench (``benches/bias_seeds.py``, ``make bias-seeds``) finds the operating point at tt of bias_gen,
+rx_frontend and the clock receiver's rx_tia, rx_replica and both rx_s2d, with each device's delvtrand drawn for the
+seed exactly as in the lane, both drivers at mid through their channels and every replica at code 32. Each seed's
+class-A energy is the front end and bias_gen in full and a sixteenth of the clock receiver, at 16 Gb/s, as in the
+energy row. It leaves out everything that switches (serializer, slicers, demux, lane clocking, rx_clk2cmos and the
+spine), both drivers and the clock driver. Each seed's implied energy is the lane's energy row at seed 1 with that
+seed's class-A energy in place of seed 1's, so the part left out is taken to be the same at every seed. Lanes at tt
+with seeds 3 and 4 and other neighbour patterns on the earlier bias_gen drew 0.804 and 0.764 pJ/bit, and the bench
+implies 0.816 and 0.771 for them.
+
+The earlier bias_gen (8 and 32 NMOS and 6 PMOS fins in the core, 2 kohm) is run with its cell through
+``--netlist`` and the lane's 0.705 pJ/bit from the sign-off run of commit aa31904. The core as built carries four
+times the current in four times the fins (design failures, Front-end current over mismatch), and is run with the
+0.753 pJ/bit that ``signoff sim signoff/overtia.toml lane --corner tt`` gave on commit 994b08f. Both runs are of
+the bias seeds bench on commit 8e43beb (schematic, operating point at tt). Sigma is the sample standard deviation
+over the ten seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - front end, earlier core (mA)
+     - front end, as built (mA)
+     - clock receiver, earlier core (mA)
+     - clock receiver, as built (mA)
+     - implied energy, earlier core (pJ/bit)
+     - implied energy, as built (pJ/bit)
+   * - 1
+     - 12.63
+     - 13.55
+     - 9.94
+     - 10.65
+     - 0.705
+     - 0.753
+   * - 2
+     - 12.44
+     - 13.67
+     - 9.79
+     - 10.76
+     - 0.696
+     - 0.758
+   * - 3
+     - 15.02
+     - 15.47
+     - 11.84
+     - 12.20
+     - 0.816
+     - 0.843
+   * - 4
+     - 14.04
+     - 14.51
+     - 11.00
+     - 11.37
+     - 0.771
+     - 0.798
+   * - 5
+     - 14.02
+     - 14.56
+     - 11.01
+     - 11.43
+     - 0.770
+     - 0.800
+   * - 6
+     - 15.88
+     - 15.32
+     - 12.42
+     - 11.99
+     - 0.856
+     - 0.836
+   * - 7
+     - 17.98
+     - 16.65
+     - 14.17
+     - 13.15
+     - 0.955
+     - 0.899
+   * - 8
+     - 14.61
+     - 14.59
+     - 11.46
+     - 11.44
+     - 0.797
+     - 0.801
+   * - 9
+     - 13.73
+     - 14.20
+     - 10.80
+     - 11.17
+     - 0.756
+     - 0.783
+   * - 10
+     - 17.17
+     - 16.45
+     - 13.43
+     - 12.87
+     - 0.916
+     - 0.889
+   * - no mismatch
+     - 14.88
+     - 14.88
+     - 11.71
+     - 11.71
+     -
+     -
+   * - min
+     - 12.44
+     - 13.55
+     - 9.79
+     - 10.65
+     - 0.696
+     - 0.753
+   * - max
+     - 17.98
+     - 16.65
+     - 14.17
+     - 13.15
+     - 0.955
+     - 0.899
+   * - sigma
+     - 1.81
+     - 1.06
+     - 1.42
+     - 0.84
+     - 0.085
+     - 0.050
+
+The core's offsets dominated. With the earlier core a one-sigma offset in Mn1, Mp1 or Mp2 moved the front end by 1.06 to
+1.32 mA and one in Mn2, Mn4 or Mp4 by 0.30 to 0.38 mA, while no device in the cells moved it by more than 21 uA
+(``--sensitivity``). As built, the core's offsets count half as much (0.19 to 0.66 mA), and Mn4 and Mp4, which
+mirror the core into pb, now weigh as much as they do (0.37 and 0.30 mA). The seed-free currents did not move,
+because every core device and Rs were scaled together, and bias_gen draws 0.54 mA against 0.33 mA. The lane at seed
+1 now sits nearer the seed-free point, so its energy row rose from 0.705 to 0.753 pJ/bit, while the worst of the ten
+seeds fell from 0.955 to 0.899 pJ/bit. That lane (``signoff sim signoff/overtia.toml lane --corner tt``, commit
+994b08f, schematic) compared 140 bits with no error, with a 586.6 mV and 0.903 UI eye and 7.2% model agreement, and
+drew 9.215 mW in the front end, 0.356 mW in bias_gen and 8.088 mW in the whole clock receiver and spine.
+
+Seed 1's model budget moved with its currents. The lane run above, whose block decks and budget are the model
+bench's, gave 112.35 mV and 0.2534 UI at tt (109.1 mV and 0.2686 UI in the sign-off run of commit aa31904).
+``signoff sim signoff/overtia.toml model --corner ss`` on commit 8e43beb gave 85.58 mV and -0.0959 UI, and 84.33 mV
+and -0.0825 UI with the earlier bias_gen put back for the run. At ss nearly all of the timing loss is drift, 10.44
+ps a side against 10.03 ps, because seed 1's drift for 10 C rose from 3.60 to 5.76 ps and its drift for 1% supply
+fell from 6.44 to 4.67 ps.
+
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep
 2 ps), and a stalled deck elsewhere is run again with one, so the ff lane costs 6.7 CPU s a simulated bit against

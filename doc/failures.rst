@@ -221,6 +221,37 @@ Active bias no longer lifts the output
    returns the level-shift current and the output sits near the pad level. rx_s2d uses a 96-fin slvt pair to work
    from that input level. This departs from the reference topology, in which I_B times R_F sets the output level.
 
+Front-end current over mismatch (attempt 1, kept)
+   Lanes at tt with mismatch seeds 3 and 4 drew 0.804 and 0.764 pJ/bit against seed 1's 0.705, because the front
+   end took 10.17 and 9.55 mW against 8.64. At the operating point over seeds 1 to 10 (bias seeds bench,
+   schematic) the front end drew 12.44 to 17.98 mA, 1.81 mA one sigma against 14.88 mA with no mismatch, and seed 1
+   lay near the low end. A one-sigma offset in the bias_gen core's Mn1, Mp1 or Mp2 moved that current by 1.06 to
+   1.32 mA, in Mn2, Mn4 or Mp4 by 0.30 to 0.38 mA, and in any device of rx_tia, rx_replica or rx_s2d by 21 uA or
+   less. The core current is set by the 71 mV across Rs, to which an offset between the two sides of the loop adds
+   directly, and Mn1's offset also reaches pb through the Mn4 mirror. Every core device now has four times its fins
+   and Rs a quarter of its value, so the core carries four times the current at the same densities. Every bias
+   voltage at the operating point is unchanged at each corner, and the spread fell to 13.55 to 16.65 mA (1.06 mA one
+   sigma) for 0.21 mA more in bias_gen. The frontend and rx_ac benches, which hold no mismatch, read as before at
+   tt, ss and ff. Seed 1 had drawn low, so the tt lane at seed 1 rose to 0.753 pJ/bit, and seed 1's timing margin
+   fell from 0.2686 to 0.2534 UI at tt and from -0.0825 to -0.0959 UI at ss, at ss through its clock-minus-data
+   drift (datasheet, Energy over mismatch). The voltage margin rose at both corners.
+
+Core PMOS in more fins at the same current (attempt 2, not kept)
+   Mp1, Mp2 and Mp3 at 48 fins on attempt 1's core left the spread at 1.08 mA one sigma, while the seed-free front
+   end rose to 15.97 mA, because pc moved with the lower PMOS density. The PMOS offsets reach the loop as a ratio
+   error whose weight grows toward weak inversion, so fins alone at the same current gain little.
+
+Larger core ratio (attempt 3, not kept)
+   Mn2 at eight times Mn1 and Rs at 750 ohm raise the voltage across Rs by half, but the seed-free front end fell to
+   13.26 mA and the spread stayed near 7% of it (0.91 mA one sigma). The loop sits in moderate inversion, where a
+   larger ratio buys less voltage across Rs than in weak inversion.
+
+Eight times the core (attempt 4, not kept)
+   Eight times the fins at eight times the current gave 0.86 mA one sigma, and 0.75 mA with Mn4 and Mp4 doubled as
+   well, for 0.29 and 0.40 mA more than attempt 1. The worst of the ten seeds then implies 0.898 and 0.897 pJ/bit
+   against attempt 1's 0.903 (each seed's operating-point energy carried onto the lane's 0.705 pJ/bit at seed 1 of
+   the earlier core), so the extra 0.012 to 0.017 pJ/bit at every seed buys almost nothing at the worst one.
+
 Receiver clocking
 -----------------
 
