@@ -968,11 +968,12 @@ seeds fell from 0.955 to 0.899 pJ/bit. That lane (``signoff sim signoff/overtia.
 drew 9.215 mW in the front end, 0.356 mW in bias_gen and 8.088 mW in the whole clock receiver and spine.
 
 Seed 1's model budget moved with its currents. The lane run above, whose block decks and budget are the model
-bench's, gave 112.35 mV and 0.2534 UI at tt (109.1 mV and 0.2686 UI in the sign-off run of commit aa31904).
-``signoff sim signoff/overtia.toml model --corner ss`` on commit 8e43beb gave 85.58 mV and -0.0959 UI, and 84.33 mV
-and -0.0825 UI with the earlier bias_gen put back for the run. At ss nearly all of the timing loss is drift, 10.44
-ps a side against 10.03 ps, because seed 1's drift for 10 C rose from 3.60 to 5.76 ps and its drift for 1% supply
-fell from 6.44 to 4.67 ps.
+bench's, gave 112.35 mV and 0.2534 UI at tt. ``signoff sim signoff/overtia.toml model --corner ss`` on commit
+8e43beb gave 85.58 mV and -0.0959 UI. With the earlier bias_gen put back for the run, the same command gave 109.14
+mV and 0.2686 UI at tt and 84.33 mV and -0.0825 UI at ss, as in the sign-off run of commit aa31904. At tt the early
+side lost 0.47 ps, 0.39 ps of it in the clock jitter's early peak (2.63 to 3.02 ps). At ss nearly all of the loss is
+drift, 10.44 ps a side against 10.03 ps, because seed 1's drift for 10 C rose from 3.60 to 5.76 ps and its drift for
+1% supply fell from 6.44 to 4.67 ps.
 
 At ff the lane and delay decks once stopped with "timestep too small", because ngspice restarts the BSIM-CMG
 devices from a failed Newton iterate. Every transient on the fast process takes a 1 ps maximum step (tt and ss keep

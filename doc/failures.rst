@@ -233,8 +233,9 @@ Front-end current over mismatch (attempt 1, kept)
    voltage at the operating point is unchanged at each corner, and the spread fell to 13.55 to 16.65 mA (1.06 mA one
    sigma) for 0.21 mA more in bias_gen. The frontend and rx_ac benches, which hold no mismatch, read as before at
    tt, ss and ff. Seed 1 had drawn low, so the tt lane at seed 1 rose to 0.753 pJ/bit, and seed 1's timing margin
-   fell from 0.2686 to 0.2534 UI at tt and from -0.0825 to -0.0959 UI at ss, at ss through its clock-minus-data
-   drift (datasheet, Energy over mismatch). The voltage margin rose at both corners.
+   fell from 0.2686 to 0.2534 UI at tt and from -0.0825 to -0.0959 UI at ss, at tt mostly through the clock
+   jitter's early peak and at ss through the clock-minus-data drift (datasheet, Energy over mismatch). The voltage
+   margin rose at both corners.
 
 Core PMOS in more fins at the same current (attempt 2, not kept)
    Mp1, Mp2 and Mp3 at 48 fins on attempt 1's core left the spread at 1.08 mA one sigma, while the seed-free front
