@@ -24,10 +24,10 @@ vcode_high high 0 {vdd}
 Xfe in nb pb stby high 0 0 0 0 0 high 0 0 0 0 0 evenp evenn oddp oddn vdd 0 rx_frontend
 
 * slicer inputs: wire plus a StrongARM input device on every output
-csep evenp 0 {2f*cscale}
-csen evenn 0 {2f*cscale}
-csop oddp 0 {2f*cscale}
-cson oddn 0 {2f*cscale}
+csep evenp 0 {2f*cscale*(cwire/0.15f)}
+csen evenn 0 {2f*cscale*(cwire/0.15f)}
+csop oddp 0 {2f*cscale*(cwire/0.15f)}
+cson oddn 0 {2f*cscale*(cwire/0.15f)}
 Nsep 0 evenp 0 0 nmos_slvt l=20n nfin=8
 Nsen 0 evenn 0 0 nmos_slvt l=20n nfin=8
 Nsop 0 oddp 0 0 nmos_slvt l=20n nfin=8

@@ -41,8 +41,9 @@ Xspine22 spine_in spine vdd vss clk_buf
 Xspine23 spine_in spine vdd vss clk_buf
 
 * Fifteen lane clock inputs (one clk_buf input each, 0.29 fF by charge at tt) and the spine wire, 640 um
-* for sixteen lanes at a 40 um pitch at an estimated 0.2 fF/um, lumped at the spine driver.
-Cspine_lanes spine vss {132f*cscale}
+* for sixteen lanes at a 40 um pitch at an estimated 0.2 fF/um, lumped at the spine driver. The 128 fF of wire
+* scales with cwire and is written as a change from 132 fF, so the corners' cwire gives exactly 132 fF.
+Cspine_lanes spine vss {(132f+128f*(cwire/0.15f-1))*cscale}
 
 Cw_tia tia vss {cwire}
 Cw_replica replica vss {cwire}
