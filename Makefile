@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
+JOBS ?= 1
 
-.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots
+.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots wires2x
 
 venv: .venv/installed
 
@@ -32,6 +33,11 @@ offset: venv
 
 wake: venv
 	signoff sim signoff/overtia.toml wake --corner $(CORNER)
+
+# lane, capture, deskew and rx_ac at tt and ss with cwire as the corners set it and doubled; every run starts up
+# to two ngspice processes, so JOBS=2 takes four cores
+wires2x: venv
+	$(PYTHON) benches/wires2x.py --jobs $(JOBS)
 
 logic: venv
 	$(PYTHON) tb/run.py cases
