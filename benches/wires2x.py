@@ -22,6 +22,10 @@ class StudyError(Exception):
     pass
 
 
+class NotRun(StudyError):
+    pass
+
+
 @dataclass(frozen=True)
 class Margin:
     label: str
@@ -107,6 +111,8 @@ def printed_figures(text, names, where):
 def read_run(folder, bench, bars):
     # the figures of one signoff sim run, worst over its points (the return-loss row sweeps rscale)
     folder = Path(folder)
+    if not folder.with_suffix(".log").exists():
+        raise NotRun(f"{folder}: not run")
     try:
         summary = folder.with_suffix(".log").read_text()
         code = int(folder.with_suffix(".rc").read_text())
@@ -151,6 +157,7 @@ def table(base, bars):
             try:
                 read[corner, load, bench] = read_run(run_folder(base, load, bench, corner), bench, bars)
             except StudyError as error:
+                read[corner, load, bench] = "not run" if isinstance(error, NotRun) else "failed"
                 errors.append(str(error))
     heading = ["Margin", "Limit", "Unit"] + [f"{corner} {'doubled' if load == 'doubled' else 'as set'}"
                                            for corner, load in columns]
@@ -159,9 +166,9 @@ def table(base, bars):
         bar = bars[margin]
         cells = [margin.label, bar.text(), bar.unit]
         for corner, load in columns:
-            figures = read.get((corner, load, margin.bench))
-            if figures is None:
-                cells.append("failed")
+            figures = read[corner, load, margin.bench]
+            if isinstance(figures, str):
+                cells.append(figures)
                 continue
             value = figures[margin]
             cells.append(f"{value:.4g}" + " (missed)" * bar.missed(value))

@@ -85,4 +85,8 @@ def test_table_marks_a_miss_and_a_failed_run(tmp_path):
     assert setup.split()[5:8] == ["18.2", "12", "(missed)"]
     assert missed == 1
     assert any("lane-tt" in error for error in errors)
-    assert "failed" in setup
+    assert setup.endswith("not run    not run")
+    write_run(tmp_path, "base", "capture", "ss", {"ss": "setup_ps = 18.2\n"})
+    text, _, _ = wires2x.table(tmp_path, BARS)
+    setup = next(line for line in text.splitlines() if line.startswith("capture setup"))
+    assert setup.endswith("failed     not run")
