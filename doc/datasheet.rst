@@ -1072,6 +1072,57 @@ the bias deck's levels over them, and runs without an optran line, because gmin 
 ss. The bench took 407 CPU s at tt and 579 at ff on commit 3e620e4, where every transient at ff takes a 1 ps
 maximum step, and 276 CPU s at ss on the design as built, with 0.7 mV of bias drift over the edge deck.
 
+Doubled wire loads
+------------------
+
+No analog layout is drawn on ASAP7, so every wire of the schematic is an estimate, and each follows the corner
+parameter cwire (0.15 fF). Every local net of the cells and parents carries one cwire capacitor. The two longer
+wires scale with it. Of Cspine_lanes in clock_lane, 128 fF is the 640 um spine wire and 4 fF the fifteen lane clock
+inputs, and the rx_ac and frontend decks load each slicer input with 2 fF of wire beside the StrongARM input
+device. Device input loads, the rx_deskew and decoupling capacitors and the 150 fF of pad, microbump and ESD do not
+scale. The spine capacitance is written as a change from 132 fF, so the corners' cwire gives exactly the earlier
+circuit, and ``--at cwire=0.3e-15`` doubles every wire load at once (260 fF on the spine).
+
+``make wires2x`` runs the lane, capture, deskew and rx_ac benches at tt and ss, once with cwire as the corners set
+it and once doubled (``signoff sim signoff/overtia.toml BENCH --corner C --at cwire=0.3e-15``), each in its own
+folder under ``build/wires2x``, and prints the table below from the figures each bench printed. A figure beyond its
+limit is marked missed, and a run that crashed or printed no figure fails the target. ``JOBS=2`` runs two benches
+at a time, which takes four cores because a bench runs two ngspice processes.
+
+===========================  ========  ======  =========  ==========  =========  ==========
+Margin                       Limit     Unit    tt as set  tt doubled  ss as set  ss doubled
+===========================  ========  ======  =========  ==========  =========  ==========
+eye height at the threshold  min 80    mV      562.6      566.5       not run    not run
+eye width at the threshold   min 0.55  UI      0.909      0.897       not run    not run
+voltage margin (model)       min 0     mV      109.1      109.5       not run    not run
+timing margin (model)        min 0     UI      0.2686     0.1676      not run    not run
+capture setup                min 15    ps      35.1       29.6        not run    not run
+capture hold                 min 15    ps      45.5       44.3        not run    not run
+deskew range                 min 70    ps      194.4      235.4       not run    not run
+deskew range for the sweep   min 0     ps      65.14      105.5       not run    not run
+deskew step                  max 4     ps      2.136      2.448       not run    not run
+return loss                  min 10    dB      15.74      15.72       not run    not run
+energy per bit               max 1     pJ/bit  0.705      0.714       not run    not run
+bits in error                max 0     bits    0          0           not run    not run
+===========================  ========  ======  =========  ==========  =========  ==========
+
+The study was run as those ``signoff sim`` commands, two benches at a time, not through ``make wires2x``. The runs
+as the corners set cwire used the tree of commit cd7bd89, which predates the scaled spine and slicer-input wires,
+and the doubled runs used commit a76e337. The table was read from the run folders by ``benches/wires2x.py --table``
+at commit 2bfdda4. Every figure is from the schematic (transistors, mismatch seed 1 in the lane and seeds 1 to 10 in
+the capture bench). To fit two benches on two cores, the lane, capture and deskew commands in those trees carried
+``--workers 1``, which sets only how many of a bench's decks run at once. At tt the lane figures as the corners set
+cwire equal those of the sign-off run of commit aa31904 (0.2686 UI timing margin, 0.705 pJ/bit), and rx_ac at commit
+a76e337 printed exactly the same figures as at commit cd7bd89. At ss only the lane and rx_ac benches were started,
+and their figures are not yet in the table. The capture and deskew benches were not run at ss.
+
+Doubled wires slow the clock path most. The lane bench's delay deck at tt puts ck 469 ps after the clock pad at
+deskew code 0 and 703 ps at code 127, against 393 and 585 ps. The longer insertion delay raises the clock-minus-data
+drift that each side of the timing budget loses from 8.25 to 10.30 ps and the clock jitter peaks from 2.63 and 1.84
+ps to 3.45 and 2.68 ps, so the timing margin falls from 0.2686 to 0.1676 UI and stays positive. The retime setup
+falls by 5.5 ps at code 122, and the deskew line's range and largest step grow with its heavier nodes. The eye, the
+voltage margin, the return loss and the energy per bit move little, and the lane makes no error.
+
 Link budget
 -----------
 
