@@ -1113,8 +1113,8 @@ at commit 2bfdda4. Every figure is from the schematic (transistors, mismatch see
 the capture bench). To fit two benches on two cores, the lane, capture and deskew commands in those trees carried
 ``--workers 1``, which sets only how many of a bench's decks run at once. At tt the lane figures as the corners set
 cwire equal those of the sign-off run of commit aa31904 (0.2686 UI timing margin, 0.705 pJ/bit), and rx_ac at commit
-a76e337 printed exactly the same figures as at commit cd7bd89. At ss only the lane and rx_ac benches were started,
-and their figures are not yet in the table. The capture and deskew benches were not run at ss.
+a76e337 printed exactly the same figures as at commit cd7bd89. At ss only the lane and rx_ac benches were run. The
+capture and deskew benches were not run at ss.
 
 Doubled wires slow the clock path most. The lane bench's delay deck at tt puts ck 469 ps after the clock pad at
 deskew code 0 and 703 ps at code 127, against 393 and 585 ps. The longer insertion delay raises the clock-minus-data
@@ -1122,6 +1122,12 @@ drift that each side of the timing budget loses from 8.25 to 10.30 ps and the cl
 ps to 3.45 and 2.68 ps, so the timing margin falls from 0.2686 to 0.1676 UI and stays positive. The retime setup
 falls by 5.5 ps at code 122, and the deskew line's range and largest step grow with its heavier nodes. The eye, the
 voltage margin, the return loss and the energy per bit move little, and the lane makes no error.
+
+At ss with doubled wires the lane bench stops in its block decks, so that column has no lane figure. In the delay
+deck the ck edges at deskew codes 96 to 127 no longer settle to one phase within the window read. At code 112 they
+spread from 8.4 to 40.6 ps, with ck highs of 107 and 76 ps and a 156 ps period, against 60 to 66 ps highs and 125 ps
+periods at codes 0 to 80. The timing margin at ss is already negative with cwire as set (Timing), and the case
+stands in ``signoff/pending`` under wires2x. No change to the circuit was tried.
 
 Link budget
 -----------
