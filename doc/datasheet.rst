@@ -1089,22 +1089,22 @@ folder under ``build/wires2x``, and prints the table below from the figures each
 limit is marked missed, and a run that crashed or printed no figure fails the target. ``JOBS=2`` runs two benches
 at a time, which takes four cores because a bench runs two ngspice processes.
 
-===========================  ========  ======  =========  ==========  =========  ==========
-Margin                       Limit     Unit    tt as set  tt doubled  ss as set  ss doubled
-===========================  ========  ======  =========  ==========  =========  ==========
-eye height at the threshold  min 80    mV      562.6      566.5       not run    not run
-eye width at the threshold   min 0.55  UI      0.909      0.897       not run    not run
-voltage margin (model)       min 0     mV      109.1      109.5       not run    not run
-timing margin (model)        min 0     UI      0.2686     0.1676      not run    not run
-capture setup                min 15    ps      35.1       29.6        not run    not run
-capture hold                 min 15    ps      45.5       44.3        not run    not run
-deskew range                 min 70    ps      194.4      235.4       not run    not run
-deskew range for the sweep   min 0     ps      65.14      105.5       not run    not run
-deskew step                  max 4     ps      2.136      2.448       not run    not run
-return loss                  min 10    dB      15.74      15.72       not run    not run
-energy per bit               max 1     pJ/bit  0.705      0.714       not run    not run
-bits in error                max 0     bits    0          0           not run    not run
-===========================  ========  ======  =========  ==========  =========  ==========
+===========================  ========  ======  =========  ==========  ================  ==========
+Margin                       Limit     Unit    tt as set  tt doubled  ss as set         ss doubled
+===========================  ========  ======  =========  ==========  ================  ==========
+eye height at the threshold  min 80    mV      562.6      566.5       519.9             failed
+eye width at the threshold   min 0.55  UI      0.909      0.897       0.769             failed
+voltage margin (model)       min 0     mV      109.1      109.5       84.33             failed
+timing margin (model)        min 0     UI      0.2686     0.1676      -0.0825 (missed)  failed
+capture setup                min 15    ps      35.1       29.6        not run           not run
+capture hold                 min 15    ps      45.5       44.3        not run           not run
+deskew range                 min 70    ps      194.4      235.4       not run           failed
+deskew range for the sweep   min 0     ps      65.14      105.5       not run           failed
+deskew step                  max 4     ps      2.136      2.448       not run           failed
+return loss                  min 10    dB      15.74      15.72       10.93             10.92
+energy per bit               max 1     pJ/bit  0.705      0.714       0.617             failed
+bits in error                max 0     bits    0          0           0                 failed
+===========================  ========  ======  =========  ==========  ================  ==========
 
 The study was run as those ``signoff sim`` commands, two benches at a time, not through ``make wires2x``. The runs
 as the corners set cwire used the tree of commit cd7bd89, which predates the scaled spine and slicer-input wires,
@@ -1113,8 +1113,8 @@ at commit 2bfdda4. Every figure is from the schematic (transistors, mismatch see
 the capture bench). To fit two benches on two cores, the lane, capture and deskew commands in those trees carried
 ``--workers 1``, which sets only how many of a bench's decks run at once. At tt the lane figures as the corners set
 cwire equal those of the sign-off run of commit aa31904 (0.2686 UI timing margin, 0.705 pJ/bit), and rx_ac at commit
-a76e337 printed exactly the same figures as at commit cd7bd89. At ss only the lane and rx_ac benches were run. The
-capture and deskew benches were not run at ss.
+a76e337 printed exactly the same figures as at commit cd7bd89. At ss the capture bench was not run, and the deskew
+bench was run with doubled wires only. A failed cell is a run that stopped before it printed the figure.
 
 Doubled wires slow the clock path most. The lane bench's delay deck at tt puts ck 469 ps after the clock pad at
 deskew code 0 and 703 ps at code 127, against 393 and 585 ps. The longer insertion delay raises the clock-minus-data
@@ -1123,11 +1123,13 @@ ps to 3.45 and 2.68 ps, so the timing margin falls from 0.2686 to 0.1676 UI and 
 falls by 5.5 ps at code 122, and the deskew line's range and largest step grow with its heavier nodes. The eye, the
 voltage margin, the return loss and the energy per bit move little, and the lane makes no error.
 
-At ss with doubled wires the lane bench stops in its block decks, so that column has no lane figure. In the delay
-deck the ck edges at deskew codes 96 to 127 no longer settle to one phase within the window read. At code 112 they
-spread from 8.4 to 40.6 ps, with ck highs of 107 and 76 ps and a 156 ps period, against 60 to 66 ps highs and 125 ps
-periods at codes 0 to 80. The timing margin at ss is already negative with cwire as set (Timing), and the case
-stands in ``signoff/pending`` under wires2x. No change to the circuit was tried.
+At ss with doubled wires the clock through rx_deskew keeps no steady phase at high codes, and the lane and deskew
+benches stop. In the lane bench's delay deck the ck edges at deskew codes 96 to 127 no longer settle to one phase
+within the window read. At code 112 they spread from 8.4 to 40.6 ps, with ck highs of 107 and 76 ps and a 156 ps
+period, against 60 to 66 ps highs and 125 ps periods at codes 0 to 80. The deskew bench's rising-edge sweep over
+codes 0 to 127 finds a delay jump of 918 ps at 26.0 ns, where an edge was lost or added. The timing margin at ss is
+already negative with cwire as set (Timing), and both cases stand in ``signoff/pending`` under wires2x. No change to
+the circuit was tried.
 
 Link budget
 -----------
