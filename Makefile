@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
+JOBS ?= 1
 
-.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots bias-seeds
+.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots bias-seeds wires2x
 
 venv: .venv/installed
 
@@ -36,6 +37,11 @@ wake: venv
 # the lane's energy row at seed 1 as LANE_ENERGY gives each seed's implied energy
 bias-seeds: venv
 	$(PYTHON) benches/bias_seeds.py --corner $(CORNER) --sensitivity 12 $(if $(LANE_ENERGY),--lane-energy $(LANE_ENERGY))
+
+# lane, capture, deskew and rx_ac at tt and ss with cwire as the corners set it and doubled; every run starts up
+# to two ngspice processes, so JOBS=2 takes four cores
+wires2x: venv
+	$(PYTHON) benches/wires2x.py --jobs $(JOBS)
 
 logic: venv
 	$(PYTHON) tb/run.py cases
