@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from overtia import blocks, mismatch, neighbours, prbs, rawfile, spice, timing
-from overtia.spice import CORNERS, SimulationError, bits, code_nodes, flatten, sources
+from overtia.spice import CORNERS, SimulationError, bits, code_nodes, deskew_levels, deskew_nodes, flatten, sources
 from overtia.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -276,8 +276,8 @@ def windows(codes=DESKEW_CODES):
 def _deskew_steps(vdd, codes, spans):
     # the first code is in place for the operating point, the next steps in through 1k with a real edge
     lines = []
-    for position, node in enumerate(code_nodes("deskew", 7)):
-        levels = [bits(code, 7)[position] * vdd for code in codes]
+    for position, node in enumerate(deskew_nodes()):
+        levels = [deskew_levels(code)[position] * vdd for code in codes]
         points = [(0, levels[0])]
         for index in range(1, len(codes)):
             change = spans[index - 1][1]
@@ -305,7 +305,7 @@ def clock_deck(bench, values, code, common_mode):
     vdd = bench.vdd
     stop = clock_stop()
     codes = code_nodes("codec", 6)
-    deskew = code_nodes("deskew", 7)
+    deskew = deskew_nodes()
     alters = mismatch.alter_lines(values, CLOCK_PREFIXES) if values is not None else []
     inputs = [f"v{node} {node}_src 0 {common_mode + sign * SMALL_OVERDRIVE / 4:g}\nr{node} {node}_src {node} "
               f"{DATA_RESISTANCE}" for node, sign in (("evenp", 1), ("evenn", -1), ("oddp", -1), ("oddn", 1))]

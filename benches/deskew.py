@@ -7,7 +7,7 @@ import numpy as np
 
 from overtia import blocks, deskew, neighbours, spice, words
 from overtia.errors import MeasurementError
-from overtia.spice import Job, SimulationError, bits, code_nodes, sources
+from overtia.spice import Job, SimulationError, bits, code_nodes, deskew_levels, deskew_nodes, sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime", "clk_div2", "rx_deskew", "clk_split",
@@ -91,8 +91,8 @@ def sweep_plan(codes):
 def code_sources(codes, changes, vdd, edge=CODE_EDGE):
     # the first code is in place for the operating point, the others step through 1k with real edges
     lines = []
-    for position, node in enumerate(code_nodes("deskew", 7)):
-        levels = [vdd * bits(code, 7)[position] for code in codes]
+    for position, node in enumerate(deskew_nodes()):
+        levels = [vdd * deskew_levels(code)[position] for code in codes]
         points = [(0, levels[0])]
         # a bit that does not change gets no breakpoint, which would cut the time step for nothing
         for index in range(1, len(codes)):
@@ -120,7 +120,7 @@ vsupply vdd 0 {vdd:g}
 vclock clock_src 0 {clock}
 rclock clock_src spine {{100*rscale}}
 Xclock_buffer spine buffered vdd 0 clk_buf
-Xdeskew buffered delayed {" ".join(code_nodes("deskew", 7))} vdd 0 rx_deskew
+Xdeskew buffered delayed {" ".join(deskew_nodes())} vdd 0 rx_deskew
 {code_sources(codes, [segment.start for segment in segments], vdd)}
 * the lane's loads behind the line: splitter, both slicers, the even retiming flip-flop and the first divider
 Xsplit delayed ck ckb vdd 0 clk_split
@@ -218,7 +218,7 @@ vclock_d clock_d_src 0 {_pattern(vdd, stop)}
 rclock_d clock_d_src clock_d 200
 vdata_d data_d_src 0 {_pattern(vdd, stop)}
 rdata_d data_d_src data_d 200
-{blocks.delay_path(nodes, code_nodes("deskew", 7))}
+{blocks.delay_path(nodes, deskew_nodes())}
 .options klu
 .control
 set filetype=binary

@@ -15,6 +15,7 @@ from overtia.compare import model_error_pct, pattern_eye
 from overtia.errors import MeasurementError
 from overtia.timing import crossings
 from overtia.spice import SimulationError, bits as _bits, channel as _channel, code_nodes as _code_nodes
+from overtia.spice import deskew_levels, deskew_nodes
 from overtia.spice import sources as _sources
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -263,11 +264,12 @@ vrb_rx rb_rx_src 0 pwl(0 0 {RB_RX:g} 0 {RB_RX + 15e-12:g} {{vdd}})
 rrb_rx rb_rx_src rb_rx 200
 
 {_sources("ctl", ["run", "oe_data", "oe_clock", "mid_data", "mid_clock", "stby", "hold"], [1, 1, 1, 0, 0, 0, 0], vdd)}
-{_sources("code", code_nodes + _code_nodes("deskew", 7), code_levels + _bits(deskew, 7), vdd)}
+{_sources("code", code_nodes + deskew_nodes(), code_levels + deskew_levels(deskew), vdd)}
 * gearbox stand-in
 {stimulus.sources()}
 Xslice d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b run rb_tx mid_data oe_data mid_clock oe_clock
-+ data_pad clock_pad data_in clock_in stby hold rb_rx {" ".join(code_nodes)} {" ".join(_code_nodes("deskew", 7))}
++ data_pad clock_pad data_in clock_in stby hold rb_rx {" ".join(code_nodes)}
++ {" ".join(deskew_nodes())}
 + {" ".join(outputs)} ck1 ck1b {" ".join(SUPPLIES.values())} 0 slice
 
 * word register inputs

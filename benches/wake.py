@@ -18,7 +18,8 @@ from overtia.errors import MeasurementError
 from overtia.lanes import first_order_parameters, read_figures
 from overtia.neighbours import pwl_text
 from overtia.parameters import read_parameters
-from overtia.spice import Job, SimulationError, bits, channel, code_nodes, quiet_neighbours, sources
+from overtia.spice import (Job, SimulationError, bits, channel, code_nodes, deskew_levels, deskew_nodes, quiet_neighbours,
+                           sources)
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "tb" / "run.py"
@@ -297,7 +298,7 @@ def edges_deck(setup, codes, plan, bias, rest=False):
     points = [(0.0, 0.0)]
     for restart, stop in zip(plan.restarts, plan.stops):
         points += [(restart - RAMP / 2, 0.0), (restart + RAMP / 2, vdd), (stop - RAMP / 2, vdd), (stop + RAMP / 2, 0.0)]
-    deskew = code_nodes("deskew", 7)
+    deskew = deskew_nodes()
     loads = []
     for node, count in DIVIDER_LOADS.items():
         loads += [f"Xload_{node}_{k} {node} load_{node}_{k} vdd 0 clk_buf" for k in range(count)]
@@ -321,7 +322,7 @@ rrun run_src run {CONTROL_RESISTANCE}
 
 {sources("ctl", ["stby", "hold", "mid"], [0, 0, 0], vdd)}{sources("ctl", ["oe", "slicer_in"], [1, 1], vdd)}
 {code_lines}
-{sources("code", deskew, bits(DESKEW_CODE, 7), vdd)}
+{sources("code", deskew, deskew_levels(DESKEW_CODE), vdd)}
 * 4 GHz clock as the data serializer makes it
 Xtx_buf ck8 ck8i vdd 0 clk_buf
 Xtx_bufb ck8b ck8bi vdd 0 clk_buf

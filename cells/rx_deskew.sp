@@ -24,49 +24,11 @@ Cs store vss {0.1f*cscale}
 Cw_store store vss {cwire}
 .ends deskew_load_half
 
-* thermometer expansion, either = high or low, both = high and low
-.subckt deskew_expand high low either eitherb both bothb vdd vss
-Nor1 orx high vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size throughout
-Nor2 eitherb low orx vdd pmos_lvt l=20n nfin=1
-Nor3 eitherb high vss vss nmos_lvt l=20n nfin=1
-Nor4 eitherb low vss vss nmos_lvt l=20n nfin=1
-Nand1 bothb high vdd vdd pmos_lvt l=20n nfin=1
-Nand2 bothb low vdd vdd pmos_lvt l=20n nfin=1
-Nand3 bothb high andx vss nmos_lvt l=20n nfin=1
-Nand4 andx low vss vss nmos_lvt l=20n nfin=1
-Neither1 either eitherb vdd vdd pmos_lvt l=20n nfin=1 $ drives four switch gates, settled well before an edge
-Neither2 either eitherb vss vss nmos_lvt l=20n nfin=1
-Nboth1 both bothb vdd vdd pmos_lvt l=20n nfin=1
-Nboth2 both bothb vss vss nmos_lvt l=20n nfin=1
-Cw_orx orx vss {cwire}
-Cw_andx andx vss {cwire}
-.ends deskew_expand
+.subckt rx_deskew in out t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b t8 t8b t9 t9b t10 t10b t11 t11b
++ t12 t12b t13 t13b t14 t14b t15 t15b code2 code2b code1 code1b code0 code0b vdd vss
 
-.subckt deskew_inverter in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Nn out in vss vss nmos_lvt l=20n nfin=1
-.ends deskew_inverter
-
-.subckt rx_deskew in out code6 code5 code4 code3 code2 code1 code0 vdd vss
-
-* thermometer decode, t(k) high for code6..code3 >= k
-Xh code4 code3 h1 h1b h3 h3b vdd vss deskew_expand
-Xg1 code5 h1 g1 g1b g5 g5b vdd vss deskew_expand
-Xg2 code5 code4 g2 g2b g6 g6b vdd vss deskew_expand
-Xg3 code5 h3 g3 g3b g7 g7b vdd vss deskew_expand
-Xt1 code6 g1 t1 t1b t9 t9b vdd vss deskew_expand
-Xt2 code6 g2 t2 t2b t10 t10b vdd vss deskew_expand
-Xt3 code6 g3 t3 t3b t11 t11b vdd vss deskew_expand
-Xt4 code6 code5 t4 t4b t12 t12b vdd vss deskew_expand
-Xt5 code6 g5 t5 t5b t13 t13b vdd vss deskew_expand
-Xt6 code6 g6 t6 t6b t14 t14b vdd vss deskew_expand
-Xt7 code6 g7 t7 t7b t15 t15b vdd vss deskew_expand
-Xt8 code6 t8b vdd vss deskew_inverter
-
-* binary complements
-Xc0 code0 code0b vdd vss deskew_inverter
-Xc1 code1 code1b vdd vss deskew_inverter
-Xc2 code2 code2b vdd vss deskew_inverter
+* The logic drives every switch line with its complement: t(k) is high for code6..code3 >= k, code2..code0 are
+* the low bits.
 
 * input skew
 * A balanced line loaded at code 127 loses a pulse 38 ps high at ss, and the first pulse after a rest comes in
@@ -184,10 +146,10 @@ Xl9a n29 t9 t9b vdd vss deskew_load
 Xl9b n30 t9 t9b vdd vss deskew_load
 Xl9c n31 t9 t9b vdd vss deskew_load
 Xl9d n32 t9 t9b vdd vss deskew_load
-Xl8a n33 code6 t8b vdd vss deskew_load
-Xl8b n34 code6 t8b vdd vss deskew_load
-Xl8c n35 code6 t8b vdd vss deskew_load
-Xl8d n36 code6 t8b vdd vss deskew_load
+Xl8a n33 t8 t8b vdd vss deskew_load
+Xl8b n34 t8 t8b vdd vss deskew_load
+Xl8c n35 t8 t8b vdd vss deskew_load
+Xl8d n36 t8 t8b vdd vss deskew_load
 Xl7a n37 t7 t7b vdd vss deskew_load
 Xl7b n38 t7 t7b vdd vss deskew_load
 Xl7c n39 t7 t7b vdd vss deskew_load
@@ -285,22 +247,6 @@ Cw_n62 n62 vss {cwire}
 Cw_n63 n63 vss {cwire}
 Cw_n64 n64 vss {cwire}
 Cw_x x vss {cwire}
-Cw_h1 h1 vss {cwire}
-Cw_h1b h1b vss {cwire}
-Cw_h3 h3 vss {cwire}
-Cw_h3b h3b vss {cwire}
-Cw_g1 g1 vss {cwire}
-Cw_g1b g1b vss {cwire}
-Cw_g2 g2 vss {cwire}
-Cw_g2b g2b vss {cwire}
-Cw_g3 g3 vss {cwire}
-Cw_g3b g3b vss {cwire}
-Cw_g5 g5 vss {cwire}
-Cw_g5b g5b vss {cwire}
-Cw_g6 g6 vss {cwire}
-Cw_g6b g6b vss {cwire}
-Cw_g7 g7 vss {cwire}
-Cw_g7b g7b vss {cwire}
 Cw_t1 t1 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_t3 t3 vss {cwire}

@@ -1,5 +1,8 @@
 .subckt rx_lane in nb pb stby codee5 codee4 codee3 codee2 codee1 codee0 codeo5 codeo4 codeo3 codeo2 codeo1 codeo0
-+ clock deskew6 deskew5 deskew4 deskew3 deskew2 deskew1 deskew0 rb
++ clock deskew_t1 deskew_t1b deskew_t2 deskew_t2b deskew_t3 deskew_t3b deskew_t4 deskew_t4b deskew_t5 deskew_t5b
++ deskew_t6 deskew_t6b deskew_t7 deskew_t7b deskew_t8 deskew_t8b deskew_t9 deskew_t9b deskew_t10 deskew_t10b deskew_t11
++ deskew_t11b deskew_t12 deskew_t12b deskew_t13 deskew_t13b deskew_t14 deskew_t14b deskew_t15 deskew_t15b deskew_code2
++ deskew_code2b deskew_code1 deskew_code1b deskew_code0 deskew_code0b rb
 + even0 even1 even2 even3 even4 even5 even6 even7 odd0 odd1 odd2 odd3 odd4 odd5 odd6 odd7 ck1 ck1b
 + vdd_front vdd_slicers vdd_demux vdd_clocking vss
 
@@ -13,7 +16,11 @@ Xslicer_odd oddp oddn ckb qodd qoddb vdd_slicers vss rx_slicer
 
 * lane clocking, one buffer load on the spine
 Xclock_buffer clock buffered vdd_clocking vss clk_buf
-Xdeskew buffered delayed deskew6 deskew5 deskew4 deskew3 deskew2 deskew1 deskew0 vdd_clocking vss rx_deskew
+Xdeskew buffered delayed
++ deskew_t1 deskew_t1b deskew_t2 deskew_t2b deskew_t3 deskew_t3b deskew_t4 deskew_t4b deskew_t5 deskew_t5b deskew_t6
++ deskew_t6b deskew_t7 deskew_t7b deskew_t8 deskew_t8b deskew_t9 deskew_t9b deskew_t10 deskew_t10b deskew_t11
++ deskew_t11b deskew_t12 deskew_t12b deskew_t13 deskew_t13b deskew_t14 deskew_t14b deskew_t15 deskew_t15b deskew_code2
++ deskew_code2b deskew_code1 deskew_code1b deskew_code0 deskew_code0b vdd_clocking vss rx_deskew
 Xsplit delayed ck ckb vdd_clocking vss clk_split
 Xdiv4 ck ckb rb ck4 ck4b vdd_clocking vss clk_div2
 Xdiv2 ck4 ck4b rb ck2 ck2b vdd_clocking vss clk_div2

@@ -38,6 +38,7 @@ module overtia_group
   output logic [Lanes*6-1:0]    code_odd_o,
   output logic [5:0]            code_clock_o,
   output logic [Lanes*7-1:0]    deskew_o,
+  output logic [Lanes*36-1:0]   deskew_lines_o,
 
   // receiver returns
   input  logic                  clock_static_i,
@@ -239,6 +240,14 @@ module overtia_group
       .marker_slip_o  (marker_slip[4*i +: 4]),
       .raw_o          (raw_words[16*i +: 16]),
       .word_o         (rx_words[16*i +: 16])
+    );
+  end
+
+  // deskew switch lines
+  for (genvar i = 0; i < Lanes; i++) begin : g_deskew_lines
+    overtia_deskew_lines u_lines (
+      .code_i  (deskew_o[7*i +: 7]),
+      .lines_o (deskew_lines_o[36*i +: 36])
     );
   end
 

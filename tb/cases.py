@@ -3,8 +3,9 @@ from cocotb.handle import Force, Release
 from cocotb.triggers import Timer
 
 from harness import (FIGURES, LANE_CLOCK, LANES, MIN_EYE_CODES, REASONS, SLICERS, STEPS, WORD_PS, Bench,
-                     BenchError, case_parameters, lane_name, value_of, write_figures)
+                     BenchError, case_parameters, lane_name, split, value_of, write_figures)
 from overtia.lanes import CODES, Group, error_free_runs, first_order_parameters, read_figures
+from overtia.spice import deskew_levels, deskew_nodes
 from sweeps import corner_parameters, eye_centres, kept_run, read_lines, read_section_line, sweep_skews, with_delays
 
 STEP = {name: code for code, name in STEPS.items()}
@@ -594,4 +595,27 @@ async def test_reset_outputs(dut):
     unknown = max(during, after)
     write_figures("test_reset_outputs", {"reset_unknown_outputs": unknown})
     checks.expect(unknown == 0, f"reset: {during} output bits X or Z in reset, {after} after release")
+    checks.finish()
+
+
+@cocotb.test()
+async def test_deskew_lines(dut):
+    checks = Checks("deskew switch lines")
+    probe = Group(case_parameters(), 114)
+
+    # training stops early on a clock trip point beyond the range, so the bus sets every deskew code
+    group, bench = await started(dut, 114, clock_offset=offset_for_trip(probe, -12))
+    status = await bench.wait_status(3000, poll_words=64, until=lambda s: s.failed)
+    checks.expect(status.failed, f"setup: training did not stop ({status.describe()})")
+    width = len(deskew_nodes())
+    for first in range(0, 128, LANES):
+        for lane in range(LANES):
+            await bench.write_field("Deskew", first + lane, lane)
+        await Timer(WORD_PS, "ps")
+        lines = split(value_of(dut.deskew_lines_o, "deskew_lines_o"), width, LANES)
+        for lane in range(LANES):
+            code = first + lane
+            expected = sum(level << index for index, level in enumerate(deskew_levels(code)))
+            checks.expect(lines[lane] == expected, f"{lane_name(lane)}, deskew code {code}: switch lines "
+                                                   f"{lines[lane]:09x}, the deck drives {expected:09x}")
     checks.finish()

@@ -352,7 +352,7 @@ class Bench:
         count = 0
         for name in ("reg_rdata_o", "tx_ready_o", "rx_data_o", "rx_valid_o", "tx_bits_o", "clock_run_o", "tx_mid_o",
                      "tx_oe_o", "clock_mid_o", "clock_oe_o", "stby_o", "hold_o", "rx_reset_no", "code_even_o",
-                     "code_odd_o", "code_clock_o", "deskew_o"):
+                     "code_odd_o", "code_clock_o", "deskew_o", "deskew_lines_o"):
             text = str(getattr(self.top, name).value)
             count += sum(1 for character in text.lower() if character in "xzuw-")
         return count

@@ -29,6 +29,7 @@ module overtia_bench;
   logic [Lanes*6-1:0]  code_odd_o;
   logic [5:0]          code_clock_o;
   logic [Lanes*7-1:0]  deskew_o;
+  logic [Lanes*36-1:0] deskew_lines_o;
   logic                clock_static_i;
   logic [Lanes-1:0]    rx_word_clk_i;
   logic [Lanes*16-1:0] rx_word_i;
@@ -93,6 +94,7 @@ module overtia_bench;
     .code_odd_o,
     .code_clock_o,
     .deskew_o,
+    .deskew_lines_o,
     .clock_static_i,
     .rx_word_clk_i,
     .rx_word_i

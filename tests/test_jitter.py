@@ -139,7 +139,8 @@ def test_deck_runs_both_serializers_on_the_shared_clock():
     assert "Xclock_serializer run ck8 ck8b tx_ck4 tx_ck4b clock_d" in deck
     assert "rck8 ck8_src ck8 50" in deck
     assert deck.count("_source ") == 4
-    assert "vcode_deskew6 deskew6_src 0 0.7" in deck and "vcode_deskew0 deskew0_src 0 0" in deck
+    assert "vcode_deskew_t8 deskew_t8_src 0 0.7" in deck and "vcode_deskew_t9 deskew_t9_src 0 0\n" in deck
+    assert "vcode_deskew_code0 deskew_code0_src 0 0\n" in deck and "vcode_deskew_code0b deskew_code0b_src 0 0.7" in deck
     assert "tran 2p" in deck
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from overtia import spice
-from overtia.spice import GEAR, SimulationError, with_max_step
+from overtia.spice import GEAR, SimulationError, deskew_levels, deskew_nodes, with_max_step
 
 DECK = "title\nr1 a 0 1k\n.control\nset filetype=binary\ntran 2p 8.35e-09\nwrite run.raw\n.endc\n.end\n"
 
@@ -126,3 +126,22 @@ def test_a_deck_that_names_klu_itself_runs_again_without_it():
     assert setup.run("sweep2", deck) == "done"
     assert ".options klu" not in setup.decks[1] and ".option rshunt=1e9" in setup.decks[1]
     assert setup.retried == ["sweep2 (without KLU)"]
+
+
+@pytest.mark.parametrize("code, high", [(0, []), (7, ["code2", "code1", "code0"]), (8, ["t1"]),
+                                        (64, [f"t{group}" for group in range(1, 9)]),
+                                        (125, [f"t{group}" for group in range(1, 16)] + ["code2", "code0"])])
+def test_deskew_lines_follow_the_code(code, high):
+    levels = dict(zip(deskew_nodes(""), deskew_levels(code)))
+    assert len(levels) == 36
+    on = sorted(node[1:] for node, level in levels.items() if level and not node.endswith("b"))
+    assert on == sorted(high)
+    for node, level in levels.items():
+        if not node.endswith("b"):
+            assert levels[node + "b"] == 1 - level
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_a_deskew_code_out_of_range_is_refused(code):
+    with pytest.raises(SimulationError):
+        deskew_levels(code)

@@ -7,7 +7,8 @@ import numpy as np
 from . import jitter, mismatch, neighbours, words
 from .errors import MeasurementError
 from .parameters import LinkParameters
-from .spice import Job, SimulationError, bits, channel, code_nodes, quiet_neighbours, sources
+from .spice import (Job, SimulationError, bits, channel, code_nodes, deskew_levels, deskew_nodes, quiet_neighbours,
+                     sources)
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -576,7 +577,7 @@ Xdiv4 ck ckb rb ck4 ck4b vdd 0 clk_div2
 def jitter_deck(setup, values, codes):
     # the delay path with both serializers and every neighbour running, deskew at the drift code
     nodes, code_lines = _code_sources(setup, codes)
-    path = delay_path(nodes, code_nodes("deskew", 7))
+    path = delay_path(nodes, deskew_nodes())
     alters = _alters(values, DELAY_PREFIXES | SERIALIZER_PREFIXES)
     return jitter.jitter_deck(setup, code_lines, path, lambda analyses: _control(alters, analyses), DRIFT_CODE)
 
@@ -586,13 +587,14 @@ def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, 
     stop = delay_stop(deskew_codes)
     nodes, code_lines = _code_sources(setup, codes)
     code_lines = code_lines.replace(f" {setup.vdd:g}\n", f" {vdd:g}\n")
-    deskew = code_nodes("deskew", 7)
+    deskew = deskew_nodes()
     # The operating point is found at code 0 and the first code follows 20 ps later, because an operating
     # point with many loads switched in does not always converge. The code then steps within the one run.
     steps = []
     for position, node in enumerate(deskew):
-        levels = [bits(code, 7)[position] for code in deskew_codes]
-        points = [(0, 0), (20e-12, 0), (20e-12 + SOURCE_EDGE, vdd * levels[0])]
+        levels = [deskew_levels(code)[position] for code in deskew_codes]
+        start = vdd * deskew_levels(0)[position]
+        points = [(0, start), (20e-12, start), (20e-12 + SOURCE_EDGE, vdd * levels[0])]
         for segment in range(1, len(levels)):
             change = DELAY_TOGGLE + DELAY_FIRST + (segment - 1) * DELAY_SEGMENT
             points += [(change, vdd * levels[segment - 1]), (change + SOURCE_EDGE, vdd * levels[segment])]

@@ -5,7 +5,7 @@ import numpy as np
 from . import neighbours, words
 from .errors import MeasurementError
 from .prbs import prbs7
-from .spice import bits, code_nodes, sources
+from .spice import deskew_levels, deskew_nodes, sources
 from .timing import crossings
 
 UI = 62.5e-12
@@ -171,14 +171,14 @@ def running_neighbours(path, vdd, stop=STOP, seeds=NEIGHBOUR_SEEDS):
 
 def jitter_deck(setup, code_lines, path, control, deskew_code=DESKEW_CODE, stop=STOP):
     vdd = setup.vdd
-    deskew = code_nodes("deskew", 7)
+    deskew = deskew_nodes()
     return f"""sampling-edge jitter against the data, PRBS on the data and every neighbour
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
 {sources("ctl", ["stby", "hold", "mid"], [0, 0, 0], vdd)}
 {sources("ctl", ["oe", "rb", "run"], [1, 1, 1], vdd)}
 {code_lines}
-{sources("code", deskew, bits(deskew_code, 7), vdd)}
+{sources("code", deskew, deskew_levels(deskew_code), vdd)}
 Xbias nb pb stby vdd 0 bias_gen
 
 * both serializers on the shared 8 GHz lines, as in the slice

@@ -304,6 +304,20 @@ def code_nodes(name, width):
     return [f"{name}{bit}" for bit in reversed(range(width))]
 
 
+def deskew_nodes(prefix="deskew"):
+    # rx_deskew's switch lines in port order, each followed by its complement
+    lines = [f"t{group}" for group in range(1, 16)] + [f"code{bit}" for bit in (2, 1, 0)]
+    return [f"{prefix}_{line}{suffix}" for line in lines for suffix in ("", "b")]
+
+
+def deskew_levels(code):
+    # t(k) is high for code6..code3 >= k, the low bits pass as they are
+    if not 0 <= code < 128:
+        raise SimulationError(f"deskew code {code} is outside 0 to 127")
+    lines = [int(code >> 3 >= group) for group in range(1, 16)] + [(code >> bit) & 1 for bit in (2, 1, 0)]
+    return [level for line in lines for level in (line, 1 - line)]
+
+
 def sources(prefix, nodes, levels, vdd):
     lines = []
     for node, level in zip(nodes, levels):
