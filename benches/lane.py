@@ -54,9 +54,9 @@ EYE_SEARCH = 1e-9
 
 # rx_deskew leaves its switched load capacitors floating while they are off, so every node gets a shunt.
 SHUNT = ".option rshunt=1e9"
-# When gmin and source stepping fail, the fallback transient operating point must step in picoseconds,
-# not in the default 100 ns, or it fails as well.
-OPTRAN = "optran 1 1 1 5p 2n 0"
+# The operating point comes straight from a 2 ns transient at 1 ps steps. On the whole lane at tt Newton, gmin
+# and source stepping fail under either solver, and a transient at 5 ps steps then stalls as well.
+OPTRAN = "optran 0 0 0 1p 2n 0"
 
 SUPPLIES = {
     "driver": "vdd_driver", "serializer": "vdd_serializer", "front_end": "vdd_front", "slicers": "vdd_slicers",
@@ -481,6 +481,11 @@ def main(argv=None):
         stimulus = Stimulus(bench.vdd)
         bench.run("lane", lane_deck(bench, values, codes, deskew, stimulus))
         report(bench, bench.raw(bench.folder / "lane.raw", stimulus.stop()), stimulus, measured, codes)
+        # the CPU time counts every attempt, so the attempts after the first are named with it
+        retried = [name for name in bench.retried if name.startswith("lane ")]
+        print(f"lane_retried = {len(retried)}")
+        if retried:
+            print(f"lane ran again: {', '.join(retried)}")
         print(f"lane_cpu_s = {bench.cpu_seconds['lane']:.0f}")
         print(f"lane_wall_s = {bench.wall_seconds['lane']:.0f}")
     except (LaneError, MeasurementError, SimulationError) as error:
