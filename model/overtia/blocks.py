@@ -855,10 +855,13 @@ def demux_deck(setup):
     outputs = [f"even{k}" for k in range(8)] + [f"odd{k}" for k in range(8)]
     saves = ["v(xlane.ck)", "v(xlane.ckb)", "v(evenp)", "v(evenn)", "v(oddp)", "v(oddn)", "v(ck1)"]
     saves += [f"v({node})" for node in outputs]
-    unused = " ".join(["0"] * 24)
+    lane = back_end(setup.root / "netlist" / "rx_lane.sp")
+    # the front end's inputs, codes, spine clock and deskew lines are left open up to rb
+    ports = lane.split("\n", 1)[0].split()[2:]
+    unused = " ".join(["0"] * (ports.index("rb") - len(BACK_END_PORTS)))
     return f"""demux delay through the lane back end
 {setup.includes()}
-{back_end(setup.root / "netlist" / "rx_lane.sp")}
+{lane}
 vsupply vdd 0 {{vdd}}
 vrb rb_src 0 pwl(0 0 {DEMUX_RESET:g} 0 {DEMUX_RESET + 15e-12:g} {{vdd}})
 rrb rb_src rb 200
