@@ -54,9 +54,9 @@ EYE_SEARCH = 1e-9
 
 # rx_deskew leaves its switched load capacitors floating while they are off, so every node gets a shunt.
 SHUNT = ".option rshunt=1e9"
-# The operating point comes straight from a 2 ns transient at 1 ps steps. On the whole lane at tt Newton, gmin
-# and source stepping fail under either solver, and a transient at 5 ps steps then stalls as well.
-OPTRAN = "optran 0 0 0 1p 2n 0"
+# When Newton, gmin and source stepping fail, as they do on the whole lane at tt under either solver, the
+# fallback transient operating point steps at 1 ps. At 5 ps it stalled, and the deck then ran again without KLU.
+OPTRAN = "optran 1 1 1 1p 2n 0"
 
 SUPPLIES = {
     "driver": "vdd_driver", "serializer": "vdd_serializer", "front_end": "vdd_front", "slicers": "vdd_slicers",

@@ -1010,3 +1010,28 @@ Full spine with a duty offset in rx_clk2cmos (attempt 3, offset not kept)
    grows with code. The balanced rx_deskew keeps that error within 2.3 ps over code at every corner (deskew bench),
    so the duty offset would only have moved ckb about 6 ps off its place. The balanced line was therefore taken with
    the 24-buffer spine of attempt 2 and rx_clk2cmos as it was, in place of the twelve drivers chosen with the line.
+
+Lane deck cost
+--------------
+
+Lane operating point at tt
+   The tt lane deck on codes 25, 28 and 30 and deskew code 53 (mismatch seed 1, schematic) found no operating point
+   under KLU. Newton, gmin and source stepping failed, and the fallback transient at 5 ps steps stopped with
+   "timestep too small". The bench then ran the deck again without KLU, where the same happened (199 CPU s in a
+   1 ns copy of the deck run outside signoff), and a 1 ps maximum step on the transient line does not reach the
+   fallback transient, whose step is its own. A fallback transient at 1 ps steps converged under KLU in the 1 ns
+   copy (92 CPU s for the operating point), so the lane deck now steps it at 1 ps (``optran 1 1 1 1p 2n 0``), and
+   the bench prints the lane's own retries as ``lane_retried``.
+
+Lane operating point from the transient alone (not kept)
+   With Newton, gmin and source stepping skipped as well (``optran 0 0 0 1p 2n 0``), the tt lane in signoff sim
+   ran once in 1,055 CPU s and compared 140 bits with no error (554.6 mV, 0.910 UI), but the ss lane (run outside
+   signoff) read 476.9 mV and 0.757 UI against 519.9 mV and 0.769 UI in the sign-off run. The same ss deck with
+   Newton and the stepping left in read 139 bits with no error, 519.7 mV and 0.769 UI in 896 CPU s. The 2 ns
+   transient is likely too short for the ss bias, which settles in 4.1 ns, so only the stall was mended.
+
+Spine buffers merged (not kept)
+   In a 1 ns copy of the same deck without KLU, the 26 spine clk_buf (104 transistors) replaced by one buffer of
+   twice and one of 24 times the fins took 65.8 CPU s of transient against 67.0 for the deck as it is. That is within
+   the spread of repeated runs, and a merged buffer would draw one mismatch value for 24 cells, so the spine was left
+   as it is.
