@@ -15,6 +15,7 @@ from overtia.compare import model_error_pct, pattern_eye
 from overtia.errors import MeasurementError
 from overtia.timing import crossings
 from overtia.spice import SimulationError, bits as _bits, channel as _channel, code_nodes as _code_nodes
+from overtia.spice import deskew_levels, deskew_nodes
 from overtia.spice import sources as _sources
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,9 +54,9 @@ EYE_SEARCH = 1e-9
 
 # rx_deskew leaves its switched load capacitors floating while they are off, so every node gets a shunt.
 SHUNT = ".option rshunt=1e9"
-# When gmin and source stepping fail, the fallback transient operating point must step in picoseconds,
-# not in the default 100 ns, or it fails as well.
-OPTRAN = "optran 1 1 1 5p 2n 0"
+# When Newton, gmin and source stepping fail, as they do on the whole lane at tt under either solver, the
+# fallback transient operating point steps at 1 ps. At 5 ps it stalled, and the deck then ran again without KLU.
+OPTRAN = "optran 1 1 1 1p 2n 0"
 
 SUPPLIES = {
     "driver": "vdd_driver", "serializer": "vdd_serializer", "front_end": "vdd_front", "slicers": "vdd_slicers",
@@ -263,11 +264,12 @@ vrb_rx rb_rx_src 0 pwl(0 0 {RB_RX:g} 0 {RB_RX + 15e-12:g} {{vdd}})
 rrb_rx rb_rx_src rb_rx 200
 
 {_sources("ctl", ["run", "oe_data", "oe_clock", "mid_data", "mid_clock", "stby", "hold"], [1, 1, 1, 0, 0, 0, 0], vdd)}
-{_sources("code", code_nodes + _code_nodes("deskew", 7), code_levels + _bits(deskew, 7), vdd)}
+{_sources("code", code_nodes + deskew_nodes(), code_levels + deskew_levels(deskew), vdd)}
 * gearbox stand-in
 {stimulus.sources()}
 Xslice d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b run rb_tx mid_data oe_data mid_clock oe_clock
-+ data_pad clock_pad data_in clock_in stby hold rb_rx {" ".join(code_nodes)} {" ".join(_code_nodes("deskew", 7))}
++ data_pad clock_pad data_in clock_in stby hold rb_rx {" ".join(code_nodes)}
++ {" ".join(deskew_nodes())}
 + {" ".join(outputs)} ck1 ck1b {" ".join(SUPPLIES.values())} 0 slice
 
 * word register inputs
@@ -479,6 +481,11 @@ def main(argv=None):
         stimulus = Stimulus(bench.vdd)
         bench.run("lane", lane_deck(bench, values, codes, deskew, stimulus))
         report(bench, bench.raw(bench.folder / "lane.raw", stimulus.stop()), stimulus, measured, codes)
+        # the CPU time counts every attempt, so the attempts after the first are named with it
+        retried = [name for name in bench.retried if name.startswith("lane ")]
+        print(f"lane_retried = {len(retried)}")
+        if retried:
+            print(f"lane ran again: {', '.join(retried)}")
         print(f"lane_cpu_s = {bench.cpu_seconds['lane']:.0f}")
         print(f"lane_wall_s = {bench.wall_seconds['lane']:.0f}")
     except (LaneError, MeasurementError, SimulationError) as error:
