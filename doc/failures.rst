@@ -1010,3 +1010,22 @@ Full spine with a duty offset in rx_clk2cmos (attempt 3, offset not kept)
    grows with code. The balanced rx_deskew keeps that error within 2.3 ps over code at every corner (deskew bench),
    so the duty offset would only have moved ckb about 6 ps off its place. The balanced line was therefore taken with
    the 24-buffer spine of attempt 2 and rx_clk2cmos as it was, in place of the twelve drivers chosen with the line.
+
+Group logic flow
+----------------
+
+Setup at the slow corner on regular threshold cells (attempt 1, not kept)
+   The first flow synthesised ``overtia_group`` onto the regular threshold cells and mapped its adders onto the kit's
+   full-adder cells. After placement clk_word missed setup by 433 ps at the slow corner (ideal clocks, placement
+   parasitics), on the sequencer's sweep arithmetic from kept_length_q to deskew_o and its latency arithmetic into
+   lane_early_q and lane_bad_q, about 30 gates deep. The repair after clock tree synthesis brought it only to -430 ps.
+   Synthesis onto the super-low threshold cells, with the adders left to ABC, gives the same netlist 270 ps of slack
+   before placement (ideal clocks, no wires), and was kept.
+
+Hold at every register from port budgets at the clock pin (attempt 2, not kept)
+   With every port delay counted from the clock edge at its pin, the built tree put the registers behind their
+   inputs. The repair after clock tree synthesis found 6,240 endpoints short of its hold margin, most of them
+   rst_ni's removal checks, the worst 183 ps short at clock_static_i's synchroniser, and did not finish. The port
+   budgets of clk_word and clk_2g now count from the mean clock arrival at the registers, and the SDC is read again
+   on the built tree before that repair. The receive words still count from their rx_word_clk_i pin, beside which
+   they are launched.

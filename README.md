@@ -326,6 +326,7 @@ s).
 | model/ | the `overtia` Python package: link model and the project's measurements, installed into `.venv` |
 | rtl/ | SystemVerilog logic of the group (`overtia_group`), with the register map in `overtia_pkg` |
 | tb/ | the logic bench: `run.py` (cases, train, latency), the cocotb cases and the Icarus top level |
+| flow/ | the flow bench: `run.py` runs `overtia_group` through the stock OpenROAD flow on ASAP7 with `config.mk` and `overtia_group.sdc`, then times the routed design at the slow and fast corners |
 | signoff/ | `overtia.toml`, the copied limits, `pending` |
 | tests/ | pytest, tests/cases |
 | doc/ | datasheet, design review, design failures, plots |
