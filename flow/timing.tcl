@@ -43,8 +43,8 @@ puts "end slack"
 
 # derate
 # The derate is measured, not read from the constraints: the worst register-to-register path is timed again
-# without it, launch clock network included, through the same pins to the same edge at its end, and the ratio of
-# the two arrivals is the derate applied.
+# without it, through the same pins to the same edge at its end, and the ratio of the two arrival spans is the
+# derate applied.
 proc span {side from to {edge ""} {through {}}} {
   set arguments [list -path_delay $side -from $from]
   foreach pin $through {
@@ -59,14 +59,15 @@ proc span {side from to {edge ""} {through {}}} {
   if {$path eq ""} {
     return {}
   }
+  set start [get_full_name [get_property $path startpoint]]
   set points [get_property $path points]
   set pins {}
   foreach point $points {
     lappend pins [get_full_name [get_property $point pin]]
   }
+  set first [expr {[lsearch -exact $pins $start] + 1}]
   set delay [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
-  return [list [get_full_name [get_property $path startpoint]] [get_full_name [get_property $path endpoint]] \
-    $delay [lrange $pins 1 end-1]]
+  return [list $start [get_full_name [get_property $path endpoint]] $delay [lrange $pins $first end-1]]
 }
 
 set measured {}
