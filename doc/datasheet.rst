@@ -470,6 +470,99 @@ Wake starts when Sleep is cleared. stby_o falls and the drivers turn on with the
 sending zeros. After Settle word clocks hold_o is released, one word later the clock restarts at a word boundary,
 and 2 words later tx_ready_o rises. No training runs. The wake has a time-out of 8192 word clocks.
 
+Flow
+~~~~
+
+``overtia_group`` is placed and routed on ASAP7 by the stock OpenROAD flow scripts, set up in ``flow/config.mk``
+and constrained by ``flow/overtia_group.sdc``, whose times are in ps and loads in fF. ``flow/run.py`` is the flow
+bench. It runs the flow in ``build/flow`` and times the routed design, one corner at a time, in OpenSTA sessions of
+its own on parasitics extracted by OpenRCX, because one session that holds both corners mixes their clock
+latencies. Synthesis maps onto the slow corner's super-low threshold cells, and the adders are left to ABC rather than
+mapped onto the kit's full-adder cells. The flow repairs setup and hold at the slow and fast corners, with 10 ps of
+setup and 20 ps of hold margin, and the repair after clock tree synthesis runs once the SDC has been read again on
+the built tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - source
+     - period
+     - relation
+   * - clk_word
+     - clk_i
+     - 1000 ps
+     -
+   * - clk_2g
+     - clk_2g_i
+     - 500 ps
+     - rises with clk_word, paths between them timed as synchronous
+   * - rx_word_clk_0 to rx_word_clk_15
+     - rx_word_clk_i[0] to rx_word_clk_i[15]
+     - 1000 ps
+     - mesochronous to clk_word
+
+Every clock carries 20 ps of setup and 10 ps of hold uncertainty, and every delay is derated by 5% early and late.
+Into clk_word each lane sends only its FIFO's Gray write pointer, into the synchroniser, and the FIFO entries, which
+are read one to two word clocks after they are written. Out of clk_word only rst_ni reaches the lane, at its reset
+synchroniser. These crossings are bounded at 800 ps without clock latency and have no hold check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - clock
+     - delay, max and min (ps)
+   * - rst_ni, reg_we_i, reg_re_i, reg_addr_i, reg_wdata_i, tx_data_i, clock_static_i (inputs)
+     - clk_word, from the mean clock arrival at the registers
+     - 200, 50
+   * - reg_rdata_o, tx_ready_o, rx_data_o, rx_valid_o, stby_o, hold_o, rx_reset_no, code_even_o, code_odd_o,
+       code_clock_o, deskew_o (outputs)
+     - clk_word, from the mean clock arrival at the registers
+     - 200, 0
+   * - tx_bits_o, clock_run_o, tx_mid_o, tx_oe_o, clock_mid_o, clock_oe_o (outputs)
+     - clk_2g, from the mean clock arrival at the registers
+     - 100, 0
+   * - rx_word_i, 16 bits for lane i (inputs)
+     - rx_word_clk_i, from the pin
+     - 200, 50
+
+Every input is driven by BUFx2 and every output loaded with 2 fF. Right after synthesis, and again on the routed
+design at each corner, the bench requires that the timer sees exactly these 18 clocks by name, source pin and period,
+and that check_setup finds no unclocked register, unconstrained endpoint, combinational loop or register with
+several clocks. Where one of these fails, every figure of the bench is printed as failed. The derate figure is
+measured: the worst register-to-register path of each side is timed again with the derate removed, through the same
+pins to the same edge, and the ratio of the two arrivals is the derate applied.
+
+No detailed route has finished yet, so the bench's six figures are not measured. At 2 cores the flow finished
+global routing after 34 minutes, 15.7 of them in pin access of 49,854 cells, and detailed routing repeats that pin
+access (``signoff/pending``). The figures below are from the globally routed layout of commit 6cc4abf, with
+global-route parasitics in place of the extracted ones, timed one corner a session with the committed SDC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - limit
+   * - worst setup slack (ns)
+     - +0.0160
+     - +0.1221
+     - at least 0
+   * - worst hold slack (ns)
+     - +0.0202
+     - +0.0200
+     - at least 0
+   * - derate read back, early and late (%)
+     - 5.00
+     - 5.00
+     - at least 5
+   * - global-route overflow
+     - 0
+     -
+     -
+
 Block figures
 -------------
 

@@ -32,7 +32,8 @@ class CornerTiming:
 
     @property
     def derate_pct(self):
-        return 100 * min(self.late_derate - 1, 1 - self.early_derate)
+        # the arrivals are printed to 1 fs, so the ratio is good to about 0.001%
+        return round(100 * min(self.late_derate - 1, 1 - self.early_derate), 2)
 
 
 def split_sections(text, wanted=SECTIONS):
