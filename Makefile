@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 JOBS ?= 1
 
-.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots bias-seeds wires2x
+.PHONY: venv test lane lane-seed2 budget deskew offset wake logic check plots bias-seeds wires2x flow
 
 venv: .venv/installed
 
@@ -45,6 +45,10 @@ wires2x: venv
 
 logic: venv
 	$(PYTHON) tb/run.py cases
+
+# the group through the stock OpenROAD flow on ASAP7; out of make check, because one routed run takes well over an hour
+flow: venv
+	$(PYTHON) flow/run.py
 
 check: venv
 	$(PYTHON) -m pytest -q tests
