@@ -40,9 +40,9 @@ inverter of rx_clk2cmos (2 fins up, 3 down) trips at the centre of its amplifier
 rx_clk2cmos holds its output low while hold or stby is high.
 
 rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
-transmission gate. The upper code bits (deskew6 to deskew3) are decoded to a thermometer of 15 groups, each of
-four two-unit loads on four neighbouring nodes, and the lower bits switch one, two and four units on the first
-four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
+transmission gate. The logic decodes the code (overtia_deskew_lines) and drives the line's 36 switch lines, each
+with its complement. The upper code bits select a thermometer of 15 groups, each of four two-unit loads on four
+neighbouring nodes, and the lower bits switch one, two and four units on the first four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
 edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
 pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded nodes wide enough to
 survive and the line adds no duty error. The shortest pulse at ck over the wake bench's stops and restarts at ss and
@@ -84,9 +84,9 @@ Slice ports
    * - codee5 to codee0, codeo5 to codeo0, codec5 to codec0
      - in
      - replica codes of the even, odd and clock slicers
-   * - deskew6 to deskew0
+   * - t1, t1b to t15, t15b, code2, code2b to code0, code0b
      - in
-     - rx_deskew code
+     - rx_deskew switch lines from the logic (deskew_lines_o)
    * - even0 to even7, odd0 to odd7, ck1, ck1b
      - out
      - demux outputs and the lane word clock
