@@ -84,7 +84,7 @@ Slice ports
    * - codee5 to codee0, codeo5 to codeo0, codec5 to codec0
      - in
      - replica codes of the even, odd and clock slicers
-   * - t1, t1b to t15, t15b, code2, code2b to code0, code0b
+   * - deskew_t1, deskew_t1b to deskew_t15b, deskew_code2, deskew_code2b to deskew_code0b
      - in
      - rx_deskew switch lines from the logic (deskew_lines_o)
    * - even0 to even7, odd0 to odd7, ck1, ck1b
