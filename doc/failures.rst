@@ -869,7 +869,7 @@ Drift deck stalled at ff
    driven through 1 ohm instead of 1 kohm. KLU with trapezoidal integration stopped earlier, at 0.54 ns. The node
    named is not the cause, and the stall belongs with the ff lane stall (Stalls at ff).
 
-Planted circuit fault for the voltage budget (open)
+Planted circuit fault for the voltage budget
    A planted circuit slip must drive budget_voltage below 0 with the model bench running to the end. Four were
    tried on copies of the tree, each with the model bench at tt or ss. The driver's mid mode wired to every slice
    stops the bench in the delay deck at tt, because the clock reference search ends near code 0 and the clock
@@ -878,7 +878,10 @@ Planted circuit fault for the voltage budget (open)
    Half a slice up stops it at tt in the slicer ramp. rx_tia's drain capacitor typed 0.2 fF for 0.2 pF runs to the
    end at tt but only lowers the margin from 63.3 to 42.1 mV, and stops the bench at ss. The data and clock lanes
    share tx_driver, rx_tia, rx_replica and rx_s2d, so a slip in them moves the clock search as well, and a crash is no
-   catch. The fault stays open in ``signoff/pending``. The even slicer's dependence on common mode is a finding of
+   catch. Later slips of rx_s2d, rx_slicer and rx_tia either stopped the ss slicer ramp, because less S2D current
+   raises the slicer common mode, or left the margin positive. rx_s2d's tail decoupling capacitor wired to outp
+   instead of nb slows one S2D output without moving the DC point, and the model bench runs to the end at every
+   corner with budget_voltage at -12.8 mV at ss, so that slip is the planted fault. The even slicer's dependence on common mode is a finding of
    its own: at tt its trip point holds near +4 mV at 0.552 V but it decides 1 from -39 to +34 mV at 0.595 V.
 
 Block decks run three times a corner
