@@ -934,10 +934,10 @@ seed's class-A energy in place of seed 1's, so the part left out is taken to be 
 with seeds 3 and 4 and other neighbour patterns on the earlier bias_gen drew 0.804 and 0.764 pJ/bit, and the bench
 implies 0.816 and 0.771 for them.
 
-The earlier bias_gen (8 and 32 NMOS and 6 PMOS fins in the core, 2 kohm) is run with its cell through
-``--netlist`` and the lane's 0.705 pJ/bit from the sign-off run of commit aa31904. The core as built carries four
-times the current in four times the fins (design failures, Front-end current over mismatch), and is run with the
-0.753 pJ/bit that ``signoff sim signoff/overtia.toml lane --corner tt`` gave on commit 994b08f. Both runs are of
+bias_gen as built (8 and 32 NMOS and 6 PMOS fins in the core, 2 kohm) is run with the lane's 0.705 pJ/bit from
+the sign-off run of commit aa31904. A larger core, four times the current in four times the fins, was not kept,
+because with it the capture bench's clock-path deck found no operating point at ss (design failures, Front-end
+current over mismatch). It is run with its cell through ``--netlist`` and the 0.753 pJ/bit that ``signoff sim signoff/overtia.toml lane --corner tt`` gave on commit 994b08f. Both runs are of
 the bias seeds bench on commit 8e43beb (schematic, operating point at tt). Sigma is the sample standard deviation
 over the ten seeds.
 
@@ -945,12 +945,12 @@ over the ten seeds.
    :header-rows: 1
 
    * - seed
-     - front end, earlier core (mA)
      - front end, as built (mA)
-     - clock receiver, earlier core (mA)
+     - front end, larger core (mA)
      - clock receiver, as built (mA)
-     - implied energy, earlier core (pJ/bit)
+     - clock receiver, larger core (mA)
      - implied energy, as built (pJ/bit)
+     - implied energy, larger core (pJ/bit)
    * - 1
      - 12.63
      - 13.55
@@ -1050,19 +1050,19 @@ over the ten seeds.
      - 0.085
      - 0.050
 
-The core's offsets dominated. With the earlier core a one-sigma offset in Mn1, Mp1 or Mp2 moved the front end by 1.06 to
+The core's offsets dominate. As built, a one-sigma offset in Mn1, Mp1 or Mp2 moved the front end by 1.06 to
 1.32 mA and one in Mn2, Mn4 or Mp4 by 0.30 to 0.38 mA, while no device in the cells moved it by more than 21 uA
-(``--sensitivity``). As built, the core's offsets count half as much (0.19 to 0.66 mA), and Mn4 and Mp4, which
-mirror the core into pb, now weigh as much as they do (0.37 and 0.30 mA). The seed-free currents did not move,
-because every core device and Rs were scaled together, and bias_gen draws 0.54 mA against 0.33 mA. The lane at seed
-1 now sits nearer the seed-free point, so its energy row rose from 0.705 to 0.753 pJ/bit, while the worst of the ten
+(``--sensitivity``). With the larger core, the core's offsets count half as much (0.19 to 0.66 mA), and Mn4 and Mp4, which
+mirror the core into pb, weigh as much as they do (0.37 and 0.30 mA). The seed-free currents did not move,
+because every core device and Rs were scaled together, and bias_gen draws 0.54 mA against 0.33 mA. With it the lane at seed
+1 sits nearer the seed-free point, so its energy row rose from 0.705 to 0.753 pJ/bit, while the worst of the ten
 seeds fell from 0.955 to 0.899 pJ/bit. That lane (``signoff sim signoff/overtia.toml lane --corner tt``, commit
 994b08f, schematic) compared 140 bits with no error, with a 586.6 mV and 0.903 UI eye and 7.2% model agreement, and
 drew 9.215 mW in the front end, 0.356 mW in bias_gen and 8.088 mW in the whole clock receiver and spine.
 
 Seed 1's model budget moved with its currents. The lane run above, whose block decks and budget are the model
 bench's, gave 112.35 mV and 0.2534 UI at tt. ``signoff sim signoff/overtia.toml model --corner ss`` on commit
-8e43beb gave 85.58 mV and -0.0959 UI. With the earlier bias_gen put back for the run, the same command gave 109.14
+8e43beb gave 85.58 mV and -0.0959 UI. With bias_gen as built, the same command gave 109.14
 mV and 0.2686 UI at tt and 84.33 mV and -0.0825 UI at ss, as in the sign-off run of commit aa31904. At tt the early
 side lost 0.47 ps, 0.39 ps of it in the clock jitter's early peak (2.63 to 3.02 ps). At ss nearly all of the loss is
 drift, 10.44 ps a side against 10.03 ps, because seed 1's drift for 10 C rose from 3.60 to 5.76 ps and its drift for

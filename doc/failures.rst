@@ -221,7 +221,7 @@ Active bias no longer lifts the output
    returns the level-shift current and the output sits near the pad level. rx_s2d uses a 96-fin slvt pair to work
    from that input level. This departs from the reference topology, in which I_B times R_F sets the output level.
 
-Front-end current over mismatch (attempt 1, kept)
+Front-end current over mismatch (attempt 1, not kept)
    Lanes at tt with mismatch seeds 3 and 4 drew 0.804 and 0.764 pJ/bit against seed 1's 0.705, because the front
    end took 10.17 and 9.55 mW against 8.64. At the operating point over seeds 1 to 10 (bias seeds bench,
    schematic) the front end drew 12.44 to 17.98 mA, 1.81 mA one sigma against 14.88 mA with no mismatch, and seed 1
@@ -236,6 +236,12 @@ Front-end current over mismatch (attempt 1, kept)
    fell from 0.2686 to 0.2534 UI at tt and from -0.0825 to -0.0959 UI at ss, at tt mostly through the clock
    jitter's early peak and at ss through the clock-minus-data drift (datasheet, Energy over mismatch). The voltage
    margin rose at both corners.
+   In the sign-off run of commit e1b4f05 the capture bench stopped at ss, because its clock-path deck found no
+   operating point: Newton, gmin and source stepping failed and the transient operating point stopped at "timestep
+   too small" on node stby, with and without KLU and with a 1 ps step and gear integration. A copy of that deck
+   with the earlier core's sizes found its operating point, and longer or finer transient operating points (5 ns
+   at 1 ps, 3 ns at 0.5 ps) failed with the larger core as well. The cause inside the larger core's start-up was
+   not found, so the earlier core is back, and the front end's spread over mismatch stays at 1.81 mA one sigma.
 
 Core PMOS in more fins at the same current (attempt 2, not kept)
    Mp1, Mp2 and Mp3 at 48 fins on attempt 1's core left the spread at 1.08 mA one sigma, while the seed-free front

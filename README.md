@@ -10,7 +10,7 @@ compares the TIA output with a quarter-size replica whose bias code is that phas
 node to the signal path. The clock is received by a copy of the data receiver, so skew and latency come from matched
 circuits rather than a CDR. rx_clk2cmos brings the received clock to rail swing, two predrivers and 24 clk_buf
 drive it along the spine to the sixteen lanes, and each lane delays it in rx_deskew, a line of 64 inverters with
-balanced transmission-gate loads switched by a 7-bit code.
+balanced transmission-gate loads switched by 36 lines that the logic decodes from a 7-bit code.
 
 ## Block diagram
 
@@ -27,32 +27,36 @@ balanced transmission-gate loads switched by a 7-bit code.
 
 The lane figures are schematic transistor simulations in ngspice with mismatch seed 1, made by the lane bench
 (`benches/lane.py --lane`) in `make check`'s `signoff run signoff/overtia.toml` at the corner named, on a fresh
-clone of commit aa31904 (the balanced rx_deskew behind a spine of two predrivers and 24 clk_buf). The lane's
+clone of commit e1b4f05 (the balanced rx_deskew on 36 switch lines from the logic, behind a spine of two predrivers
+and 24 clk_buf). That commit carried a bias_gen core of four times the fins, which was not kept: in the same run
+the capture bench's clock-path deck found no operating point at ss, and the earlier core is back in `cells/`
+(design failures, Front-end current over mismatch). The figures below are from that run and therefore from the
+larger core, which raised the energy row at tt from 0.705 to 0.753 pJ/bit. The lane's
 replica and deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of
 that corner. The budget figures are estimates from the link model, fitted to block simulations of the same corner
 by the model bench. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 28, 30, 53 | 38, 40, 42, 16 | 21, 24, 28, 78 | |
+| replica codes even, odd, clock and deskew code (trained on the model) | 27, 30, 31, 53 | 40, 42, 44, 16 | 24, 26, 29, 77 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 562.6 | 519.9 | 558.1 | 80 at ss |
-| slicer-input eye width at the even slicer's trip point (UI) | 0.909 | 0.769 | 0.952 | 0.55 at ss |
-| even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
-| slicer clock edge to its bit's crossings, early and late worst (ps) | 27.4, 27.6 | 19.4, 24.1 | 30.0, 28.2 | |
-| ck jitter against the data launches, early and late peak (ps) | 2.64, 2.31 | 6.70, 6.81 | 1.43, 2.42 | |
-| model eye against transistor eye, larger error (%) | 11.8 | 10.7 | 11.1 | 20 |
-| energy (pJ/bit) | 0.705 | 0.617 | 0.945 | 1.0 at tt |
-| lane deck CPU time (CPU s a simulated bit, shared machine) | 7.71 | 2.81 | 4.83 | |
-| voltage margin at 1e-12, smaller side (mV, model estimate) | 109.1 | 84.3 | 69.5 | at least 0 |
-| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.269 | -0.083 | 0.360 | at least 0 |
+| slicer-input eye height (mV, differential, inner opening) | 586.5 | 506.7 | 594.5 | 80 at ss |
+| slicer-input eye width at the even slicer's trip point (UI) | 0.903 | 0.767 | 0.949 | 0.55 at ss |
+| even slicer's trip point, seed 1 (mV of S2D output) | -15.1 | -14.3 | -16.7 | |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 28.5, 26.4 | 19.7, 23.7 | 29.2, 29.2 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.69, 1.85 | 5.21, 5.94 | 1.56, 1.44 | |
+| model eye against transistor eye, larger error (%) | 7.3 | 8.5 | 4.3 | 20 |
+| energy (pJ/bit) | 0.753 | 0.648 | 1.010 | 1.0 at tt |
+| lane deck CPU time (CPU s a simulated bit, shared machine) | 7.58 | 6.01 | 11.09 | |
+| voltage margin at 1e-12, smaller side (mV, model estimate) | 112.4 | 85.6 | 73.0 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.261 | -0.084 | 0.357 | at least 0 |
 
 Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
 margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
 edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where from a 24.5 ps half
-width each side loses 10.0 ps of clock-minus-data drift, the early side a 5.2 ps jitter peak that the clock trace's
-neighbours put on the forwarded clock and 6.1 ps of random terms, the late side a 6.1 ps peak and 5.3 ps
+width each side loses 10.1 ps of clock-minus-data drift, the early side a 5.2 ps jitter peak that the clock trace's
+neighbours put on the forwarded clock and 6.1 ps of random terms, the late side a 5.9 ps peak and 5.3 ps
 (`signoff/pending`). The margins printed
 before this budget (0.472, 0.421 and 0.521 UI) took each shift of the sampling point once from the whole width.
 The stretch row timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
@@ -88,24 +92,26 @@ The logic bench's ff phase sweep was a listed miss on the earlier line (range 10
 every one of the 32 skews trains at every corner, and the case is no longer listed.
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`. A whole
-`make check` on a fresh clone of commit aa31904 with an empty HOME took 2,725 s (45 minutes) of wall time on 8
-cores: 2,573 s for the specification group and 120 s for the faults. The figures of this page are from that run.
-The CPU seconds of each bench in it were these (every bench with single-threaded workers):
+`make check` on a fresh clone of commit e1b4f05 with an empty HOME ran its specification group in 3,908 s (65
+minutes) on 8 cores, over the 60-minute ceiling, and stopped the capture bench at ss as above. The earlier sign-off
+run of commit aa31904 took 2,725 s (45 minutes). The CPU seconds of each bench were these (every bench with
+single-threaded workers, at a machine load of 10 to 12 in the run of e1b4f05):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| capture | 1,418 | 1,346 | 1,990 | 800 |
-| deskew | 504 | 440 | 573 | 600 |
-| model (its own block decks) | 730 | 688 | 1,343 | 600 |
-| lane (its own block decks, then the lane deck) | 2,381 | 1,248 | 2,350 | |
-| offset | 227 | 207 | 303 | |
-| wake | 329 | 243 | 467 | 480 |
-| latency (its own block decks) | | 281 | | |
+| capture, e1b4f05 (aa31904) | 2,159 (1,418) | stopped (1,346) | 3,271 (1,990) | 800 |
+| deskew | 713 (504) | 668 (440) | 744 (573) | 600 |
+| model, its own block decks | 1,067 (730) | 1,031 (688) | 1,684 (1,343) | 600 |
+| lane, block decks and lane deck | 1,047 and 1,061 | 1,017 and 835 | 1,619 and 1,541 | |
+| offset | 451 (227) | 418 (207) | 599 (303) | |
+| wake | 446 (329) | 294 (243) | 633 (467) | 480 |
+| latency, its own block decks | | 420 (281) | | |
 
 The capture bench runs the whole capture path for seed 1 and the slicer side for seeds 2 to 10 at four clock
-conditions, and the model's block decks include the clock jitter deck (231, 205 and 353 CPU s), so neither
-meets its budget (`signoff/pending`, bench-cpu). The tt lane (blocks, training and the lane deck, 2,381 CPU s and
-2,509 s of wall time) closes the run.
+conditions, and the model's block decks include the clock jitter deck, so neither meets its budget
+(`signoff/pending`, bench-cpu). In the run of e1b4f05 the ff lane and the ff capture bench closed the
+specification group, and the faults group then reran the model bench at three corners for the planted rx_s2d
+slip. The flow bench is not part of `make check` (`make flow`, `signoff/pending`).
 
 The capture runs now stop closer to the last bit: the slicer-side runs 0.25 ns after it instead of 0.5 ns, and
 the whole-path runs 1.1 ns after it instead of 1.5 ns. At tt every sampling edge that follows the last data change
@@ -216,6 +222,14 @@ pessimistic, and 0.25 ps in hold, optimistic. The clock-path run moves as well: 
 to 0.75 ps against 2 ps, and at ff 2 ps (257 CPU s instead of 550) moved them by up to 0.61 ps against 1 ps. The ss
 runs were not checked (`signoff/pending`, lane-step).
 
+With every wire load doubled (`make wires2x`, datasheet, Doubled wire loads) every margin holds at tt, where the
+timing margin falls from 0.2686 to 0.1676 UI, and at ss the lane and deskew benches stop because ck no longer
+settles to one phase at deskew codes 96 to 127 (`signoff/pending`, wires2x). Three planted faults are judged by
+`make check`: a search range of inverted polarity in the logic (logic_unreachable_trim), rx_tia's feedback
+resistor typed ten times too large (return_loss), and rx_s2d's tail decoupling capacitor wired to outp, which
+drives budget_voltage to -12.8 mV at ss with the model bench running to the end at every corner (model, patched
+copies). The flow's planted slip (clk_2g's period typed in ns) waits with its bench.
+
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit aa31904 at tt, ss
 and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
 
@@ -234,6 +248,9 @@ and ff. The horizontal line is the S2D output's zero, and the even slicer's trip
 | `make offset CORNER=ss` | runs the offset bench at one corner: DC sweeps and a slicer ramp for each of mismatch seeds 1 to 30, then the logic's reference searches in Icarus on those trip points; it prints the worst pad-referred offset before and after the search, per slicer with its seed, the codes found and the searches out of range |
 | `make wake CORNER=ss` | runs the wake bench at one corner: settling from idle and the clock lane's stop and restart at 16 phases on transistors, then idle to data replayed by the logic on the model; it prints the settling time, the cycles sent and received, the word clocks from the wake to the first error-free word and the trainings in between |
 | `make logic` | runs the logic bench: every case of `overtia_group` in Icarus under cocotb, with the link model answering the receive ports, and prints failures, cases, the flagged out-of-range trim cases and the unknown outputs after reset |
+| `make wires2x` | runs the lane, capture, deskew and rx_ac benches at tt and ss with cwire as the corners set it and doubled (every estimated wire load follows cwire) and prints each margin before and after in one table; `JOBS=2` runs two benches at a time |
+| `make bias-seeds` | finds the operating points of bias_gen, the front end and the clock receiver at tt over mismatch seeds 1 to 10 and prints their supply currents and the energy each implies (`LANE_ENERGY=` gives the lane's energy row at seed 1) |
+| `make flow` | runs `overtia_group` through the stock OpenROAD flow on ASAP7 and prints the six flow figures; it is not part of `make check`, because one routed run takes well over an hour on 2 cores |
 | `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
 
 `make check` needs the `signoff` command, which is installed on the project's machines and is the project's
