@@ -887,7 +887,8 @@ Planted circuit fault for the voltage budget
    catch. Later slips of rx_s2d, rx_slicer and rx_tia either stopped the ss slicer ramp, because less S2D current
    raises the slicer common mode, or left the margin positive. rx_s2d's tail decoupling capacitor wired to outp
    instead of nb slows one S2D output without moving the DC point, and the model bench runs to the end at every
-   corner with budget_voltage at -12.8 mV at ss, so that slip is the planted fault. The even slicer's dependence on common mode is a finding of
+   corner with budget_voltage at -12.8 mV at ss (larger bias core, since removed) and -14.4 mV at ss with the core as
+   built, so that slip is the planted fault. The even slicer's dependence on common mode is a finding of
    its own: at tt its trip point holds near +4 mV at 0.552 V but it decides 1 from -39 to +34 mV at 0.595 V.
 
 Block decks run three times a corner

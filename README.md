@@ -227,8 +227,9 @@ timing margin falls from 0.2686 to 0.1676 UI, and at ss the lane and deskew benc
 settles to one phase at deskew codes 96 to 127 (`signoff/pending`, wires2x). Three planted faults are judged by
 `make check`: a search range of inverted polarity in the logic (logic_unreachable_trim), rx_tia's feedback
 resistor typed ten times too large (return_loss), and rx_s2d's tail decoupling capacitor wired to outp, which
-drives budget_voltage to -12.8 mV at ss with the model bench running to the end at every corner (model, patched
-copies). The flow's planted slip (clk_2g's period typed in ns) waits with its bench.
+drives budget_voltage to -14.4 mV at ss with the model bench running to the end (`signoff sim signoff/overtia.toml
+model --corner ss` in a patched copy of commit edc0cb2, model on schematic blocks; -12.8 mV at ss, 27.7 mV at tt
+and 32.0 mV at ff with the larger bias core). The flow's planted slip (clk_2g's period typed in ns) waits with its bench.
 
 The eyes below were drawn by `benches/plot_eye.py` from the lanes of the sign-off run of commit aa31904 at tt, ss
 and ff. The horizontal line is the S2D output's zero, and the even slicer's trip point lies 14 to 17 mV below it.
