@@ -30,7 +30,9 @@ The lane figures are schematic transistor simulations in ngspice with mismatch s
 clone of commit e1b4f05 (the balanced rx_deskew on 36 switch lines from the logic, behind a spine of two predrivers
 and 24 clk_buf). That commit carried a bias_gen core of four times the fins, which was not kept: in the same run
 the capture bench's clock-path deck found no operating point at ss, and the earlier core is back in `cells/`
-(design failures, Front-end current over mismatch). The figures below are from that run and therefore from the
+(design failures, Front-end current over mismatch). On the tree with the earlier core, `signoff sim
+signoff/overtia.toml capture --corner ss` met capture setup and hold at 26.2 and 55.7 ps (schematic, seeds 1 to
+10); no whole run of that tree was made. The figures below are from the run of e1b4f05 and therefore from the
 larger core, which raised the energy row at tt from 0.705 to 0.753 pJ/bit. The lane's
 replica and deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link model of
 that corner. The budget figures are estimates from the link model, fitted to block simulations of the same corner
