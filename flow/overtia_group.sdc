@@ -32,7 +32,7 @@ set_driving_cell -lib_cell [get_name [lindex [get_lib_cells */BUFx2_ASAP7_75t_*]
 # The logic around the group runs on the same clk_word and clk_2g trees, so its port budgets count from the mean
 # clock arrival at the registers once the tree is built. Each lane's receive word is launched beside its
 # rx_word_clk_i pin, so it counts from that pin.
-source /opt/signoff/sdc.tcl
+source $::env(OVERTIA_SIGNOFF_SDC)
 set word_clock [at_mean_arrival clk_word]
 set fast_clock [at_mean_arrival clk_2g]
 

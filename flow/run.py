@@ -114,6 +114,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow")
     arguments = parser.parse_args()
+    # the SDC sources signoff's own SDC helpers, which lie beside the installed command
+    os.environ.setdefault("OVERTIA_SIGNOFF_SDC", str(Path(shutil.which("signoff")).resolve().parents[1] / "sdc.tcl"))
     try:
         figures = run(arguments.work)
     except flow.ConstraintError as miss:
