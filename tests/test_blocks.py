@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -364,7 +365,7 @@ class Recorder:
 def test_a_selection_runs_the_decks_named_and_those_they_wait_for():
     setup = Recorder()
     blocks.run_blocks(setup, None, decks=("delay", "serializer"))
-    assert sorted(setup.jobs) == ["dc_nominal", "dc_seed", "delay", "ramp", "serializer"]
+    assert sorted(setup.jobs) == ["dc_nominal", "dc_seed", "delay", "operating_point", "ramp", "serializer"]
     blocks.run_blocks(setup, None, decks=("demux",))
     assert setup.jobs == ["demux"]
     blocks.run_blocks(setup, None)
@@ -374,3 +375,61 @@ def test_a_selection_runs_the_decks_named_and_those_they_wait_for():
 def test_a_selection_refuses_an_unknown_deck():
     with pytest.raises(blocks.SimulationError, match="no block deck named delay_low"):
         blocks.run_blocks(Recorder(), None, decks=("delay_low",))
+
+
+# operating point shared by the delay and drift decks
+
+OPERATING_POINT_LOG = Path(__file__).resolve().parent / "cases" / "operating_point.log"
+
+
+def test_operating_point_reads_node_voltages_only():
+    found = blocks.read_operating_point(OPERATING_POINT_LOG.read_text())
+    assert found["nb"] == pytest.approx(0.42528506086)
+    assert found["pb"] == pytest.approx(0.33518133525)
+    assert found["xclock.xspine6.mid"] == pytest.approx(1.2500230311e-05)
+    assert found["xsplit.c"] == pytest.approx(-1.7187751648e-06)
+    assert not any("#" in name for name in found)
+    assert len(found) == 10
+
+
+@pytest.mark.parametrize("line", ["nb = 4.2528506086e-01", "pb = 3.3518133525e-01"])
+def test_operating_point_without_a_bias_line_fails(line):
+    text = OPERATING_POINT_LOG.read_text()
+    with pytest.raises(MeasurementError, match="no voltage printed for"):
+        blocks.read_operating_point(text.replace(line + "\n", ""))
+    with pytest.raises(MeasurementError, match="no voltage printed for"):
+        blocks.read_operating_point(text.replace(line, line.split(" = ")[0] + " = nan"))
+
+
+def test_operating_point_of_an_empty_log_fails():
+    with pytest.raises(MeasurementError):
+        blocks.read_operating_point("")
+
+
+def test_nodesets_carry_every_free_node_back():
+    found = blocks.read_operating_point(OPERATING_POINT_LOG.read_text())
+    text = blocks.nodeset_lines(found, per_line=4)
+    lines = text.splitlines()
+    assert lines[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in lines[1:])
+    read = {name: float(value) for name, value in re.findall(r"v\(([^)]+)\)=(\S+)", text)}
+    assert read == pytest.approx({name: value for name, value in found.items() if name != "codee0_src"}, rel=1e-9)
+
+
+def test_nodesets_of_nothing_fail():
+    with pytest.raises(MeasurementError):
+        blocks.nodeset_lines({"codee0_src": 0.0})
+
+
+def test_operating_point_deck_solves_at_the_drift_temperature():
+    setup = Recorder()
+    codes = {"even": 27, "odd": 30, "clock": 31}
+    deck = blocks.operating_point_deck(setup, None, codes)
+    assert f".temp {setup.temp + blocks.DRIFT_TEMP_STEP:g}\n" in deck
+    control = deck[deck.index(".control"):]
+    assert "\nop\nprint all\n" in control and "\ntran " not in control
+    point = blocks.read_operating_point(OPERATING_POINT_LOG.read_text())
+    delay = blocks.delay_deck(setup, None, codes, blocks.DESKEW_CODES, "delay", nodesets=point)
+    assert delay.index(".nodeset v(") < delay.index(".control")
+    assert "v(nb)=0.4252850609" in delay
+    assert ".nodeset" not in blocks.delay_deck(setup, None, codes, blocks.DESKEW_CODES, "delay")
+

@@ -41,6 +41,13 @@ DELAY_TOGGLE = DELAY_START + 2 * CLOCK_PERIOD
 # lies within 0.03 ps of its value two periods later.
 DELAY_FIRST = 24 * CLOCK_PERIOD
 DELAY_SEGMENT = 8 * CLOCK_PERIOD
+DRIFT_TEMP_STEP = 10.0
+DRIFT_SUPPLY_SCALE = 1.01
+# The delay path's operating point is solved once, at the drift deck's 10 C above the corner, and the delay and
+# drift decks start from its node voltages as nodesets. At tt gmin and source stepping fail at the corner itself,
+# and OPTRAN's transient then leaves nb 75 mV low, which the first code's segment does not settle.
+OPERATING_POINT = re.compile(r"^([a-z_][\w.]*) = ([-+]?\d\.\d+e[-+]\d+)\s*$", re.MULTILINE | re.IGNORECASE)
+OPERATING_POINT_NODES = ("nb", "pb", "spine", "ck", "ckb", "evenp", "evenn")
 
 # slicer ramp: differential input swept linearly while the slicers decide every period
 RAMP_SPAN = 0.08
@@ -582,7 +589,8 @@ def jitter_deck(setup, values, codes):
     return jitter.jitter_deck(setup, code_lines, path, lambda analyses: _control(alters, analyses), DRIFT_CODE)
 
 
-def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0):
+def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0, nodesets=None,
+               analyses=None):
     vdd = setup.vdd * supply_scale
     stop = delay_stop(deskew_codes)
     nodes, code_lines = _code_sources(setup, codes)
@@ -601,6 +609,9 @@ def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, 
         steps.append(f"vcode_{node} {node}_src 0 {_pwl(points)}")
         steps.append(f"rcode_{node} {node}_src {node} 1k")
     temperature = f".temp {setup.temp + temp_step:g}\n" if temp_step else ""
+    if analyses is None:
+        analyses = [f"tran 2p {stop:g}",
+                    f"write {name}.raw v(clock_d) v(data_d) v(ck) v(ckb) v(evenp) v(evenn) v(oddp) v(oddn)"]
     return f"""clock and data delays from the driver inputs
 {setup.includes()}{temperature}
 vsupply vdd 0 {vdd:g}
@@ -616,8 +627,31 @@ rclock_d clock_d_src clock_d 200
 vdata_d data_d_src 0 {_delay_pattern(vdd, stop)}
 rdata_d data_d_src data_d 200
 {delay_path(nodes, deskew)}
-{_control(_alters(values, DELAY_PREFIXES), [f"tran 2p {stop:g}",
-          f"write {name}.raw v(clock_d) v(data_d) v(ck) v(ckb) v(evenp) v(evenn) v(oddp) v(oddn)"])}"""
+{nodeset_lines(nodesets) if nodesets else ""}
+{_control(_alters(values, DELAY_PREFIXES), analyses)}"""
+
+
+def operating_point_deck(setup, values, codes):
+    return delay_deck(setup, values, codes, DESKEW_DRIFT, "operating_point", temp_step=DRIFT_TEMP_STEP,
+                      analyses=["op", "print all"])
+
+
+def read_operating_point(text):
+    """Node voltages printed after an operating point, without device-internal nodes or branch currents."""
+    found = {name.lower(): float(value) for name, value in OPERATING_POINT.findall(text)}
+    missing = [name for name in OPERATING_POINT_NODES if name not in found]
+    if missing:
+        raise MeasurementError(f"operating point: no voltage printed for {', '.join(missing)}")
+    return found
+
+
+def nodeset_lines(voltages, per_line=6):
+    # nodes held by a bench source need no guess
+    items = [f"v({name})={value:.10g}" for name, value in voltages.items() if not name.endswith("_src")]
+    if not items:
+        raise MeasurementError("operating point: no node voltage to start from")
+    return "".join((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + per_line]) + "\n"
+                   for start in range(0, len(items), per_line))
 
 
 def _first_after(events, at, what):
@@ -1044,6 +1078,10 @@ def run_blocks(setup, values, workers=None, decks=None):
     def with_codes(build):
         return lambda folders: build(deck_codes(*_searched(setup, folders)[1:]))
 
+    def from_point(build):
+        return lambda folders: build(deck_codes(*_searched(setup, folders)[1:]),
+                                     read_operating_point(_log_text(folders, "operating_point")))
+
     def ramp(folders):
         _, seeded, _ = _sweeps(folders)
         return ramp_deck(setup, values, *(balanced_common(seeded, name) for name in ("even", "odd", "clock")))
@@ -1053,13 +1091,18 @@ def run_blocks(setup, values, workers=None, decks=None):
         Job("dc_nominal", dc_deck(setup, None), steady=True),
         Job("dc_seed", dc_deck(setup, values), steady=True),
         Job("ramp", ramp, dc),
-        Job("delay", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_CODES, "delay")), ("ramp",)),
+        Job("operating_point", with_codes(lambda codes: operating_point_deck(setup, values, codes)), ("ramp",),
+            steady=True),
+        Job("delay", from_point(lambda codes, point: delay_deck(setup, values, codes, DESKEW_CODES, "delay",
+                                                                 nodesets=point)), ("ramp", "operating_point")),
         Job("jitter", with_codes(lambda codes: jitter_deck(setup, values, codes)), ("ramp",)),
         Job("demux", demux_deck(setup)),
-        Job("drift_temp", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_DRIFT, "drift_temp",
-                                                               temp_step=10.0)), ("ramp",)),
-        Job("drift_supply", with_codes(lambda codes: delay_deck(setup, values, codes, DESKEW_DRIFT, "drift_supply",
-                                                                 supply_scale=1.01)), ("ramp",)),
+        Job("drift_temp", from_point(lambda codes, point: delay_deck(
+            setup, values, codes, DESKEW_DRIFT, "drift_temp", temp_step=DRIFT_TEMP_STEP, nodesets=point)),
+            ("ramp", "operating_point")),
+        Job("drift_supply", from_point(lambda codes, point: delay_deck(
+            setup, values, codes, DESKEW_DRIFT, "drift_supply", supply_scale=DRIFT_SUPPLY_SCALE, nodesets=point)),
+            ("ramp", "operating_point")),
         Job("crosstalk_left", with_reference(lambda reference: crosstalk_deck(setup, reference, "left")), dc),
         Job("crosstalk_right", with_reference(lambda reference: crosstalk_deck(setup, reference, "right")), dc),
         Job("settle", with_codes(lambda codes: settle_deck(setup, codes)), ("ramp",)),
