@@ -957,6 +957,11 @@ Delay deck from a transient operating point at tt
    (0.2539 before), and budget_voltage is unchanged at 109.14 mV. At ss, where every deck had converged, every
    printed figure is unchanged.
 
+Serializer deck a word longer than it reads
+   The serializer deck ran two words past its last change, while the last marked word's pulse reaches the driver
+   input about 0.5 ns after that word's change. Read from the tt and ss runs cut a word earlier, the delay is the
+   same (484.49 and 480.44 ps), so the deck ends one word after its last change, at 3.45 ns instead of 3.95 ns.
+
 Shorter clock windows in the capture bench
    The clock extremes at deskew code 122 come from the last period of their 24-period window at tt: one period
    fewer gives a shortest high of 76.3 ps and a shortest period of 123.6 ps against 76.0 and 122.8 ps. Not kept.

@@ -433,3 +433,11 @@ def test_operating_point_deck_solves_at_the_drift_temperature():
     assert "v(nb)=0.4252850609" in delay
     assert ".nodeset" not in blocks.delay_deck(setup, None, codes, blocks.DESKEW_CODES, "delay")
 
+
+def test_serializer_deck_ends_a_word_after_its_last_change():
+    deck = blocks.serializer_deck(Recorder())
+    stop = float(re.search(r"^tran 2p (\S+)$", deck, re.MULTILINE).group(1))
+    last = blocks.WORD_CHANGE + (blocks.SERIALIZER_WORDS - 2) * 8 * UI
+    assert stop == pytest.approx(last + 8 * UI)
+    marked = max(blocks._marked_words())
+    assert blocks.WORD_CHANGE + (marked - 1) * 8 * UI + 12 * UI < stop

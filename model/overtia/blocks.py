@@ -791,7 +791,8 @@ def serializer_deck(setup):
             points += [(change - RAMP / 2, levels[word - 1]), (change + RAMP / 2, levels[word])]
         lines.append(f"vd{position} d{position}_src 0 {_pwl(points)}")
         lines.append(f"rd{position} d{position}_src d{position} 200")
-    stop = WORD_CHANGE + SERIALIZER_WORDS * 8 * UI
+    # a word after the last change, well past the last marked pulse
+    stop = WORD_CHANGE + (SERIALIZER_WORDS - 1) * 8 * UI
     return f"""serializer delay to the driver input
 {setup.includes()}
 vsupply vdd 0 {{vdd}}
