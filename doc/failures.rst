@@ -932,6 +932,9 @@ Model bench above its CPU budget at ff (open)
    transient there takes a 1 ps maximum step. Reading the delay deck's first code earlier was tried on the
    waveforms: after 16 periods instead of 24, ck's phase at code 64 lies 0.03 ps (ff) to 0.25 ps (ss) and its duty
    0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
+   Part of that creep at tt came from the delay deck's transient operating point (Delay deck from a transient
+   operating point at tt). From the converged operating point the first code is read after 22 periods (First
+   delay code after 22 periods).
 
 A shorter jitter deck
    The tt jitter deck of the model bench runs to 7.5 ns and reads the edges after 2.5 ns. Read from the same run up
@@ -961,6 +964,15 @@ Serializer deck a word longer than it reads
    The serializer deck ran two words past its last change, while the last marked word's pulse reaches the driver
    input about 0.5 ns after that word's change. Read from the tt and ss runs cut a word earlier, the delay is the
    same (484.49 and 480.44 ps), so the deck ends one word after its last change, at 3.45 ns instead of 3.95 ns.
+
+First delay code after 22 periods
+   With the delay and drift decks started from a converged operating point, ck's phase at code 64 read from the
+   same runs after 22 periods instead of 24 lies 0.015, 0.028 and 0.002 ps from the 24-period value at tt, ss and
+   ff, its duty cycle 0.0002, 0.0004 and 0.0000, and both drifts within 0.005 ps at tt and ss (0.03 ps at ff, where
+   the drift deck at 1% more supply still started from a transient operating point). After 20 periods ss's duty
+   cycle moves by 0.0009, so 22 periods were taken. The delay deck and both drift decks each lose 0.25 ns of the
+   delay path, 0.75 of 18.05 ns. The tt bench then moved no printed figure by more than 0.0002 in a duty cycle,
+   0.005 ps in a drift and 0.0001 UI in the timing margin.
 
 Shorter clock windows in the capture bench
    The clock extremes at deskew code 122 come from the last period of their 24-period window at tt: one period

@@ -37,9 +37,10 @@ DESKEW_DRIFT = (DRIFT_CODE,)
 DELAY_START = 100e-12
 DELAY_TOGGLE = DELAY_START + 2 * CLOCK_PERIOD
 # At ss the clock receiver skips edges for about 1.5 ns after the toggling starts, so the first code is read
-# 3 ns into it. Each later code is read over the last three of eight periods, where the phase at tt, ss and ff
-# lies within 0.03 ps of its value two periods later.
-DELAY_FIRST = 24 * CLOCK_PERIOD
+# 2.75 ns into it, where ck's phase and duty cycle at tt, ss and ff lie within 0.03 ps and 0.0004 of their values
+# two periods later. Each later code is read over the last three of eight periods, where the phase lies within
+# 0.03 ps of its value two periods later.
+DELAY_FIRST = 22 * CLOCK_PERIOD
 DELAY_SEGMENT = 8 * CLOCK_PERIOD
 DRIFT_TEMP_STEP = 10.0
 DRIFT_SUPPLY_SCALE = 1.01
