@@ -974,6 +974,11 @@ First delay code after 22 periods
    delay path, 0.75 of 18.05 ns. The tt bench then moved no printed figure by more than 0.0002 in a duty cycle,
    0.005 ps in a drift and 0.0001 UI in the timing margin.
 
+Shorter demux deck
+   The word clock edge that takes both of the demux deck's steps comes 1.786, 1.806 and 1.774 ns after the falling
+   step at tt, ss and ff, and read from the runs cut 1.9 ns after the fall the demux delay is unchanged at every
+   corner (1,914.09, 1,928.51 and 1,907.29 ps). The deck now ends 2.1 ns after the fall instead of 2.3 ns.
+
 Shorter clock windows in the capture bench
    The clock extremes at deskew code 122 come from the last period of their 24-period window at tt: one period
    fewer gives a shortest high of 76.3 ps and a shortest period of 123.6 ps against 76.0 and 122.8 ps. Not kept.

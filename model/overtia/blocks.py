@@ -919,10 +919,10 @@ Xlane evenp evenn oddp oddn delayed {unused} rb
 
 def _demux_times():
     # The first word after reset still holds the pipeline's own state, so the run comes a word later. The word
-    # clock edge that takes both steps comes 1.8 to 2.0 ns after the fall at tt, ss and ff.
+    # clock edge that takes both steps comes 1.77 to 1.81 ns after the fall at tt, ss and ff.
     rise_at = DEMUX_RESET + WORD_PERIOD + UI / 4
     fall_at = rise_at + 4.5 * UI
-    return rise_at, fall_at, fall_at + 2.3e-9
+    return rise_at, fall_at, fall_at + 2.1e-9
 
 
 def read_demux(data, vdd, serial_order):
