@@ -979,6 +979,21 @@ Shorter demux deck
    step at tt, ss and ff, and read from the runs cut 1.9 ns after the fall the demux delay is unchanged at every
    corner (1,914.09, 1,928.51 and 1,907.29 ps). The deck now ends 2.1 ns after the fall instead of 2.3 ns.
 
+Fewer saved vectors in the delay-path decks (not kept)
+   The delay and drift decks write eight vectors but keep every node while they run. With a ``save`` of the eight,
+   the tt drift deck at 10 C took 40.9 CPU s against 40.7 for the deck as it was, run side by side, with the same
+   1,970 time points and 7,820 Newton iterations, because loading the BSIM-CMG devices takes 37 of the 41 s. Not
+   kept.
+
+Seven periods a later delay code (not kept)
+   Read from the tt delay deck after seven periods instead of eight, every later code's phase lay within 0.074 ps.
+   At ss the three-period window then starts while edges are still in flight after the code step (delays spread
+   from 27.9 to 50.1 ps), and the deck fails. Not kept.
+
+Shorter settling deck (not kept)
+   The settling deck runs 10 ns after the wake. Cut 2 ns earlier, the tt settling time is unchanged at 2.867 ns, but
+   the ss one falls from 4.124 to 4.106 ns, because the last 0.5 ns of the run set the final value. Not kept.
+
 Shorter clock windows in the capture bench
    The clock extremes at deskew code 122 come from the last period of their 24-period window at tt: one period
    fewer gives a shortest high of 76.3 ps and a shortest period of 123.6 ps against 76.0 and 122.8 ps. Not kept.
