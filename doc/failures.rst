@@ -934,7 +934,11 @@ Model bench above its CPU budget at ff (open)
    0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
    Part of that creep at tt came from the delay deck's transient operating point (Delay deck from a transient
    operating point at tt). From the converged operating point the first code is read after 22 periods (First
-   delay code after 22 periods).
+   delay code after 22 periods). Run side by side with the decks as they were, the changed decks at ff took 177
+   CPU s (delay, 192 before), 49 and 54 (drift decks, 63 and 105 before), 17 (serializer, 20) and 56 (demux, 61),
+   and the operating point deck adds 5. In one model bench at ff the block decks then took 708 CPU s against 883
+   for the decks as they were, still above the 600 a corner. The unchanged jitter deck took 220 and 259 CPU s in
+   those two runs, so about 40 s of the difference is the machine's load.
 
 A shorter jitter deck
    The tt jitter deck of the model bench runs to 7.5 ns and reads the edges after 2.5 ns. Read from the same run up
@@ -957,8 +961,10 @@ Delay deck from a transient operating point at tt
    after an ``alter`` does not start from the first one's solution (9,974 iterations), so the point is passed
    between runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92
    and 392.35 ps, duty cycles of 0.4846 and 0.5255, drifts of 3.77 and -4.53 ps and a timing margin of 0.2648 UI
-   (0.2539 before), and budget_voltage is unchanged at 109.14 mV. At ss, where every deck had converged, every
-   printed figure is unchanged.
+   (0.2539 before), and budget_voltage is unchanged at 109.14 mV. The drift term keeps 8.30 ps, because both
+   drifts moved by the same amount. At ss, where every deck had converged, every printed figure is unchanged. At ff
+   no deck is retried any more, drift_supply reads -2.99 ps instead of -3.52 ps, and the timing margin 0.3427 UI
+   instead of 0.3259 (with the shorter segments below).
 
 Serializer deck a word longer than it reads
    The serializer deck ran two words past its last change, while the last marked word's pulse reaches the driver
