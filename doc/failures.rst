@@ -980,6 +980,15 @@ First delay code after 22 periods
    delay path, 0.75 of 18.05 ns. The tt bench then moved no printed figure by more than 0.0002 in a duty cycle,
    0.005 ps in a drift and 0.0001 UI in the timing margin.
 
+Drift decks read against the delay deck's own window
+   Each drift is the change of the clock-minus-data delay at code 64, and the drift deck and the delay deck creep
+   alike during their first segment. Read with both decks' windows ending after 16 periods instead of 22, the
+   drifts lie within 0.031 ps (tt), 0.018 ps (ss) and 0.006 ps (ff) of the 22-period values, and within 0.07 ps
+   after 12 periods, while ck's phase alone moves by 0.09 to 0.14 ps at tt and ss after 16. The drift decks now stop
+   after 16 periods, 0.75 ns earlier, and each drift is taken against the delay deck's phase over the same
+   window, while the delays and duty cycles keep the 22-period window. At tt the drift for 1% supply moved by
+   0.031 ps and the timing margin by 0.0009 UI.
+
 Shorter demux deck
    The word clock edge that takes both of the demux deck's steps comes 1.786, 1.806 and 1.774 ns after the falling
    step at tt, ss and ff, and read from the runs cut 1.9 ns after the fall the demux delay is unchanged at every

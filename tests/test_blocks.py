@@ -441,3 +441,25 @@ def test_serializer_deck_ends_a_word_after_its_last_change():
     assert stop == pytest.approx(last + 8 * UI)
     marked = max(blocks._marked_words())
     assert blocks.WORD_CHANGE + (marked - 1) * 8 * UI + 12 * UI < stop
+
+
+def test_drift_window_ends_at_its_own_first_segment():
+    data = _delay_deck_data()
+    time = data["time"]
+    switch = blocks.DELAY_TOGGLE + blocks.DRIFT_FIRST + PERIOD
+    later = square(time, PERIOD, blocks.DELAY_TOGGLE + 433e-12)
+    data["v(ck)"] = np.where(time < switch, data["v(ck)"], later)
+    early = blocks.read_phases(data, VDD, blocks.DESKEW_DRIFT, blocks.DRIFT_FIRST)
+    late = blocks.read_phases(data, VDD, blocks.DESKEW_DRIFT)
+    assert early.ck[0] == pytest.approx(432e-12 % PERIOD, abs=1e-12)
+    assert late.ck[0] == pytest.approx(435e-12 % PERIOD, abs=1e-12)
+    assert blocks.drift(early, late) == pytest.approx(3e-12, abs=1e-13)
+
+
+def test_drift_decks_stop_after_their_first_segment():
+    codes = {"even": 27, "odd": 30, "clock": 31}
+    deck = blocks.delay_deck(Recorder(), None, codes, blocks.DESKEW_DRIFT, "drift_temp", temp_step=10.0,
+                             first=blocks.DRIFT_FIRST)
+    stop = float(re.search(r"^tran 2p (\S+)$", deck, re.MULTILINE).group(1))
+    assert stop == pytest.approx(blocks.DELAY_TOGGLE + blocks.DRIFT_FIRST)
+    assert blocks.DRIFT_FIRST < blocks.DELAY_FIRST

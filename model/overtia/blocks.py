@@ -42,6 +42,9 @@ DELAY_TOGGLE = DELAY_START + 2 * CLOCK_PERIOD
 # 0.03 ps of its value two periods later.
 DELAY_FIRST = 22 * CLOCK_PERIOD
 DELAY_SEGMENT = 8 * CLOCK_PERIOD
+# The drift decks stop after 16 periods, and each drift is taken against the delay deck's phase in the same
+# window. Both creep alike, so the drifts lie within 0.04 ps of those read after 22 periods at tt, ss and ff.
+DRIFT_FIRST = 16 * CLOCK_PERIOD
 DRIFT_TEMP_STEP = 10.0
 DRIFT_SUPPLY_SCALE = 1.01
 # The delay path's operating point is solved once, at the drift deck's 10 C above the corner, and the delay and
@@ -547,8 +550,8 @@ def _delay_pattern(vdd, stop):
     return _pwl(points)
 
 
-def delay_stop(codes):
-    return DELAY_TOGGLE + DELAY_FIRST + (len(codes) - 1) * DELAY_SEGMENT
+def delay_stop(codes, first=DELAY_FIRST):
+    return DELAY_TOGGLE + first + (len(codes) - 1) * DELAY_SEGMENT
 
 
 def bench_clock():
@@ -591,9 +594,9 @@ def jitter_deck(setup, values, codes):
 
 
 def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, supply_scale=1.0, nodesets=None,
-               analyses=None):
+               analyses=None, first=DELAY_FIRST):
     vdd = setup.vdd * supply_scale
-    stop = delay_stop(deskew_codes)
+    stop = delay_stop(deskew_codes, first)
     nodes, code_lines = _code_sources(setup, codes)
     code_lines = code_lines.replace(f" {setup.vdd:g}\n", f" {vdd:g}\n")
     deskew = deskew_nodes()
@@ -605,7 +608,7 @@ def delay_deck(setup, values, codes, deskew_codes, name="delay", temp_step=0.0, 
         start = vdd * deskew_levels(0)[position]
         points = [(0, start), (20e-12, start), (20e-12 + SOURCE_EDGE, vdd * levels[0])]
         for segment in range(1, len(levels)):
-            change = DELAY_TOGGLE + DELAY_FIRST + (segment - 1) * DELAY_SEGMENT
+            change = DELAY_TOGGLE + first + (segment - 1) * DELAY_SEGMENT
             points += [(change, vdd * levels[segment - 1]), (change + SOURCE_EDGE, vdd * levels[segment])]
         steps.append(f"vcode_{node} {node}_src 0 {_pwl(points)}")
         steps.append(f"rcode_{node} {node}_src {node} 1k")
@@ -678,8 +681,8 @@ def _phase(source, target, window, period, what):
     return float(np.angle(np.mean(angle)) % (2 * np.pi) * period / (2 * np.pi))
 
 
-def _window(segment):
-    end = DELAY_TOGGLE + DELAY_FIRST + segment * DELAY_SEGMENT
+def _window(segment, first=DELAY_FIRST):
+    end = DELAY_TOGGLE + first + segment * DELAY_SEGMENT
     return end - 3 * CLOCK_PERIOD, end
 
 
@@ -699,7 +702,7 @@ class Phases:
     duty_ckb: float
 
 
-def read_phases(data, vdd, deskew_codes):
+def read_phases(data, vdd, deskew_codes, first=DELAY_FIRST):
     time = data["time"]
     half = vdd / 2
     clock_edges = _crossings(time, data["v(clock_d)"], half)
@@ -718,11 +721,12 @@ def read_phases(data, vdd, deskew_codes):
     estimate = _first_after(ck, step, "ck after the step") - step
     phases = {}
     for clock, events, edges in (("ck", clock_edges[rising], ck), ("ckb", clock_edges[~rising], ckb)):
-        phases[clock] = [_phase(events, edges, _window(segment), CLOCK_PERIOD, f"driver to {clock}, segment {segment}")
+        phases[clock] = [_phase(events, edges, _window(segment, first), CLOCK_PERIOD,
+                                f"driver to {clock}, segment {segment}")
                          for segment in range(len(deskew_codes))]
 
     # duty cycle of both slicer clocks at the drift code, from the last periods of its segment
-    begin, end = _window(list(deskew_codes).index(DRIFT_CODE))
+    begin, end = _window(list(deskew_codes).index(DRIFT_CODE), first)
     duty = {}
     for name in ("ck", "ckb"):
         up = words.rising_edges(time, data[f"v({name})"], half)
@@ -1100,10 +1104,12 @@ def run_blocks(setup, values, workers=None, decks=None):
         Job("jitter", with_codes(lambda codes: jitter_deck(setup, values, codes)), ("ramp",)),
         Job("demux", demux_deck(setup)),
         Job("drift_temp", from_point(lambda codes, point: delay_deck(
-            setup, values, codes, DESKEW_DRIFT, "drift_temp", temp_step=DRIFT_TEMP_STEP, nodesets=point)),
+            setup, values, codes, DESKEW_DRIFT, "drift_temp", temp_step=DRIFT_TEMP_STEP, nodesets=point,
+            first=DRIFT_FIRST)),
             ("ramp", "operating_point")),
         Job("drift_supply", from_point(lambda codes, point: delay_deck(
-            setup, values, codes, DESKEW_DRIFT, "drift_supply", supply_scale=DRIFT_SUPPLY_SCALE, nodesets=point)),
+            setup, values, codes, DESKEW_DRIFT, "drift_supply", supply_scale=DRIFT_SUPPLY_SCALE, nodesets=point,
+            first=DRIFT_FIRST)),
             ("ramp", "operating_point")),
         Job("crosstalk_left", with_reference(lambda reference: crosstalk_deck(setup, reference, "left")), dc),
         Job("crosstalk_right", with_reference(lambda reference: crosstalk_deck(setup, reference, "right")), dc),
@@ -1192,7 +1198,9 @@ def read_blocks(setup, folders, serial_order):
                                         setup.vdd)
         crosstalk[f"{side}_rise"], crosstalk[f"{side}_fall"] = responses
 
-    drifts = {key: drift(path.sweep, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT))
+    base = read_phases(setup.raw(folders["delay"] / "delay.raw"), setup.vdd, DESKEW_DRIFT, DRIFT_FIRST)
+    drifts = {key: drift(base, read_phases(setup.raw(folders[name] / f"{name}.raw"), setup.vdd, DESKEW_DRIFT,
+                                           DRIFT_FIRST))
               for name, key in (("drift_temp", "temp_10c"), ("drift_supply", "supply_1pct"))}
     settle_time, settle_node = read_settle(setup.raw(folders["settle"] / "settle.raw"))
     clock_jitter = jitter.read_jitter(setup.raw(folders["jitter"] / "jitter.raw"), setup.vdd)
