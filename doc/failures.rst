@@ -934,11 +934,12 @@ Model bench above its CPU budget at ff (open)
    0.0005 to 0.005 from the 24-period values, and the drift decks creep alike, so the first segment was kept.
    Part of that creep at tt came from the delay deck's transient operating point (Delay deck from a transient
    operating point at tt). From the converged operating point the first code is read after 22 periods (First
-   delay code after 22 periods). Run side by side with the decks as they were, the changed decks at ff took 177
-   CPU s (delay, 192 before), 49 and 54 (drift decks, 63 and 105 before), 17 (serializer, 20) and 56 (demux, 61),
-   and the operating point deck adds 5. In one model bench at ff the block decks then took 708 CPU s against 883
-   for the decks as they were, still above the 600 a corner. The unchanged jitter deck took 220 and 259 CPU s in
-   those two runs, so about 40 s of the difference is the machine's load.
+   delay code after 22 periods), and the drift decks stop after 16 (Drift decks read against the delay deck's own
+   window). Run side by side with the decks as they were, the changed decks at ff took 177
+   CPU s (delay, 192 before), 17 (serializer, 20) and 56 (demux, 61), the drift decks 9,609 and 9,649 Newton
+   iterations against 15,283 and 22,814, and the operating point deck adds 5 CPU s. In one model bench at ff the
+   block decks then took 720 CPU s against 883 for the decks as they were, still above the 600 a corner. The
+   unchanged jitter deck took 234 and 259 CPU s in those two runs, so part of the difference is the machine's load.
 
 A shorter jitter deck
    The tt jitter deck of the model bench runs to 7.5 ns and reads the edges after 2.5 ns. Read from the same run up
@@ -955,9 +956,9 @@ Delay deck from a transient operating point at tt
    (78 for the drift deck at 10 C). The delay path's operating point is now solved once, in a deck of its own at the
    drift deck's 10 C above the corner, where stepping converged at tt, ss and ff, and the delay and drift decks
    start from its node voltages as nodesets. They then converge in 5 or 6 Newton iterations (0.2 CPU s), where the
-   tt delay deck took 8,974 iterations and 35 CPU s and each drift deck about 2,000 and 8 CPU s. Nodesets of nb and
-   pb alone were tried first: the tt delay deck then converged in 3.8 CPU s, but drift_temp fell back to a transient
-   operating point and drift_supply found none, so every node voltage is carried. A second ``op`` in the same run
+   tt delay deck took 8,974 iterations and 35 CPU s and the drift decks 2,109 and 1,549 iterations and 8 and 6 CPU
+   s. Nodesets of nb and pb alone were tried first: the tt delay deck then converged in 3.8 CPU s, but drift_temp
+   fell back to a transient operating point and drift_supply found none, so every node voltage is carried. A second ``op`` in the same run
    after an ``alter`` does not start from the first one's solution (9,974 iterations), so the point is passed
    between runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92
    and 392.35 ps, duty cycles of 0.4846 and 0.5255, drifts of 3.77 and -4.53 ps and a timing margin of 0.2648 UI
