@@ -958,9 +958,9 @@ Delay deck from a transient operating point at tt
    start from its node voltages as nodesets. They then converge in 5 or 6 Newton iterations (0.2 CPU s), where the
    tt delay deck took 8,974 iterations and 35 CPU s and the drift decks 2,109 and 1,549 iterations and 8 and 6 CPU
    s. Nodesets of nb and pb alone were tried first: the tt delay deck then converged in 3.8 CPU s, but drift_temp
-   fell back to a transient operating point and drift_supply found none, so every node voltage is carried. A second ``op`` in the same run
-   after an ``alter`` does not start from the first one's solution (9,974 iterations), so the point is passed
-   between runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92
+   fell back to a transient operating point and drift_supply found none, so every node voltage is carried. A
+   second ``op`` in the same run after an ``alter`` does not start from the first one's solution (9,974
+   iterations), so the point is passed between runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92
    and 392.35 ps, duty cycles of 0.4846 and 0.5255, drifts of 3.77 and -4.53 ps and a timing margin of 0.2648 UI
    (0.2539 before), and budget_voltage is unchanged at 109.14 mV. The drift term keeps 8.30 ps, because both
    drifts moved by the same amount. At ss, where every deck had converged, every printed figure is unchanged. At ff
