@@ -947,25 +947,25 @@ A shorter jitter deck
    2.38 ps. The peaks are extremes over the edges read, so a shorter run reports less jitter. Not kept.
 
 Delay deck from a transient operating point at tt
-   In the tt model bench the delay deck's gmin and source stepping failed under KLU, and OPTRAN's 2 ns transient
-   left nb at 0.344 V against 0.419 V in the jitter deck of the same run (blocks_transient_op 1). Its 24-period
-   first segment did not settle that: read after 16 periods instead, ck's phase at code 64 moved by 1.17 ps,
-   against 0.11 ps from a converged operating point. The data delays came out 1.1 and 1.3 ps long and duty_ck
-   0.0087 low, and both drifts, which are taken against this deck, 0.36 ps high. At ff the drift deck at 1% more
-   supply failed its operating point under KLU and again without it, and started with nb at 0.386 V after 116 CPU s
-   (78 for the drift deck at 10 C). The delay path's operating point is now solved once, in a deck of its own at the
-   drift deck's 10 C above the corner, where stepping converged at tt, ss and ff, and the delay and drift decks
-   start from its node voltages as nodesets. They then converge in 5 or 6 Newton iterations (0.2 CPU s), where the
-   tt delay deck took 8,974 iterations and 35 CPU s and the drift decks 2,109 and 1,549 iterations and 8 and 6 CPU
-   s. Nodesets of nb and pb alone were tried first: the tt delay deck then converged in 3.8 CPU s, but drift_temp
-   fell back to a transient operating point and drift_supply found none, so every node voltage is carried. A
-   second ``op`` in the same run after an ``alter`` does not start from the first one's solution (9,974
-   iterations), so the point is passed between runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92
-   and 392.35 ps, duty cycles of 0.4846 and 0.5255, drifts of 3.77 and -4.53 ps and a timing margin of 0.2648 UI
-   (0.2539 before), and budget_voltage is unchanged at 109.14 mV. The drift term keeps 8.30 ps, because both
-   drifts moved by the same amount. At ss, where every deck had converged, every printed figure is unchanged. At ff
-   no deck is retried any more, drift_supply reads -2.99 ps instead of -3.52 ps, and the timing margin 0.3427 UI
-   instead of 0.3259 (with the shorter segments below).
+   In the tt model bench the delay deck's gmin and source stepping failed under KLU, and OPTRAN's 2 ns transient left
+   nb at 0.344 V against 0.419 V in the jitter deck of the same run (blocks_transient_op 1). Its 24-period first
+   segment did not settle that: read after 16 periods instead, ck's phase at code 64 moved by 1.17 ps, against 0.11
+   ps from a converged operating point. The data delays came out 1.1 and 1.3 ps long and duty_ck 0.0087 low, and both
+   drifts, which are taken against this deck, 0.36 ps high. At ff the drift deck at 1% more supply failed its
+   operating point under KLU and again without it, and started with nb at 0.386 V after 116 CPU s (78 for the drift
+   deck at 10 C). The delay path's operating point is now solved once, in a deck of its own at the drift deck's 10 C
+   above the corner, where stepping converged at tt, ss and ff, and the delay and drift decks start from its node
+   voltages as nodesets. They then converge in 5 or 6 Newton iterations (0.2 CPU s), where the tt delay deck took
+   8,974 iterations and 35 CPU s and the drift decks 2,109 and 1,549 iterations and 8 and 6 CPU s. Nodesets of nb and
+   pb alone were tried first: the tt delay deck then converged in 3.8 CPU s, but drift_temp fell back to a transient
+   operating point and drift_supply found none, so every node voltage is carried. A second ``op`` in the same run
+   after an ``alter`` does not start from the first one's solution (9,974 iterations), so the point is passed between
+   runs. At tt the bench now prints data delays of 67.57 and 67.45 ps, ck and ckb delays at code 0 of 392.92 and
+   392.35 ps, duty cycles of 0.4846 and 0.5255, drifts of 3.77 and -4.53 ps and a timing margin of 0.2648 UI (0.2539
+   before), and budget_voltage is unchanged at 109.14 mV. The drift term keeps 8.30 ps, because both drifts moved by
+   the same amount. At ss, where every deck had converged, every printed figure is unchanged. At ff no deck is
+   retried any more, drift_supply reads -2.99 ps instead of -3.52 ps, and the timing margin 0.3427 UI instead of
+   0.3259 (with the shorter segments below).
 
 Serializer deck a word longer than it reads
    The serializer deck ran two words past its last change, while the last marked word's pulse reaches the driver
