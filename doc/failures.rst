@@ -831,6 +831,18 @@ Deskew sweep finds no eye at ff (earlier line)
    (0.45 ps) of the eye centre. The fix is the line's range, at least two UI and two steps (127 ps) at every
    corner. The ff case stood in the logic bench as a listed miss until the balanced line's figures were typed in.
 
+Transmit words unknown from an enum comparison in a port connection
+   With ``.enable_i (source == SourcePrbs)`` on the shared PRBS generator, Icarus 13 left enable_i unknown, so every
+   transmit word and tx_bits_o stayed X and the reset test counted 128 unknown output bits. The comparison is
+   assigned to a named signal, which is connected instead.
+
+Standby released before the drivers after a synchronised reset
+   With every clk_i register reset from a synchronised copy of rst_ni, the idle and wake case failed with "hold rose
+   at 10375 ps, after a driver turned off at 10375 ps". The analog controls left reset two word clocks later than
+   before, so the bench saw one record with standby off while the gearbox still held the drivers off, and the
+   case's search for idle entry started there. The analog controls are reset by rst_ni itself and take the first
+   levels of training on the first clock, as they did before.
+
 Model bench
 -----------
 
@@ -1096,3 +1108,13 @@ Hold at every register from port budgets at the clock pin (attempt 2, not kept)
    budgets of clk_word and clk_2g now count from the mean clock arrival at the registers, and the SDC is read again
    on the built tree before that repair. The receive words still count from their rx_word_clk_i pin, beside which
    they are launched.
+
+Group logic at 29,582 cells after the datapath resets were removed (not kept)
+   With one PRBS generator, no reset on the word, FIFO and shift registers and the clk_i registers reset
+   synchronously, synthesis (flow as configured) still gave 29,582 cells and the floorplan 31,011 instances. The kit has
+   no multiplexer cell and ABC's speed script maps a 2:1 multiplexer to about two cells, so the FIFO write selects,
+   the FIFO read, the slip shifter and the gearbox took most of each lane, and the register block's 55-bit 16-way
+   read multiplexer took about 2,300 cells. Each of those multiplexers now takes its select and the complement from
+   two separate registers, so a bit is one AND-OR cell, and the register read is an AND-OR of selects registered on
+   reg_re_i. Placement then counts 21,851 instances, of which 1,866 are the buffers the flow puts on every port and
+   1,119 tap and end cells.

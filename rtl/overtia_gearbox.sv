@@ -40,25 +40,27 @@ module overtia_gearbox #(
   end
 
   // clk_2g_i is generated with clk_i, so word_i and tick_q are taken as synchronous paths. A 2 GHz
-  // edge that sees tick_q changed is the middle of a word clock, and the new word starts there.
-  logic                tick_seen_q;
-  logic                first_half;
-  logic [Lanes*8-1:0]  bits_q, bits_d;
-  logic [Lanes*8-1:0]  upper_q, upper_d;
-  logic                run_q, mid_q, oe_q, clock_mid_q, clock_oe_q;
+  // edge that sees tick_q changed is the middle of a word clock, and the new word starts there. The
+  // edge after it is the next clk_i edge, which still samples the same word, so the upper half is
+  // taken straight from word_i then.
+  logic               tick_seen_q;
+  logic               first_half;
+  logic [Lanes*8-1:0] bits_q;
+  logic               lower_q, upper_q;
+  logic               run_q, mid_q, oe_q, clock_mid_q, clock_oe_q;
 
   assign first_half = tick_q != tick_seen_q;
 
-  for (genvar i = 0; i < Lanes; i++) begin : g_lane
-    assign bits_d[8*i +: 8]  = first_half ? word_i[16*i +: 8] : upper_q[8*i +: 8];
-    assign upper_d[8*i +: 8] = first_half ? word_i[16*i+8 +: 8] : upper_q[8*i +: 8];
+  // Halves alternate on every 2 GHz edge, so the half after this edge is known a cycle ahead. It is
+  // held in two separate registers, which lets each bit be an AND-OR of independent selects.
+  always_ff @(posedge clk_2g_i) begin
+    lower_q <= !first_half;
+    upper_q <= first_half;
   end
 
   always_ff @(posedge clk_2g_i or negedge rst_2g_n) begin
     if (!rst_2g_n) begin
       tick_seen_q <= 1'b0;
-      bits_q      <= '0;
-      upper_q     <= '0;
       run_q       <= 1'b0;
       mid_q       <= 1'b0;
       oe_q        <= 1'b0;
@@ -66,8 +68,6 @@ module overtia_gearbox #(
       clock_oe_q  <= 1'b0;
     end else begin
       tick_seen_q <= tick_q;
-      bits_q      <= bits_d;
-      upper_q     <= upper_d;
       if (first_half) begin
         run_q       <= run_i;
         mid_q       <= mid_i;
@@ -75,6 +75,14 @@ module overtia_gearbox #(
         clock_mid_q <= clock_mid_i;
         clock_oe_q  <= clock_oe_i;
       end
+    end
+  end
+
+  // The bit register carries no reset. Its words come from the transmit word register, which the
+  // sequencer fills with zeros from reset on.
+  for (genvar i = 0; i < Lanes; i++) begin : g_lane
+    always_ff @(posedge clk_2g_i) begin
+      bits_q[8*i +: 8] <= (lower_q ? word_i[16*i +: 8] : '0) | (upper_q ? word_i[16*i+8 +: 8] : '0);
     end
   end
 

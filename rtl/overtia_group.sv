@@ -46,14 +46,27 @@ module overtia_group
   input  logic [Lanes*16-1:0]   rx_word_i
 );
 
+  // Registers in the clk_i domain take a synchronised copy of rst_ni as a synchronous reset, because
+  // ASAP7's one flop with an asynchronous pin costs a tied pin and a tie cell each. clk_i must therefore
+  // run through reset. Only the reset synchronisers and the analog controls see rst_ni itself.
+  logic rst_sync_n;
+
+  overtia_reset_sync u_reset_sync (
+    .clk_i,
+    .rst_ni,
+    .rst_no (rst_sync_n)
+  );
+
   // registers
   logic               train, sleep, clear;
   logic [1:0]         pattern;
   logic [11:0]        settle;
-  logic               code_even_we, code_odd_we, code_clock_we, deskew_we;
-  logic [Lanes*6-1:0] code_even_train, code_odd_train;
+  logic               search_start, search_step, code_clock_we, deskew_we, deskew_all;
+  logic [2:0]         search_round;
+  logic [Lanes-1:0]   even_high, odd_high;
   logic [5:0]         code_clock_train;
-  logic [Lanes*7-1:0] deskew_train;
+  logic [3:0]         deskew_lane;
+  logic [6:0]         deskew_train;
   step_e              step, fail_step;
   logic               busy, done, failed;
   reason_e            reason;
@@ -67,7 +80,7 @@ module overtia_group
     .Lanes (Lanes)
   ) u_regs (
     .clk_i,
-    .rst_ni,
+    .rst_ni          (rst_sync_n),
     .reg_we_i,
     .reg_re_i,
     .reg_addr_i,
@@ -82,13 +95,16 @@ module overtia_group
     .code_odd_o,
     .code_clock_o,
     .deskew_o,
-    .code_even_we_i  (code_even_we),
-    .code_even_i     (code_even_train),
-    .code_odd_we_i   (code_odd_we),
-    .code_odd_i      (code_odd_train),
+    .search_start_i  (search_start),
+    .search_step_i   (search_step),
+    .search_round_i  (search_round),
+    .even_high_i     (even_high),
+    .odd_high_i      (odd_high),
     .code_clock_we_i (code_clock_we),
     .code_clock_i    (code_clock_train),
     .deskew_we_i     (deskew_we),
+    .deskew_all_i    (deskew_all),
+    .deskew_lane_i   (deskew_lane),
     .deskew_i        (deskew_train),
     .step_i          (step),
     .busy_i          (busy),
@@ -116,20 +132,22 @@ module overtia_group
   );
 
   // sequencer
-  logic                lock, run, count_errors, clear_errors, prbs31;
+  logic                lock, run, count_errors, count_samples, clear_errors, prbs31;
   logic                tx_mid, tx_oe, clock_mid, clock_oe;
   source_e             source;
   logic [5:0]          word_count;
-  logic [Lanes*16-1:0] raw_words, rx_words;
-  logic [Lanes*5-1:0]  word_errors;
-  logic [Lanes-1:0]    marker_found;
-  logic [Lanes*4-1:0]  marker_slip;
+  logic [Lanes*16-1:0] rx_words;
+  logic [Lanes*32-1:0] windows;
+  logic [Lanes*2-1:0]  majority;
+  logic [Lanes*6-1:0]  marker_counts;
+  logic [Lanes-1:0]    word_error, marker_found;
 
   overtia_sequencer #(
     .Lanes (Lanes)
   ) u_sequencer (
     .clk_i,
     .rst_ni,
+    .rst_sync_ni     (rst_sync_n),
     .train_i         (train),
     .sleep_i         (sleep),
     .pattern_i       (pattern),
@@ -138,26 +156,29 @@ module overtia_group
     .code_even_i     (code_even_o),
     .code_odd_i      (code_odd_o),
     .code_clock_i    (code_clock_o),
-    .code_even_we_o  (code_even_we),
-    .code_even_o     (code_even_train),
-    .code_odd_we_o   (code_odd_we),
-    .code_odd_o      (code_odd_train),
+    .search_start_o  (search_start),
+    .search_step_o   (search_step),
+    .search_round_o  (search_round),
+    .even_high_o     (even_high),
+    .odd_high_o      (odd_high),
     .code_clock_we_o (code_clock_we),
     .code_clock_o    (code_clock_train),
     .deskew_we_o     (deskew_we),
+    .deskew_all_o    (deskew_all),
+    .deskew_lane_o   (deskew_lane),
     .deskew_o        (deskew_train),
     .clock_static_i  (clock_static),
-    .raw_i           (raw_words),
-    .word_i          (rx_words),
-    .word_errors_i   (word_errors),
+    .majority_i      (majority),
+    .marker_count_i  (marker_counts),
+    .word_error_i    (word_error),
     .locked_i        (locked),
     .marker_found_i  (marker_found),
-    .marker_slip_i   (marker_slip),
     .lock_o          (lock),
     .run_o           (run),
     .slip_o          (slip),
     .read_offset_o   (read_offset),
     .count_errors_o  (count_errors),
+    .count_samples_o (count_samples),
     .clear_errors_o  (clear_errors),
     .rx_valid_o,
     .source_o        (source),
@@ -184,44 +205,37 @@ module overtia_group
   assign tx_ready_o = source == SourceUser;
   assign rx_data_o  = rx_words;
 
+  // one generator for the group, each lane at its own phase
+  logic [Lanes*16-1:0] prbs_words;
+  logic                prbs_on;
+
+  assign prbs_on = source == SourcePrbs;
+
+  overtia_prbs #(
+    .Lanes (Lanes)
+  ) u_prbs (
+    .clk_i,
+    .rst_ni   (rst_sync_n),
+    .prbs31_i (prbs31),
+    .enable_i (prbs_on),
+    .words_o  (prbs_words)
+  );
+
   // data lanes
+  // The PRBS words and the marker are zero unless selected, so each bit of the transmit word needs one
+  // gate. The transmit word register is a word stage with no reset; the source is zero from reset.
   logic [Lanes*16-1:0] tx_words;
   logic [15:0]         marker;
+  logic                user;
 
-  assign marker = marker_word(word_count);
+  assign marker = source == SourceMarker ? marker_word(word_count) : '0;
+  assign user   = source == SourceUser;
 
   for (genvar i = 0; i < Lanes; i++) begin : g_lane
-    logic [15:0] prbs_word;
-    logic [15:0] tx_word_q, tx_word_d;
+    logic [15:0] tx_word_q;
 
-    overtia_prbs u_prbs (
-      .clk_i,
-      .rst_ni,
-      .prbs31_i      (prbs31),
-      .word_o        (prbs_word),
-      .check_word_i  (raw_words[16*i +: 16]),
-      .count_i       (count_errors),
-      .clear_i       (clear_errors),
-      .word_errors_o (word_errors[5*i +: 5]),
-      .errors_o      (errors[24*i +: 24])
-    );
-
-    // transmit word register
-    always_comb begin
-      unique case (source)
-        SourcePrbs:   tx_word_d = prbs_word;
-        SourceMarker: tx_word_d = marker;
-        SourceUser:   tx_word_d = tx_data_i[16*i +: 16];
-        default:      tx_word_d = '0;
-      endcase
-    end
-
-    always_ff @(posedge clk_i or negedge rst_ni) begin
-      if (!rst_ni) begin
-        tx_word_q <= '0;
-      end else begin
-        tx_word_q <= tx_word_d;
-      end
+    always_ff @(posedge clk_i) begin
+      tx_word_q <= prbs_words[16*i +: 16] | marker | (user ? tx_data_i[16*i +: 16] : '0);
     end
 
     assign tx_words[16*i +: 16] = tx_word_q;
@@ -229,6 +243,7 @@ module overtia_group
     overtia_rx_align u_rx_align (
       .clk_i,
       .rst_ni,
+      .rst_sync_ni    (rst_sync_n),
       .rx_clk_i       (rx_word_clk_i[i]),
       .rx_word_i      (rx_word_i[16*i +: 16]),
       .lock_i         (lock),
@@ -237,9 +252,24 @@ module overtia_group
       .offset_i       (read_offset[i]),
       .locked_o       (locked[i]),
       .marker_found_o (marker_found[i]),
-      .marker_slip_o  (marker_slip[4*i +: 4]),
-      .raw_o          (raw_words[16*i +: 16]),
+      .window_o       (windows[32*i +: 32]),
       .word_o         (rx_words[16*i +: 16])
+    );
+
+    assign marker_counts[6*i +: 6] = rx_words[16*i+9 +: 6];
+
+    overtia_checker u_checker (
+      .clk_i,
+      .rst_ni       (rst_sync_n),
+      .prbs31_i     (prbs31),
+      .valid_i      (locked[i]),
+      .window_i     (windows[32*i +: 32]),
+      .count_i      (count_errors),
+      .sample_i     (count_samples),
+      .clear_i      (clear_errors),
+      .word_error_o (word_error[i]),
+      .majority_o   (majority[2*i +: 2]),
+      .errors_o     (errors[24*i +: 24])
     );
   end
 

@@ -1,77 +1,82 @@
 `timescale 1ns / 1ps
 
-module overtia_prbs (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        prbs31_i,
-  output logic [15:0] word_o,
-  input  logic [15:0] check_word_i,
-  input  logic        count_i,
-  input  logic        clear_i,
-  output logic [4:0]  word_errors_o,
-  output logic [23:0] errors_o
+module overtia_prbs #(
+  parameter int unsigned Lanes = 16
+) (
+  input  logic               clk_i,
+  input  logic               rst_ni,
+  input  logic               prbs31_i,
+  input  logic               enable_i,
+  output logic [Lanes*16-1:0] words_o
 );
 
   // generator, x^7 + x^6 + 1 or x^31 + x^28 + 1
   // The recurrences are written as whole-vector steps rather than a loop over bits, because a loop
   // costs Icarus about 25 times the simulation time. PRBS7 reaches back 6 bits, so it takes three steps.
-  logic [30:0] gen_history_q;
-  logic [46:16] prbs7_next, prbs31_next, gen_next;
+  logic [30:0]  history_q;
+  logic [46:16] prbs7_next, prbs31_next, history_next;
+  logic         stuck;
+
+  // PRBS31 holds runs of up to 30 zeros, so a switch back to PRBS7 can leave its seven bits at zero,
+  // where it would stay. The next bit is forced to one there.
+  assign stuck = history_q[30:24] == '0;
 
   always_comb begin
-    prbs7_next          = {16'b0, gen_history_q[30:16]};
-    prbs7_next[36:31]   = gen_history_q[29:24] ^ gen_history_q[30:25];
+    prbs7_next          = {16'b0, history_q[30:16]};
+    prbs7_next[36:31]   = history_q[29:24] ^ history_q[30:25];
+    prbs7_next[31]      = prbs7_next[31] | stuck;
     prbs7_next[42:37]   = prbs7_next[35:30] ^ prbs7_next[36:31];
     prbs7_next[46:43]   = prbs7_next[39:36] ^ prbs7_next[40:37];
-    prbs31_next[30:16]  = gen_history_q[30:16];
-    prbs31_next[46:31]  = gen_history_q[15:0] ^ gen_history_q[18:3];
+    prbs31_next[30:16]  = history_q[30:16];
+    prbs31_next[46:31]  = history_q[15:0] ^ history_q[18:3];
   end
 
-  assign gen_next = prbs31_i ? prbs31_next : prbs7_next;
-  assign word_o   = gen_next[46:31];
+  assign history_next = prbs31_i ? prbs31_next : prbs7_next;
 
-  // self-synchronising checker
-  logic [30:0] check_history_q;
-  logic [46:0] check_stream;
-  logic [15:0] mismatch;
-  logic [4:0]  mismatch_count;
-
-  assign check_stream   = {check_word_i, check_history_q};
-  assign mismatch       = check_stream[46:31] ^ (prbs31_i ? check_stream[15:0] ^ check_stream[18:3]
-                                                          : check_stream[39:24] ^ check_stream[40:25]);
-  assign mismatch_count = 5'($countones(mismatch));
-
-  logic [4:0]  word_errors_q;
-  logic [23:0] errors_q, errors_d;
-
-  always_comb begin
-    errors_d = errors_q;
-    if (clear_i) begin
-      errors_d = '0;
-    end else if (count_i) begin
-      if (errors_q > 24'hff_ffff - 24'(word_errors_q)) begin
-        errors_d = 24'hff_ffff;
-      end else begin
-        errors_d = errors_q + 24'(word_errors_q);
-      end
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
-      gen_history_q   <= '1;
-      check_history_q <= '0;
-      word_errors_q   <= '0;
-      errors_q        <= '0;
+      history_q <= '1;
     end else begin
-      gen_history_q   <= gen_next;
-      check_history_q <= check_stream[46:16];
-      word_errors_q   <= mismatch_count;
-      errors_q        <= errors_d;
+      history_q <= history_next[46:16];
     end
   end
 
-  assign word_errors_o = word_errors_q;
-  assign errors_o      = errors_q;
+  // lane taps
+  // Each lane sends the XOR of two delayed copies of the stream, which is the same sequence at another
+  // phase. The pairs give sixteen PRBS7 phases at least 4 bits apart, neighbours at least 52 apart,
+  // and sixteen different PRBS31 phases. Both taps lie in history_q, so a lane costs one XOR a bit.
+  // The words are zero while the generator is not selected, which spares every lane a select gate.
+  function automatic logic [9:0] lane_taps(int unsigned lane);
+    unique case (lane)
+      0:       return {5'd17, 5'd18};
+      1:       return {5'd17, 5'd20};
+      2:       return {5'd24, 5'd25};
+      3:       return {5'd23, 5'd26};
+      4:       return {5'd17, 5'd23};
+      5:       return {5'd16, 5'd21};
+      6:       return {5'd16, 5'd30};
+      7:       return {5'd25, 5'd30};
+      8:       return {5'd18, 5'd30};
+      9:       return {5'd20, 5'd28};
+      10:      return {5'd18, 5'd28};
+      11:      return {5'd19, 5'd23};
+      12:      return {5'd18, 5'd29};
+      13:      return {5'd25, 5'd29};
+      14:      return {5'd18, 5'd27};
+      default: return {5'd18, 5'd20};
+    endcase
+  endfunction
+
+  logic [30:1] taps;
+
+  assign taps = enable_i ? history_q[30:1] : '0;
+
+  for (genvar i = 0; i < Lanes; i++) begin : g_lane
+    localparam logic [9:0] Taps = lane_taps(i);
+    localparam int unsigned First = 31 - int'(Taps[9:5]);
+    localparam int unsigned Second = 31 - int'(Taps[4:0]);
+
+    assign words_o[16*i +: 16] = taps[First +: 16] ^ taps[Second +: 16];
+  end
 
 endmodule

@@ -27,14 +27,17 @@ module overtia_regs
   output logic [Lanes*6-1:0]    code_odd_o,
   output logic [5:0]            code_clock_o,
   output logic [Lanes*7-1:0]    deskew_o,
-  input  logic                  code_even_we_i,
-  input  logic [Lanes*6-1:0]    code_even_i,
-  input  logic                  code_odd_we_i,
-  input  logic [Lanes*6-1:0]    code_odd_i,
+  input  logic                  search_start_i,
+  input  logic                  search_step_i,
+  input  logic [2:0]            search_round_i,
+  input  logic [Lanes-1:0]      even_high_i,
+  input  logic [Lanes-1:0]      odd_high_i,
   input  logic                  code_clock_we_i,
   input  logic [5:0]            code_clock_i,
   input  logic                  deskew_we_i,
-  input  logic [Lanes*7-1:0]    deskew_i,
+  input  logic                  deskew_all_i,
+  input  logic [3:0]            deskew_lane_i,
+  input  logic [6:0]            deskew_i,
 
   // status
   input  step_e                 step_i,
@@ -69,14 +72,16 @@ module overtia_regs
     return value << offset;
   endfunction
 
-  // address decode
-  logic       lane_codes, lane_align, lane_errors;
-  logic [3:0] lane;
+  // address decode: the upper four bits name a page, the lower four a register or a lane
+  logic [3:0] page, lane;
+  logic       control_page, codes_page, align_page, errors_page;
 
-  assign lane        = reg_addr_i[3:0];
-  assign lane_codes  = reg_addr_i >= 8'(CodeEvenAddr) && reg_addr_i < 8'(CodeEvenAddr + Lanes);
-  assign lane_align  = reg_addr_i >= 8'(SlipAddr) && reg_addr_i < 8'(SlipAddr + Lanes);
-  assign lane_errors = reg_addr_i >= 8'(ErrorsAddr) && reg_addr_i < 8'(ErrorsAddr + Lanes);
+  assign page         = reg_addr_i[7:4];
+  assign lane         = reg_addr_i[3:0];
+  assign control_page = page == 4'(TrainAddr / 16);
+  assign codes_page   = page == 4'(CodeEvenAddr / 16);
+  assign align_page   = page == 4'(SlipAddr / 16);
+  assign errors_page  = page == 4'(ErrorsAddr / 16);
 
   // write check
   logic write_ok;
@@ -90,7 +95,7 @@ module overtia_regs
     end else if (reg_addr_i == 8'(CodeClockAddr)) begin
       write_ok = legal(reg_wdata_i, CodeClockOffset, CodeClockWidth, CodeClockMin, CodeClockMax) &&
                  legal(reg_wdata_i, DcClockOffset, DcClockWidth, DcClockMin, DcClockMax);
-    end else if (lane_codes) begin
+    end else if (codes_page) begin
       write_ok = legal(reg_wdata_i, CodeEvenOffset, CodeEvenWidth, CodeEvenMin, CodeEvenMax) &&
                  legal(reg_wdata_i, CodeOddOffset, CodeOddWidth, CodeOddMin, CodeOddMax) &&
                  legal(reg_wdata_i, DeskewOffset, DeskewWidth, DeskewMin, DeskewMax) &&
@@ -98,75 +103,18 @@ module overtia_regs
     end
   end
 
-  // fields
-  logic                sleep_q, sleep_d;
-  logic [1:0]          pattern_q, pattern_d;
-  logic                train_q, train_d;
-  logic                clear_q, clear_d;
-  logic                refused_q, refused_d;
-  logic [11:0]         settle_q, settle_d;
-  logic [5:0]          code_clock_q, code_clock_d;
-  logic [5:0]          dc_clock_q, dc_clock_d;
-  logic [Lanes*6-1:0]  code_even_q, code_even_d;
-  logic [Lanes*6-1:0]  code_odd_q, code_odd_d;
-  logic [Lanes*7-1:0]  deskew_q, deskew_d;
-  logic [Lanes*6-1:0]  dc_code_q, dc_code_d;
+  logic write, refuse;
 
-  always_comb begin
-    sleep_d      = sleep_q;
-    pattern_d    = pattern_q;
-    train_d      = 1'b0;
-    clear_d      = 1'b0;
-    refused_d    = refused_q;
-    settle_d     = settle_q;
-    code_clock_d = code_clock_q;
-    dc_clock_d   = dc_clock_q;
-    code_even_d  = code_even_q;
-    code_odd_d   = code_odd_q;
-    deskew_d     = deskew_q;
-    dc_code_d    = dc_code_q;
+  assign write  = reg_we_i && write_ok;
+  assign refuse = reg_we_i && !write_ok;
 
-    // bus writes
-    if (reg_we_i && !write_ok) begin
-      refused_d = 1'b1;
-    end else if (reg_we_i) begin
-      if (reg_addr_i == 8'(TrainAddr)) begin
-        train_d   = reg_wdata_i[TrainOffset];
-        sleep_d   = reg_wdata_i[SleepOffset];
-        pattern_d = reg_wdata_i[PatternOffset +: 2];
-        clear_d   = reg_wdata_i[ClearOffset];
-        if (reg_wdata_i[ClearOffset]) begin
-          refused_d = 1'b0;
-        end
-      end else if (reg_addr_i == 8'(SettleAddr)) begin
-        settle_d = reg_wdata_i[SettleOffset +: 12];
-      end else if (reg_addr_i == 8'(CodeClockAddr)) begin
-        code_clock_d = reg_wdata_i[CodeClockOffset +: 6];
-        dc_clock_d   = reg_wdata_i[DcClockOffset +: 6];
-      end else if (lane_codes) begin
-        code_even_d[6*lane +: 6] = reg_wdata_i[CodeEvenOffset +: 6];
-        code_odd_d[6*lane +: 6]  = reg_wdata_i[CodeOddOffset +: 6];
-        deskew_d[7*lane +: 7]    = reg_wdata_i[DeskewOffset +: 7];
-        dc_code_d[6*lane +: 6]   = reg_wdata_i[DcCodeOffset +: 6];
-      end
-    end
+  // control fields
+  logic        sleep_q, train_q, clear_q, refused_q;
+  logic [1:0]  pattern_q;
+  logic [11:0] settle_q;
+  logic [5:0]  code_clock_q, dc_clock_q;
 
-    // training writes win over the bus
-    if (code_even_we_i) begin
-      code_even_d = code_even_i;
-    end
-    if (code_odd_we_i) begin
-      code_odd_d = code_odd_i;
-    end
-    if (code_clock_we_i) begin
-      code_clock_d = code_clock_i;
-    end
-    if (deskew_we_i) begin
-      deskew_d = deskew_i;
-    end
-  end
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       sleep_q      <= 1'(SleepReset);
       pattern_q    <= 2'(PatternReset);
@@ -176,64 +124,154 @@ module overtia_regs
       settle_q     <= 12'(SettleReset);
       code_clock_q <= 6'(CodeClockReset);
       dc_clock_q   <= 6'(DcClockReset);
-      code_even_q  <= {Lanes{6'(CodeEvenReset)}};
-      code_odd_q   <= {Lanes{6'(CodeOddReset)}};
-      deskew_q     <= {Lanes{7'(DeskewReset)}};
-      dc_code_q    <= {Lanes{6'(DcCodeReset)}};
     end else begin
-      sleep_q      <= sleep_d;
-      pattern_q    <= pattern_d;
-      train_q      <= train_d;
-      clear_q      <= clear_d;
-      refused_q    <= refused_d;
-      settle_q     <= settle_d;
-      code_clock_q <= code_clock_d;
-      dc_clock_q   <= dc_clock_d;
-      code_even_q  <= code_even_d;
-      code_odd_q   <= code_odd_d;
-      deskew_q     <= deskew_d;
-      dc_code_q    <= dc_code_d;
+      train_q <= write && reg_addr_i == 8'(TrainAddr) && reg_wdata_i[TrainOffset];
+      clear_q <= write && reg_addr_i == 8'(TrainAddr) && reg_wdata_i[ClearOffset];
+      if (refuse) begin
+        refused_q <= 1'b1;
+      end else if (write && reg_addr_i == 8'(TrainAddr) && reg_wdata_i[ClearOffset]) begin
+        refused_q <= 1'b0;
+      end
+      if (write && reg_addr_i == 8'(TrainAddr)) begin
+        sleep_q   <= reg_wdata_i[SleepOffset];
+        pattern_q <= reg_wdata_i[PatternOffset +: 2];
+      end
+      if (write && reg_addr_i == 8'(SettleAddr)) begin
+        settle_q <= reg_wdata_i[SettleOffset +: 12];
+      end
+
+      // training writes win over the bus
+      if (code_clock_we_i) begin
+        code_clock_q <= code_clock_i;
+      end else if (write && reg_addr_i == 8'(CodeClockAddr)) begin
+        code_clock_q <= reg_wdata_i[CodeClockOffset +: 6];
+      end
+      if (write && reg_addr_i == 8'(CodeClockAddr)) begin
+        dc_clock_q <= reg_wdata_i[DcClockOffset +: 6];
+      end
+    end
+  end
+
+  // lane codes
+  // Training changes the slicer codes in place. A search starts every code at 32, and each step clears
+  // the bit under test where the lane decided high and sets the next one, as in search_next of the
+  // sequencer. Deskew codes are written one lane or every lane at a time.
+  logic [Lanes-1:0][5:0] code_even_q, code_odd_q, dc_code_q;
+  logic [Lanes-1:0][6:0] deskew_q;
+  logic [5:0]            code_set, code_test;
+
+  always_comb begin
+    code_set  = '0;
+    code_test = '0;
+    if (search_start_i) begin
+      code_set = 6'b100000;
+    end else if (search_step_i) begin
+      for (int unsigned k = 0; k < 6; k++) begin
+        code_test[k] = 3'(5 - k) == search_round_i;
+        code_set[k]  = 3'(4 - k) == search_round_i;
+      end
+    end
+  end
+
+  for (genvar i = 0; i < Lanes; i++) begin : g_lane
+    logic lane_write, deskew_write;
+
+    assign lane_write   = write && codes_page && lane == 4'(i);
+    assign deskew_write = deskew_we_i && (deskew_all_i || deskew_lane_i == 4'(i));
+
+    // training wins over the bus
+    always_ff @(posedge clk_i) begin
+      if (!rst_ni) begin
+        code_even_q[i] <= 6'(CodeEvenReset);
+        code_odd_q[i]  <= 6'(CodeOddReset);
+      end else if (search_start_i) begin
+        code_even_q[i] <= code_set;
+        code_odd_q[i]  <= code_set;
+      end else if (search_step_i) begin
+        code_even_q[i] <= (code_even_q[i] & ~(code_test & {6{even_high_i[i]}})) | code_set;
+        code_odd_q[i]  <= (code_odd_q[i] & ~(code_test & {6{odd_high_i[i]}})) | code_set;
+      end else if (lane_write) begin
+        code_even_q[i] <= reg_wdata_i[CodeEvenOffset +: 6];
+        code_odd_q[i]  <= reg_wdata_i[CodeOddOffset +: 6];
+      end
+    end
+
+    always_ff @(posedge clk_i) begin
+      if (!rst_ni) begin
+        deskew_q[i] <= 7'(DeskewReset);
+      end else if (deskew_write) begin
+        deskew_q[i] <= deskew_i;
+      end else if (lane_write) begin
+        deskew_q[i] <= reg_wdata_i[DeskewOffset +: 7];
+      end
+    end
+
+    always_ff @(posedge clk_i) begin
+      if (!rst_ni) begin
+        dc_code_q[i] <= 6'(DcCodeReset);
+      end else if (lane_write) begin
+        dc_code_q[i] <= reg_wdata_i[DcCodeOffset +: 6];
+      end
     end
   end
 
   // read data
-  logic [31:0] read_d, read_q;
+  // The address is decoded into one select bit a register and registered on reg_re_i, and the read
+  // data is the OR of every register gated by its select. A read therefore shows the selected register
+  // from the cycle after reg_re_i, with no wide multiplexer on the address.
+  logic [LatencyAddr:0]   control_select_q;
+  logic [Lanes-1:0]       codes_select_q, align_select_q, errors_select_q;
+  logic [LatencyAddr:0][31:0] control_words;
+  logic [Lanes-1:0][31:0] codes_words, align_words, errors_words;
+  logic [31:0]            read_q;
 
-  always_comb begin
-    read_d = '0;
-    if (reg_addr_i == 8'(TrainAddr)) begin
-      read_d = place(32'(sleep_q), SleepOffset) | place(32'(pattern_q), PatternOffset);
-    end else if (reg_addr_i == 8'(CurrentStepAddr)) begin
-      read_d = place(32'(step_i), CurrentStepOffset) | place(32'(busy_i), BusyOffset) |
-               place(32'(done_i), DoneOffset) | place(32'(failed_i), FailedOffset) |
-               place(32'(refused_q), RefusedOffset) | place(32'(reason_i), ReasonOffset) |
-               place(32'(fail_step_i), FailStepOffset) | place(32'(fail_slicer_i), FailSlicerOffset) |
-               place(32'(fail_lane_i), FailLaneOffset);
-    end else if (reg_addr_i == 8'(SettleAddr)) begin
-      read_d = place(32'(settle_q), SettleOffset);
-    end else if (reg_addr_i == 8'(CodeClockAddr)) begin
-      read_d = place(32'(code_clock_q), CodeClockOffset) | place(32'(dc_clock_q), DcClockOffset);
-    end else if (reg_addr_i == 8'(LatencyAddr)) begin
-      read_d = place(32'(latency_i), LatencyOffset);
-    end else if (lane_codes) begin
-      read_d = place(32'(code_even_q[6*lane +: 6]), CodeEvenOffset) |
-               place(32'(code_odd_q[6*lane +: 6]), CodeOddOffset) |
-               place(32'(deskew_q[7*lane +: 7]), DeskewOffset) |
-               place(32'(dc_code_q[6*lane +: 6]), DcCodeOffset);
-    end else if (lane_align) begin
-      read_d = place(32'(slip_i[4*lane +: 4]), SlipOffset) |
-               place(32'(read_offset_i[lane]), ReadOffsetOffset) |
-               place(32'(locked_i[lane]), LockedOffset);
-    end else if (lane_errors) begin
-      read_d = place(32'(errors_i[24*lane +: 24]), ErrorsOffset);
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      control_select_q <= '0;
+      codes_select_q   <= '0;
+      align_select_q   <= '0;
+      errors_select_q  <= '0;
+    end else if (reg_re_i) begin
+      for (int unsigned i = 0; i <= LatencyAddr; i++) begin
+        control_select_q[i] <= control_page && lane == 4'(i);
+      end
+      for (int unsigned i = 0; i < Lanes; i++) begin
+        codes_select_q[i]  <= codes_page && lane == 4'(i);
+        align_select_q[i]  <= align_page && lane == 4'(i);
+        errors_select_q[i] <= errors_page && lane == 4'(i);
+      end
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      read_q <= '0;
-    end else if (reg_re_i) begin
-      read_q <= read_d;
+  assign control_words[TrainAddr]       = place(32'(sleep_q), SleepOffset) | place(32'(pattern_q), PatternOffset);
+  assign control_words[CurrentStepAddr] = place(32'(step_i), CurrentStepOffset) | place(32'(busy_i), BusyOffset) |
+                                          place(32'(done_i), DoneOffset) | place(32'(failed_i), FailedOffset) |
+                                          place(32'(refused_q), RefusedOffset) | place(32'(reason_i), ReasonOffset) |
+                                          place(32'(fail_step_i), FailStepOffset) |
+                                          place(32'(fail_slicer_i), FailSlicerOffset) |
+                                          place(32'(fail_lane_i), FailLaneOffset);
+  assign control_words[SettleAddr]      = place(32'(settle_q), SettleOffset);
+  assign control_words[CodeClockAddr]   = place(32'(code_clock_q), CodeClockOffset) |
+                                          place(32'(dc_clock_q), DcClockOffset);
+  assign control_words[LatencyAddr]     = place(32'(latency_i), LatencyOffset);
+
+  for (genvar i = 0; i < Lanes; i++) begin : g_read
+    assign codes_words[i]  = place(32'(code_even_q[i]), CodeEvenOffset) | place(32'(code_odd_q[i]), CodeOddOffset) |
+                             place(32'(deskew_q[i]), DeskewOffset) | place(32'(dc_code_q[i]), DcCodeOffset);
+    assign align_words[i]  = place(32'(slip_i[4*i +: 4]), SlipOffset) | place(32'(read_offset_i[i]), ReadOffsetOffset) |
+                             place(32'(locked_i[i]), LockedOffset);
+    assign errors_words[i] = place(32'(errors_i[24*i +: 24]), ErrorsOffset);
+  end
+
+  always_comb begin
+    read_q = '0;
+    for (int unsigned i = 0; i <= LatencyAddr; i++) begin
+      read_q |= control_select_q[i] ? control_words[i] : '0;
+    end
+    for (int unsigned i = 0; i < Lanes; i++) begin
+      read_q |= codes_select_q[i] ? codes_words[i] : '0;
+      read_q |= align_select_q[i] ? align_words[i] : '0;
+      read_q |= errors_select_q[i] ? errors_words[i] : '0;
     end
   end
 

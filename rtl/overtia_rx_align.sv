@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 
-module overtia_rx_align
-  import overtia_pkg::*;
-(
+module overtia_rx_align (
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic        rst_sync_ni,
   input  logic        rx_clk_i,
   input  logic [15:0] rx_word_i,
   input  logic        lock_i,
@@ -13,12 +12,14 @@ module overtia_rx_align
   input  logic        offset_i,
   output logic        locked_o,
   output logic        marker_found_o,
-  output logic [3:0]  marker_slip_o,
-  output logic [15:0] raw_o,
+  output logic [31:0] window_o,
   output logic [15:0] word_o
 );
 
   // word register and FIFO write, rx_clk_i domain
+  // The word register and the FIFO entries carry no reset, and nothing reads them before the read side
+  // has locked. Each entry is loaded through an AND-OR of its own write select and a separate hold
+  // select rather than a multiplexer, because the kit has no multiplexer cell.
   logic rst_rx_n;
 
   overtia_reset_sync u_reset_sync (
@@ -27,22 +28,33 @@ module overtia_rx_align
     .rst_no (rst_rx_n)
   );
 
-  logic [15:0] word_q;
+  logic [15:0]      word_q;
   logic [3:0][15:0] fifo_q;
-  logic [1:0]  write_q;
-  logic [1:0]  write_gray_q;
+  logic [1:0]       write_q, write_gray_q, write_next;
+  logic [3:0]       write_select_q, hold_select_q;
+
+  assign write_next = write_q + 2'd1;
+
+  always_ff @(posedge rx_clk_i) begin
+    word_q <= rx_word_i;
+    for (int unsigned e = 0; e < 4; e++) begin
+      fifo_q[e] <= (write_select_q[e] ? word_q : '0) | (hold_select_q[e] ? fifo_q[e] : '0);
+    end
+  end
 
   always_ff @(posedge rx_clk_i or negedge rst_rx_n) begin
     if (!rst_rx_n) begin
-      word_q       <= '0;
-      fifo_q       <= '0;
-      write_q      <= '0;
-      write_gray_q <= '0;
+      write_q        <= '0;
+      write_gray_q   <= '0;
+      write_select_q <= 4'b0001;
+      hold_select_q  <= 4'b1110;
     end else begin
-      word_q          <= rx_word_i;
-      fifo_q[write_q] <= word_q;
-      write_q         <= write_q + 2'd1;
-      write_gray_q    <= (write_q + 2'd1) ^ ((write_q + 2'd1) >> 1);
+      write_q      <= write_next;
+      write_gray_q <= write_next ^ (write_next >> 1);
+      for (int unsigned e = 0; e < 4; e++) begin
+        write_select_q[e] <= write_next == 2'(e);
+        hold_select_q[e]  <= write_next != 2'(e);
+      end
     end
   end
 
@@ -65,16 +77,15 @@ module overtia_rx_align
   // written between one and two word clocks earlier at any phase. Once locked it only counts, so a
   // late synchroniser sample can never repeat or skip a word. The read offset moves it one entry
   // further back, still clear of the entry being written.
-  logic [1:0]  write_seen_q;
-  logic        locked_q, locked_d;
-  logic [1:0]  read_q, read_d;
-  logic [1:0]  read_entry;
-  logic [15:0] raw_q, previous_q, word_out_q;
-  logic [31:0] window;
-  logic [15:0] slipped;
+  logic [1:0] write_seen_q;
+  logic       locked_q, locked_d;
+  logic [1:0] read_q, read_d, read_entry;
+  logic [3:0] read_select_q;
+
+  assign locked_d   = lock_i && (locked_q || write_sync != write_seen_q);
+  assign read_entry = read_d - 2'(offset_i);
 
   always_comb begin
-    locked_d = lock_i && (locked_q || write_sync != write_seen_q);
     if (locked_q) begin
       read_d = run_i ? read_q + 2'd1 : read_q;
     end else begin
@@ -82,41 +93,60 @@ module overtia_rx_align
     end
   end
 
-  assign read_entry = read_q - 2'(offset_i);
-  assign window     = {raw_q, previous_q};
-  assign slipped    = window[{1'b0, slip_i} +: 16];
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      write_seen_q <= '0;
-      locked_q     <= 1'b0;
-      read_q       <= '0;
-      raw_q        <= '0;
-      previous_q   <= '0;
-      word_out_q   <= '0;
+  // the entry read next, as one select a entry and only once locked
+  always_ff @(posedge clk_i) begin
+    if (!rst_sync_ni) begin
+      write_seen_q  <= '0;
+      locked_q      <= 1'b0;
+      read_q        <= '0;
+      read_select_q <= '0;
     end else begin
       write_seen_q <= write_sync;
       locked_q     <= locked_d;
       read_q       <= read_d;
-      raw_q        <= fifo_q[read_entry];
-      previous_q   <= raw_q;
-      word_out_q   <= slipped;
+      for (int unsigned e = 0; e < 4; e++) begin
+        read_select_q[e] <= locked_d && read_entry == 2'(e);
+      end
     end
   end
 
-  // marker search over every slip, lowest slip first
-  logic [15:0] ones, found, first;
+  // words read and slipped
+  // The read words carry no reset. They stay zero until the read side locks, so nothing downstream
+  // sees an unwritten FIFO entry. The slip is registered here with its complement, so each stage of
+  // the shifter is an AND-OR of two independent selects; a new slip takes effect one word clock later.
+  logic [15:0] read_word, raw_q, previous_q;
+  logic [3:0]  slip_q, slip_n_q;
+  logic [31:0] window;
+  logic [22:0] slip_8;
+  logic [18:0] slip_4;
+  logic [16:0] slip_2;
+  logic [15:0] slipped;
 
-  assign ones  = window[15:0] & window[16:1] & window[17:2] & window[18:3] & window[19:4] & window[20:5] &
-                 window[21:6] & window[22:7];
-  assign found = ones & ~window[23:8] & ~window[30:15];
-  assign first = found & (~found + 16'd1);
+  always_comb begin
+    read_word = '0;
+    for (int unsigned e = 0; e < 4; e++) begin
+      read_word |= read_select_q[e] ? fifo_q[e] : '0;
+    end
+  end
 
-  assign marker_found_o = |found;
-  assign marker_slip_o  = {|(first & 16'hff00), |(first & 16'hf0f0), |(first & 16'hcccc), |(first & 16'haaaa)};
+  always_ff @(posedge clk_i) begin
+    raw_q      <= read_word;
+    previous_q <= raw_q;
+    slip_q     <= slip_i;
+    slip_n_q   <= ~slip_i;
+  end
+
+  assign window  = {raw_q, previous_q};
+  assign slip_8  = (slip_q[3] ? window[30:8] : '0) | (slip_n_q[3] ? window[22:0] : '0);
+  assign slip_4  = (slip_q[2] ? slip_8[22:4] : '0) | (slip_n_q[2] ? slip_8[18:0] : '0);
+  assign slip_2  = (slip_q[1] ? slip_4[18:2] : '0) | (slip_n_q[1] ? slip_4[16:0] : '0);
+  assign slipped = (slip_q[0] ? slip_2[16:1] : '0) | (slip_n_q[0] ? slip_2[15:0] : '0);
+
+  // the marker at the present slip; its run of eight ones is the only one in the stream
+  assign marker_found_o = (slipped & 16'h81ff) == 16'h00ff;
 
   assign locked_o = locked_q;
-  assign raw_o    = raw_q;
-  assign word_o   = word_out_q;
+  assign window_o = window;
+  assign word_o   = slipped;
 
 endmodule

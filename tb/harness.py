@@ -44,7 +44,6 @@ REASONS = _named("reason_e", REASON_WORDS)
 SLICERS = _named("slicer_e", SLICER_WORDS)
 LANE_CLOCK = regmap.read_sized(PACKAGE, "LaneClock")
 MIN_EYE_CODES = regmap.read_constants(PACKAGE, "MinEye")["Codes"]
-KEPT_RUNS = regmap.read_constants(PACKAGE, "KeptRuns")[""]
 LANE_NONE = regmap.read_sized(PACKAGE, "LaneNone")
 CONTROLS = ("tx_mid_o", "tx_oe_o", "clock_run_o", "clock_mid_o", "clock_oe_o", "stby_o", "hold_o", "rx_reset_no")
 TIMEOUT_NAMES = {"bias": "Bias", "clock reference": "ClockRef", "slicer search": "Slicer", "deskew sweep": "Deskew",
@@ -312,12 +311,14 @@ class Bench:
 
     def widest_runs(self):
         """Each lane's widest error-free run of the last deskew sweep, read from the sequencer itself."""
+        # the sweep state rotates one slot a word clock, and lane i sits in slot i - phase
         try:
-            kept = self.top.u_sequencer.kept_length_q
+            widest, phase = self.top.u_sequencer.widest_q, self.top.u_sequencer.phase_q
         except AttributeError as error:
-            raise BenchError(f"sequencer's kept runs not found: {error}") from None
-        lengths = split(value_of(kept, "kept_length_q"), 7, LANES * KEPT_RUNS)
-        return [lengths[lane * KEPT_RUNS] for lane in range(LANES)]
+            raise BenchError(f"sequencer's widest runs not found: {error}") from None
+        slots = split(value_of(widest, "widest_q"), 7, LANES)
+        turn = value_of(phase, "phase_q")
+        return [slots[(lane - turn) % LANES] for lane in range(LANES)]
 
     async def codes(self):
         even = [await self.read_field("CodeEven", lane) for lane in range(LANES)]
