@@ -1,12 +1,16 @@
 import cocotb
+import numpy as np
 from cocotb.handle import Force, Release
 from cocotb.triggers import Timer
 
 from harness import (FIGURES, LANE_CLOCK, LANES, MIN_EYE_CODES, REASONS, SLICERS, STEPS, WORD_PS, Bench,
                      BenchError, case_parameters, lane_name, split, value_of, write_figures)
-from overtia.lanes import CODES, Group, error_free_runs, first_order_parameters, read_figures
+from overtia.errors import MeasurementError
+from overtia.lanes import CODES, DATA, WORD_BITS, Group, error_free_runs, first_order_parameters, read_figures
+from overtia.prbs import PERIOD, prbs7_phase
 from overtia.spice import deskew_levels, deskew_nodes
-from sweeps import corner_parameters, eye_centres, kept_run, read_lines, read_section_line, sweep_skews, with_delays
+from sweeps import (corner_parameters, eye_centres, kept_run, read_lines, read_run_lines, read_section_line, sweep_skews,
+                    time_constant_for_eye, with_delays)
 
 STEP = {name: code for code, name in STEPS.items()}
 REASON = {name: code for code, name in REASONS.items()}
@@ -227,6 +231,33 @@ async def test_threshold_on_a_code(dut):
     checks.finish()
 
 
+@cocotb.test()
+async def test_lane_phases(dut):
+    checks = Checks("PRBS7 phase of every lane in the deskew sweep")
+    group, bench = await started(dut, 107)
+    status = await bench.wait_status(4000, poll_words=64, until=lambda s: s.failed or s.step >= STEP["deskew sweep"])
+    if checks.expect(status.step == STEP["deskew sweep"] and not status.failed,
+                     f"deskew sweep: not reached ({status.describe()})"):
+        await Timer(64 * WORD_PS, "ps")
+
+        # every lane's last two periods of transmitted bits, all at data level
+        slots = 2 * PERIOD
+        driven = group.driver[-slots:]
+        if checks.expect(bool(np.all(driven == DATA)), "all lanes, deskew sweep: the drivers left data level"):
+            phases = []
+            for lane in range(LANES):
+                try:
+                    phases.append(prbs7_phase(group.bits[lane, -slots:]))
+                except MeasurementError as error:
+                    checks.expect(False, f"lane {lane}, deskew sweep: {error}")
+            if len(phases) == LANES:
+                apart = [min((b - a) % PERIOD, (a - b) % PERIOD) for a, b in zip(phases, phases[1:])]
+                checks.expect(len(set(phases)) == LANES, f"all lanes, deskew sweep: phases {phases} repeat")
+                checks.expect(min(apart) >= WORD_BITS, f"all lanes, deskew sweep: neighbouring lanes' phases {phases} "
+                                                        f"lie {min(apart)} bits apart, less than a word")
+    checks.finish()
+
+
 async def phase_sweep(dut, corner, seed):
     """Skews over one UI on a corner's line, sixteen at a training; a lane with no eye is retrained once without it."""
     checks = Checks(f"starting phase swept over one UI on the {corner} line")
@@ -323,6 +354,44 @@ async def test_unequal_eyes(dut):
                           f"three quarters of the widest is {run} of {runs}")
         await check_group_words(checks, bench, stream)
     checks.finish()
+
+
+async def kept_run_case(dut, case, seed):
+    """Train on a line whose first three runs have the widths the case names; every lane is alike."""
+    line = read_run_lines()[case]
+    widths = list(line.runs)
+    checks = Checks(f"deskew sweep over runs of {', '.join(map(str, widths))} codes")
+    figures = read_figures(FIGURES)
+    edges = first_order_parameters(dict(figures, time_constant=time_constant_for_eye(figures, line.eye)))
+    group, bench = await started(dut, seed, overrides={lane: {"skew": 0.0} for lane in range(LANES)},
+                                 parameter_offsets=range(LANES), parameters=with_delays(edges, line.delays))
+    stream = start_stream(bench)
+    status = await bench.wait_status(TRAINING_WORDS)
+    even, odd, deskew, _ = await bench.codes()
+    if checks.expect(status.done and not status.failed, f"training: {status.describe()}, deskew codes {deskew}"):
+        for lane in range(LANES):
+            runs = error_free_runs(group.open_codes(lane, even[lane], odd[lane]))
+            found = [last - first + 1 for first, last in runs]
+            if not checks.expect(found[:len(widths)] == widths and kept_run(runs, MIN_EYE_CODES) == runs[line.kept],
+                                 f"lane {lane}: runs {runs} are not runs of {widths} codes with run {line.kept} kept, "
+                                 f"so the case does not test what it names"):
+                continue
+            run = runs[line.kept]
+            checks.expect(abs(deskew[lane] - sum(run) / 2) <= 1.5,
+                          f"lane {lane}, both slicers, deskew sweep: code {deskew[lane]}, but the first run at least "
+                          f"three quarters of the widest is {run} of {runs}")
+        await check_group_words(checks, bench, stream)
+    checks.finish()
+
+
+@cocotb.test()
+async def test_runs_16_19_21(dut):
+    await kept_run_case(dut, "runs_16_19_21", 119)
+
+
+@cocotb.test()
+async def test_runs_16_19_24(dut):
+    await kept_run_case(dut, "runs_16_19_24", 121)
 
 
 @cocotb.test()

@@ -13,6 +13,7 @@ from overtia.pda import peak_distortion_eye
 CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 LINES = CASES / "deskew_lines.toml"
 UNEVEN_LINE = CASES / "deskew_uneven.toml"
+RUN_LINES = CASES / "deskew_runs.toml"
 LINE_KEYS = {"run": str, "largest_step_ps": float, "range_ps": float, "eye_ui": float}
 SWEEP_SKEWS = 32
 FINE_CODES = 0.05
@@ -125,28 +126,69 @@ def section_line(start, steps):
     return start + np.cumsum(increments)
 
 
-def read_section_line(path=UNEVEN_LINE):
-    """Delays at every code (seconds) of a line typed as start_ps and sections of [first code, step in ps]."""
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"deskew line not found: {path}")
+        raise MeasurementError(f"{what} not found: {path}")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise MeasurementError(f"{path.name}: not TOML ({error})") from None
-    if set(table) != {"start_ps", "sections"}:
-        raise MeasurementError(f"{path.name}: needs start_ps and sections, has {sorted(table)}")
-    start, sections = table["start_ps"], table["sections"]
+
+
+def typed_line(start, sections, source):
+    """Delays at every code (seconds) from start_ps and sections of [first code, step in ps]."""
     try:
         steps = [(int(code), float(step) * 1e-12) for code, step in sections]
         start = float(start) * 1e-12
     except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{path.name}: sections must be [code, step] pairs ({error})") from None
+        raise MeasurementError(f"{source}: sections must be [code, step] pairs ({error})") from None
     if any(isinstance(code, float) or isinstance(code, bool) for code, _ in sections):
-        raise MeasurementError(f"{path.name}: section codes must be whole numbers")
+        raise MeasurementError(f"{source}: section codes must be whole numbers")
     if not math.isfinite(start) or not all(math.isfinite(step) and step > 0 for _, step in steps):
-        raise MeasurementError(f"{path.name}: start must be finite and every step positive")
+        raise MeasurementError(f"{source}: start must be finite and every step positive")
     return section_line(start, steps)
+
+
+def read_section_line(path=UNEVEN_LINE):
+    """Delays at every code (seconds) of a line typed as start_ps and sections of [first code, step in ps]."""
+    table = read_toml(path, "deskew line")
+    name = Path(path).name
+    if set(table) != {"start_ps", "sections"}:
+        raise MeasurementError(f"{name}: needs start_ps and sections, has {sorted(table)}")
+    return typed_line(table["start_ps"], table["sections"], name)
+
+
+@dataclass(frozen=True)
+class RunLine:
+    eye: float
+    delays: np.ndarray
+    runs: tuple
+    kept: int
+
+
+def read_run_lines(path=RUN_LINES):
+    """The kept-run cases' lines, by case name: eye width, delays at every code, run widths and the kept run."""
+    tables = read_toml(path, "kept-run lines")
+    name = Path(path).name
+    if not tables:
+        raise MeasurementError(f"{name}: no case table")
+    lines = {}
+    for case, table in tables.items():
+        source = f"{name}, {case}"
+        keys = {"eye_ui", "start_ps", "sections", "runs", "kept"}
+        if not isinstance(table, dict) or set(table) != keys:
+            raise MeasurementError(f"{source}: needs {', '.join(sorted(keys))}")
+        eye, runs, kept = table["eye_ui"], table["runs"], table["kept"]
+        if isinstance(eye, bool) or not isinstance(eye, (int, float)) or not 0 < eye < 1:
+            raise MeasurementError(f"{source}: eye width {eye!r} UI must lie between 0 and 1")
+        if (not isinstance(runs, list) or not runs
+                or not all(isinstance(width, int) and not isinstance(width, bool) and width > 0 for width in runs)):
+            raise MeasurementError(f"{source}: runs must be whole numbers of codes")
+        if isinstance(kept, bool) or not isinstance(kept, int) or not 0 <= kept < len(runs):
+            raise MeasurementError(f"{source}: kept must name one of the runs")
+        lines[case] = RunLine(float(eye), typed_line(table["start_ps"], table["sections"], source), tuple(runs), kept)
+    return lines
 
 
 def sweep_skews(ui, count=SWEEP_SKEWS):

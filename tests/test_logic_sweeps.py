@@ -3,7 +3,7 @@ import pytest
 
 from conftest import ROOT, load_bench
 from overtia.errors import MeasurementError
-from overtia.lanes import DESKEW_CODES, first_order_parameters, read_figures
+from overtia.lanes import DESKEW_CODES, Group, error_free_runs, first_order_parameters, read_figures
 
 sweeps = load_bench("sweeps", folder="tb")
 run = load_bench("run", folder="tb")
@@ -191,3 +191,62 @@ def test_listed_misses_are_not_failures():
     assert run.tally("test_a", True, listed)[0] == "failure"
     assert run.tally("test_b", False, listed)[0] == "failure"
     assert run.tally("test_b", True, listed)[0] is None
+
+
+RUN_TABLE = """
+[case]
+eye_ui = 0.7
+start_ps = 400.0
+sections = [[0, 3.0], [10, 2.0]]
+runs = [16, 19, 24]
+kept = 1
+"""
+
+
+def test_run_lines_read(tmp_path):
+    path = tmp_path / "runs.toml"
+    path.write_text(RUN_TABLE)
+    line = sweeps.read_run_lines(path)["case"]
+    assert line.eye == pytest.approx(0.7)
+    assert line.runs == (16, 19, 24) and line.kept == 1
+    assert line.delays[0] == pytest.approx(400e-12)
+    assert line.delays[10] - line.delays[9] == pytest.approx(2e-12)
+    assert line.delays[9] - line.delays[8] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("kept = 1", ""), "needs"),
+    (("eye_ui = 0.7", "eye_ui = 1.5"), "between 0 and 1"),
+    (("runs = [16, 19, 24]", "runs = [16, 19.5, 24]"), "whole numbers"),
+    (("runs = [16, 19, 24]", "runs = []"), "whole numbers"),
+    (("kept = 1", "kept = 3"), "one of the runs"),
+    (("sections = [[0, 3.0], [10, 2.0]]", "sections = [[0, 3.0], [10, -2.0]]"), "positive"),
+    (("[case]", "[case"), "not TOML"),
+])
+def test_garbled_run_lines_fail(tmp_path, change, message):
+    path = tmp_path / "runs.toml"
+    path.write_text(RUN_TABLE.replace(*change))
+    with pytest.raises(MeasurementError, match=message):
+        sweeps.read_run_lines(path)
+
+
+def test_missing_run_lines_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        sweeps.read_run_lines(tmp_path / "none.toml")
+    path = tmp_path / "empty.toml"
+    path.write_text("# nothing\n")
+    with pytest.raises(MeasurementError, match="no case"):
+        sweeps.read_run_lines(path)
+
+
+@pytest.mark.parametrize("case, widths, kept", [("runs_16_19_21", (16, 19, 21), 0), ("runs_16_19_24", (16, 19, 24), 1)])
+def test_project_run_lines_give_their_runs(case, widths, kept):
+    # the model's noiseless runs on lane 0 at the trip codes, as the logic bench case checks them
+    line = sweeps.read_run_lines()[case]
+    assert line.runs == widths and line.kept == kept
+    figures = read_figures(FIGURES)
+    parameters = first_order_parameters(dict(figures, time_constant=sweeps.time_constant_for_eye(figures, line.eye)))
+    group = Group(sweeps.with_delays(parameters, line.delays), 1, overrides={0: {"skew": 0.0}}, parameter_offsets=(0,))
+    runs = error_free_runs(group.open_codes(0, 27, 30))
+    assert tuple(last - first + 1 for first, last in runs[:3]) == widths
+    assert sweeps.kept_run(runs, 8) == runs[kept]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from overtia import MeasurementError
-from overtia.prbs import align, prbs7
+from overtia.prbs import align, prbs7, prbs7_phase
 
 
 def test_prbs7_recurrence_and_period():
@@ -78,3 +78,29 @@ def test_align_rejects_levels_that_are_not_bits():
     sent = prbs7(300)
     with pytest.raises(MeasurementError):
         align(sent, sent[:200] * 0.7, max_shift=10)
+
+
+@pytest.mark.parametrize("phase", [0, 37, 126])
+def test_prbs7_phase_of_a_shifted_stream(phase):
+    assert prbs7_phase(prbs7(600)[phase:phase + 300]) == phase
+
+
+def test_prbs7_phase_wraps_at_the_period():
+    assert prbs7_phase(prbs7(600)[130:430]) == 3
+
+
+def test_prbs7_phase_of_another_seed():
+    # a stream from another seed is the same sequence at another phase
+    stream = prbs7(300, seed=0x40)
+    phase = prbs7_phase(stream)
+    assert np.array_equal(prbs7(phase + 300)[phase:], stream)
+
+
+@pytest.mark.parametrize("stream, message", [
+    (np.zeros(200, dtype=np.uint8), "all zeros"),
+    (prbs7(100), "needs 127 bits"),
+    (np.r_[prbs7(150)[:80], 1 - prbs7(150)[80:81], prbs7(150)[81:]], "does not follow"),
+])
+def test_prbs7_phase_rejects_other_streams(stream, message):
+    with pytest.raises(MeasurementError, match=message):
+        prbs7_phase(stream)

@@ -22,6 +22,20 @@ def prbs7(count, seed=0x7F):
     return lfsr(count, 7, seed)
 
 
+def prbs7_phase(bits):
+    """The phase d of a PRBS7 stream, 0 to 126: bits[n] equals bit n + d of prbs7() over the stream."""
+    bits = _as_bits(bits, "stream")
+    if len(bits) < PERIOD:
+        raise MeasurementError(f"a PRBS7 phase needs {PERIOD} bits, the stream has {len(bits)}")
+    if not np.array_equal(bits[7:], bits[:-7] ^ bits[1:-6]):
+        raise MeasurementError("the stream does not follow x^7 + x^6 + 1")
+    reference = prbs7(2 * PERIOD)
+    for phase in range(PERIOD):
+        if np.array_equal(reference[phase:phase + PERIOD], bits[:PERIOD]):
+            return phase
+    raise MeasurementError("the stream is all zeros, which no PRBS7 phase gives")
+
+
 def _as_bits(values, name):
     bits = np.asarray(values)
     if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
