@@ -6,6 +6,7 @@ module overtia_checker
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        prbs31_i,
+  input  logic        prbs7_i,
   input  logic        valid_i,
   input  logic [31:0] window_i,
   input  logic        count_i,
@@ -18,14 +19,14 @@ module overtia_checker
 
   // self-synchronising checker on the newest word, the one before it and 15 older bits
   logic [14:0] older_q;
-  logic [15:0] mismatch;
+  logic [15:0] mismatch_31, mismatch_7;
 
   always_ff @(posedge clk_i) begin
     older_q <= window_i[15:1];
   end
 
-  assign mismatch = window_i[31:16] ^ (prbs31_i ? {window_i[0], older_q} ^ {window_i[3:0], older_q[14:3]}
-                                                : window_i[24:9] ^ window_i[25:10]);
+  assign mismatch_31 = window_i[31:16] ^ {window_i[0], older_q} ^ {window_i[3:0], older_q[14:3]};
+  assign mismatch_7  = window_i[31:16] ^ window_i[24:9] ^ window_i[25:10];
 
   // The history holds no reset, so the checker locks only once three words have passed since its
   // lane's FIFO read locked, and reports nothing before.
@@ -45,7 +46,7 @@ module overtia_checker
   logic word_error_q;
 
   always_ff @(posedge clk_i) begin
-    word_error_q <= lock && mismatch != '0;
+    word_error_q <= lock && ((prbs31_i && mismatch_31 != '0) || (prbs7_i && mismatch_7 != '0));
   end
 
   // error count

@@ -132,9 +132,9 @@ module overtia_group
   );
 
   // sequencer
-  logic                lock, run, count_errors, count_samples, clear_errors, prbs31;
+  logic                lock, run, count_errors, count_samples, clear_errors, prbs31, prbs7;
+  logic [2:0]          source_select;
   logic                tx_mid, tx_oe, clock_mid, clock_oe;
-  source_e             source;
   logic [5:0]          word_count;
   logic [Lanes*16-1:0] rx_words;
   logic [Lanes*32-1:0] windows;
@@ -181,8 +181,9 @@ module overtia_group
     .count_samples_o (count_samples),
     .clear_errors_o  (clear_errors),
     .rx_valid_o,
-    .source_o        (source),
+    .source_select_o (source_select),
     .prbs31_o        (prbs31),
+    .prbs7_o         (prbs7),
     .word_count_o    (word_count),
     .tx_mid_o        (tx_mid),
     .tx_oe_o         (tx_oe),
@@ -202,14 +203,11 @@ module overtia_group
     .latency_o       (latency)
   );
 
-  assign tx_ready_o = source == SourceUser;
+  assign tx_ready_o = source_select[2];
   assign rx_data_o  = rx_words;
 
   // one generator for the group, each lane at its own phase
   logic [Lanes*16-1:0] prbs_words;
-  logic                prbs_on;
-
-  assign prbs_on = source == SourcePrbs;
 
   overtia_prbs #(
     .Lanes (Lanes)
@@ -217,25 +215,24 @@ module overtia_group
     .clk_i,
     .rst_ni   (rst_sync_n),
     .prbs31_i (prbs31),
-    .enable_i (prbs_on),
+    .prbs7_i  (prbs7),
     .words_o  (prbs_words)
   );
 
   // data lanes
-  // The PRBS words and the marker are zero unless selected, so each bit of the transmit word needs one
-  // gate. The transmit word register is a word stage with no reset; the source is zero from reset.
+  // Each bit of the transmit word is one AND-OR of the three sources under their one-hot selects. The
+  // transmit word register is a word stage with no reset; every select is low from reset.
   logic [Lanes*16-1:0] tx_words;
   logic [15:0]         marker;
-  logic                user;
 
-  assign marker = source == SourceMarker ? marker_word(word_count) : '0;
-  assign user   = source == SourceUser;
+  assign marker = marker_word(word_count);
 
   for (genvar i = 0; i < Lanes; i++) begin : g_lane
     logic [15:0] tx_word_q;
 
     always_ff @(posedge clk_i) begin
-      tx_word_q <= prbs_words[16*i +: 16] | marker | (user ? tx_data_i[16*i +: 16] : '0);
+      tx_word_q <= (source_select[0] ? prbs_words[16*i +: 16] : '0) | (source_select[1] ? marker : '0) |
+                   (source_select[2] ? tx_data_i[16*i +: 16] : '0);
     end
 
     assign tx_words[16*i +: 16] = tx_word_q;
@@ -262,6 +259,7 @@ module overtia_group
       .clk_i,
       .rst_ni       (rst_sync_n),
       .prbs31_i     (prbs31),
+      .prbs7_i      (prbs7),
       .valid_i      (locked[i]),
       .window_i     (windows[32*i +: 32]),
       .count_i      (count_errors),

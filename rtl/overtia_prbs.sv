@@ -6,7 +6,7 @@ module overtia_prbs #(
   input  logic               clk_i,
   input  logic               rst_ni,
   input  logic               prbs31_i,
-  input  logic               enable_i,
+  input  logic               prbs7_i,
   output logic [Lanes*16-1:0] words_o
 );
 
@@ -31,7 +31,7 @@ module overtia_prbs #(
     prbs31_next[46:31]  = history_q[15:0] ^ history_q[18:3];
   end
 
-  assign history_next = prbs31_i ? prbs31_next : prbs7_next;
+  assign history_next = (prbs31_i ? prbs31_next : '0) | (prbs7_i ? prbs7_next : '0);
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
@@ -45,7 +45,6 @@ module overtia_prbs #(
   // Each lane sends the XOR of two delayed copies of the stream, which is the same sequence at another
   // phase. The pairs give sixteen PRBS7 phases at least 4 bits apart, neighbours at least 52 apart,
   // and sixteen different PRBS31 phases. Both taps lie in history_q, so a lane costs one XOR a bit.
-  // The words are zero while the generator is not selected, which spares every lane a select gate.
   function automatic logic [9:0] lane_taps(int unsigned lane);
     unique case (lane)
       0:       return {5'd17, 5'd18};
@@ -67,16 +66,12 @@ module overtia_prbs #(
     endcase
   endfunction
 
-  logic [30:1] taps;
-
-  assign taps = enable_i ? history_q[30:1] : '0;
-
   for (genvar i = 0; i < Lanes; i++) begin : g_lane
     localparam logic [9:0] Taps = lane_taps(i);
     localparam int unsigned First = 31 - int'(Taps[9:5]);
     localparam int unsigned Second = 31 - int'(Taps[4:0]);
 
-    assign words_o[16*i +: 16] = taps[First +: 16] ^ taps[Second +: 16];
+    assign words_o[16*i +: 16] = history_q[First +: 16] ^ history_q[Second +: 16];
   end
 
 endmodule

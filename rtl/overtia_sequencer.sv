@@ -49,8 +49,9 @@ module overtia_sequencer
   output logic                  rx_valid_o,
 
   // transmit
-  output source_e               source_o,
+  output logic [2:0]            source_select_o,
   output logic                  prbs31_o,
+  output logic                  prbs7_o,
   output logic [5:0]            word_count_o,
 
   // analog controls
@@ -198,6 +199,8 @@ module overtia_sequencer
 
   // outputs held in registers
   source_e               source_q, source_d;
+  logic [2:0]            source_select_q;
+  logic                  prbs31_q, prbs7_q;
   logic                  tx_mid_q, tx_mid_d;
   logic                  tx_oe_q, tx_oe_d;
   logic                  clock_mid_q, clock_mid_d;
@@ -882,6 +885,9 @@ module overtia_sequencer
       pattern_q       <= '0;
       pattern_age_q   <= '0;
       source_q        <= SourceZero;
+      source_select_q <= '0;
+      prbs31_q        <= 1'b0;
+      prbs7_q         <= 1'b1;
       lock_q          <= 1'b0;
       done_q          <= 1'b0;
       failed_q        <= 1'b0;
@@ -915,6 +921,9 @@ module overtia_sequencer
       pattern_q       <= pattern_i;
       pattern_age_q   <= pattern_age_d;
       source_q        <= source_d;
+      source_select_q <= {source_d == SourceUser, source_d == SourceMarker, source_d == SourcePrbs};
+      prbs31_q        <= state_d == SeqData && pattern_i == 2'(PatternPrbs31);
+      prbs7_q         <= !(state_d == SeqData && pattern_i == 2'(PatternPrbs31));
       lock_q          <= lock_d;
       done_q          <= done_d;
       failed_q        <= failed_d;
@@ -964,8 +973,12 @@ module overtia_sequencer
   assign even_high_o     = even_decision;
   assign odd_high_o      = odd_decision;
   assign rx_valid_o     = rx_valid_q;
-  assign source_o       = source_q;
-  assign prbs31_o       = state_q == SeqData && pattern_q == 2'(PatternPrbs31);
+
+  // The source and the PRBS order are also held one-hot in registers of their own, so that the words
+  // they choose between are gated by independent selects.
+  assign source_select_o = source_select_q;
+  assign prbs31_o        = prbs31_q;
+  assign prbs7_o         = prbs7_q;
   assign word_count_o   = word_count_q;
   assign tx_mid_o       = tx_mid_q;
   assign tx_oe_o        = tx_oe_q;
