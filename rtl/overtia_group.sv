@@ -46,9 +46,9 @@ module overtia_group
   input  logic [Lanes*16-1:0]   rx_word_i
 );
 
-  // Registers in the clk_i domain take a synchronised copy of rst_ni as a synchronous reset, because
-  // ASAP7's one flop with an asynchronous pin costs a tied pin and a tie cell each. clk_i must therefore
-  // run through reset. Only the reset synchronisers and the analog controls see rst_ni itself.
+  // Registers take synchronised copies of rst_ni as a synchronous reset, because ASAP7's one flop with an
+  // asynchronous pin costs a tied pin, a tie cell and an inverter each. clk_i must therefore run
+  // through reset. Only the reset synchronisers, the gearbox and the analog controls see rst_ni itself.
   logic rst_sync_n;
 
   overtia_reset_sync u_reset_sync (
@@ -126,7 +126,7 @@ module overtia_group
 
   overtia_sync u_clock_static_sync (
     .clk_i,
-    .rst_ni,
+    .rst_ni (rst_sync_n),
     .d_i (clock_static_i),
     .q_o (clock_static)
   );

@@ -42,7 +42,9 @@ module overtia_rx_align (
     end
   end
 
-  always_ff @(posedge rx_clk_i or negedge rst_rx_n) begin
+  // The synchronised reset stays low for the lane's first two word clock edges, so a synchronous
+  // reset of the write side takes hold before the first word is written.
+  always_ff @(posedge rx_clk_i) begin
     if (!rst_rx_n) begin
       write_q        <= '0;
       write_gray_q   <= '0;
@@ -66,7 +68,7 @@ module overtia_rx_align (
     .Width (2)
   ) u_write_sync (
     .clk_i,
-    .rst_ni,
+    .rst_ni (rst_sync_ni),
     .d_i (write_gray_q),
     .q_o (write_gray_sync)
   );

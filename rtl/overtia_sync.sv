@@ -12,7 +12,7 @@ module overtia_sync #(
 
   logic [Width-1:0] meta_q, sync_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       meta_q <= ResetValue;
       sync_q <= ResetValue;
