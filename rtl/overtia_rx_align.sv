@@ -30,10 +30,8 @@ module overtia_rx_align (
 
   logic [15:0]      word_q;
   logic [3:0][15:0] fifo_q;
-  logic [1:0]       write_q, write_gray_q, write_next;
   logic [3:0]       write_select_q, hold_select_q;
-
-  assign write_next = write_q + 2'd1;
+  logic [1:0]       write_gray_q;
 
   always_ff @(posedge rx_clk_i) begin
     word_q <= rx_word_i;
@@ -42,21 +40,18 @@ module overtia_rx_align (
     end
   end
 
-  // The synchronised reset stays low for the lane's first two word clock edges, so a synchronous
-  // reset of the write side takes hold before the first word is written.
-  always_ff @(posedge rx_clk_i) begin
+  // The write pointer is the one-hot write select, which turns every word clock, with its complement
+  // and its Gray code beside it. These see no word clock edge until the lane's clock starts, so they
+  // are reset asynchronously.
+  always_ff @(posedge rx_clk_i or negedge rst_rx_n) begin
     if (!rst_rx_n) begin
-      write_q        <= '0;
-      write_gray_q   <= '0;
       write_select_q <= 4'b0001;
       hold_select_q  <= 4'b1110;
+      write_gray_q   <= '0;
     end else begin
-      write_q      <= write_next;
-      write_gray_q <= write_next ^ (write_next >> 1);
-      for (int unsigned e = 0; e < 4; e++) begin
-        write_select_q[e] <= write_next == 2'(e);
-        hold_select_q[e]  <= write_next != 2'(e);
-      end
+      write_select_q <= {write_select_q[2:0], write_select_q[3]};
+      hold_select_q  <= {hold_select_q[2:0], hold_select_q[3]};
+      write_gray_q   <= {write_select_q[1] | write_select_q[2], write_select_q[0] | write_select_q[1]};
     end
   end
 
