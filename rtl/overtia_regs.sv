@@ -153,9 +153,11 @@ module overtia_regs
   end
 
   // lane codes
-  // Training changes the slicer codes in place. A search starts every code at 32, and each step clears
-  // the bit under test where the lane decided high and sets the next one, as in search_next of the
-  // sequencer. Deskew codes are written one lane or every lane at a time.
+  // Every write to a lane register lands one word clock after it is asked for. Its selects are
+  // registered, one for each source and one to hold, so that each bit is an AND-OR of independent
+  // selects over the reset value, the bus, training and its own value. Training wins over the bus. A
+  // search starts every slicer code at 32, and each step clears the bit under test where the lane
+  // decided high and sets the next one, as search_next does for the clock code.
   logic [Lanes-1:0][5:0] code_even_q, code_odd_q, dc_code_q;
   logic [Lanes-1:0][6:0] deskew_q;
   logic [5:0]            code_set, code_test;
@@ -173,45 +175,53 @@ module overtia_regs
     end
   end
 
+  logic             reset_q, step_q;
+  logic [5:0]       even_data_q, odd_data_q, dc_data_q;
+  logic [6:0]       deskew_data_q;
+  logic [6:0]       deskew_value_q;
+  logic [5:0]       set_q, test_q;
+  logic [Lanes-1:0] code_bus_q, code_hold_q, deskew_bus_q, deskew_train_q, deskew_hold_q, dc_bus_q, dc_hold_q;
+
+  always_ff @(posedge clk_i) begin
+    reset_q        <= !rst_ni;
+    step_q         <= rst_ni && search_step_i;
+    even_data_q    <= reg_wdata_i[CodeEvenOffset +: 6];
+    odd_data_q     <= reg_wdata_i[CodeOddOffset +: 6];
+    deskew_data_q  <= reg_wdata_i[DeskewOffset +: 7];
+    dc_data_q      <= reg_wdata_i[DcCodeOffset +: 6];
+    deskew_value_q <= deskew_i;
+    set_q          <= rst_ni ? code_set : '0;
+    test_q         <= code_test;
+  end
+
   for (genvar i = 0; i < Lanes; i++) begin : g_lane
-    logic lane_write, deskew_write;
+    logic bus, train;
 
-    assign lane_write   = write && codes_page && lane == 4'(i);
-    assign deskew_write = deskew_we_i && (deskew_all_i || deskew_lane_i == 4'(i));
+    assign bus   = rst_ni && write && codes_page && lane == 4'(i);
+    assign train = deskew_we_i && (deskew_all_i || deskew_lane_i == 4'(i));
 
-    // training wins over the bus
     always_ff @(posedge clk_i) begin
-      if (!rst_ni) begin
-        code_even_q[i] <= 6'(CodeEvenReset);
-        code_odd_q[i]  <= 6'(CodeOddReset);
-      end else if (search_start_i) begin
-        code_even_q[i] <= code_set;
-        code_odd_q[i]  <= code_set;
-      end else if (search_step_i) begin
-        code_even_q[i] <= (code_even_q[i] & ~(code_test & {6{even_high_i[i]}})) | code_set;
-        code_odd_q[i]  <= (code_odd_q[i] & ~(code_test & {6{odd_high_i[i]}})) | code_set;
-      end else if (lane_write) begin
-        code_even_q[i] <= reg_wdata_i[CodeEvenOffset +: 6];
-        code_odd_q[i]  <= reg_wdata_i[CodeOddOffset +: 6];
-      end
+      code_bus_q[i]     <= bus && !search_start_i && !search_step_i;
+      code_hold_q[i]    <= rst_ni && !bus && !search_start_i || rst_ni && search_step_i;
+      deskew_bus_q[i]   <= bus && !train;
+      deskew_train_q[i] <= rst_ni && train;
+      deskew_hold_q[i]  <= rst_ni && !bus && !train;
+      dc_bus_q[i]       <= bus;
+      dc_hold_q[i]      <= rst_ni && !bus;
     end
 
     always_ff @(posedge clk_i) begin
-      if (!rst_ni) begin
-        deskew_q[i] <= 7'(DeskewReset);
-      end else if (deskew_write) begin
-        deskew_q[i] <= deskew_i;
-      end else if (lane_write) begin
-        deskew_q[i] <= reg_wdata_i[DeskewOffset +: 7];
-      end
-    end
-
-    always_ff @(posedge clk_i) begin
-      if (!rst_ni) begin
-        dc_code_q[i] <= 6'(DcCodeReset);
-      end else if (lane_write) begin
-        dc_code_q[i] <= reg_wdata_i[DcCodeOffset +: 6];
-      end
+      code_even_q[i] <= (code_bus_q[i] ? even_data_q : '0) |
+                        (code_hold_q[i] ? code_even_q[i] & ~(step_q && even_high_i[i] ? test_q : '0) : '0) |
+                        set_q | (reset_q ? 6'(CodeEvenReset) : '0);
+      code_odd_q[i]  <= (code_bus_q[i] ? odd_data_q : '0) |
+                        (code_hold_q[i] ? code_odd_q[i] & ~(step_q && odd_high_i[i] ? test_q : '0) : '0) |
+                        set_q | (reset_q ? 6'(CodeOddReset) : '0);
+      deskew_q[i]    <= (deskew_bus_q[i] ? deskew_data_q : '0) |
+                        (deskew_train_q[i] ? deskew_value_q : '0) | (deskew_hold_q[i] ? deskew_q[i] : '0) |
+                        (reset_q ? 7'(DeskewReset) : '0);
+      dc_code_q[i]   <= (dc_bus_q[i] ? dc_data_q : '0) | (dc_hold_q[i] ? dc_code_q[i] : '0) |
+                        (reset_q ? 6'(DcCodeReset) : '0);
     end
   end
 

@@ -101,9 +101,11 @@ module overtia_sequencer
     SeqFailed
   } seq_state_e;
 
+  // slicer and deskew codes reach the receiver one word clock after they are written
+  localparam int unsigned CodeWords = DiscardWords + 1;
   localparam int unsigned ClockDecide = DiscardWords + ClockSamples;
-  localparam int unsigned SlicerDecide = DiscardWords + SlicerSamples;
-  localparam int unsigned SweepDecide = DiscardWords + SweepWords;
+  localparam int unsigned SlicerDecide = CodeWords + SlicerSamples;
+  localparam int unsigned SweepDecide = CodeWords + SweepWords;
   localparam int unsigned SearchRounds = CodeWidth + 1;
   localparam int unsigned StopWords = 8;
   localparam int unsigned HoldWords = 2;
@@ -592,7 +594,7 @@ module overtia_sequencer
 
       // step 4: deskew sweep, errors over 64 words at each code
       SeqDeskew: begin
-        if (count_q >= 16'(DiscardWords) && count_q < 16'(SweepDecide)) begin
+        if (count_q >= 16'(CodeWords) && count_q < 16'(SweepDecide)) begin
           lane_error_d = lane_error_q | word_error_i;
         end
         if (second_q && count_q == 16'(Lanes) && uncertain_q == '0) begin
@@ -966,8 +968,8 @@ module overtia_sequencer
   assign count_errors_o = state_q == SeqData && pattern_q != 2'(PatternUser) &&
                           pattern_age_q >= 6'(DiscardWords) + 6'(latency_q);
   // the error counters count slicer samples during the search and are cleared around it
-  assign count_samples_o = state_q == SeqSlicer && count_q >= 16'(DiscardWords) && count_q < 16'(SlicerDecide);
-  assign clear_errors_o  = train || state_q == SeqPattern || (state_q == SeqSlicer ? count_q < 16'(DiscardWords)
+  assign count_samples_o = state_q == SeqSlicer && count_q >= 16'(CodeWords) && count_q < 16'(SlicerDecide);
+  assign clear_errors_o  = train || state_q == SeqPattern || (state_q == SeqSlicer ? count_q < 16'(CodeWords)
                                                                                     : clear_i);
   assign search_round_o  = round_q;
   assign even_high_o     = even_decision;
