@@ -843,6 +843,20 @@ Standby released before the drivers after a synchronised reset
    case's search for idle entry started there. The analog controls are reset by rst_ni itself and take the first
    levels of training on the first clock, as they did before.
 
+Dead lane unknown with a synchronous reset of the write side (not kept)
+   With the receive write pointer reset synchronously from the lane's reset synchroniser, the dead-lane time-out
+   case stopped with an unknown code output: a lane whose word clock never starts never sees that reset, its Gray
+   pointer stays unknown, and the unknown reached the lock and the slicer search through the synchroniser. The
+   write pointer, its selects and its Gray code are reset asynchronously again, as a one-hot ring.
+
+Kept-run lines with slow edges changed by noise
+   The first lines for the 16, 19, 21 and 16, 19, 24 cases used first-order edges set to an eye of 0.7 UI (a 27 ps
+   time constant). There an error band is 4 to 5 ps wide between the thresholds that noise and the trained codes
+   can reach, more than the largest step, so lane 15 measured a run one code wider than the model's and kept the
+   19-code run, and in the second case training was still in the sweep after 14,000 words. The lines now use an
+   eye of 0.92 UI, with every open code 0.6 ps inside the eye with the threshold 27 mV either way and every closed
+   code 0.6 ps outside it at any threshold code within one of the trip points.
+
 Model bench
 -----------
 
@@ -1111,10 +1125,19 @@ Hold at every register from port budgets at the clock pin (attempt 2, not kept)
 
 Group logic at 29,582 cells after the datapath resets were removed (not kept)
    With one PRBS generator, no reset on the word, FIFO and shift registers and the clk_i registers reset
-   synchronously, synthesis (flow as configured) still gave 29,582 cells and the floorplan 31,011 instances. The kit has
-   no multiplexer cell and ABC's speed script maps a 2:1 multiplexer to about two cells, so the FIFO write selects,
-   the FIFO read, the slip shifter and the gearbox took most of each lane, and the register block's 55-bit 16-way
-   read multiplexer took about 2,300 cells. Each of those multiplexers now takes its select and the complement from
-   two separate registers, so a bit is one AND-OR cell, and the register read is an AND-OR of selects registered on
-   reg_re_i. Placement then counts 21,851 instances, of which 1,866 are the buffers the flow puts on every port and
-   1,119 tap and end cells.
+   synchronously, synthesis (flow as configured) still gave 29,582 cells and the floorplan 31,011 instances. The kit
+   has no multiplexer cell and ABC's speed script maps a 2:1 multiplexer to about two cells, so the FIFO write
+   selects, the FIFO read, the slip shifter and the gearbox took most of each lane, and the register block's 55-bit
+   16-way read multiplexer took about 2,300 cells. Each of those multiplexers now takes its select and the complement
+   from two separate registers, so a bit is one AND-OR cell, and the register read is an AND-OR of selects registered
+   on reg_re_i. Placement then counted 21,851 instances, of which 1,866 were the buffers the flow puts on every port
+   and 1,119 tap and end cells.
+
+Async flops cost three instances each
+   Each DFFASRHQNx1 brings a tie cell for its set pin and, with only an inverted output, often an inverter. With
+   the receive write side, the synchronisers and every clk_i register reset asynchronously the placed netlist held
+   1,260 inverters and 309 tie cells. Only the reset synchronisers, the receive write pointer, the gearbox's 2 GHz
+   registers and the analog controls keep an asynchronous reset; the rest take synchronised resets. With the
+   source and lane-register selects also registered one-hot, placement counts 21,033 instances (flow as
+   configured), of which 209 DFFASRHQNx1, 4,698 DFFHQx4, 229 tie cells, 1,116 tap and end cells and 1,866 port
+   buffers.
