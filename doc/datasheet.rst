@@ -120,28 +120,37 @@ and the status codes are defined once in ``overtia_pkg``, which the testbench re
      - 1 GHz, any phase
      - lane i's divided forwarded clock, receive word register
 
-Each lane loads a transmit word register every word clock with user data, its PRBS generator, the alignment
-marker or zero filler. The gearbox starts every word at the 2 GHz edge in the middle of the word clock and sends
+Each lane loads a transmit word register every word clock with user data, its phase of the group's PRBS
+generator, the alignment marker or zero filler. The gearbox starts every word at the 2 GHz edge in the middle of the word clock and sends
 bits 7 to 0 of the word first, bit 0 first on the line. clock_run_o, tx_mid_o, tx_oe_o, clock_mid_o and clock_oe_o
 change at that same edge, so the forwarded clock starts and stops at word boundaries. The path from clk_i to clk_2g_i
 is timed as a synchronous path, and both clocks must rise together.
 
-Each lane registers rx_word_i on its rx_word_clk_i and writes the word into a 4-word FIFO whose write pointer
-crosses into clk_i in Gray code through a synchroniser. Until the FIFO locks, its read pointer follows the
+Each lane registers rx_word_i on its rx_word_clk_i and writes the word into a 4-word FIFO whose write pointer, a
+one-hot ring reset asynchronously, crosses into clk_i in Gray code through a synchroniser. Until the FIFO locks, its read pointer follows the
 synchronised write pointer and reads the entry written one to two word clocks earlier. The FIFO locks when the
 clock starts in step 3, and after that the read pointer only counts, so a late synchroniser sample can never
 repeat or drop a word. It stops for exactly the word clocks that the clock lane is stopped in idle. The read offset
 (0 or 1) reads one entry further back. The word delivered on rx_data_o is taken from the last two FIFO words at the
-lane's bit slip (0 to 15). The PRBS checker reads the FIFO words before the slip, and the slicer search counts bit 0,
-2, 4 and so on as even samples and the others as odd.
+lane's bit slip (0 to 15). A new slip takes effect one word clock after it is set. The PRBS checker reads the FIFO
+words before the slip, and the slicer search counts bit 0 of each word as an even sample and bit 1 as an odd one.
 
-PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. The checker predicts every bit from the bits it has received,
-so it needs no seed and counts each line error up to three times.
+PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1. One generator serves the group, and each lane sends the XOR
+of two taps of its history, which is the same sequence at a phase of its own. Neighbouring lanes are at least 52
+bits apart in PRBS7, so they never switch together during training. Each lane's checker predicts every bit from the
+bits it has received, so it needs no seed and works at any phase. It reports nothing until three words have passed
+since its FIFO locked, and it flags each word that holds an error.
+
+The FIFO entries, the word and read stages, the slip stages and the gearbox's bit registers carry no reset, and
+every output they reach is held at zero until the lane's FIFO has locked or a transmit source is chosen. Every
+register whose next value depends on its own is reset, most of them synchronously from rst_ni through a reset
+synchroniser, so clk_i must run while rst_ni is low.
 
 Registers
 ~~~~~~~~~
 
-Addresses are 32-bit word addresses on reg_addr_i. Read data appears on reg_rdata_o in the cycle after reg_re_i. A
+Addresses are 32-bit word addresses on reg_addr_i. reg_re_i selects the addressed register, and reg_rdata_o shows
+its present value from the next cycle until the next read. A
 write is refused when any field of the register would take a value outside its legal range, or when the address is
 read-only or unused. A refused write changes nothing and sets Refused, which a write of Clear resets. Bits not listed
 read as zero. Lane fields repeat for lanes 0 to 15 at consecutive addresses.
@@ -312,8 +321,10 @@ or PRBS31 (2) while data flows. Clear resets Refused and every error count. Sett
 clocks, used in step 1 and at wake. Its reset value of 12 is the settling allowance of the wake budget, and it must
 cover the settling from standby at the slow corner (1.5 ns for the TIA at tt). Latency is the number of word clocks
 from the transmit word register to the aligned receive word, found in step 5. Locked shows that the lane's FIFO has
-seen its word clock and holds its read pointer. Errors counts checker errors, saturating, while a PRBS pattern flows
-and once 8 words plus the latency have passed since the pattern changed.
+seen its word clock and holds its read pointer. Errors counts the words in which the checker found an error,
+saturating, while a PRBS pattern flows and once 8 words plus the latency have passed since the pattern changed.
+During the slicer search of training the lane's counter counts slicer samples instead, and Clear does not reset it
+there. Writes to the lane registers, from the bus or from training, take effect one word clock after they are made.
 
 DcClock and DcCode are reserved for a held DC point code of each front end. They are kept through idle like every
 other code and drive nothing yet.
@@ -392,26 +403,32 @@ at once with Failed, Reason, FailStep, FailSlicer and FailLane set, and the driv
      - 1024
    * - 3 slicer search
      - clock lane low for 8 words, dividers out of reset, clock started and every FIFO locked, then all 32 slicer
-       codes searched at once, each decision over 8 words of 8 samples
-     - about 150
+       codes searched at once, each decision over 64 words of one sample a slicer
+     - about 600
      - 1024
    * - 4 deskew sweep
      - PRBS7 on every lane for 32 words, then each Deskew code from 0 to 127 for 64 counted words. Among the
        error-free runs with errors at both ends, the centre of the first one at least three quarters as wide as the
-       widest is taken (the lower middle code of an even run). A widest run shorter than 8 codes is no eye.
-     - 9377
-     - 16384
+       widest is taken (the lower middle code of an even run), in a second pass over the codes where the first
+       cannot tell. A widest run shorter than 8 codes is no eye.
+     - about 9400, twice that with the second pass
+     - 20480
    * - 5 word alignment
-     - marker on every lane. The slip is taken after four equal marker positions, the word number of the marker
-       sets each read offset to the latest lane, then 8 words are checked.
+     - marker on every lane. Each lane tries slips 0 to 15 in turn for eight words each and keeps the first that
+       shows the marker in four words running. The word number of the marker sets each read offset to the latest lane, then
+       8 words are checked.
      - about 40
      - 512
 
 The sweep prefers the first eye to the widest one because eyes repeat every UI with the same width in time, and a
 code step that varies along the line would otherwise let lanes settle on eyes several UI apart, more than the read
-offset can absorb. The run taken is always one that was wider than every run before it, so each lane keeps the
-start and width of the last four such runs and chooses among them when the sweep ends. Only when more than four of
-them lie within a quarter of the widest is the oldest lost, and a later eye is then taken.
+offset can absorb. In its first pass each lane keeps its widest run and a candidate, the first run at least three
+quarters as wide as the widest so far. When a wider run drops the candidate and a run between the two was passed
+over, the kept run is not known, and the lane is marked uncertain. A second pass then starts at the earliest
+dropped candidate and keeps, in each uncertain lane, the first run at least three quarters of that lane's widest.
+With runs of 16, 19 and 24 codes the second pass keeps the 19, and with 16, 19 and 21 the first pass keeps the 16
+(logic bench cases ``test_runs_16_19_24`` and ``test_runs_16_19_21``). The lanes' sweep states share one update
+circuit, which each lane passes once in the 16 word clocks after each code while the next code is discarded.
 
 The sweep accepts only a run with errors at both ends, so the line's range must hold a whole eye after the first
 error band wherever that band falls, which is about two UI and two steps. The logic bench sweeps the starting phase
