@@ -32,8 +32,7 @@ PREFIXES = {f"xslice.xlane.{name}.": f"{name}." for name in (
 FRONT_PREFIXES = {
     **{f"xslice.xlane.{name}.": f"{name}." for name in (
         "xdiv4", "xdiv2", "xslicer_even", "xslicer_odd", "xretime_even")},
-    **{f"xslice.xlane.xdemux_{side}.{rank}.": f"{rank}_{side}." for side in ("even", "odd")
-       for rank in ("xrank1", "xrank2a", "xrank2b")},
+    **{f"xslice.xlane.xdemux_{side}.xrank1.": f"xrank1_{side}." for side in ("even", "odd")},
 }
 
 # clock path deck, at the lane's own mismatch seed
@@ -80,8 +79,8 @@ BLOCK_START = 61
 # settled overdrive, where it comes earliest.
 SMALL_OVERDRIVE = 0.020
 # The whole path to the word register runs at every clock extreme for the seeds in FULL_SEEDS, and the
-# slicer side alone (slicers, retime and the first rank loaded by the second) for the other seeds, because
-# the later ranks sample a hundred picoseconds or more from any data change.
+# slicer side alone (slicers, retime and the first rank) for the other seeds, because the later ranks sample a
+# hundred picoseconds or more from any data change.
 FULL_SEEDS = (1,)
 # The front runs stop a quarter nanosecond after the last bit. Every sampling edge that follows a last data
 # change comes within 20 ps of the end of the bits at tt, and measure_capture refuses a run where one does not.
@@ -572,13 +571,12 @@ Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[8:])} vdd 0 rx_demu
 
 * word register inputs
 {"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}"""
-    # the first demux rank of each tree, loaded by the second as in rx_demux8
+    # The first demux rank of each tree drives only its wires here. The second rank's load on a0 and a1 moved
+    # no front margin by more than 0.005 ps and cost half of every front run.
     lines = []
     for side, data in (("even", "retimed"), ("odd", "qodd")):
-        lines += [f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2",
-                  f"Xrank2a_{side} a0_{side} ck2b b0_{side} b1_{side} vdd 0 rx_demux2",
-                  f"Xrank2b_{side} a1_{side} ck2b b2_{side} b3_{side} vdd 0 rx_demux2"]
-        lines += [f"Cw_{node}_{side} {node}_{side} 0 {{cwire}}" for node in ("a0", "a1", "b0", "b1", "b2", "b3")]
+        lines.append(f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2")
+        lines += [f"Cw_{node}_{side} {node}_{side} 0 {{cwire}}" for node in ("a0", "a1")]
     return "\n".join(lines) + "\n"
 
 

@@ -261,7 +261,7 @@ def test_front_deck_offsets_match_the_lane(tmp_path):
                                                   lane_instance="xslice", block_instance="")
     written = [line for line in deck.splitlines() if line.startswith("alter @")]
     assert sorted(written) == sorted(expected)
-    assert " rx_demux8\n" not in deck and deck.count(" rx_demux2\n") == 6
+    assert " rx_demux8\n" not in deck and deck.count(" rx_demux2\n") == 2
     assert all(f"v({node})" in deck for node in ("qeven", "qodd", "retimed", "ck4b"))
 
 
