@@ -39,13 +39,11 @@ FRONT_PREFIXES = {
 CLOCK_SEED = 1
 CLOCK_PREFIXES = {
     "xslice.xserializer.": "xserializer.", "xslice.xclock_serializer.": "xclock_serializer.",
-    "xslice.xdriver.": "xdriver.",
     "xslice.xbias.": "xbias.", "xslice.xclock_driver.": "xclock_driver.", "xslice.xclock.": "xclock.",
     "xslice.xlane.xclock_buffer.": "xclock_buffer.", "xslice.xlane.xdeskew.": "xdeskew.",
     "xslice.xlane.xsplit.": "xsplit.", "xslice.xlane.xslicer_even.": "xslicer_even.",
     "xslice.xlane.xslicer_odd.": "xslicer_odd.", "xslice.xlane.xretime_even.": "xretime_even.",
-    "xslice.xlane.xdiv4.": "xdiv4.", "xslice.xlane.xdiv2.": "xdiv2.",
-    "xslice.xlane.xdemux_even.xrank1.": "xrank1_even.", "xslice.xlane.xdemux_odd.xrank1.": "xrank1_odd.",
+    "xslice.xlane.xdiv4.": "xdiv4.",
 }
 CLOCK_NEIGHBOURS = {"left": 0x1C47, "right": 0x5E29}
 # The sweep keeps the centre, start + (length - 1) // 2, of an error-free run of at least 8 codes that has
@@ -91,7 +89,10 @@ SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.25e-9},
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
-OPTRAN = "optran 1 1 1 1p 2n 0"
+# Newton, gmin stepping and source stepping all fail on the clock-path deck at tt and ss and cost it about 27 CPU
+# s before the transient operating point takes over, so that deck goes straight to the transient. Its 1 ps step
+# stays, because 10 ps stopped it with "timestep too small" on rb.
+OPTRAN = "optran 0 0 0 1p 2n 0"
 
 # receive interfaces: sampling clock, its sampling edges, and the data nodes it takes
 RANKS = {
@@ -308,9 +309,10 @@ def clock_deck(bench, values, code, common_mode):
     alters = mismatch.alter_lines(values, CLOCK_PREFIXES) if values is not None else []
     inputs = [f"v{node} {node}_src 0 {common_mode + sign * SMALL_OVERDRIVE / 4:g}\nr{node} {node}_src {node} "
               f"{DATA_RESISTANCE}" for node, sign in (("evenp", 1), ("evenn", -1), ("oddp", -1), ("oddn", 1))]
-    loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "lane_ck2", "lane_ck2b", "qeven", "qevenb",
-             "qodd", "qoddb", "retimed", "evenp", "evenn", "oddp", "oddn", "a0_even", "a1_even", "a0_odd", "a1_odd",
-             "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
+    # The data driver behind the serializer and the loads on div4's outputs are left out, because neither moved
+    # a clock extreme by more than 0.005 ps and together they were a sixth of the deck's transistors.
+    loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "qeven", "qevenb", "qodd", "qoddb",
+             "retimed", "evenp", "evenn", "oddp", "oddn", "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
     words = [f"d{k}" for k in range(8)]
     return f"""clock path from the bench 8 GHz clock to the slicer clocks at deskew codes {" and ".join(map(str, DESKEW_CODES))}
 {bench.setup.includes()}
@@ -327,8 +329,6 @@ Xbias nb pb stby vdd 0 bias_gen
 rrb_tx rb_tx_src rb_tx 200
 Xserializer {" ".join(words)} ck8 ck8b rb_tx ck4 ck4b ck2 ck2b serial vdd 0 tx_serializer
 Xclock_serializer run ck8 ck8b ck4 ck4b clock_d vdd 0 clock_serializer
-Xdriver serial mid oe data_pad vdd 0 tx_driver
-rdata_pad data_pad 0 {{50*rscale}}
 
 * clock driver and channel with both neighbours running
 Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
@@ -346,9 +346,6 @@ Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
 Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
 Xretime_even qeven ck ckb retimed vdd 0 rx_retime
 Xdiv4 ck ckb rb lane_ck4 lane_ck4b vdd 0 clk_div2
-Xdiv2 lane_ck4 lane_ck4b rb lane_ck2 lane_ck2b vdd 0 clk_div2
-Xrank1_even retimed lane_ck4b a0_even a1_even vdd 0 rx_demux2
-Xrank1_odd qodd lane_ck4b a0_odd a1_odd vdd 0 rx_demux2
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in loads)}
 .options klu
 {SHUNT}
