@@ -89,9 +89,8 @@ SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.25e-9},
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
-# Newton, gmin stepping and source stepping all fail on the clock-path deck at tt and ss and cost it about 27 CPU
-# s before the transient operating point takes over, so that deck goes straight to the transient. Its 1 ps step
-# stays, because 10 ps stopped it with "timestep too small" on rb.
+# Newton, gmin stepping and source stepping all fail on the clock-path deck at tt and ss and cost it 14 to 27 CPU
+# s, so the deck goes straight to its transient operating point, whose 1 ps step and 2 ns both have to stay.
 OPTRAN = "optran 0 0 0 1p 2n 0"
 
 # receive interfaces: sampling clock, its sampling edges, and the data nodes it takes
@@ -309,8 +308,8 @@ def clock_deck(bench, values, code, common_mode):
     alters = mismatch.alter_lines(values, CLOCK_PREFIXES) if values is not None else []
     inputs = [f"v{node} {node}_src 0 {common_mode + sign * SMALL_OVERDRIVE / 4:g}\nr{node} {node}_src {node} "
               f"{DATA_RESISTANCE}" for node, sign in (("evenp", 1), ("evenn", -1), ("oddp", -1), ("oddn", 1))]
-    # The data driver behind the serializer and the loads on div4's outputs are left out, because neither moved
-    # a clock extreme by more than 0.005 ps and together they were a sixth of the deck's transistors.
+    # The data driver behind the serializer and the loads on div4's outputs are left out. Neither moved a clock
+    # extreme by more than 0.005 ps at tt, and together they held 200 of the deck's 1,296 transistors.
     loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "qeven", "qevenb", "qodd", "qoddb",
              "retimed", "evenp", "evenn", "oddp", "oddn", "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
     words = [f"d{k}" for k in range(8)]
@@ -568,8 +567,8 @@ Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[8:])} vdd 0 rx_demu
 
 * word register inputs
 {"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}"""
-    # The first demux rank of each tree drives only its wires here. The second rank's load on a0 and a1 moved
-    # no front margin by more than 0.005 ps and cost half of every front run.
+    # The first demux rank of each tree drives only its wires here. The second rank's load on a0 and a1 moved no
+    # slicer-side margin by more than 0.006 ps at tt, and it held 216 of the deck's 446 transistors.
     lines = []
     for side, data in (("even", "retimed"), ("odd", "qodd")):
         lines.append(f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2")
