@@ -730,6 +730,81 @@ A 2 ps step for the clock-path run at ff
    0.75 ps (longest ckb high at code 122, 50.11 ps against 49.36 ps), so the tt extremes are not settled in the
    step either.
 
+Capture bench CPU by part
+   At tt on commit 0ae4384 the bench took 968 CPU s on this machine with other benches beside it: 1 for the levels
+   deck, 2 for the clock code sweep, 244 for the clock-path run, 205 for the four whole-path runs and 516 for the
+   36 slicer-side runs. Every capture run of one clock condition takes the same time points whatever its seed,
+   because the breakpoints of the bench sources and the 2 ps maximum step set every step. A slicer-side run takes
+   about 2,200 points at 6.4 ms each. About 300 of them come before the first bit (95 before the first ck edge),
+   880 carry the bits at 20 mV, 860 those at the largest overdrive and 185 the quarter nanosecond after the last
+   bit. A whole-path run takes 3,700 points at 14 ms, 820 of them after the last bit. The clock-path run spends 14
+   to 27 s in Newton, gmin and source stepping, which all fail, 34 s in the 2 ns transient operating point at 1 ps
+   and about 180 s in the 7,078 points of its transient, 2,283 of them before the code 4 window and 672 in the
+   settling between the windows. The device load takes 91% of a run, so the cost follows the transistor count
+   times the Newton iterations. The same slicer-side deck took 11.7 and 6.7 CPU s in two runs on the shared
+   machine, so time points and iterations are the firmer measure.
+
+Second demux rank in the slicer-side runs
+   The slicer-side decks loaded each first demux rank with two second-rank rx_demux2 instances, 216 of their 446
+   transistors, although no slicer-side interface reads a0 or a1. Without them the 36 runs at tt on the same clock
+   extremes moved by at most 0.0054 ps and took 273 CPU s against 516. A run keeps its 2,248 time points and its
+   analysis took 6.7 CPU s against 14.9 (code4_long, seed 6). Kept.
+
+Clock-path operating point by transient alone
+   On the clock-path deck Newton, gmin stepping and source stepping all fail at tt and ss before the transient
+   operating point takes over, and the whole operating point took 48 and 61 CPU s at tt against 34 s for the
+   transient alone. The deck now starts with ``optran 0 0 0 1p 2n 0``. Its first demux ranks then start in the
+   other state, and the clock extremes at tt moved by at most 0.003 ps. Kept.
+
+Loads behind the clock-path loads
+   The clock-path deck carried the data driver behind tx_serializer (60 transistors), and div2 and the two first
+   demux ranks behind div4 (140), none of which drives ck or ckb. Without them and with the operating point above,
+   the tt extremes moved by at most 0.005 ps. Two runs side by side, both without the data driver, took 209 CPU s
+   without the div4 loads and 241 with them. Kept.
+
+Capture bench with the three cuts
+   With the three entries above, ``signoff sim signoff/overtia.toml capture --corner tt`` took 678 CPU s against
+   968 (189 for the clock path, 232 for the whole path and 255 for the slicer side), and ``--corner ss`` 680 against
+   961 (180, 214 and 286). Every printed margin and clock extreme stayed within 0.024 ps, and the worst setup and
+   hold within 0.011 ps (34.4 and 45.0 ps at tt, 26.2 and 55.7 ps at ss). The whole-path decks did not change and
+   took 232 and 214 CPU s against 205 and 222, which is the spread of the shared machine. The budget of 800 CPU s is
+   met on this machine but not with the load of a whole sign-off run, where the bench took up to twice as long.
+
+Capture margins scatter with the time grid
+   The cheaper clock-path deck moved the clock extremes by up to 0.005 ps, so the capture decks built on them put
+   their source breakpoints a few femtoseconds away, and every step follows those breakpoints. At tt the rank 1 odd
+   setup of one slicer-side run at code122_long moved by 0.79 ps (seed 6, 46.34 against 47.13 ps), and the same
+   figure of the whole-path run, whose deck changed only in its clock condition, by 0.19 ps. At ss no run moved by more than 0.024 ps. The printed
+   figures did not come from those runs, but a single tt margin is only reproducible to about 0.8 ps when its
+   clock condition moves, in line with the 1.6 ps that halving the step moved.
+
+A 10 ps step for the clock-path operating point
+   ``optran 0 0 0 10p 2n 0`` stopped at tt with "Timestep too small; initial timepoint: trouble with node rb". Not
+   kept.
+
+A 1 ns transient operating point
+   With 1 ns instead of 2 ns of transient operating point the clock-path deck took 141 and 155 CPU s at tt and ss
+   against about 185, and the tt extremes stayed within 0.021 ps. At ss the shortest and longest ck high at code 4
+   fell by 0.12 and 0.14 ps (63.15 and 74.63 ps against 63.27 and 74.77 ps), because the bias settles for a shorter
+   time. Not kept.
+
+Unchanged levels left out of the slicer sources
+   Each slicer source puts two corners at every bit boundary, also where its level does not change. Without those
+   corners a slicer-side run took 2,182 time points and 7,342 Newton iterations against 2,248 and 7,509, and its
+   margins moved by up to 0.064 ps (retime setup at the largest overdrive, code4_long, seed 6). Not kept.
+
+Four clock conditions in one run (not built)
+   Every condition needs its own reset release and preamble, because the worst holds of both short conditions at
+   tt (48.2 and 45.0 ps, rank 1 odd, seed 6) are taken at the first ck4b edge after the dividers leave reset,
+   435 ps into the run. Runs in one transient would share only the supply ramp before the first ck edge, 95 of
+   the 2,182 to 2,277 points of a slicer-side run.
+
+Fewer bits (not built)
+   The worst margins at tt come from edges across the whole run: the first rank 1 edge after reset (435 ps), the
+   early bits at 20 mV (591 and 779 ps), the middle of the run (1,185 ps) and the last bits at the largest
+   overdrive (2,060 to 2,502 ps). At ss they lie between 442 and 2,736 ps, and the whole-path setups of rank 2 and
+   rank 3 at tt come from 0.15 and 0.41 ns after the last bit. No block or tail can go without one of them.
+
 Link model
 ----------
 
