@@ -220,6 +220,12 @@ def test_clock_deck_offsets_match_the_lane(tmp_path):
     for node in ("evenp", "evenn", "oddp", "oddn", "ck8", "ck8b"):
         assert any(line.startswith("r") and line.split()[2] == node for line in deck.splitlines())
     assert "Xclock_serializer run ck8 ck8b ck4 ck4b clock_d vdd 0 clock_serializer" in deck
+    # ck and ckb carry the lane's own loads, and nothing hangs behind div4
+    assert deck.count(" tx_driver\n") == 1 and "Xclock_driver clock_d " in deck
+    assert [line.split()[0] for line in instances if " ck " in f" {line} " or " ckb " in f" {line} "] == [
+        "Xsplit", "Xslicer_even", "Xslicer_odd", "Xretime_even", "Xdiv4"]
+    assert not any("lane_ck4" in line for line in instances if not line.startswith("Xdiv4"))
+    assert capture.OPTRAN.split()[:4] == ["optran", "0", "0", "0"] and capture.OPTRAN in deck
 
 
 def test_clock_windows_follow_each_code_step():
