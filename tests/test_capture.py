@@ -225,6 +225,7 @@ def test_clock_deck_offsets_match_the_lane(tmp_path):
     assert [line.split()[0] for line in instances if " ck " in f" {line} " or " ckb " in f" {line} "] == [
         "Xsplit", "Xslicer_even", "Xslicer_odd", "Xretime_even", "Xdiv4"]
     assert not any("lane_ck4" in line for line in instances if not line.startswith("Xdiv4"))
+    assert capture.OPTRAN.split()[:4] == ["optran", "0", "0", "0"] and capture.OPTRAN in deck
 
 
 def test_clock_windows_follow_each_code_step():
