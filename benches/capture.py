@@ -89,8 +89,8 @@ SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.25e-9},
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
-# Newton, gmin stepping and source stepping all fail on the clock-path deck at tt and ss and cost it 14 to 27 CPU
-# s, so the deck goes straight to its transient operating point, whose 1 ps step and 2 ns both have to stay.
+# The clock-path deck goes straight to its transient operating point. Newton, gmin stepping and source stepping
+# fail on it at tt and ss, and the transient that followed them stopped at ss without the loads behind div4.
 OPTRAN = "optran 0 0 0 1p 2n 0"
 
 # receive interfaces: sampling clock, its sampling edges, and the data nodes it takes

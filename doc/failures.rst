@@ -753,37 +753,44 @@ Second demux rank in the slicer-side runs
 Clock-path operating point by transient alone
    On the clock-path deck Newton, gmin stepping and source stepping all fail at tt and ss before the transient
    operating point takes over, and the whole operating point took 48 and 61 CPU s at tt against 34 s for the
-   transient alone. The deck now starts with ``optran 0 0 0 1p 2n 0``. Its first demux ranks then start in the
-   other state, and the clock extremes at tt moved by at most 0.003 ps. Kept.
+   transient alone. The deck now starts with ``optran 0 0 0 1p 2n 0``, and its first demux ranks start in the other
+   state. At ff gmin stepping finds the operating point in 10 CPU s against 35 s for the transient, so ff pays 25 s
+   more. The full search was tried again with the loads below left out, and at ss the transient that follows the
+   failed stepping stopped with "Timestep too small; initial timepoint: trouble with node deskew_t11". Skipping only
+   Newton and source stepping, or only source stepping, stopped it at tt as well. The transient alone found the
+   operating point at tt, ss and ff. Kept.
 
 Loads behind the clock-path loads
    The clock-path deck carried the data driver behind tx_serializer (60 transistors), and div2 and the two first
-   demux ranks behind div4 (140), none of which drives ck or ckb. Without them and with the operating point above,
-   the tt extremes moved by at most 0.005 ps. Two runs side by side, both without the data driver, took 209 CPU s
-   without the div4 loads and 241 with them. Kept.
+   demux ranks behind div4 (140), none of which drives ck or ckb. Without the data driver the tt extremes moved by at
+   most 0.001 ps. Without all of them and with the operating point above they moved by at most 0.005, 0.013 and
+   0.006 ps at tt, ss and ff. Two runs side by side, both without the data driver, took 209 CPU s without the div4
+   loads and 241 with them. Kept.
 
-Capture bench with the three cuts
-   With the three entries above, ``signoff sim signoff/overtia.toml capture --corner tt`` took 678 CPU s against
-   968 (189 for the clock path, 232 for the whole path and 255 for the slicer side), and ``--corner ss`` 680 against
-   961 (180, 214 and 286). Every printed margin and clock extreme stayed within 0.024 ps, and the worst setup and
-   hold within 0.011 ps (34.4 and 45.0 ps at tt, 26.2 and 55.7 ps at ss). The whole-path decks did not change and
-   took 232 and 214 CPU s against 205 and 222, which is the spread of the shared machine. The budget of 800 CPU s is
-   met on this machine but not with the load of a whole sign-off run, where the bench took up to twice as long.
+Capture bench with the cuts
+   With the three entries above, ``signoff sim signoff/overtia.toml capture`` took 678 CPU s against 968 at tt
+   (189 for the clock path, 232 for the whole path and 255 for the slicer side), 680 against 961 at ss (180, 214
+   and 286) and 1,081 against 1,401 at ff (316, 343 and 420). Every printed margin and clock extreme stayed within
+   0.024 ps, and the worst setup and hold within 0.011 ps (34.4 and 45.0 ps at tt, 26.2 and 55.7 ps at ss, 36.8
+   and 40.9 ps at ff). The whole-path decks did not change and took 232, 214 and 343 CPU s against 205, 222 and
+   324, which is the spread of the shared machine. The budget of 800 CPU s is met at tt and ss on this machine, but
+   not at ff, and not under the load of a whole sign-off run, where the bench took up to twice as long.
 
 Capture margins scatter with the time grid
-   The cheaper clock-path deck moved the clock extremes by up to 0.005 ps, so the capture decks built on them put
-   their source breakpoints a few femtoseconds away, and every step follows those breakpoints. At tt the rank 1 odd
-   setup of one slicer-side run at code122_long moved by 0.79 ps (seed 6, 46.34 against 47.13 ps), and the same
-   figure of the whole-path run, whose deck changed only in its clock condition, by 0.19 ps. At ss no run moved by more than 0.024 ps. The printed
-   figures did not come from those runs, but a single tt margin is only reproducible to about 0.8 ps when its
-   clock condition moves, in line with the 1.6 ps that halving the step moved.
+   The cheaper clock-path deck moved the clock extremes by up to 0.005 ps at tt, so the capture decks built on them
+   put their source breakpoints a few femtoseconds away, and every step follows those breakpoints. The rank 1 odd
+   setup of one tt slicer-side run at code122_long then moved by 0.79 ps (seed 6, 46.34 against 47.13 ps), and the
+   same figure of the whole-path run, whose deck changed only in its clock condition, by 0.19 ps. At ss and ff no
+   run moved by more than 0.024 ps. The printed figures did not come from those runs, but a single tt margin is
+   only reproducible to about 0.8 ps when its clock condition moves, in line with the 1.6 ps that halving the step
+   moved.
 
 A 10 ps step for the clock-path operating point
    ``optran 0 0 0 10p 2n 0`` stopped at tt with "Timestep too small; initial timepoint: trouble with node rb". Not
    kept.
 
 A 1 ns transient operating point
-   With 1 ns instead of 2 ns of transient operating point the clock-path deck took 141 and 155 CPU s at tt and ss
+   With 1 ns of transient operating point instead of 2 ns the clock-path deck took 141 and 155 CPU s at tt and ss
    against about 185, and the tt extremes stayed within 0.021 ps. At ss the shortest and longest ck high at code 4
    fell by 0.12 and 0.14 ps (63.15 and 74.63 ps against 63.27 and 74.77 ps), because the bias settles for a shorter
    time. Not kept.
