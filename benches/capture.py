@@ -32,21 +32,18 @@ PREFIXES = {f"xslice.xlane.{name}.": f"{name}." for name in (
 FRONT_PREFIXES = {
     **{f"xslice.xlane.{name}.": f"{name}." for name in (
         "xdiv4", "xdiv2", "xslicer_even", "xslicer_odd", "xretime_even")},
-    **{f"xslice.xlane.xdemux_{side}.{rank}.": f"{rank}_{side}." for side in ("even", "odd")
-       for rank in ("xrank1", "xrank2a", "xrank2b")},
+    **{f"xslice.xlane.xdemux_{side}.xrank1.": f"xrank1_{side}." for side in ("even", "odd")},
 }
 
 # clock path deck, at the lane's own mismatch seed
 CLOCK_SEED = 1
 CLOCK_PREFIXES = {
     "xslice.xserializer.": "xserializer.", "xslice.xclock_serializer.": "xclock_serializer.",
-    "xslice.xdriver.": "xdriver.",
     "xslice.xbias.": "xbias.", "xslice.xclock_driver.": "xclock_driver.", "xslice.xclock.": "xclock.",
     "xslice.xlane.xclock_buffer.": "xclock_buffer.", "xslice.xlane.xdeskew.": "xdeskew.",
     "xslice.xlane.xsplit.": "xsplit.", "xslice.xlane.xslicer_even.": "xslicer_even.",
     "xslice.xlane.xslicer_odd.": "xslicer_odd.", "xslice.xlane.xretime_even.": "xretime_even.",
-    "xslice.xlane.xdiv4.": "xdiv4.", "xslice.xlane.xdiv2.": "xdiv2.",
-    "xslice.xlane.xdemux_even.xrank1.": "xrank1_even.", "xslice.xlane.xdemux_odd.xrank1.": "xrank1_odd.",
+    "xslice.xlane.xdiv4.": "xdiv4.",
 }
 CLOCK_NEIGHBOURS = {"left": 0x1C47, "right": 0x5E29}
 # The sweep keeps the centre, start + (length - 1) // 2, of an error-free run of at least 8 codes that has
@@ -80,8 +77,8 @@ BLOCK_START = 61
 # settled overdrive, where it comes earliest.
 SMALL_OVERDRIVE = 0.020
 # The whole path to the word register runs at every clock extreme for the seeds in FULL_SEEDS, and the
-# slicer side alone (slicers, retime and the first rank loaded by the second) for the other seeds, because
-# the later ranks sample a hundred picoseconds or more from any data change.
+# slicer side alone (slicers, retime and the first rank) for the other seeds, because the later ranks sample a
+# hundred picoseconds or more from any data change.
 FULL_SEEDS = (1,)
 # The front runs stop a quarter nanosecond after the last bit. Every sampling edge that follows a last data
 # change comes within 20 ps of the end of the bits at tt, and measure_capture refuses a run where one does not.
@@ -92,7 +89,9 @@ SHAPES = {"front": {"blocks": 2, "small_bits": 20, "latency": 0.25e-9},
 REPLICA_CODE = 32
 TIME_STEP = "2p"
 SHUNT = ".option rshunt=1e9"
-OPTRAN = "optran 1 1 1 1p 2n 0"
+# The clock-path deck goes straight to its transient operating point. Newton, gmin stepping and source stepping
+# fail on it at tt and ss, and the transient that followed them stopped at ss without the loads behind div4.
+OPTRAN = "optran 0 0 0 1p 2n 0"
 
 # receive interfaces: sampling clock, its sampling edges, and the data nodes it takes
 RANKS = {
@@ -309,9 +308,10 @@ def clock_deck(bench, values, code, common_mode):
     alters = mismatch.alter_lines(values, CLOCK_PREFIXES) if values is not None else []
     inputs = [f"v{node} {node}_src 0 {common_mode + sign * SMALL_OVERDRIVE / 4:g}\nr{node} {node}_src {node} "
               f"{DATA_RESISTANCE}" for node, sign in (("evenp", 1), ("evenn", -1), ("oddp", -1), ("oddn", 1))]
-    loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "lane_ck2", "lane_ck2b", "qeven", "qevenb",
-             "qodd", "qoddb", "retimed", "evenp", "evenn", "oddp", "oddn", "a0_even", "a1_even", "a0_odd", "a1_odd",
-             "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
+    # The data driver behind the serializer and the loads on div4's outputs are left out. Neither moved a clock
+    # extreme by more than 0.005 ps at tt, and together they held 200 of the deck's 1,296 transistors.
+    loads = ("buffered", "delayed", "ck", "ckb", "lane_ck4", "lane_ck4b", "qeven", "qevenb", "qodd", "qoddb",
+             "retimed", "evenp", "evenn", "oddp", "oddn", "ck4", "ck4b", "ck2", "ck2b", "clock_d", "serial")
     words = [f"d{k}" for k in range(8)]
     return f"""clock path from the bench 8 GHz clock to the slicer clocks at deskew codes {" and ".join(map(str, DESKEW_CODES))}
 {bench.setup.includes()}
@@ -328,8 +328,6 @@ Xbias nb pb stby vdd 0 bias_gen
 rrb_tx rb_tx_src rb_tx 200
 Xserializer {" ".join(words)} ck8 ck8b rb_tx ck4 ck4b ck2 ck2b serial vdd 0 tx_serializer
 Xclock_serializer run ck8 ck8b ck4 ck4b clock_d vdd 0 clock_serializer
-Xdriver serial mid oe data_pad vdd 0 tx_driver
-rdata_pad data_pad 0 {{50*rscale}}
 
 * clock driver and channel with both neighbours running
 Xclock_driver clock_d mid oe clock_pad vdd 0 tx_driver
@@ -347,9 +345,6 @@ Xslicer_even evenp evenn ck qeven qevenb vdd 0 rx_slicer
 Xslicer_odd oddp oddn ckb qodd qoddb vdd 0 rx_slicer
 Xretime_even qeven ck ckb retimed vdd 0 rx_retime
 Xdiv4 ck ckb rb lane_ck4 lane_ck4b vdd 0 clk_div2
-Xdiv2 lane_ck4 lane_ck4b rb lane_ck2 lane_ck2b vdd 0 clk_div2
-Xrank1_even retimed lane_ck4b a0_even a1_even vdd 0 rx_demux2
-Xrank1_odd qodd lane_ck4b a0_odd a1_odd vdd 0 rx_demux2
 {"".join(f"Cw_{node} {node} 0 {{cwire}}{chr(10)}" for node in loads)}
 .options klu
 {SHUNT}
@@ -572,13 +567,12 @@ Xdemux_odd qodd ck4 ck4b ck2 ck2b ck1 ck1b {" ".join(outputs[8:])} vdd 0 rx_demu
 
 * word register inputs
 {"".join(f"cload_{node} {node} 0 {{1f*cscale}}{chr(10)}" for node in outputs + ["ck1", "ck1b"])}"""
-    # the first demux rank of each tree, loaded by the second as in rx_demux8
+    # The first demux rank of each tree drives only its wires here. The second rank's load on a0 and a1 moved no
+    # slicer-side margin by more than 0.006 ps at tt, and it held 216 of the deck's 446 transistors.
     lines = []
     for side, data in (("even", "retimed"), ("odd", "qodd")):
-        lines += [f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2",
-                  f"Xrank2a_{side} a0_{side} ck2b b0_{side} b1_{side} vdd 0 rx_demux2",
-                  f"Xrank2b_{side} a1_{side} ck2b b2_{side} b3_{side} vdd 0 rx_demux2"]
-        lines += [f"Cw_{node}_{side} {node}_{side} 0 {{cwire}}" for node in ("a0", "a1", "b0", "b1", "b2", "b3")]
+        lines.append(f"Xrank1_{side} {data} ck4b a0_{side} a1_{side} vdd 0 rx_demux2")
+        lines += [f"Cw_{node}_{side} {node}_{side} 0 {{cwire}}" for node in ("a0", "a1")]
     return "\n".join(lines) + "\n"
 
 
