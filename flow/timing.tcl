@@ -16,6 +16,12 @@ if {$::env(OVERTIA_STAGE) eq "routed"} {
 
 set_cmd_units -time ns
 
+puts "begin libraries"
+foreach library [get_libs *] {
+  puts "library [get_name $library] [get_property $library filename]"
+}
+puts "end libraries"
+
 puts "begin clocks"
 foreach clock [all_clocks] {
   set sources [lsort [get_full_name [get_property $clock sources]]]
@@ -24,7 +30,8 @@ foreach clock [all_clocks] {
 puts "end clocks"
 
 puts "begin checks"
-check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks
+check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -multiple_clock -loops \
+  -generated_clocks
 puts "end checks"
 
 if {$::env(OVERTIA_STAGE) ne "routed"} {

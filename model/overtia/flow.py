@@ -4,15 +4,20 @@ from dataclasses import dataclass
 from .errors import MeasurementError
 
 LANES = 16
-SECTIONS = ("clocks", "checks", "slack", "derate")
-EARLY_SECTIONS = ("clocks", "checks")
+SECTIONS = ("libraries", "clocks", "checks", "slack", "derate")
+EARLY_SECTIONS = ("libraries", "clocks", "checks")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CHECK_WARNING = re.compile(r"^Warning: There (?:are|is) (\d+) (.+?)\.$")
 INFINITE_NS = 1e6
 
+# the kit's process letters in its Liberty file names, and the cell groups that every corner loads
+CORNER_PROCESS = {"slow": "SS", "fast": "FF"}
+LIBRARY_GROUPS = ("AO", "INVBUF", "OA", "SEQ", "SIMPLE")
+LIBRARY_FILE = re.compile(r"asap7sc7p5t_([A-Z]+)_([A-Z]+)_([A-Z]+)_nldm_\d+\.lib(?:\.gz)?")
+
 
 class ConstraintError(MeasurementError):
-    """The timer misses a clock of the architecture or leaves a register or endpoint untimed."""
+    """A clock, port delay or corner library is not the architecture's, or a register or endpoint is untimed."""
 
 
 def architecture_clocks(lanes=LANES):
@@ -67,6 +72,40 @@ def _number(text, where):
     if not re.fullmatch(NUMBER, text):
         raise MeasurementError(f"{where}: {text!r} is not a number")
     return float(text)
+
+
+def read_libraries(lines):
+    files = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != "library":
+            raise MeasurementError(f"libraries: unparsed line {line!r}")
+        if fields[1] in files:
+            raise MeasurementError(f"libraries: {fields[1]} is loaded twice")
+        files[fields[1]] = fields[2]
+    return files
+
+
+def check_libraries(files, corner):
+    """Each cell group of the kit loaded once, from the Liberty of the corner's own process."""
+    if corner not in CORNER_PROCESS:
+        raise MeasurementError(f"libraries: no corner {corner!r}")
+    process = CORNER_PROCESS[corner]
+    problems = []
+    groups = []
+    for name, path in files.items():
+        match = LIBRARY_FILE.fullmatch(path.rsplit("/", 1)[-1])
+        if match is None:
+            problems.append(f"{name} is read from {path}, which is no Liberty file of the kit")
+            continue
+        groups.append(match.group(1))
+        if match.group(3) != process:
+            problems.append(f"{name} is the {match.group(3)} library, not {process}")
+    for group in LIBRARY_GROUPS:
+        if groups.count(group) != 1:
+            problems.append(f"{groups.count(group)} libraries of the {group} cells, not 1")
+    if problems:
+        raise ConstraintError(f"libraries of the {corner} corner: " + "; ".join(problems))
 
 
 def read_clocks(lines):
@@ -169,18 +208,21 @@ def read_derate(lines):
     return ratios
 
 
-def read_early(text, expected=None):
-    """The clock and constraint checks of a report from before routing."""
-    sections = split_sections(text, EARLY_SECTIONS)
+def check_report(sections, corner, expected):
+    check_libraries(read_libraries(sections["libraries"]), corner)
     check_clocks(read_clocks(sections["clocks"]), expected)
     check_constrained(read_checks(sections["checks"]))
 
 
-def read_corner(text, expected=None):
+def read_early(text, corner, expected=None):
+    """The library, clock and constraint checks of a report on the synthesised netlist at one corner."""
+    check_report(split_sections(text, EARLY_SECTIONS), corner, expected)
+
+
+def read_corner(text, corner, expected=None):
     """Worst setup and hold slack and the derate applied, from a report of the routed design at one corner."""
     sections = split_sections(text)
-    check_clocks(read_clocks(sections["clocks"]), expected)
-    check_constrained(read_checks(sections["checks"]))
+    check_report(sections, corner, expected)
     slack = read_slack(sections["slack"])
     ratios = read_derate(sections["derate"])
     return CornerTiming(slack["setup"], slack["hold"], ratios["late"], ratios["early"])
@@ -203,6 +245,25 @@ def read_router_log(text):
     if not counts:
         raise MeasurementError("route log: no violation count")
     return int(counts[-1])
+
+
+def read_instances(text):
+    """Instances of a design database, and how many of them are fill cells."""
+    counts = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("instances", "fill"):
+            if fields[0] in counts:
+                raise MeasurementError(f"instance count: {fields[0]} given twice")
+            if not fields[1].isdigit():
+                raise MeasurementError(f"instance count: {fields[1]!r} is no count")
+            counts[fields[0]] = int(fields[1])
+    for name in ("instances", "fill"):
+        if name not in counts:
+            raise MeasurementError(f"instance count: no {name} line")
+    if counts["fill"] > counts["instances"]:
+        raise MeasurementError(f"instance count: {counts['fill']} fill cells of {counts['instances']} instances")
+    return counts["instances"], counts["fill"]
 
 
 FIGURES = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
