@@ -33,7 +33,7 @@ export PLACE_DENSITY = 0.60
 # repair
 # Port budgets count from the built clock tree, so the repair after CTS runs in POST_CTS_TCL, once the SDC has
 # been read again with the tree in place. SDC_FILE is unset by then, so the path goes under a name of its own.
-export HOLD_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

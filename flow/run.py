@@ -14,8 +14,10 @@ from overtia import flow
 FLOW = Path(__file__).resolve().parent
 ROOT = FLOW.parent
 DESIGN = "overtia_group"
-CORES = 2
+CORES = 4
 LIBRARIES = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+STAGES = {"floorplan": "floorplan", "placement": "place", "clock_tree": "cts", "global_route": "grt",
+          "detailed_route": "route"}
 
 
 class FlowError(Exception):
@@ -23,16 +25,20 @@ class FlowError(Exception):
 
 
 class Flow:
-    def __init__(self, work):
+    def __init__(self, work, cores=CORES):
+        if not os.environ.get("FLOW_HOME"):
+            raise FlowError("FLOW_HOME is not set")
         self.work = work.resolve()
         self.home = Path(os.environ["FLOW_HOME"])
         self.results = self.work / "results" / "asap7" / DESIGN / "base"
         self.reports = self.work / "reports" / "asap7" / DESIGN / "base"
         self.logs = self.work / "logs" / "asap7" / DESIGN / "base"
+        self.cores = cores
+        self.figures = {}
 
     def make_arguments(self):
         return ["make", "-C", str(self.home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={self.work}",
-                f"NUM_CORES={CORES}"]
+                f"NUM_CORES={self.cores}"]
 
     def make(self, target):
         log = self.work / f"make_{target}.log"
@@ -65,35 +71,53 @@ class Flow:
             raise FlowError(f"openroad {script} ({name}) failed with exit code {code}, see {log}")
         return log.read_text()
 
-    def timing(self, name, libraries, odb, stage, spef=""):
-        return self.openroad("timing.tcl", name, libs=" ".join(libraries), odb=str(odb), stage=stage, spef=spef,
-                             sdc=str(FLOW / f"{DESIGN}.sdc"))
+    def timing(self, name, libraries, odb, stage, spef="", threads=1):
+        return self.openroad("timing.tcl", name, threads=threads, libs=" ".join(libraries), odb=str(odb),
+                             stage=stage, spef=spef, sdc=str(FLOW / f"{DESIGN}.sdc"))
+
+    def instances(self, odb):
+        return flow.read_instances(self.openroad("instances.tcl", f"instances_{odb.stem}", odb=str(odb)))
+
+    def timed(self, stage, step, *arguments):
+        start = time.monotonic()
+        try:
+            return step(*arguments)
+        finally:
+            self.figures[f"{stage}_min"] = (time.monotonic() - start) / 60
 
 
-def run(work):
-    start = time.monotonic()
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    design = Flow(work)
+def early_check(design, libraries):
+    for corner, variable in LIBRARIES.items():
+        report = design.timing(f"early_{corner}", libraries[variable], design.results / "1_synth.odb", "early")
+        flow.read_early(report, corner)
+
+
+def routed_timing(design, libraries, routed, spef):
+    with ThreadPoolExecutor(max_workers=len(LIBRARIES)) as pool:
+        reports = {corner: pool.submit(design.timing, f"timing_{corner}", libraries[variable], routed, "routed",
+                                       str(spef), max(1, design.cores // len(LIBRARIES)))
+                   for corner, variable in LIBRARIES.items()}
+        return {corner: flow.read_corner(report.result(), corner) for corner, report in reports.items()}
+
+
+def run(design, early_only=False):
+    if design.work.exists():
+        shutil.rmtree(design.work)
+    design.work.mkdir(parents=True)
     libraries = design.variables(*LIBRARIES.values(), "RCX_RULES")
 
-    design.make("synth")
-    early = design.timing("early", libraries[LIBRARIES["slow"]], design.results / "1_synth.odb", "early")
-    flow.read_early(early)
-    print(f"synthesis: every clock and endpoint constrained ({time.monotonic() - start:.0f} s)", file=sys.stderr)
+    # synthesised netlist at both corners, before any placement
+    design.timed("synthesis", design.make, "synth")
+    design.timed("early_check", early_check, design, libraries)
+    print("flow: synthesised netlist passes its clock, port delay and library checks", file=sys.stderr)
+    if early_only:
+        return
 
-    design.make("route")
-    routed = design.results / "5_route.odb"
-    spef = design.results / "5_route.spef"
-    design.openroad("extract.tcl", "extract", threads=CORES, libs=" ".join(libraries[LIBRARIES["slow"]]),
-                    odb=str(routed), spef=str(spef), rcx_rules=libraries["RCX_RULES"][0])
-    with ThreadPoolExecutor(max_workers=CORES) as pool:
-        reports = {corner: pool.submit(design.timing, f"timing_{corner}", libraries[variable], routed, "routed",
-                                       str(spef))
-                   for corner, variable in LIBRARIES.items()}
-        reports = {corner: report.result() for corner, report in reports.items()}
-    corners = {corner: flow.read_corner(report) for corner, report in reports.items()}
+    for stage in ("floorplan", "placement"):
+        design.timed(stage, design.make, STAGES[stage])
+    design.figures["instances_placed"] = design.instances(design.results / "3_place.odb")[0]
+    for stage in ("clock_tree", "global_route", "detailed_route"):
+        design.timed(stage, design.make, STAGES[stage])
 
     drc = design.reports / "5_route_drc.rpt"
     if not drc.is_file():
@@ -102,34 +126,65 @@ def run(work):
     logged = flow.read_router_log((design.logs / "5_2_route.log").read_text())
     if logged != violations:
         raise FlowError(f"the router logged {logged} violations and its report lists {violations}")
+    routed = design.results / "5_route.odb"
+    instances, fill = design.instances(routed)
+    design.figures["instances_routed"] = instances - fill
+    design.figures["fill_cells"] = fill
 
-    figures = flow.figures(corners["slow"], corners["fast"], violations)
+    spef = design.results / "5_route.spef"
+    design.timed("extraction", design.openroad, "extract.tcl", "extract", design.cores,
+                 libs=" ".join(libraries[LIBRARIES["slow"]]), odb=str(routed), spef=str(spef),
+                 rcx_rules=libraries["RCX_RULES"][0])
+    corners = design.timed("timing", routed_timing, design, libraries, routed, spef)
+    return flow.figures(corners["slow"], corners["fast"], violations)
+
+
+def usage(design, start):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["flow_wall_s"] = time.monotonic() - start
-    figures["flow_cpu_s"] = children.ru_utime + children.ru_stime
-    return figures
+    return {"peak_memory_gb": children.ru_maxrss / 1024 ** 2, "wall_min": (time.monotonic() - start) / 60,
+            "cpu_min": (children.ru_utime + children.ru_stime) / 60, **design.figures}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def helpers():
+    # the SDC sources signoff's own SDC helpers, which lie beside the installed command
+    if os.environ.get("OVERTIA_SIGNOFF_SDC"):
+        return
+    command = shutil.which("signoff")
+    if command is None:
+        raise FlowError("signoff is not installed, and its SDC helpers lie beside it")
+    os.environ["OVERTIA_SIGNOFF_SDC"] = str(Path(command).resolve().parents[1] / "sdc.tcl")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow")
+    parser.add_argument("--work", type=Path)
+    parser.add_argument("--early", action="store_true", help="stop after the checks of the synthesised netlist")
+    parser.add_argument("--cores", type=int, default=CORES)
     arguments = parser.parse_args()
-    # the SDC sources signoff's own SDC helpers, which lie beside the installed command
-    os.environ.setdefault("OVERTIA_SIGNOFF_SDC", str(Path(shutil.which("signoff")).resolve().parents[1] / "sdc.tcl"))
+    work = arguments.work
+    if work is None:
+        work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    start = time.monotonic()
     try:
-        figures = run(arguments.work)
+        helpers()
+        design = Flow(work, arguments.cores)
+        rows = run(design, arguments.early)
     except flow.ConstraintError as miss:
-        # A clock or endpoint that the timer misses is a failure of the design, not of the tools, so every row
-        # is printed as failed and the run itself ends normally.
+        # A clock, port delay or corner library that is not the architecture's is a failure of the design, not of
+        # the tools, so every row is printed as failed and the run itself ends normally.
         print(f"flow: {miss}", file=sys.stderr)
-        for name in flow.FIGURES:
-            print(f"{name} = failed")
+        show({name: "failed" for name in flow.FIGURES})
+        show(usage(design, start))
         return 0
     except (FlowError, MeasurementError, OSError) as problem:
         print(f"flow: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    show({**(rows or {}), **usage(design, start)})
     return 0
 
 
