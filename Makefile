@@ -46,9 +46,9 @@ wires2x: venv
 logic: venv
 	$(PYTHON) tb/run.py cases
 
-# the group through the stock OpenROAD flow on ASAP7; out of make check, because one routed run takes well over an hour
+# the group through the stock OpenROAD flow on ASAP7 at four threads, with its slow and fast corners
 flow: venv
-	$(PYTHON) flow/run.py
+	signoff sim signoff/overtia.toml flow
 
 check: venv
 	$(PYTHON) -m pytest -q tests
