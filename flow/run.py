@@ -78,10 +78,10 @@ class Flow:
     def instances(self, odb):
         return flow.read_instances(self.openroad("instances.tcl", f"instances_{odb.stem}", odb=str(odb)))
 
-    def timed(self, stage, step, *arguments):
+    def timed(self, stage, step, *arguments, **keywords):
         start = time.monotonic()
         try:
-            return step(*arguments)
+            return step(*arguments, **keywords)
         finally:
             self.figures[f"{stage}_min"] = (time.monotonic() - start) / 60
 
@@ -118,7 +118,10 @@ def run(design, early_only=False):
     design.figures["instances_placed"] = design.instances(design.results / "3_place.odb")[0]
     for stage in ("clock_tree", "global_route", "detailed_route"):
         design.timed(stage, design.make, STAGES[stage])
+    return routed_figures(design, libraries)
 
+
+def routed_figures(design, libraries):
     drc = design.reports / "5_route_drc.rpt"
     if not drc.is_file():
         raise FlowError(f"no detailed-route report {drc}")
