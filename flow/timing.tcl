@@ -38,6 +38,31 @@ if {$::env(OVERTIA_STAGE) ne "routed"} {
   exit
 }
 
+# parasitics
+# The tree builder's dummy loads drive no net and so have no parasitics. The reader takes every driver without
+# parasitics to be one of these dangling outputs only when the counts agree.
+sta::redirect_string_begin
+report_parasitic_annotation
+set annotation [sta::redirect_string_end]
+set dangling 0
+foreach instance [[ord::get_db_block] getInsts] {
+  foreach term [$instance getITerms] {
+    if {[$term isOutputSignal] && [$term getNet] eq "NULL"} {
+      incr dangling
+    }
+  }
+}
+puts "begin parasitics"
+foreach line [split [string trim $annotation] "\n"] {
+  if {[regexp {^Found (\d+) (unannotated|partially unannotated) drivers?\.$} $line -> count kind]} {
+    puts "[string map {" " _} $kind] $count"
+  } else {
+    puts $line
+  }
+}
+puts "dangling $dangling"
+puts "end parasitics"
+
 puts "begin slack"
 foreach {check side} {setup max hold min} {
   foreach path [find_timing_paths -path_delay $side -group_path_count 1 -endpoint_path_count 1] {
@@ -77,6 +102,9 @@ proc span {side from to {edge ""} {through {}}} {
   return [list $start [get_full_name [get_property $path endpoint]] $delay [lrange $pins $first end-1]]
 }
 
+# Spans are taken in ps to six places, because the worst path can be a reset path of about 15 ps, whose
+# arrivals to 1 fs would leave the ratio 0.01% off.
+set_cmd_units -time ps -digits 6
 set measured {}
 foreach side {max min} {
   lassign [span $side [all_registers -clock_pins] [all_registers -data_pins]] start end

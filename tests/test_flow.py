@@ -269,3 +269,28 @@ def test_instances_counted():
         flow.read_instances("instances 21034\n")
     with pytest.raises(MeasurementError, match="no count"):
         flow.read_instances("instances 2.1e4\nfill 0\n")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("partially_unannotated 0", "partially_unannotated 160", "160 drivers reach some loads"),
+    ("unannotated 276\n", "unannotated 292\n", "292 drivers without parasitics against 276"),
+    ("dangling 276\n", "", "no dangling line"),
+    ("dangling 276", "dangling many", "no count"),
+])
+def test_missing_parasitics_fail(old, new, message):
+    text = case("slow.txt")
+    assert old in text
+    with pytest.raises(MeasurementError, match=message) as raised:
+        flow.read_corner(text.replace(old, new, 1), "slow")
+    assert not isinstance(raised.value, flow.ConstraintError)
+
+
+def test_derate_of_a_short_reset_path():
+    # the routed lean logic's worst paths at the fast corner, reset pins of about 15 ps, in ps to six places
+    text = case("fast.txt").replace("late 0.610050 0.581000", "late 15.541809 14.801720").replace(
+        "early 0.038000 0.040000", "early 12.903061 13.582169")
+    assert "late 15.541809" in text and "early 12.903061" in text
+    timing = flow.read_corner(text, "fast")
+    assert timing.late_derate == pytest.approx(1.05, abs=1e-6)
+    assert timing.early_derate == pytest.approx(0.95, abs=1e-6)
+    assert timing.derate_pct == pytest.approx(5.0, abs=1e-9)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from .errors import MeasurementError
 
 LANES = 16
-SECTIONS = ("libraries", "clocks", "checks", "slack", "derate")
+SECTIONS = ("libraries", "clocks", "checks", "parasitics", "slack", "derate")
 EARLY_SECTIONS = ("libraries", "clocks", "checks")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CHECK_WARNING = re.compile(r"^Warning: There (?:are|is) (\d+) (.+?)\.$")
@@ -37,7 +37,7 @@ class CornerTiming:
 
     @property
     def derate_pct(self):
-        # the arrivals are printed to 1 fs, so the ratio is good to about 0.001%
+        # the arrivals are printed to 1e-6 ps, so even a 10 ps span gives the ratio to better than 0.0001%
         return round(100 * min(self.late_derate - 1, 1 - self.early_derate), 2)
 
 
@@ -160,6 +160,30 @@ def check_constrained(counts):
         raise ConstraintError("checks: " + "; ".join(f"{count} {what}" for what, count in found.items()))
 
 
+def read_parasitics(lines):
+    """Every driver has parasitics but the dangling outputs, which have none to read."""
+    counts = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("unannotated", "partially_unannotated", "dangling"):
+            if fields[0] in counts:
+                raise MeasurementError(f"parasitics: {fields[0]} given twice")
+            if not fields[1].isdigit():
+                raise MeasurementError(f"parasitics: {fields[1]!r} is no count")
+            counts[fields[0]] = int(fields[1])
+        else:
+            raise MeasurementError(f"parasitics: unparsed line {line!r}")
+    for name in ("unannotated", "partially_unannotated", "dangling"):
+        if name not in counts:
+            raise MeasurementError(f"parasitics: no {name} line")
+    if counts["partially_unannotated"]:
+        raise MeasurementError(f"parasitics: {counts['partially_unannotated']} drivers reach some loads without "
+                               "parasitics")
+    if counts["unannotated"] != counts["dangling"]:
+        raise MeasurementError(f"parasitics: {counts['unannotated']} drivers without parasitics against "
+                               f"{counts['dangling']} dangling outputs")
+
+
 def read_slack(lines):
     worst = {}
     paths = {"setup": [], "hold": []}
@@ -223,6 +247,7 @@ def read_corner(text, corner, expected=None):
     """Worst setup and hold slack and the derate applied, from a report of the routed design at one corner."""
     sections = split_sections(text)
     check_report(sections, corner, expected)
+    read_parasitics(sections["parasitics"])
     slack = read_slack(sections["slack"])
     ratios = read_derate(sections["derate"])
     return CornerTiming(slack["setup"], slack["hold"], ratios["late"], ratios["early"])
