@@ -49,8 +49,9 @@ module overtia_sequencer
   output logic                  rx_valid_o,
 
   // transmit
-  output source_e               source_o,
+  output logic [2:0]            source_select_o,
   output logic                  prbs31_o,
+  output logic                  prbs7_o,
   output logic [5:0]            word_count_o,
 
   // analog controls
@@ -100,9 +101,11 @@ module overtia_sequencer
     SeqFailed
   } seq_state_e;
 
+  // slicer and deskew codes reach the receiver one word clock after they are written
+  localparam int unsigned CodeWords = DiscardWords + 1;
   localparam int unsigned ClockDecide = DiscardWords + ClockSamples;
-  localparam int unsigned SlicerDecide = DiscardWords + SlicerSamples;
-  localparam int unsigned SweepDecide = DiscardWords + SweepWords;
+  localparam int unsigned SlicerDecide = CodeWords + SlicerSamples;
+  localparam int unsigned SweepDecide = CodeWords + SweepWords;
   localparam int unsigned SearchRounds = CodeWidth + 1;
   localparam int unsigned StopWords = 8;
   localparam int unsigned HoldWords = 2;
@@ -198,6 +201,8 @@ module overtia_sequencer
 
   // outputs held in registers
   source_e               source_q, source_d;
+  logic [2:0]            source_select_q;
+  logic                  prbs31_q, prbs7_q;
   logic                  tx_mid_q, tx_mid_d;
   logic                  tx_oe_q, tx_oe_d;
   logic                  clock_mid_q, clock_mid_d;
@@ -589,7 +594,7 @@ module overtia_sequencer
 
       // step 4: deskew sweep, errors over 64 words at each code
       SeqDeskew: begin
-        if (count_q >= 16'(DiscardWords) && count_q < 16'(SweepDecide)) begin
+        if (count_q >= 16'(CodeWords) && count_q < 16'(SweepDecide)) begin
           lane_error_d = lane_error_q | word_error_i;
         end
         if (second_q && count_q == 16'(Lanes) && uncertain_q == '0) begin
@@ -882,6 +887,9 @@ module overtia_sequencer
       pattern_q       <= '0;
       pattern_age_q   <= '0;
       source_q        <= SourceZero;
+      source_select_q <= '0;
+      prbs31_q        <= 1'b0;
+      prbs7_q         <= 1'b1;
       lock_q          <= 1'b0;
       done_q          <= 1'b0;
       failed_q        <= 1'b0;
@@ -915,6 +923,9 @@ module overtia_sequencer
       pattern_q       <= pattern_i;
       pattern_age_q   <= pattern_age_d;
       source_q        <= source_d;
+      source_select_q <= {source_d == SourceUser, source_d == SourceMarker, source_d == SourcePrbs};
+      prbs31_q        <= state_d == SeqData && pattern_i == 2'(PatternPrbs31);
+      prbs7_q         <= !(state_d == SeqData && pattern_i == 2'(PatternPrbs31));
       lock_q          <= lock_d;
       done_q          <= done_d;
       failed_q        <= failed_d;
@@ -957,15 +968,19 @@ module overtia_sequencer
   assign count_errors_o = state_q == SeqData && pattern_q != 2'(PatternUser) &&
                           pattern_age_q >= 6'(DiscardWords) + 6'(latency_q);
   // the error counters count slicer samples during the search and are cleared around it
-  assign count_samples_o = state_q == SeqSlicer && count_q >= 16'(DiscardWords) && count_q < 16'(SlicerDecide);
-  assign clear_errors_o  = train || state_q == SeqPattern || (state_q == SeqSlicer ? count_q < 16'(DiscardWords)
+  assign count_samples_o = state_q == SeqSlicer && count_q >= 16'(CodeWords) && count_q < 16'(SlicerDecide);
+  assign clear_errors_o  = train || state_q == SeqPattern || (state_q == SeqSlicer ? count_q < 16'(CodeWords)
                                                                                     : clear_i);
   assign search_round_o  = round_q;
   assign even_high_o     = even_decision;
   assign odd_high_o      = odd_decision;
   assign rx_valid_o     = rx_valid_q;
-  assign source_o       = source_q;
-  assign prbs31_o       = state_q == SeqData && pattern_q == 2'(PatternPrbs31);
+
+  // The source and the PRBS order are also held one-hot in registers of their own, so that the words
+  // they choose between are gated by independent selects.
+  assign source_select_o = source_select_q;
+  assign prbs31_o        = prbs31_q;
+  assign prbs7_o         = prbs7_q;
   assign word_count_o   = word_count_q;
   assign tx_mid_o       = tx_mid_q;
   assign tx_oe_o        = tx_oe_q;
