@@ -1141,3 +1141,24 @@ Async flops cost three instances each
    source and lane-register selects also registered one-hot, placement counts 21,033 instances (flow as
    configured), of which 209 DFFASRHQNx1, 4,698 DFFHQx4, 229 tie cells, 1,116 tap and end cells and 1,866 port
    buffers.
+
+Receive clock trees read without parasitics
+   On the first detailed route of the lean logic, reading the routed SPEF warned of 712 nets and 288 instance pins
+   not found, all in the sixteen rx_word_clk trees, and 160 drivers reached some of their loads without
+   parasitics. The tree builder names its buffers and nets after the root net, here a bit of the rx_word_clk_i bus
+   (``clkbuf_0_rx_word_clk_i[0]``). write_spef escapes the brackets and read_spef then matches neither name. The
+   flow now escapes those names as soon as the tree is built, and the flow bench fails when any driver but a
+   dangling output lacks parasitics. With the trees' parasitics read, the worst hold slack of that route at the
+   slow corner fell from 19.3 to 15.4 ps.
+
+Derate read as 4.99%
+   On the same route the derate read back at the fast corner was 4.99%. Its worst paths are reset paths of 14.8
+   and 13.6 ps, and with arrivals printed to 1 fs the ratio of two such spans is up to 0.007% off. The spans are
+   now printed in ps to six places, and both corners read 5.00%.
+
+Flow time above the plan
+   The lean logic (21,033 placed instances) went through the flow bench at four threads in 35.9 minutes of wall
+   time and 124.9 CPU minutes, against the 21 to 26 minutes planned. Detailed routing took 27.4 of them. Its pin
+   access took 2.6 minutes, its first iteration left 6,500 violations in 7.3 minutes, and the next three took 7.8,
+   4.5 and 2.8 minutes to bring them to 20. Global routing took 3.6 minutes, 2.7 of them in pin access. The run
+   fits the bench's 60-minute time-out, and no flow setting was changed for it.

@@ -294,3 +294,19 @@ def test_derate_of_a_short_reset_path():
     assert timing.late_derate == pytest.approx(1.05, abs=1e-6)
     assert timing.early_derate == pytest.approx(0.95, abs=1e-6)
     assert timing.derate_pct == pytest.approx(5.0, abs=1e-9)
+
+
+def test_routed_lean_logic_at_both_corners():
+    slow = flow.read_corner(case("routed_slow.txt"), "slow")
+    fast = flow.read_corner(case("routed_fast.txt"), "fast")
+    figures = flow.figures(slow, fast, 0)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.047225)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.012019)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(0.172670)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(0.007441)
+    assert figures["derate_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_routed_report_of_the_other_corner_fails():
+    with pytest.raises(flow.ConstraintError, match="libraries of the fast corner"):
+        flow.read_corner(case("routed_slow.txt"), "fast")
