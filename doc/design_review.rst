@@ -372,3 +372,64 @@ the flow.
      - Capture runs at both clock extremes and at deskew codes 4 and 122, the lowest and highest the sweep can
        choose.
      - Rows capture_setup and capture_hold.
+
+Review of the clock path, the wires and the flow
+------------------------------------------------
+
+The landed project was run again on a fresh clone, the cells were read with short ss decks, held-out lanes were
+run, the timing budget was recomputed, the logic was trained at the slow and fast corners' steps, and the logic was
+synthesised by module and taken through the stock flow to detailed routing. The findings on the logic and its flow
+are listed here with R3-4 from the review before. DR-37 to DR-43, DR-46, DR-47, R4-1, R4-3 and R4-4, on the clock
+path, the wires, the front end and the documents, come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-4
+     - A clock left out of the SDC, a derate typed too small or a dropped hold margin only raises slack or drops
+       paths, so no flow row can catch it.
+     - serious
+     - The flow bench fails unless the timer sees every clock of the architecture with its period and no unclocked
+       or unconstrained endpoint, and it reads the derate back from the timer.
+     - ``test_clock_missing_fails``, ``test_wrong_clock_fails``, ``test_unconstrained_or_unclocked_fails``,
+       ``test_derate_twice_as_large_is_seen``; the planted slip ``flow_period_in_ns.patch``.
+   * - DR-44
+     - overtia_group mapped to 41,464 cells and about 49,400 placed instances (6,234 flops with a tied set pin and
+       6,251 tie cells), too many to route inside the sign-off.
+     - fatal
+     - Reset only on registers whose next value depends on their own, one PRBS generator with a phase a lane, the
+       sweep's lanes through one shared update, and select-and-complement registers in place of multiplexers.
+     - The flow bench in ``signoff run`` prints the placed and routed instance counts and the six flow rows.
+   * - DR-45
+     - check_setup ran without -no_input_delay, and no report said which Liberty each corner loaded.
+     - moderate
+     - check_setup -no_input_delay -no_output_delay, and each corner's libraries printed and checked against the
+       kit's slow and fast files, on the synthesised netlist before placement and on the routed design.
+     - ``test_dropped_input_delay_fails``, ``test_dropped_output_delay_fails``, ``test_swapped_libraries_fail``,
+       ``test_one_library_of_the_other_corner_fails``.
+   * - R4-2
+     - With reset only on control registers, the PRBS generator, FIFO pointers, gearbox phase and counters start
+       unknown, and a generator at zero stays there.
+     - serious
+     - Every register whose next value depends on its own is reset; registers written from the data stream are not,
+       and every output they reach is held at zero until its lane locks or a source is chosen.
+     - Logic bench reset test (``test_reset_outputs``, row logic_reset).
+   * - R4-5
+     - A flow slip caught only by a slack row needs a second whole flow.
+     - serious
+     - The flow bench checks the synthesised netlist's clocks, port delays and libraries at both corners and stops
+       at the first failure before placement.
+     - The fourth [[fault]], ``flow_period_in_ns.patch``, caught before placement.
+   * - R4-6
+     - A serial chooser that keeps one run cannot apply DR-32's rule to runs of 16, 19 and 21 or 16, 19 and 24
+       codes.
+     - moderate
+     - A second pass over the same codes, started at the earliest dropped candidate, in the lanes where the first
+       pass cannot tell.
+     - Logic bench cases ``test_runs_16_19_21`` and ``test_runs_16_19_24``, and ``test_unequal_eyes``.

@@ -253,7 +253,7 @@ and ff. The horizontal line is the S2D output's zero, and the even slicer's trip
 | `make logic` | runs the logic bench: every case of `overtia_group` in Icarus under cocotb, with the link model answering the receive ports, and prints failures, cases, the flagged out-of-range trim cases and the unknown outputs after reset |
 | `make wires2x` | runs the lane, capture, deskew and rx_ac benches at tt and ss with cwire as the corners set it and doubled (every estimated wire load follows cwire) and prints each margin before and after in one table; `JOBS=2` runs two benches at a time |
 | `make bias-seeds` | finds the operating points of bias_gen, the front end and the clock receiver at tt over mismatch seeds 1 to 10 and prints their supply currents and the energy each implies (`LANE_ENERGY=` gives the lane's energy row at seed 1) |
-| `make flow` | runs `overtia_group` through the stock OpenROAD flow on ASAP7 and prints the six flow figures; it is not part of `make check`, because one routed run takes well over an hour on 2 cores |
+| `make flow` | runs the flow bench alone (`signoff sim signoff/overtia.toml flow`): `overtia_group` through the stock OpenROAD flow on ASAP7 at four threads, detailed routing to the end, then the six flow figures, the placed and routed instance counts, the peak memory and the minutes of each stage |
 | `make check` | the test command: builds the Python environment, runs pytest, runs `signoff run signoff/overtia.toml` whole, and prints `signoff/pending` |
 
 `make check` needs the `signoff` command, which is installed on the project's machines and is the project's
@@ -346,7 +346,7 @@ s).
 | model/ | the `overtia` Python package: link model and the project's measurements, installed into `.venv` |
 | rtl/ | SystemVerilog logic of the group (`overtia_group`), with the register map in `overtia_pkg` |
 | tb/ | the logic bench: `run.py` (cases, train, latency), the cocotb cases and the Icarus top level |
-| flow/ | the flow bench: `run.py` runs `overtia_group` through the stock OpenROAD flow on ASAP7 with `config.mk` and `overtia_group.sdc`, then times the routed design at the slow and fast corners (`make flow`, not part of `make check`) |
+| flow/ | the flow bench: `run.py` runs `overtia_group` through the stock OpenROAD flow on ASAP7 with `config.mk` and `overtia_group.sdc`, checks the synthesised netlist's clocks, port delays and libraries before placement, then times the routed design at the slow and fast corners |
 | signoff/ | `overtia.toml`, the copied limits, `pending` |
 | tests/ | pytest, tests/cases |
 | doc/ | datasheet, design review, design failures, plots |
