@@ -492,12 +492,15 @@ Flow
 
 ``overtia_group`` is placed and routed on ASAP7 by the stock OpenROAD flow scripts, set up in ``flow/config.mk``
 and constrained by ``flow/overtia_group.sdc``, whose times are in ps and loads in fF. ``flow/run.py`` is the flow
-bench. It runs the flow in ``build/flow`` and times the routed design, one corner at a time, in OpenSTA sessions of
+bench, run by ``signoff run`` in ``make check`` and alone by ``make flow``. It runs the flow at four threads in the
+run's own folder (``build/flow`` by hand) and times the routed design, one corner at a time, in OpenSTA sessions of
 its own on parasitics extracted by OpenRCX, because one session that holds both corners mixes their clock
 latencies. Synthesis maps onto the slow corner's super-low threshold cells, and the adders are left to ABC rather than
 mapped onto the kit's full-adder cells. The flow repairs setup and hold at the slow and fast corners, with 10 ps of
-setup and 20 ps of hold margin, and the repair after clock tree synthesis runs once the SDC has been read again on
-the built tree.
+setup and 10 ps of hold margin, and the repair after clock tree synthesis runs once the SDC has been read again on
+the built tree. The clock tree builder names the receive trees' buffers and nets after a bit of the rx_word_clk_i
+bus, with bare brackets that the parasitics reader does not match, so the flow escapes those names once the tree
+is built.
 
 .. list-table::
    :header-rows: 1
@@ -544,17 +547,18 @@ synchroniser. These crossings are bounded at 800 ps without clock latency and ha
      - rx_word_clk_i, from the pin
      - 200, 50
 
-Every input is driven by BUFx2 and every output loaded with 2 fF. Right after synthesis, and again on the routed
-design at each corner, the bench requires that the timer sees exactly these 18 clocks by name, source pin and period,
-and that check_setup finds no unclocked register, unconstrained endpoint, combinational loop or register with
-several clocks. Where one of these fails, every figure of the bench is printed as failed. The derate figure is
-measured: the worst register-to-register path of each side is timed again with the derate removed, through the same
-pins to the same edge, and the ratio of the two arrivals is the derate applied.
+Every input is driven by BUFx2 and every output loaded with 2 fF. The bench first times the synthesised netlist at
+the slow and then the fast corner and stops before the floorplan at the first miss. It requires that the timer sees
+exactly these 18 clocks by name, source pin and period, that check_setup (with -no_input_delay and -no_output_delay)
+finds no unclocked register, unconstrained endpoint, port without a delay, combinational loop or register with
+several clocks, and that each corner loaded its own Liberty files (the slow corner's SS files, the fast corner's FF
+files, each of the five cell groups). Where one of these fails, every figure of the bench is printed as failed. The
+routed design passes the same checks at each corner, and the bench fails if any driver but a dangling output lacks
+parasitics. The derate figure is measured: the worst register-to-register path of each side is timed again with the
+derate removed, through the same pins to the same edge, and the ratio of the two arrivals is the derate applied.
 
-No detailed route has finished yet, so the bench's six figures are not measured, and the bench is run by ``make
-flow`` rather than by ``make check``. At 2 cores the flow finished global routing after 34 minutes, 15.7 of them in
-pin access of 49,854 cells, and detailed routing repeats that pin access (``signoff/pending``). The figures below are from the globally routed layout of commit 6cc4abf, with
-global-route parasitics in place of the extracted ones, timed one corner a session with the committed SDC.
+The figures below are from the flow bench in the sign-off run named in the README (routed layout with extracted
+parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -564,21 +568,26 @@ global-route parasitics in place of the extracted ones, timed one corner a sessi
      - fast
      - limit
    * - worst setup slack (ns)
-     - +0.0160
-     - +0.1221
+     - +0.0472
+     - +0.1727
      - at least 0
    * - worst hold slack (ns)
-     - +0.0202
-     - +0.0200
+     - +0.0120
+     - +0.0074
      - at least 0
    * - derate read back, early and late (%)
      - 5.00
      - 5.00
      - at least 5
-   * - global-route overflow
+   * - detailed-route violations
      - 0
      -
-     -
+     - 0
+
+The routed design holds 21,033 instances after placement and 22,795 after routing, besides 30,733 fill cells, in
+which synthesis maps 4,698 registers without a reset or with a synchronous one onto DFFHQx4 and 209 with an
+asynchronous reset onto DFFASRHQNx1. The whole flow took 37.2 minutes at four threads and 8.2 GB of peak memory, 25.7 minutes of it in
+detailed routing.
 
 Block figures
 -------------
@@ -1209,16 +1218,16 @@ large at ss because the replica code that matches the TIA at mid lies near 46 th
    * - tt
      - 32.5 (seed 14, odd)
      - 3.19 (seed 25, clock)
-     - 25 to 41, 25 to 42, 27 to 43
+     - 25 to 41, 25 to 42, 27 to 42
      - 0
    * - ss
      - 70.5 (seed 14, odd)
-     - 4.49 (seed 7, odd)
-     - 38 to 53, 39 to 53, 38 to 54
+     - 3.91 (seed 14, even)
+     - 38 to 52, 39 to 54, 39 to 54
      - 0
    * - ff
-     - 32.3 (seed 11, odd)
-     - 3.59 (seed 20, even)
+     - 33.3 (seed 11, odd)
+     - 3.43 (seed 18, odd)
      - 21 to 37, 21 to 38, 24 to 39
      - 0
 
@@ -1227,9 +1236,7 @@ replica step (about 2.6 mV at the pad) until noise moves a decision near the tri
 runs of the same deck with the ramp falling give seeds 1 and 2 trip points within one ramp step (3.75 mV at the
 slicer input) of the rising ones at tt, ss and ff, so the slicer keeps no memory of its last decision.
 
-The table is from the sign-off run of commit 5e93e73. The sign-off run of commit 5fdc4a4, whose front ends,
-slicers and rx_clk2cmos are those of the design as built, gave 32.5, 70.5 and 33.3 mV before trim and 3.19, 4.50
-and 3.60 mV after it at tt, ss and ff.
+The table is from the sign-off run named in the README, whose search takes one sample of each slicer a word.
 
 Wake
 ----
@@ -1263,8 +1270,7 @@ word, and every entry into training step 1 between idle and that word counts as 
 logic bench's first-order model of the tt schematic figures with the corner's own settling time, because the full
 model of a corner costs 12 to 22 CPU minutes of block simulations (model bench at tt, ss and ff).
 
-The figures below are from ``signoff sim signoff/overtia.toml wake --corner X`` (schematic, no mismatch), at ss
-on the design as built (commit aa31904) and at tt and ff on commit 3e620e4, whose spine had twelve drivers. The
+The figures below are from the wake bench in the sign-off run named in the README (schematic, no mismatch). The
 settling and the clock run are transistor simulations, and the word counts come from the logic on the model.
 
 .. list-table::
@@ -1297,18 +1303,18 @@ settling and the clock run are transistor simulations, and the word counts come 
      - equal
    * - first edge after a restart late by (ps)
      - 2.2
-     - 5.0
-     - 2.4
+     - 4.8
+     - 2.3
      -
    * - shortest pulse at the serializer output and ck (ps)
-     - 57.9
-     - 58.7
-     - 56.2
+     - 57.2
+     - 57.7
+     - 55.6
      - 37.5
    * - wake to first error-free word (word clocks)
-     - 17
-     - 19
-     - 17
+     - 16
+     - 18
+     - 16
      - 32
    * - trainings between idle and that word
      - 0
@@ -1328,8 +1334,8 @@ counts every cycle sent, so only the transistor run can show a loss.
 
 The edge deck starts from nodesets at every node, taken from an operating point of the same circuit at rest with
 the bias deck's levels over them, and runs without an optran line, because gmin stepping under that line failed at
-ss. The bench took 407 CPU s at tt and 579 at ff on commit 3e620e4, where every transient at ff takes a 1 ps
-maximum step, and 276 CPU s at ss on the design as built, with 0.7 mV of bias drift over the edge deck.
+ss. In the sign-off run the bench took 239, 152 and 334 CPU s at tt, ss and ff, where every transient at ff takes a
+1 ps maximum step, with 0.45, 0.70 and 0.14 mV of bias drift over the edge deck.
 
 Doubled wire loads
 ------------------
