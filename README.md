@@ -102,7 +102,8 @@ Every unmet row of the specification and every part not built yet is listed in `
 The run above (`bash .ci/run` on a fresh clone of commit 16a29a5, empty HOME, 8 cores, nothing else on the
 machine) took 3,661 s (61.0 minutes): 537 pytest cases in 10 s, the specification group in 3,075 s (36 of 39 items
 met, the three others on the pending list) and the faults group in 552 s (4 of 4 caught), with the verdict SIGNOFF
-OPEN. That is 1.0 minute over the 60-minute ceiling (`signoff/pending`, ci-time). The flow bench closed the
+OPEN. That is 1.0 minute over the 60-minute ceiling (`signoff/pending`, ci-time). A second such run, on commit
+b36cb78, which changed only documents, took 3,406 s (56.8 minutes) with the same verdict and flow figures. The flow bench closed the
 specification group: its rows come last in the limits, so it started 14.0 minutes into the group, when one of
 signoff's eight run slots came free, and took 37.2 minutes, while every transistor bench had ended 31.5 minutes into
 the group. The ff lane (28.1 minutes of wall time) and the ff capture bench were the last of those. The faults group
