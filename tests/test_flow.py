@@ -115,7 +115,7 @@ def test_unclosed_section_fails():
                                       ("late 1.183380 1.127028", "late 1.183380 nan"),
                                       ("clock clk_2g 0.500000 clk_2g_i", "clock clk_2g 0.5ns clk_2g_i"),
                                       ("begin checks\n", "begin checks\nError: check_setup aborted\n"),
-                                      ("library asap7sc7p5t_AO_SLVT_SS_nldm_211120 /opt", "library /opt")])
+                                      ("library asap7sc7p5t_AO_SLVT_SS_nldm_211120 $FLOW_HOME", "library $FLOW_HOME")])
 def test_garbled_line_fails(old, new):
     text = case("slow.txt")
     assert old in text
@@ -239,7 +239,7 @@ def test_one_library_of_the_other_corner_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("library asap7sc7p5t_OA_SLVT_SS_nldm_211120 /opt/orfs/flow/platforms/asap7/lib/NLDM/"
+    ("library asap7sc7p5t_OA_SLVT_SS_nldm_211120 $FLOW_HOME/platforms/asap7/lib/NLDM/"
      "asap7sc7p5t_OA_SLVT_SS_nldm_211120.lib.gz\n", "", "0 libraries of the OA cells"),
     ("/asap7sc7p5t_AO_SLVT_SS_nldm_211120.lib.gz", "/nokit_AO_SS.lib", "no Liberty file of the kit"),
 ])
