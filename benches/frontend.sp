@@ -1,24 +1,28 @@
 rx_frontend operating point, levels, input resistance and replica centre
 .include ../netlist/rx_frontend.sp
 
-* The driver is a 50 ohm source with its mid level at vdd/2. tx_driver's own mid level lies within 9 mV of
-* vdd/2 over the corners and rscale.
+* tx_driver through the trace's 10.5 ohm dc resistance, the source that each replica's line copy follows
 .param spread={rscale}
 
 * supplies
 vfe vdd 0 {vdd}
 vbias vddb 0 {vdd}
+vtx vddt 0 {vdd}
 vstby stby 0 0
 Xbias nb pb stby vddb 0 bias_gen
 Cw_nb nb 0 {cwire}
 Cw_pb pb 0 {cwire}
 
 * mid, one, zero, then 1010 at 16 Gb/s
-vdrv src 0 dc {vdd/2} ac 1 pwl(0 {vdd/2} 1n {vdd/2} 1.025n {vdd} 3n {vdd} 3.025n 0 5n 0
+vmid mid 0 pwl(0 {vdd} 1n {vdd} 1.025n 0)
+voe oe 0 {vdd}
+vd d 0 pwl(0 0 1n 0 1.025n {vdd} 3n {vdd} 3.025n 0 5n 0
 + 5.025n {vdd} 5.0625n {vdd} 5.0875n 0 5.125n 0 5.15n {vdd} 5.1875n {vdd} 5.2125n 0 5.25n 0 5.275n {vdd}
 + 5.3125n {vdd} 5.3375n 0 5.375n 0 5.4n {vdd} 5.4375n {vdd} 5.4625n 0 5.5n 0 5.525n {vdd})
-rdrv src srcr 50
-vsense srcr in 0
+Xdrv d mid oe pad vddt 0 tx_driver
+rtrace pad padr 10.5
+vac padr src dc 0 ac 1
+vsense src in 0
 cpad in 0 {150f*cscale}
 
 * even code from one swept index, odd code at 32

@@ -135,7 +135,7 @@ def report(chains, codes, flagged, nominal, noise):
         found = [codes[seed][name] for seed in chains]
         print(f"code_{name}_min = {min(found)}")
         print(f"code_{name}_max = {max(found)}")
-    print(f"search_out_of_range = {len({seed for seed, _ in beyond})}")
+    print(f"search_out_of_range = {len(beyond)}")
     if beyond:
         print("out of range: " + ", ".join(f"seed {seed} {slicer}" for seed, slicer in sorted(beyond)))
     print(f"code_centre = {blocks.crossing_code(nominal.even, 0.0, 'even chain without mismatch', clamp=True):.2f}")

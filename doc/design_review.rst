@@ -195,8 +195,8 @@ DR-13 to DR-23 are the findings.
        Attempt 3, at block level only, met every front-end row at tt, ss and ff with a held 3-bit code for M1's
        size, but at ss no code holds from 0 to 105 C, and no measure was found for the sequencer to choose it.
        The register map and the training sequence keep an unused field and step for a held code.
-     - Rows frontend_centre and frontend_r_in of the frontend bench at every corner and rscale (open in
-       ``signoff/pending``), return_loss from the rx_ac bench, and the offset bench over 30 seeds at every corner.
+     - Rows frontend_centre (met) and frontend_r_in (open in ``signoff/pending``) of the frontend bench at every
+       corner and rscale, return_loss from the rx_ac bench, and the offset bench over 30 seeds at every corner.
    * - DR-16
      - The ff lane transient stops at 1.38 ns, and the eye measurement refused an eye open over most of the UI.
      - serious
@@ -433,3 +433,8 @@ path, the wires, the front end and the documents, come with those parts.
      - A second pass over the same codes, started at the earliest dropped candidate, in the lanes where the first
        pass cannot tell.
      - Logic bench cases ``test_runs_16_19_21`` and ``test_runs_16_19_24``, and ``test_unequal_eyes``.
+   * - DR-46
+     - At ss with rscale 0.8, 30 of 90 reference searches over 30 seeds ran out of the trim range.
+     - serious
+     - Each replica copies a quarter of the transmitter at mid and the trace.
+     - Rows offset_search_range and offset_trimmed_spread at rscale 0.8 to 1.2.

@@ -72,21 +72,53 @@ Reference current hardly set by its resistor
    The core is a low-density slvt pair (8 and 32 fins) with 2 kohm.
 
 R_in out of range at ss and ff (open)
-   R_in is 62.8 to 66.5 ohm at ss over rscale 0.8 to 1.2 and 68.6 ohm at ff with rscale 1.2, against 36 to 54 ohm
-   (``signoff sim signoff/overtia.toml frontend``, schematic). Part of it is the mid-level line current below, and
-   part is M1's gm/I, which falls with temperature at nearly the same current (3.5 /V at ss, 6.5 /V at ff, 20 uA a
-   fin): with the line current removed in the attempt below, R_in was still 54 to 62 ohm at ss and 32 to 35 ohm at
-   ff, while ss at 0 C gave 45 to 48 ohm and ff at 105 C and 0.665 V 42 to 46 ohm. The bias current would have to
-   rise with temperature, and nb does not, because the nb output mirror of bias_gen leaves saturation at ss. Return
-   loss is 10.9 dB or more at every corner and rscale (``benches/rx_ac.sp``). Attempt 2 below found the spread in
-   M1's gm per fin, which peaks at 74 uS at ss and 133 uS at ff, so a current that rises with temperature does not
-   close it. Attempt 3 below meets it at block level with a held code for M1's size.
+   R_in is 62.6 to 66.4 ohm at ss over rscale 0.8 to 1.2 and 65.5 ohm at ff with rscale 1.2, against 36 to 54 ohm
+   (``signoff sim signoff/overtia.toml frontend``, schematic, tx_driver and 10.5 ohm as the source). Part of it is
+   the mid-level line current below, and part is M1's gm/I, which falls with temperature at nearly the same current
+   (3.5 /V at ss, 6.5 /V at ff, 20 uA a fin): with the line current removed in the attempt below, R_in was still 54
+   to 62 ohm at ss and 32 to 35 ohm at ff, while ss at 0 C gave 45 to 48 ohm and ff at 105 C and 0.665 V 42 to 46
+   ohm. The bias current would have to rise with temperature, and nb does not, because the nb output mirror of
+   bias_gen leaves saturation at ss. Return loss is 10.9 dB or more at every corner and rscale
+   (``benches/rx_ac.sp``). Attempt 2 below found the spread in M1's gm per fin, which peaks at 74 uS at ss and 133 uS
+   at ff, so a current that rises with temperature does not close it. Attempt 3 below meets it at block level with a
+   held code for M1's size.
 
-Replica trim centre moves with corner (open)
-   The code that matches the TIA at mid runs from 25.6 to 42.8 at tt, 46.9 to beyond 63 at ss and 17.4 to 29.7 at
-   ff over rscale 0.8 to 1.2 (``frontend`` bench, schematic), against 24 to 40. The TIA input rests at a level of its
-   own, so a line current flows at mid and moves the output through R_F, while the replica carries none. Both
-   replica-bias attempts below centre it (29.2 to 37.4), and neither was kept.
+Replica trim centre moved with corner and rscale
+   The code that matched the TIA at mid ran from 17.4 to beyond 63 over the corners and rscale (``frontend`` bench,
+   ideal 50 ohm source, schematic), against 24 to 40. The TIA's output at mid carries the line current that flows
+   there through R_F, and the replica carried none, while its trim span is fixed. With the offset bench run at
+   rscale 0.8, 1.0 and 1.2, ss with rscale 0.8 put 30 of the 90 reference searches of seeds 1 to 30 (even, odd and
+   clock) out of range, at 26.7 mV after the search and with the mismatch-free balance at code 61. At rscale 1.0 the
+   searches ended inside the range, at codes up to 62. Each replica now takes a quarter of the mid-level line current
+   from a copy of the transmitter at mid and the trace: one tx_driver slice device up and one down, each in series
+   with the slice's 250 ohm and eight times the trace's 10.5 ohm. The copy is cut in standby. The frontend bench's
+   source became tx_driver through 10.5 ohm for the same reason, which moved its level figures (M1 in a zero
+   2.34 mA at tt with rscale 1.2, against 1.61 mA from the 50 ohm source). These circuits were tried first:
+
+   - The copy alone left the centre at 39.4 to 45.9 at ss (a DC deck of rx_frontend with tx_driver and 10.5 ohm),
+     because the code legs' lvt drain switches, at about 0.3 V of gate overdrive, put the legs in triode at ss, where
+     they sank 0.68 of what the PMOS return gave at code 32.
+   - Legs switched at the gate (a pass gate from nbs, the drain on the replica input) tracked the return, with the
+     centre at 27.7 to 31.0, but the code sweeps of the DC decks stopped at tt and ff (timestep too small at
+     bias_gen's nc) on a code step, also with 10 kohm between nbs and each pass gate.
+   - slvt drain switches of four times their leg's fins gave 28.3 to 32.5, and the frontend bench ran at every
+     corner, but in one DC deck of the offset bench (tt, rscale 1.2, seed 20) the sweep left its solution at codes 30
+     and 31, and every later code read the data pad 19 mV low. The bench's check that each chain rises with the code
+     stopped the run. slvt switches of twice the fins kept the solution there, but a DC deck at ff with rscale 1.2
+     (seed 15) needed gmin stepping at 42 code steps and took 31 s, against 2 and 4 s with lvt switches.
+
+   The kept legs have lvt drain switches of twice their fins, and the return keeps its 100 fins. The frontend bench
+   reads the centre at 29.3 to 36.8 over tt, ss and ff at rscale 0.8 to 1.2, and 28.4 to 33.6 at the crossings ss at
+   0 C and ff at 105 C and 0.665 V (``signoff sim``). The offset bench's figures are in the datasheet (Slicer
+   offset).
+
+Offset bench stops at ff with nominal and high resistors (open)
+   At ff with rscale 1.0 and 1.2 the offset bench stops after its simulations, because the clock receiver's
+   comparator never switches on the ramp of plus and minus 100 mV about the clock S2D's balanced common mode, which
+   rises from 0.61 V at rscale 0.8 to 0.66 V at 1.0 and 0.69 V at 1.2 against the 0.735 V supply. The front end
+   without the line copy stops the same way (seed 4 at rscale 1.0, seed 1 at 1.2). With the copy, seed 17's odd
+   chain at rscale 1.2 also falls 0.75 mV at the code 31 to 32 carry, where the earlier front end rose 0.4 mV, and
+   the bench's monotonic check stops on it first. Both runs stand in ``signoff/pending``.
 
 Replica-bias loop for the DC point (attempt 1, not kept)
    bias_gen held a fortieth of the TIA with its input at vdd/2 and an amplifier that moved the gate-shift current of

@@ -146,7 +146,7 @@ def test_report_prints_the_worst_before_and_after(capsys):
               2: {"even": linear(36.0), "odd": linear(26.0, gain=2.0), "clock": linear(70.0)}}
     codes = {1: {"even": 35, "odd": 30, "clock": 32}, 2: {"even": 36, "odd": 25, "clock": 63}}
     nominal = blocks.Sweep((CODES - 33.2) * STEP, None, None, None, None)
-    bench.report(chains, codes, [], nominal, 0.007)
+    bench.report(chains, codes, [(2, "odd")], nominal, 0.007)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["offset_before_mv"]) == pytest.approx(38 * STEP / 4.0 * 1e3, abs=1e-3)
     assert printed["offset_before_seed"] == "2"
@@ -154,7 +154,8 @@ def test_report_prints_the_worst_before_and_after(capsys):
     assert float(printed["offset_after_mv"]) == pytest.approx(7 * STEP / 4.0 * 1e3, abs=1e-3)
     assert float(printed["offset_after_even_mv"]) == pytest.approx(0.5 * STEP / 4.0 * 1e3, abs=1e-3)
     assert float(printed["offset_after_odd_mv"]) == pytest.approx(1.0 * STEP / 2.0 * 1e3, abs=1e-3)
-    assert printed["search_out_of_range"] == "1"
+    # searches, not seeds: seed 2's clock ran out at 63 and the logic flagged its odd search
+    assert printed["search_out_of_range"] == "2"
     assert printed["code_clock_max"] == "63"
     assert float(printed["code_centre"]) == pytest.approx(33.2)
 
