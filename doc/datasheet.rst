@@ -26,10 +26,13 @@ settles 13 to 20 ps after ck rises, when the first demux rank's clock also moves
 bit each feed an rx_demux8. At the rising edge of ck1, q0 holds the first of each eight bits and q7 the last, and
 the even bit precedes the odd bit of each pair.
 
-The front end's mid-level operating point is set by the TIA alone, so it moves with corner and rscale. The replica
-code that matches the TIA at mid runs from 17 to beyond 63 over the corners and rscale (frontend bench), which
-leaves less of the trim range for mismatch at ss than the design intends. A replica-bias loop that fixed it was
-tried and not kept (design failures, Replica-bias loop for the DC point).
+The TIA's output at mid carries the line current that flows there through R_F, so each replica takes a quarter of
+it from a copy of the transmitter at mid and the trace: one tx_driver slice device pulling up and one pulling down,
+each through 334 ohm (the slice's 250 ohm and eight times the trace's 10.5 ohm), both cut in standby. The replica
+code that matches the TIA at mid then lies between 29.3 and 36.8 over tt, ss and ff with rscale 0.8 to 1.2
+(frontend bench). The reference searches of 30 mismatch seeds end between codes 23 and 48 at tt and ss with
+rscale 0.8 to 1.2 and at ff with rscale 0.8 (Slicer offset). The TIA alone still sets the front end's mid-level
+operating point, so R_in moves with corner and rscale (Block figures).
 
 The clock lane receives the forwarded clock with a copy of the front end, converts it to rail swing in rx_clk2cmos
 and drives a spine loaded by one real lane and fifteen lumped lane inputs (132 fF at tt). Two predriving and 24
@@ -598,7 +601,8 @@ The transmitter, slicer, demux, front-end and return-loss figures are from ``sig
 10011101) through tx_serializer and tx_driver into 150 fF and 45 ohm to 0.35 V, and the clock serializer with its own
 driver beside it. The slicer deck makes seven decisions of plus or minus 20 mV at a 0.5 V common mode on ck from
 clk_split. The demux deck clocks rx_demux8 from clk_split and three clk_div2 at 8 Gb/s and compares three words with
-the bits sent.
+the bits sent. The front-end deck drives the pad from tx_driver through the trace's 10.5 ohm, the source that the
+replicas' line copy follows, and its figures are of commit 7e1605b.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +648,9 @@ the bits sent.
      - 2301, 87, 2613
      - ``tx``
    * - R_in (ohm)
-     - 44.4
+     - 44.6
      - 66.4
-     - 36.6
+     - 37.2
      - ``frontend``
    * - return loss, worst from 10 MHz to 8 GHz, 150 fF pad (dB)
      - 21.6
@@ -654,24 +658,24 @@ the bits sent.
      - 16.2
      - ``rx_ac``
    * - M1 current at mid, one, zero (mA)
-     - 8.00, 11.28, 2.21
-     - 6.64, 9.70, 1.73
-     - 10.62, 14.42, 4.03
+     - 8.03, 11.10, 2.79
+     - 6.74, 9.40, 2.59
+     - 10.72, 14.44, 4.08
      - ``frontend``
    * - S2D gain at 8 GHz
-     - 2.98
-     - 2.67
-     - 2.94
+     - 2.97
+     - 2.83
+     - 2.91
      - ``frontend``
    * - replica step, pad-referred (mV)
-     - 2.59
-     - 2.69
-     - 2.78
+     - 1.90
+     - 2.15
+     - 1.97
      - ``frontend``
    * - replica code that matches the TIA at mid, no mismatch
-     - 32.7
-     - 46.9
      - 29.7
+     - 33.2
+     - 29.8
      - ``frontend``
    * - slicer wrong decisions, of 7
      - 0
@@ -785,8 +789,9 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 ``signoff sim signoff/overtia.toml BENCH --corner X --at temp=T --at vdd=V --at cscale=C`` (schematic, no mismatch).
 The frontend and rx_ac benches sweep rscale 0.8, 1.0 and 1.2 at each crossing themselves. The frontend figures are
 judged against the project's own rows for R_in (36 to 54 ohm), the mid-level replica code (24 to 40) and M1's
-current in a zero (at least 1 mA). The wake runs were made on the front end of the replica-bias attempt (design
-failures), which the rx_deskew edge count does not depend on. The offset bench's crossings were run on that front
+current in a zero (at least 1 mA), and their figures are of commit 7e1605b, whose frontend deck drives the pad
+from tx_driver through the trace's 10.5 ohm. The return-loss figures are of the earlier tree. The wake runs were
+made on the front end of the replica-bias attempt (design failures), which the rx_deskew edge count does not depend on. The offset bench's crossings were run on that front
 end as well and are not repeated here.
 
 .. list-table::
@@ -802,8 +807,8 @@ end as well and are not repeated here.
      - pass
    * - ss, 0 C
      - frontend, rx_ac
-     - R_in 47.3 to 49.7 ohm, centre 32.7 to 53.5, M1 in a zero 0.67 mA at rscale 1.2, return loss 15.1 dB
-     - return loss met; centre and M1 in a zero missed
+     - R_in 47.3 to 49.3 ohm, centre 28.4 to 31.3, M1 in a zero 1.32 mA at rscale 1.2, return loss 15.1 dB
+     - pass
    * - ss, 0 C
      - ``deskew``
      - largest step 2.89 ps, range 284.1 ps
@@ -818,8 +823,8 @@ end as well and are not repeated here.
      - pass
    * - ff, 105 C, 0.665 V
      - frontend, rx_ac
-     - R_in 45.2 to 62.5 ohm, centre 30.3 to 46.2, M1 in a zero 3.15 mA, return loss 13.2 dB
-     - return loss met; R_in and centre missed at one rscale
+     - R_in 45.4 to 61.3 ohm, centre 31.6 to 33.6, M1 in a zero 3.90 mA, return loss 13.2 dB
+     - return loss, centre and M1 in a zero met; R_in missed at rscale 1.2
    * - ff, 105 C, 0.665 V
      - ``wake``
      - 34 of 34 cycles, wake 22 word clocks
@@ -863,11 +868,8 @@ The lane bench first runs the model bench's block simulations at the corner, tra
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
 neighbours. The figures are from the lane bench in the sign-off run (``signoff run signoff/overtia.toml``) of
-commit 5e93e73 (schematic, transistors). That tree had the earlier rx_deskew behind eight spine buffers, and the
-lane of the clock path as built (the balanced rx_deskew behind 24 spine buffers) has not been run. In that run the
-eye width and the edge distances were taken at the zero of the differential S2D output. The lane
-bench now takes them at each slicer's own trip point (Link budget). The height is the inner opening at the best
-phase.
+commit 7e1605b (schematic, transistors). The eye width and the edge distances are taken at each slicer's own trip
+point (Link budget), and the height is the inner opening at the best phase.
 
 .. list-table::
    :header-rows: 1
@@ -877,41 +879,42 @@ phase.
      - ss
      - ff
    * - replica codes, even, odd, clock (trained)
-     - 25, 28, 30
-     - 38, 40, 42
-     - 21, 24, 28
+     - 25, 29, 33
+     - 28, 31, 33
+     - 25, 30, 35
    * - deskew code (trained)
-     - 61
-     - 21
-     - 88
+     - 52
+     - 16
+     - 76
    * - bits compared, errors
      - 140, 0
      - 139, 0
      - 139, 0
    * - eye height (mV), width at the threshold (UI)
-     - 588.8, 0.899
-     - 521.2, 0.754
-     - 556.7, 0.941
+     - 602.4, 0.921
+     - 529.6, 0.768
+     - 576.6, 0.967
    * - ones above, zeros below the threshold (mV)
-     - 158.6, 397.1
-     - 216.6, 286.0
-     - 121.8, 410.8
+     - 180.5, 388.1
+     - 222.0, 285.1
+     - 147.1, 393.2
    * - sampling point to eye edges, left and right (ps)
-     - 24.1, 23.7
-     - 25.2, 19.5
-     - 22.7, 23.9
+     - 27.2, 30.3
+     - 20.4, 24.0
+     - 28.0, 29.7
    * - model error against the transistor eye (%)
-     - 6.8
-     - 9.2
-     - 11.4
+     - 12.1
+     - 10.7
+     - 17.8
    * - energy (pJ/bit)
-     - 0.705
-     - 0.616
-     - 0.944
+     - 0.772
+     - 0.659
+     - 1.041
 
-The eye is not centred on the reference. At tt the ones lie at +159 mV or more and the zeros at -397 mV or less at
+The eye is not centred on the reference. At tt the ones lie at +181 mV or more and the zeros at -388 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
-the smaller side.
+the smaller side. Energy is held at tt. The ff lane draws 1.041 pJ/bit, because the class-A front end and the
+replicas' line copies take more current on the fast process.
 
 Power by supply group at tt, over the compared bits (the clock lane's groups are shared by 16 lanes, and one
 sixteenth of each counts in the energy):
@@ -925,25 +928,23 @@ sixteenth of each counts in the energy):
      - 1.394
    * - serialiser
      - 0.076
-   * - receiver front end (TIA, replicas, S2D)
-     - 8.640
+   * - receiver front end (TIA, replicas with their line copies, S2D)
+     - 9.664
    * - slicers
      - 0.018
    * - demux
      - 0.056
    * - lane clocking
-     - 0.314
+     - 0.317
    * - bias
      - 0.200
    * - clock driver (whole)
      - 1.903
    * - clock receiver and spine (whole)
-     - 7.462
+     - 8.159
 
-These figures are of the eight-buffer spine. With 24 buffers, on the earlier rx_deskew and with the duty offset
-in rx_clk2cmos that was not kept (design failures, Full spine with a duty offset in rx_clk2cmos), ``signoff sim
-signoff/overtia.toml lane --corner tt`` gave 7.632 mW for the whole clock receiver and spine and 0.706 pJ/bit. The
-energy per bit moves little, because only a sixteenth of the clock receiver counts toward it.
+Each replica's line copy draws about 0.72 mA (0.50 mW) at tt, read from a DC deck of rx_frontend with tx_driver and the
+trace's 10.5 ohm.
 
 Energy over mismatch
 ~~~~~~~~~~~~~~~~~~~~
@@ -1204,8 +1205,11 @@ gain from the pad, and one ramped transient gives the trip point of each slicer 
 runs its own reference searches in Icarus on those decisions, with the front end's slicer-input noise drawn for
 every sample. The offset is the pad voltage above the mid level at which the slicer trips, before trim at code 32
 and after trim at the code that the search ended on. Figures are the worst over the 30 seeds and the three slicers,
-from the offset bench in ``signoff run signoff/overtia.toml`` at each corner (schematic). The offset before trim is
-large at ss because the replica code that matches the TIA at mid lies near 46 there (Front end).
+from the offset bench in ``signoff run signoff/overtia.toml`` (schematic). The bench runs at each corner's own
+rscale and again at rscale 0.8, 1.0 and 1.2 for the project's rows on searches out of range and on the offset after
+the search with the resistor spread. At ff with rscale 1.0 and 1.2 it stops on the clock comparator, which never
+switches on its ramp there, with or without the replicas' line copy (design failures, Offset bench stops at ff with
+nominal and high resistors), so ff is given at rscale 0.8 alone and those two runs stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1215,24 +1219,44 @@ large at ss because the replica code that matches the TIA at mid lies near 46 th
      - after trim (mV)
      - codes found, even, odd, clock
      - searches out of range
-   * - tt
-     - 32.5 (seed 14, odd)
-     - 3.19 (seed 25, clock)
-     - 25 to 41, 25 to 42, 27 to 42
+   * - tt, rscale 0.8
+     - 15.0 (seed 10, clock)
+     - 2.80 (seed 26, clock)
+     - 26 to 36, 26 to 36, 26 to 38
      - 0
-   * - ss
-     - 70.5 (seed 14, odd)
-     - 3.91 (seed 14, even)
-     - 38 to 52, 39 to 54, 39 to 54
+   * - tt, rscale 1.0
+     - 15.8 (seed 20, odd)
+     - 2.28 (seed 19, odd)
+     - 25 to 35, 24 to 36, 26 to 38
      - 0
-   * - ff
-     - 33.3 (seed 11, odd)
-     - 3.43 (seed 18, odd)
-     - 21 to 37, 21 to 38, 24 to 39
+   * - tt, rscale 1.2
+     - 18.0 (seed 20, odd)
+     - 2.52 (seed 7, even)
+     - 24 to 36, 23 to 36, 28 to 40
+     - 0
+   * - ss, rscale 0.8
+     - 36.3 (seed 10, clock)
+     - 3.11 (seed 25, clock)
+     - 28 to 44, 27 to 46, 31 to 48
+     - 0
+   * - ss, rscale 1.0
+     - 25.5 (seed 10, clock)
+     - 2.59 (seed 21, odd)
+     - 29 to 40, 29 to 41, 30 to 43
+     - 0
+   * - ss, rscale 1.2
+     - 19.6 (seed 10, clock)
+     - 3.12 (seed 14, even)
+     - 28 to 38, 28 to 38, 28 to 40
+     - 0
+   * - ff, rscale 0.8
+     - 17.6 (seed 20, odd)
+     - 2.30 (seed 14, clock)
+     - 25 to 36, 24 to 36, 28 to 39
      - 0
 
 The search ends on the highest code that still decides 0, so the offset after trim lies between zero and one
-replica step (about 2.6 mV at the pad) until noise moves a decision near the trip point. The ramp rises only. Hand
+replica step (about 2 mV at the pad) until noise moves a decision near the trip point. The ramp rises only. Hand
 runs of the same deck with the ramp falling give seeds 1 and 2 trip points within one ramp step (3.75 mV at the
 slicer input) of the rising ones at tt, ss and ff, so the slicer keeps no memory of its last decision.
 

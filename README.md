@@ -7,7 +7,8 @@ to form a group. The circuits are hand-written ngspice subcircuits on the ASAP7 
 The receiver termination is a shunt-feedback NMOS transimpedance amplifier with active bias, after Park and Chan
 Carusone, A 20-Gb/s Coaxial Cable Receiver Analog Front-End in 90-nm CMOS Technology, Section III.A. Each slicer phase
 compares the TIA output with a quarter-size replica whose bias code is that phase's offset trim, so the trim adds no
-node to the signal path. The clock is received by a copy of the data receiver, so skew and latency come from matched
+node to the signal path. Each replica copies a quarter of the transmitter at mid and of the trace, so it carries the
+mid-level line current that the TIA carries and its code stays centred over corner and resistor spread. The clock is received by a copy of the data receiver, so skew and latency come from matched
 circuits rather than a CDR. rx_clk2cmos brings the received clock to rail swing, two predrivers and 24 clk_buf
 drive it along the spine to the sixteen lanes, and each lane delays it in rx_deskew, a line of 64 inverters with
 balanced transmission-gate loads switched by 36 lines that the logic decodes from a 7-bit code.
@@ -25,7 +26,7 @@ balanced transmission-gate loads switched by 36 lines that the logic decodes fro
 
 ## Results
 
-Every figure in this section comes from one whole `make check` (`bash .ci/run`) on a fresh clone of commit 16a29a5
+Every figure in this section comes from one whole `make check` (`bash .ci/run`) on a fresh clone of commit 7e1605b
 with an empty HOME on 8 cores: schematic transistor simulations in ngspice with mismatch seed 1 unless a row says
 otherwise, the logic in Icarus on the link model, and the logic's routed layout from the stock OpenROAD flow. The
 lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link
@@ -34,26 +35,28 @@ corner. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| replica codes even, odd, clock and deskew code (trained on the model) | 25, 27, 30, 53 | 38, 41, 42, 16 | 21, 24, 28, 77 | |
+| replica codes even, odd, clock and deskew code (trained on the model) | 25, 29, 33, 52 | 28, 31, 33, 16 | 25, 30, 35, 76 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 562.5 | 522.4 | 558.2 | 80 at ss |
-| slicer-input eye width at the even slicer's trip point (UI) | 0.904 | 0.773 | 0.952 | 0.55 at ss |
+| slicer-input eye height (mV, differential, inner opening) | 602.4 | 529.6 | 576.6 | 80 at ss |
+| slicer-input eye width at the even slicer's trip point (UI) | 0.921 | 0.768 | 0.967 | 0.55 at ss |
 | even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
-| slicer clock edge to its bit's crossings, early and late worst (ps) | 28.4, 26.5 | 19.8, 24.4 | 29.4, 29.0 | |
-| ck jitter against the data launches, early and late peak (ps) | 2.64, 1.84 | 5.20, 5.96 | 1.62, 1.56 | |
-| model eye against transistor eye, larger error (%) | 11.8 | 10.7 | 11.1 | 20 |
-| energy (pJ/bit) | 0.705 | 0.617 | 0.945 | 1.0 at tt |
-| lane deck CPU time (CPU s a simulated bit) | 2.79 | 2.20 | 3.99 | |
-| voltage margin at 1e-12, smaller side (mV, model estimate) | 109.1 | 84.3 | 69.5 | at least 0 |
-| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.264 | -0.083 | 0.343 | at least 0 |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 27.7, 29.7 | 20.1, 24.0 | 28.7, 29.9 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.64, 1.71 | 5.46, 5.68 | 1.10, 1.18 | |
+| model eye against transistor eye, larger error (%) | 12.1 | 10.7 | 17.8 | 20 |
+| energy (pJ/bit) | 0.772 | 0.659 | 1.041 | 1.0 at tt |
+| lane deck CPU time (CPU s a simulated bit) | 2.08 | 1.99 | 3.44 | |
+| voltage margin at 1e-12, smaller side (mV, model estimate) | 174.2 | 96.6 | 153.5 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.312 | -0.067 | 0.417 | at least 0 |
 
 Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
 margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
-edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where from a 24.5 ps half
-width each side loses 10.1 ps of clock-minus-data drift, the early side a 5.2 ps jitter peak that the clock trace's
-neighbours put on the forwarded clock, the late side a 6.0 ps peak (`signoff/pending`). The stretch row
-timing_margin_stretch (0.4 UI) is printed and gates nothing, and it is missed at every corner.
+edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where from a 25.0 ps half
+width each side loses 9.8 ps of clock-minus-data drift, the early side a 5.5 ps jitter peak that the clock trace's
+neighbours put on the forwarded clock, the late side a 5.7 ps peak (`signoff/pending`). The stretch row
+timing_margin_stretch (0.4 UI) is printed and gates nothing. It is met at ff and missed at tt and ss. Energy is
+held at tt, and the ff lane's 1.041 pJ/bit is above 1.0 because the class-A front end and the replicas' line copies
+draw more current on the fast process.
 
 `make lane-seed2` runs the tt lane with mismatch seed 2 and neighbour patterns drawn from seed 2, the lane that
 made errors before rx_retime was added. On an earlier tree, after the delay path gained rx_retime's clock gates, it
@@ -62,17 +65,18 @@ eye, a model error of 2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s). It was 
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 34.4, 45.0 | 26.2, 55.7 | 36.8, 40.9 | 15 each |
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 33.2, 43.3 | 26.4, 55.7 | 36.3, 39.8 | 15 each |
 | deskew (schematic, all 128 codes) | largest step, range (ps) | 2.07, 194.6 | 3.61, 295.9 | 1.37, 135.8 | 4, at least 70 |
 | deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 65.4 | 163.7 | 8.1 | at least 0 |
-| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | -0.4, -0.9, -0.7 | 3.0, 2.4, 2.7 | -2.5, -2.9, -2.7 | |
-| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.77, -4.56 | 3.59, -6.50 | 3.20, -2.99 | |
-| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 32.5, 3.19 | 70.5, 3.91 | 33.3, 3.43 | 10 after |
+| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | -1.0, -1.6, -1.5 | 2.5, 1.8, 2.0 | -3.3, -3.8, -3.5 | |
+| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.66, -4.05 | 3.39, -6.45 | 2.77, -2.94 | |
+| offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 15.8, 2.28 | 19.6, 3.12 | 17.6, 2.30 | 10 after |
+| offset (schematic, seeds 1 to 30, rscale 0.8 to 1.2) | worst offset after the search (mV), searches out of range of 90 | 2.80, 0 | 3.12, 0 | 2.30, 0 at rscale 0.8; 1.0 and 1.2 stop (`signoff/pending`) | 10, 0 |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.83 | | 5 at ss |
 | channel (bench model) | loss at 8 GHz (dB) | 2.55 | | | 2.5 to 2.6 |
 | rx_ac (schematic, rscale 0.8 to 1.2) | worst return loss from 10 MHz to 8 GHz (dB) | 15.7 | 10.9 | 11.9 | at least 10 |
-| frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 25.6 to 42.8 | 46.9 to 64 | 17.4 to 29.7 | 24 to 40 (design target) |
-| frontend (schematic, rscale 0.8 to 1.2) | R_in at mid (ohm) | 42.3 to 52.0 | 62.8 to 66.5 | 36.6 to 68.6 | 36 to 54 (design target) |
+| frontend (schematic, rscale 0.8 to 1.2) | replica code matching the TIA at mid, no mismatch | 29.3 to 30.7 | 33.2 to 36.8 | 29.5 to 29.8 | 24 to 40 |
+| frontend (schematic, rscale 0.8 to 1.2) | R_in at mid (ohm) | 42.5 to 50.9 | 62.6 to 66.4 | 37.2 to 65.5 | 36 to 54 |
 | tx (schematic) | transmit pad bits wrong of 32, line current in a one and a zero (mA) | 0, 3.68, -3.66 | 0, 2.62, -2.95 | 0, 5.14, -4.59 | 0 wrong |
 | slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.9, 28.6 | 0, 25.1, 41.6 | 0, 13.6, 21.1 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
@@ -80,7 +84,7 @@ eye, a model error of 2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s). It was 
 | logic (Icarus on the model) | phase sweep over one UI: skews trained of 32, worst chosen code from the eye centre (ps) | 32, 1.19 | 32, 1.68 | 32, 0.80 | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 16, 0 | 18, 0 | 16, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
-| wake (schematic) | runts, shortest pulse at ck (ps) | 0, 57.2 | 0, 57.7 | 0, 55.6 | 0, 37.5 |
+| wake (schematic) | runts, shortest pulse at ck (ps) | 0, 58.2 | 0, 58.2 | 0, 56.8 | 0, 37.5 |
 
 The logic's flow (`flow/`, the flow bench) takes `overtia_group` through the stock OpenROAD flow on ASAP7 at four
 threads, with synthesis at the slow corner, repair at the slow and fast corners and 10 ps of hold margin, and times
@@ -93,45 +97,43 @@ the detailed route with its extracted parasitics at each corner with a 5% derate
 | detailed-route violations | 0 | 0 |
 | derate read back from the timer, early and late (%) | 5.00 | at least 5 |
 | instances after placement, after routing (fill cells apart) | 21,033, 22,795 | about 20,000 (plan) |
-| peak memory of the flow's tools (GB) | 8.16 | |
+| peak memory of the flow's tools (GB) | 8.00 | |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`.
 
 ## Sign-off time
 
-The run above (`bash .ci/run` on a fresh clone of commit 16a29a5, empty HOME, 8 cores, nothing else on the
-machine) took 3,661 s (61.0 minutes): 537 pytest cases in 10 s, the specification group in 3,075 s (36 of 39 items
-met, the three others on the pending list) and the faults group in 552 s (4 of 4 caught), with the verdict SIGNOFF
-OPEN. That is 1.0 minute over the 60-minute ceiling (`signoff/pending`, ci-time). A second such run, on commit
-b36cb78, which changed only documents, took 3,406 s (56.8 minutes) with the same verdict and flow figures. The flow bench closed the
-specification group: its rows come last in the limits, so it started 14.0 minutes into the group, when one of
-signoff's eight run slots came free, and took 37.2 minutes, while every transistor bench had ended 31.5 minutes into
-the group. The ff lane (28.1 minutes of wall time) and the ff capture bench were the last of those. The faults group
-then ran the model bench at three corners for the planted rx_s2d slip, and the flow bench for its planted slip (0.8
-minutes to the synthesised netlist's clock check).
+The run above (`bash .ci/run` on a fresh clone of commit 7e1605b, empty HOME, 8 cores, nothing else on the
+machine) took 3,710 s (61.8 minutes): 537 pytest cases in 8 s, the specification group in 3,135 s (40 of 44 items
+met, the four others on the pending list) and the faults group in 545 s (4 of 4 caught), with the verdict SIGNOFF
+OPEN. That is 1.8 minutes over the 60-minute ceiling (`signoff/pending`, ci-time). The flow bench closed the
+specification group: it started 13.4 minutes into the group, when one of signoff's eight run slots came free, and
+took 38.9 minutes, while every transistor bench, the offset bench's eight spread runs among them, had ended 32.2
+minutes into the group, the ff capture bench last. The faults group then ran the model bench at three corners for
+the planted rx_s2d slip, and the flow bench for its planted slip.
 
 The flow bench's minutes by stage, from the same run (four threads, sharing the machine with the transistor benches
-for its first 17.5 minutes):
+for its first 18.8 minutes):
 
 | stage | synthesis | check of the synthesised netlist | floorplan | placement | clock tree | global route | detailed route | extraction | timing | whole flow |
 |---|---|---|---|---|---|---|---|---|---|---|
-| minutes | 1.20 | 0.18 | 0.63 | 2.72 | 0.84 | 5.46 | 25.73 | 0.13 | 0.35 | 37.25 |
+| minutes | 1.40 | 0.21 | 0.71 | 2.60 | 0.70 | 5.41 | 27.22 | 0.13 | 0.43 | 38.87 |
 
-The flow took 117.9 CPU minutes. Each transistor bench's CPU seconds in the same run (single-threaded ngspice
+The flow took 114.8 CPU minutes. Each transistor bench's CPU seconds in the same run (single-threaded ngspice
 workers, two at a time in the benches that run several decks):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| capture | 855 | 832 | 1,152 | 800 |
-| deskew | 331 | 298 | 372 | 600 |
-| model, its block decks (of which the clock jitter deck) | 524 (180) | 492 (159) | 877 (294) | 600 |
-| lane, block decks and lane deck | 495 and 624 | 446 and 491 | 763 and 891 | |
-| offset | 216 | 195 | 295 | |
-| wake | 239 | 152 | 334 | 480 |
-| latency, its own block decks | | 218 | | |
-| flow, four threads (no corner) | 7,073 | | | |
+| capture | 708 | 689 | 1,051 | 800 |
+| deskew | 312 | 290 | 339 | 600 |
+| model, its block decks (of which the clock jitter deck) | 474 (147) | 444 (145) | 731 (237) | 600 |
+| lane, block decks and lane deck | 478 and 464 | 435 and 445 | 730 and 767 | |
+| offset, at the corner's rscale and at rscale 0.8, 1.0 and 1.2 | 215, 216, 214, 214 | 192, 194, 192, 191 | 287 (rscale 1.0 and 1.2 stop before printing) | |
+| wake | 224 | 218 | 307 | 480 |
+| latency, its own block decks | | 195 | | |
+| flow, four threads (no corner) | 6,887 | | | |
 
-In this run the capture bench missed its 800 CPU s at every corner and the model's block decks their 600 at ff
+In this run the capture bench missed its 800 CPU s at ff and the model's block decks their 600 at ff
 (`signoff/pending`, bench-cpu), and the deskew and wake benches met theirs. Run alone on the machine, the capture bench took 678, 680 and 1,081 CPU s at tt, ss
 and ff and the model's block decks 413, 375 and 720 (`signoff sim`), so the spread between runs is as large as the
 budget. The logic bench prints no CPU time; it ran 6.2 minutes of wall time on two Icarus workers.
