@@ -30,7 +30,7 @@ The TIA's output at mid carries the line current that flows there through R_F, s
 it from a copy of the transmitter at mid and the trace: one tx_driver slice device pulling up and one pulling down,
 each through 334 ohm (the slice's 250 ohm and eight times the trace's 10.5 ohm), both cut in standby. The replica
 code that matches the TIA at mid then lies between 29.3 and 36.8 over tt, ss and ff with rscale 0.8 to 1.2
-(frontend bench). The reference searches of 30 mismatch seeds end between codes 23 and 48 at tt and ss with
+(frontend bench, schematic, sign-off run of commit 7e1605b). The reference searches of 30 mismatch seeds end between codes 23 and 48 at tt and ss with
 rscale 0.8 to 1.2 and at ff with rscale 0.8 (Slicer offset). The TIA alone still sets the front end's mid-level
 operating point, so R_in moves with corner and rscale (Block figures).
 
@@ -943,8 +943,8 @@ sixteenth of each counts in the energy):
    * - clock receiver and spine (whole)
      - 8.159
 
-Each replica's line copy draws about 0.72 mA (0.50 mW) at tt, read from a DC deck of rx_frontend with tx_driver and the
-trace's 10.5 ohm.
+Each replica's line copy draws about 0.72 mA (0.50 mW) at tt, read from a DC operating point of rx_frontend with
+tx_driver and the trace's 10.5 ohm run by hand outside the benches (schematic).
 
 Energy over mismatch
 ~~~~~~~~~~~~~~~~~~~~

@@ -87,7 +87,7 @@ Replica trim centre moved with corner and rscale
    The code that matched the TIA at mid ran from 17.4 to beyond 63 over the corners and rscale (``frontend`` bench,
    ideal 50 ohm source, schematic), against 24 to 40. The TIA's output at mid carries the line current that flows
    there through R_F, and the replica carried none, while its trim span is fixed. With the offset bench run at
-   rscale 0.8, 1.0 and 1.2, ss with rscale 0.8 put 30 of the 90 reference searches of seeds 1 to 30 (even, odd and
+   rscale 0.8, 1.0 and 1.2 (``signoff sim`` on commit f1806c6's circuits with the new rows), ss with rscale 0.8 put 30 of the 90 reference searches of seeds 1 to 30 (even, odd and
    clock) out of range, at 26.7 mV after the search and with the mismatch-free balance at code 61. At rscale 1.0 the
    searches ended inside the range, at codes up to 62. Each replica now takes a quarter of the mid-level line current
    from a copy of the transmitter at mid and the trace: one tx_driver slice device up and one down, each in series
@@ -105,7 +105,8 @@ Replica trim centre moved with corner and rscale
      corner, but in one DC deck of the offset bench (tt, rscale 1.2, seed 20) the sweep left its solution at codes 30
      and 31, and every later code read the data pad 19 mV low. The bench's check that each chain rises with the code
      stopped the run. slvt switches of twice the fins kept the solution there, but a DC deck at ff with rscale 1.2
-     (seed 15) needed gmin stepping at 42 code steps and took 31 s, against 2 and 4 s with lvt switches.
+     (seed 15) needed gmin stepping at 42 code steps and took 31 s, against 2 code steps with lvt switches of twice the
+     fins and 2 steps and 4 s with the earlier front end.
 
    The kept legs have lvt drain switches of twice their fins, and the return keeps its 100 fins. The frontend bench
    reads the centre at 29.3 to 36.8 over tt, ss and ff at rscale 0.8 to 1.2, and 28.4 to 33.6 at the crossings ss at

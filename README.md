@@ -27,11 +27,11 @@ balanced transmission-gate loads switched by 36 lines that the logic decodes fro
 ## Results
 
 Every figure in this section comes from one whole `make check` (`bash .ci/run`) on a fresh clone of commit 7e1605b
-with an empty HOME on 8 cores: schematic transistor simulations in ngspice with mismatch seed 1 unless a row says
-otherwise, the logic in Icarus on the link model, and the logic's routed layout from the stock OpenROAD flow. The
-lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it trained the group on the link
-model of that corner. The budget figures are estimates from the link model, fitted to block simulations of the same
-corner. The specification's limit is given where it has one.
+(later commits change only documents) with an empty HOME on 8 cores: schematic transistor simulations in ngspice with
+mismatch seed 1 unless a row says otherwise, the logic in Icarus on the link model, and the logic's routed layout
+from the stock OpenROAD flow. The lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it
+trained the group on the link model of that corner. The budget figures are estimates from the link model, fitted to
+block simulations of the same corner. The specification's limit is given where it has one.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
