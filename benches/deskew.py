@@ -15,30 +15,24 @@ CELLS = ("tx_driver", "rx_tia", "rx_replica", "rx_s2d", "rx_slicer", "rx_retime"
 UI = 62.5e-12
 PERIOD = 2 * UI
 CODES = 128
-SPANS = 1
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 20e-12
 CLOCK_START = 50e-12
 
-# cell sweep timing
-# The code steps 35 ps before a clock edge leaves the source, every 1.5 periods, so the edge that follows and the
-# one after it enter the line at the new code and pass the binary loads on its first four nodes before the next
-# step. A thermometer step waits until the last counted edges have passed the group it switches in, which sits
-# 4 stages further from the input for every group below 15, so the line never has to empty. The first edge after
-# a thermometer step is not counted, because the deepest decode (group 15) is still switching its loads in as it
-# passes at tt. At ss the rising delay read at a code depends by up to 0.7 ps on whether the rising edge is the
-# first or the second counted, so every code takes the same order in every group: the falling edge first at even
-# codes, the rising edge first at odd ones, which gave the smaller steps. A thermometer step skips one or two
-# edges to keep it.
-FIRST_PERIODS = 4
-FIRST_SETTLE = CLOCK_START + 2 * PERIOD
+# cell runs
+# Each run holds one thermometer group's eight codes, the first from the operating point, and steps the binary
+# bits through the others. The binary loads sit on the first four nodes, so a change acts only on the edges that
+# enter after it. Every code starts 35 ps before a clock edge leaves the source, the first as if it had changed
+# there, and is held for 3.5 periods: the first edge of each direction is left out, because a load just switched
+# in starts from the holder's vdd, and the next two of each direction are timed and must agree, so the delay read
+# is the held one.
 LEAD = 35e-12
 SETTLE = 30e-12
-BINARY = 1.5 * PERIOD
-GROUP_STAGE_WAIT = 4 * 5e-12
+HOLD = 7 * UI
+SKIP = PERIOD
 TAIL = 5 * PERIOD
 BINARY_NODE = 4
-GROUPS = 15
+GROUP = 8
 
 # anchor deck through the whole clock path
 ANCHORS = (0, 64, 127)
@@ -56,36 +50,19 @@ def _pwl(points):
     return neighbours.pwl_text(points)
 
 
-def group_node(group):
-    # last node of a thermometer group, group 15 first after the binary loads
-    return BINARY_NODE + 4 * (GROUPS + 1 - group)
+def groups(count=CODES):
+    return [list(range(start, min(start + GROUP, count))) for start in range(0, count, GROUP)]
 
 
-def spans(count=CODES, parts=SPANS):
-    # each span starts on a thermometer boundary, so its first segment switches no group in
-    size = -(-count // parts // 8) * 8
-    return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
-
-
-def sweep_plan(codes):
+def group_plan(codes):
     """Code segments of one run and its stop time."""
-    index = 2 * FIRST_PERIODS
-    change = CLOCK_START + SOURCE_EDGE / 2 + index * UI - LEAD
-    segments = [deskew.Segment(codes[0], 0.0, change, FIRST_SETTLE)]
-    for position, code in enumerate(codes[1:], 1):
-        group = codes[position + 1] // 8 if position + 1 < len(codes) and codes[position + 1] % 8 == 0 else 0
-        # whole half periods keep every step at the same phase of the clock
-        wait = int(np.ceil(GROUP_STAGE_WAIT * (GROUPS + 1 - group) / UI)) if group else 0
-        skip = 0
-        if code % 8 == 0:
-            skip = 1 if (index + 1) % 2 != code % 2 else 2
-        length = skip + round(BINARY / UI) + wait
-        segments.append(deskew.Segment(code, change, change + length * UI, skip * UI + SETTLE, group))
-        change += length * UI
-        index += length
-    if len(codes) > 1 and codes[1] % 8 == 0:
-        raise MeasurementError(f"a sweep from code {codes[0]} switches a thermometer group in at once")
-    return segments, change + TAIL
+    # a thermometer change would act on edges already in the line
+    if len({code // GROUP for code in codes}) != 1:
+        raise MeasurementError(f"a run of codes {codes[0]} to {codes[-1]} switches a thermometer group")
+    start = CLOCK_START + SOURCE_EDGE / 2 - LEAD
+    segments = [deskew.Segment(code, start + index * HOLD, start + (index + 1) * HOLD, SKIP + SETTLE)
+                for index, code in enumerate(codes)]
+    return segments, segments[-1].end + TAIL
 
 
 def code_sources(codes, changes, vdd, edge=CODE_EDGE):
@@ -103,16 +80,11 @@ def code_sources(codes, changes, vdd, edge=CODE_EDGE):
     return "\n".join(lines) + "\n"
 
 
-def probes():
-    nodes = [BINARY_NODE] + [group_node(group) for group in range(1, GROUPS + 1)]
-    return [f"v(xdeskew.n{node})" for node in nodes]
-
-
-def sweep_deck(setup, codes, name="sweep"):
-    segments, stop = sweep_plan(codes)
+def group_deck(setup, codes, name="group"):
+    segments, stop = group_plan(codes)
     vdd = setup.vdd
     clock = f"pulse(0 {vdd:g} {CLOCK_START:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {UI - SOURCE_EDGE:g} {PERIOD:g})"
-    return f"""rx_deskew against code, stepped within one run
+    return f"""rx_deskew at one thermometer group's codes, each held
 {setup.includes()}
 vsupply vdd 0 {vdd:g}
 
@@ -152,27 +124,26 @@ Cw_ck4b ck4b 0 {{cwire}}
 .control
 set filetype=binary
 tran 1p {stop:g}
-write {name}.raw v(buffered) v(delayed) {" ".join(probes())}
+write {name}.raw v(buffered) v(delayed) v(xdeskew.n{BINARY_NODE})
 .endc
 .end
 """
 
 
-def read_sweep(data, vdd, codes):
-    segments, stop = sweep_plan(codes)
+def read_group(data, vdd, codes):
+    """Held delay of each code and the spread of its timed edges, for each direction."""
+    segments, stop = group_plan(codes)
     time_points = data["time"]
     if time_points[-1] < stop * (1 - 1e-9):
-        raise MeasurementError(f"sweep of codes {codes[0]} to {codes[-1]} ends at {time_points[-1] * 1e9:.3f} ns")
+        raise MeasurementError(f"run of codes {codes[0]} to {codes[-1]} ends at {time_points[-1] * 1e9:.3f} ns")
     half = vdd / 2
     found = {}
-    # every probed node is an even number of stages from the input, so it moves the way the input does
+    # the probed node is an even number of stages from the input, so it moves the way the input does
     for edge, crossings in (("rise", words.rising_edges), ("fall", deskew.falling_edges)):
         entered = crossings(time_points, data["v(buffered)"], half)
         left = crossings(time_points, data["v(delayed)"], half)
         binary_done = crossings(time_points, data[f"v(xdeskew.n{BINARY_NODE})"], half)
-        group_done = {group: crossings(time_points, data[f"v(xdeskew.n{group_node(group)})"], half)
-                      for group in range(1, GROUPS + 1)}
-        found[edge] = deskew.code_delays(entered, left, binary_done, group_done, segments,
+        found[edge] = deskew.held_delays(entered, left, binary_done, segments,
                                          f"{edge}, codes {codes[0]} to {codes[-1]}")
     return found
 
@@ -242,7 +213,7 @@ def _pad_level(time_points, v):
 def read_anchor(data, cell_delays):
     """Absolute delays at the anchor codes: pad to ck and ckb, and data pad to the even slicer input.
 
-    The lone step gives the whole periods at the first anchor, and the cell sweep's delay differences give
+    The lone step gives the whole periods at the first anchor, and the cell runs' held delay differences give
     them at the others.
     """
     time_points = data["time"]
@@ -307,18 +278,20 @@ def main(argv=None):
     try:
         setup = spice.Setup(arguments.corner, folder=arguments.folder, default_folder="build/deskew",
                             cells=CELLS, root=ROOT)
-        parts = spans()
+        parts = groups()
         jobs = [Job("dc", blocks.dc_deck(setup, None), steady=True),
                 Job("anchor", lambda folders: anchor_deck(setup, replica_codes(
                     (folders["dc"] / "dc.log").read_text(errors="replace"))), ("dc",))]
-        jobs += [Job(f"sweep{index}", sweep_deck(setup, codes, f"sweep{index}")) for index, codes in enumerate(parts)]
+        jobs += [Job(f"group{index}", group_deck(setup, codes, f"group{index}")) for index, codes in enumerate(parts)]
         folders = setup.run_jobs(jobs, workers=max(1, min(4, arguments.workers)))
 
         delays = {"rise": [], "fall": []}
+        spread = 0.0
         for index, codes in enumerate(parts):
-            found = read_sweep(setup.raw(folders[f"sweep{index}"] / f"sweep{index}.raw"), setup.vdd, codes)
+            found = read_group(setup.raw(folders[f"group{index}"] / f"group{index}.raw"), setup.vdd, codes)
             for edge in delays:
-                delays[edge] += found[edge]
+                delays[edge] += found[edge][0]
+                spread = max(spread, *found[edge][1])
         codes = [code for part in parts for code in part]
         measured = {edge: deskew.steps(codes, delays[edge], f"{edge} delay") for edge in delays}
         anchors = read_anchor(setup.raw(folders["anchor"] / "anchor.raw"),
@@ -335,6 +308,7 @@ def main(argv=None):
     print(f"min_step_ps = {smallest * 1e12:.3f}")
     print(f"range_ps = {shortest * 1e12:.2f}")
     print(f"sweep_range_margin_ps = {margin * 1e12:.2f}")
+    print(f"settle_spread_ps = {spread * 1e12:.3f}")
     for edge, found in measured.items():
         print(f"{edge}_delay_code0_ps = {found.delays[0] * 1e12:.2f}")
         print(f"{edge}_delay_code127_ps = {found.delays[-1] * 1e12:.2f}")

@@ -4,14 +4,20 @@ Np out in vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins keep a node loaded at code 127 
 Nn out in vss vss nmos_lvt l=20n nfin=3 $ equal to the pmos, so odd and even nodes cancel rise and fall skew
 .ends deskew_stage
 
+* line stage in front of a node with binary loads
+.subckt deskew_stage_binary in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=6 $ twice the line stage, so a load on its node weighs about half
+Nn out in vss vss nmos_lvt l=20n nfin=6 $ equal to the pmos
+.ends deskew_stage_binary
+
 * two units of switched load
 * The transmission gate is balanced, so rising and falling edges see the same load at every code and the
 * capacitor rests where a running clock leaves it.
-.subckt deskew_load line on onb vdd vss
+.subckt deskew_load line on onb vdd vss cap=0.37f
 Nn line on store vss nmos_slvt l=20n nfin=2 $ passes the falling edge in full
 Np line onb store vdd pmos_slvt l=20n nfin=2 $ same as the nmos, passes the rising edge in full
 Nh store on vdd vdd pmos_lvt l=20n nfin=1 $ holds the capacitor at vdd while off, so no node floats
-Cs store vss {0.37f*cscale}
+Cs store vss {cap*cscale}
 Cw_store store vss {cwire}
 .ends deskew_load
 
@@ -41,8 +47,8 @@ Nwb2 w2 w1 vss vss nmos_lvt l=20n nfin=1 $ slow fall, widens the high pulse at w
 
 * line
 Xs1 w2 n1 vdd vss deskew_stage
-Xs2 n1 n2 vdd vss deskew_stage
-Xs3 n2 n3 vdd vss deskew_stage
+Xs2 n1 n2 vdd vss deskew_stage_binary
+Xs3 n2 n3 vdd vss deskew_stage_binary
 Xs4 n3 n4 vdd vss deskew_stage
 Xs5 n4 n5 vdd vss deskew_stage
 Xs6 n5 n6 vdd vss deskew_stage
@@ -106,16 +112,20 @@ Xs63 n62 n63 vdd vss deskew_stage
 Xs64 n63 n64 vdd vss deskew_stage
 
 * output, narrows high pulses by the input skew
-Nx1 x n64 vdd vdd pmos_lvt l=20n nfin=3 $ fast rise
+Nx1 x n64 vdd vdd pmos_lvt l=20n nfin=4 $ fast rise, a fin more to take back the widening of the heavier n1
 Nx2 x n64 vss vss nmos_lvt l=20n nfin=1 $ slow fall, light load on the last node
 No1 out x vdd vdd pmos_lvt l=20n nfin=1 $ slow rise
 No2 out x vss vss nmos_lvt l=20n nfin=4 $ fast fall, drives clk_split and its wire
 
 * binary loads near the input, so a change of the low bits acts only on the edges that enter after it
-Xb0 n1 code0 code0b vdd vss deskew_load_half
-Xb1 n2 code1 code1b vdd vss deskew_load
-Xb2a n3 code2 code2b vdd vss deskew_load
-Xb2b n4 code2 code2b vdd vss deskew_load
+* Each bit loads a node that the rising output edge pulls up and one that it pulls down, so it weighs the same on
+* both edges. Bits 0 and 1 sit on the two nodes of the double stages, where one cell weighs about half.
+Xb0a n2 code0 code0b vdd vss deskew_load_half
+Xb0b n3 code0 code0b vdd vss deskew_load_half
+Xb1a n2 code1 code1b vdd vss deskew_load
+Xb1b n3 code1 code1b vdd vss deskew_load
+Xb2a n1 code2 code2b vdd vss deskew_load cap=0.45f $ heavier, as n1's slow edge takes less from a load
+Xb2b n4 code2 code2b vdd vss deskew_load cap=0.45f
 
 * thermometer loads, eight units a step on four nodes, the last step nearest the input
 Xl15a n5 t15 t15b vdd vss deskew_load

@@ -42,87 +42,64 @@ def test_paired_delays_refuses_garbled_input():
         deskew.paired_delays(np.arange(3) * 1e-10, np.array([]), "test")
 
 
-GROUPS = 15
+def held_segments(codes, hold=3.5 * PERIOD, skip=PERIOD + 30e-12):
+    return [deskew.Segment(code, 20e-12 + index * hold, 20e-12 + (index + 1) * hold, skip)
+            for index, code in enumerate(codes)]
 
 
-def group_reach(group):
-    # time from entering the line to leaving a thermometer group, group 15 nearest the input
-    return 20e-12 + 15e-12 * (GROUPS + 1 - group)
-
-
-def sweep_segments(codes, binary=1.5 * PERIOD, wait=20e-12, first=3 * PERIOD):
-    segments = [deskew.Segment(codes[0], 0.0, first, PERIOD)]
-    for index, code in enumerate(codes[1:], 1):
-        group = codes[index + 1] // 8 if index + 1 < len(codes) and codes[index + 1] % 8 == 0 else 0
-        length = binary + (group_reach(group) + wait if group else 0.0)
-        segments.append(deskew.Segment(code, segments[-1].end, segments[-1].end + length, 30e-12, group))
-    return segments
-
-
-def sweep_edges(segments, delay_of, reach=10e-12):
-    """Edges through a line whose binary loads are passed reach after entry and group g group_reach(g) after."""
-    entered = np.arange(50e-12, segments[-1].end, PERIOD / 2)
-    changes = [segment.start for segment in segments[1:]]
-
-    def code_at(time):
-        for segment in segments:
-            if segment.start <= time < segment.end:
-                return segment.code
-        return segments[-1].code
-
+def held_edges(segments, delay_of, first_late=2.4e-12, drift=0.0, reach=40e-12):
+    """Edges through a line whose binary loads are passed reach after entry. The first edge after a change is
+    first_late slow, and each later one drift faster than the one before."""
+    entered = np.arange(55e-12, segments[-1].end, PERIOD)
     left = []
     for time in entered:
-        delay = delay_of(code_at(time))
-        # a change while the edge is on the binary nodes, or on a group that the change switches in,
-        # gives a delay that is neither code's
-        if any(time < change < time + reach for change in changes):
+        segment = next((segment for segment in segments if segment.start <= time < segment.end), segments[-1])
+        since = int((time - segment.start) // PERIOD)
+        delay = delay_of(segment.code) + (first_late if since == 0 else -drift * since)
+        # a change while the edge is on the binary loads gives a delay that is neither code's
+        if any(time < other.start < time + reach for other in segments):
             delay += 7e-12
-        for segment in segments:
-            if segment.group and time < segment.end < time + group_reach(segment.group):
-                delay += 13e-12
         left.append(time + delay)
-    binary_done = entered + reach
-    group_done = {group: entered + group_reach(group) for group in range(1, GROUPS + 1)}
-    return entered, np.array(left), binary_done, group_done
+    return entered, np.array(left), entered + reach
 
 
 def delay_of(code):
-    return 300e-12 + 1.5e-12 * code + (2e-12 if code >= 8 else 0)
+    return 300e-12 + 1.5e-12 * code + (2e-12 if code % 4 == 3 else 0)
 
 
-def test_code_delays_known_answer():
-    codes = list(range(4, 19))
-    segments = sweep_segments(codes)
-    found = deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
-    assert np.allclose(found, [delay_of(code) for code in codes], atol=1e-15)
-    assert [segment.group for segment in segments if segment.group] == [1, 2]
+def test_held_delays_known_answer():
+    codes = list(range(8, 16))
+    segments = held_segments(codes)
+    found, spreads = deskew.held_delays(*held_edges(segments, delay_of), segments, "test")
+    assert np.allclose(found, [delay_of(code) for code in codes], rtol=0, atol=1e-16)
+    assert max(spreads) < 1e-16
 
 
-def test_code_delays_skips_an_edge_in_a_group_that_is_switched_in():
-    codes = list(range(4, 10))
-    segments = sweep_segments(codes, wait=-group_reach(1) + 62.5e-12)
-    # the last edge of code 7 is still on group 1 when it is switched in
-    with pytest.raises(MeasurementError, match="at code 7 alone"):
-        deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
+def test_held_delays_refuses_a_code_that_has_not_settled():
+    segments = held_segments(list(range(8, 12)))
+    with pytest.raises(MeasurementError, match="code 8 has not settled"):
+        deskew.held_delays(*held_edges(segments, delay_of, drift=0.2e-12), segments, "test")
 
 
-def test_code_delays_refuses_short_segment():
-    codes = list(range(4, 10))
-    segments = sweep_segments(codes, binary=40e-12)
-    with pytest.raises(MeasurementError, match="alone"):
-        deskew.code_delays(*sweep_edges(segments, delay_of), segments, "test")
+def test_held_delays_leaves_out_the_first_edge_after_a_change():
+    segments = held_segments(list(range(8, 12)), skip=30e-12)
+    with pytest.raises(MeasurementError, match="has not settled, its last edges differ by 2.400 ps"):
+        deskew.held_delays(*held_edges(segments, delay_of), segments, "test")
 
 
-def test_code_delays_refuses_garbled_probes():
-    codes = list(range(4, 10))
-    segments = sweep_segments(codes)
-    entered, left, binary_done, group_done = sweep_edges(segments, delay_of)
+def test_held_delays_refuses_short_segment():
+    segments = held_segments(list(range(8, 12)), hold=2 * PERIOD)
+    with pytest.raises(MeasurementError, match="2 needed"):
+        deskew.held_delays(*held_edges(segments, delay_of), segments, "test")
+
+
+def test_held_delays_refuses_garbled_probes():
+    segments = held_segments(list(range(8, 12)))
+    entered, left, binary_done = held_edges(segments, delay_of)
     with pytest.raises(MeasurementError, match="edges at the binary loads"):
-        deskew.code_delays(entered, left, binary_done[:3], group_done, segments, "test")
+        deskew.held_delays(entered, left, binary_done[:3], segments, "test")
     with pytest.raises(MeasurementError, match="outside"):
-        deskew.code_delays(entered, left, binary_done + 1e-9, group_done, segments, "test")
-    with pytest.raises(MeasurementError, match="no probe"):
-        deskew.code_delays(entered, left, binary_done, {}, segments, "test")
+        deskew.held_delays(entered, left, binary_done + 1e-9, segments, "test")
 
 
 @pytest.mark.parametrize("delays, largest, at", [([0, 1, 4, 5], 3, 1), ([0, 3, 4, 5], 3, 0), ([0, 1, 2, 5], 3, 2)])
@@ -199,36 +176,74 @@ def test_phase_refuses_spread_edges():
         deskew.phase(source, target, (1e-9, 2e-9))
 
 
-def test_spans_cover_every_code_once_from_thermometer_boundaries():
+def test_groups_cover_every_code_once_in_thermometer_groups():
     bench = load_bench("deskew")
-    parts = bench.spans()
+    parts = bench.groups()
     assert [code for part in parts for code in part] == list(range(128))
-    assert all(part[0] % 8 == 0 for part in parts)
+    assert all(len({code // 8 for code in part}) == 1 for part in parts)
 
 
-def test_sweep_plan_steps_at_one_clock_phase():
+def test_group_plan_holds_each_code_at_one_clock_phase():
     bench = load_bench("deskew")
-    for part in bench.spans():
-        segments, stop = bench.sweep_plan(part)
-        assert [segment.code for segment in segments] == part
-        changes = np.array([segment.start for segment in segments[1:]])
-        # every step is LEAD before a source edge, so the same edges follow it
-        phase = (changes + bench.LEAD - bench.CLOCK_START - bench.SOURCE_EDGE / 2) % bench.UI
-        assert np.allclose(np.minimum(phase, bench.UI - phase), 0, atol=1e-15)
-        assert [segment.group for segment in segments if segment.group] == \
-            [code // 8 for code in part[1:] if code % 8 == 0]
-        assert stop >= segments[-1].end + bench.TAIL * (1 - 1e-12)
-        # one or two edges are left out after a thermometer step, so the falling edge comes first at even codes
-        for segment in segments[1:]:
-            skipped = (segment.settle - bench.SETTLE) / bench.UI
-            assert skipped == pytest.approx(round(skipped))
-            assert round(skipped) in ((1, 2) if segment.code % 8 == 0 else (0,))
-            first = round((segment.start + segment.settle - bench.SETTLE + bench.LEAD - bench.CLOCK_START
-                           - bench.SOURCE_EDGE / 2) / bench.UI)
-            assert first % 2 == (1 if segment.code % 2 == 0 else 0)
+    segments, stop = bench.group_plan(list(range(16, 24)))
+    assert [segment.code for segment in segments] == list(range(16, 24))
+    starts = np.array([segment.start for segment in segments])
+    # every code starts LEAD before a source edge and is held for 3.5 periods
+    phase = (starts + bench.LEAD - bench.CLOCK_START - bench.SOURCE_EDGE / 2) % bench.UI
+    assert np.allclose(np.minimum(phase, bench.UI - phase), 0, atol=1e-15)
+    assert np.allclose([segment.end - segment.start for segment in segments], 3.5 * bench.PERIOD)
+    assert stop == pytest.approx(segments[-1].end + bench.TAIL)
 
 
-def test_sweep_plan_refuses_a_start_below_a_step():
+def test_group_plan_refuses_a_thermometer_change():
     bench = load_bench("deskew")
-    with pytest.raises(MeasurementError):
-        bench.sweep_plan([7, 8, 9])
+    with pytest.raises(MeasurementError, match="switches a thermometer group"):
+        bench.group_plan([6, 7, 8])
+
+
+def clock_data(bench, codes, rise_of, fall_of, vdd=0.7, step=0.25e-12, ramp=6e-12):
+    """Waveforms at the line's input, output and last binary node, each edge a linear ramp about its time."""
+    segments, stop = bench.group_plan(codes)
+    time = np.arange(0, stop + step / 2, step)
+    start = bench.CLOCK_START + bench.SOURCE_EDGE / 2 + 20e-12
+    entered = np.arange(start, stop, bench.UI)
+    rising = np.arange(len(entered)) % 2 == 0
+
+    def code_at(at):
+        return next((segment.code for segment in segments if segment.start <= at < segment.end), codes[-1])
+
+    delays = np.array([(rise_of if up else fall_of)(code_at(at)) for at, up in zip(entered, rising)])
+
+    def wave(edges):
+        level = np.zeros_like(time)
+        for at, up in zip(edges, rising):
+            part = np.clip((time - at) / ramp + 0.5, 0, 1)
+            level = level + (part if up else -part)
+        return vdd * level
+
+    return {"time": time, "v(buffered)": wave(entered), "v(delayed)": wave(entered + delays),
+            f"v(xdeskew.n{bench.BINARY_NODE})": wave(entered + 30e-12)}
+
+
+def test_read_group_keeps_the_edges_apart():
+    bench = load_bench("deskew")
+    codes = list(range(8, 16))
+
+    def rise_of(code):
+        return 300e-12 + 2e-12 * code
+
+    def fall_of(code):
+        return 310e-12 + 1e-12 * code
+
+    found = bench.read_group(clock_data(bench, codes, rise_of, fall_of), 0.7, codes)
+    assert np.allclose(found["rise"][0], [rise_of(code) for code in codes], rtol=0, atol=1e-15)
+    assert np.allclose(found["fall"][0], [fall_of(code) for code in codes], rtol=0, atol=1e-15)
+
+
+def test_read_group_refuses_a_short_run():
+    bench = load_bench("deskew")
+    codes = list(range(8, 16))
+    data = clock_data(bench, codes, lambda code: 300e-12, lambda code: 300e-12)
+    cut = data["time"] < data["time"][-1] - 100e-12
+    with pytest.raises(MeasurementError, match="ends at"):
+        bench.read_group({name: values[cut] for name, values in data.items()}, 0.7, codes)

@@ -35,50 +35,48 @@ def paired_delays(source, target, what, largest_jump=CLOCK_PERIOD / 4):
     return source[:len(target)], target, delays
 
 
+# two edges of one direction at a held code agree this closely once the line has settled
+SETTLED = 0.05e-12
+
+
 @dataclass
 class Segment:
     code: int
     start: float
     end: float
     settle: float
-    # thermometer group switched in at the end of the segment, 0 for none
-    group: int = 0
 
 
-def code_delays(entered, left, binary_done, group_done, segments, what):
-    """Mean delay a code segment, from the edges that crossed the line at that code alone.
+def held_delays(entered, left, binary_done, segments, what, settled=SETTLED):
+    """Delay of each held code, from the last edge that crossed the line at that code alone, and the spread of the
+    edges counted at each code.
 
     entered, left and binary_done are the times at which each edge of one direction entered the line, left it and
-    passed the last node that carries binary loads; group_done maps a thermometer group to the times at which the
-    same edges passed its last node. An edge counts for a segment when it entered the segment's settle time after
-    the change, passed the binary loads before the next change and, where that change switches a thermometer
-    group in, passed the group too.
+    passed the last node that carries binary loads. An edge counts for a segment when it entered the segment's
+    settle time after the change and passed the binary loads before the next change. Every segment needs two such
+    edges, and they must agree within settled.
     """
     entered, left, delays = paired_delays(entered, left, what)
     count = len(left)
-
-    def crossings(times, name):
-        times = np.asarray(times, dtype=float)
-        if len(times) < count:
-            raise MeasurementError(f"{what}: {len(times)} edges at {name} for {count} through the line")
-        times = times[:count]
-        if np.any(times <= entered) or np.any(times >= left):
-            raise MeasurementError(f"{what}: an edge at {name} lies outside its crossing of the line")
-        return times
-
-    binary_done = crossings(binary_done, "the binary loads")
-    result = []
+    binary_done = np.asarray(binary_done, dtype=float)
+    if len(binary_done) < count:
+        raise MeasurementError(f"{what}: {len(binary_done)} edges at the binary loads for {count} through the line")
+    binary_done = binary_done[:count]
+    if np.any(binary_done <= entered) or np.any(binary_done >= left):
+        raise MeasurementError(f"{what}: an edge at the binary loads lies outside its crossing of the line")
+    result, spreads = [], []
     for segment in segments:
-        chosen = (entered >= segment.start + segment.settle) & (binary_done <= segment.end)
-        if segment.group:
-            if segment.group not in group_done:
-                raise MeasurementError(f"{what}: no probe on thermometer group {segment.group}")
-            chosen &= crossings(group_done[segment.group], f"group {segment.group}") <= segment.end
-        if not chosen.any():
-            raise MeasurementError(f"{what}: no edge crossed the line at code {segment.code} alone "
-                                   f"({segment.start * 1e12:.0f} to {segment.end * 1e12:.0f} ps)")
-        result.append(float(np.mean(delays[chosen])))
-    return result
+        chosen = delays[(entered >= segment.start + segment.settle) & (binary_done <= segment.end)]
+        if len(chosen) < 2:
+            raise MeasurementError(f"{what}: {len(chosen)} edges crossed the line at code {segment.code} alone "
+                                   f"({segment.start * 1e12:.0f} to {segment.end * 1e12:.0f} ps), 2 needed")
+        spread = float(chosen.max() - chosen.min())
+        if spread > settled:
+            raise MeasurementError(f"{what}: code {segment.code} has not settled, its last edges differ by "
+                                   f"{spread * 1e12:.3f} ps")
+        result.append(float(chosen[-1]))
+        spreads.append(spread)
+    return result, spreads
 
 
 @dataclass
