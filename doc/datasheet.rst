@@ -42,14 +42,17 @@ rx_deskew and splits it into ck and ckb. Three clk_div2 give the 4, 2 and 1 GHz 
 inverter of rx_clk2cmos (2 fins up, 3 down) trips at the centre of its amplifier's output for a 50% duty cycle, and
 rx_clk2cmos holds its output low while hold or stby is high.
 
-rx_deskew is a line of 64 inverters of 3 fins, each node loaded by one switched capacitor behind a balanced
-transmission gate. The logic decodes the code (overtia_deskew_lines) and drives the line's 36 switch lines, each
-with its complement. The upper code bits select a thermometer of 15 groups, each of four two-unit loads on four
-neighbouring nodes, and the lower bits switch one, two and four units on the first four nodes. Group 15 sits next to the binary loads and group 1 next to the output. Because every gate passes both
-edges alike, rising and falling delays grow together with code. A skewed pair of stages at the input widens high
-pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded nodes wide enough to
-survive and the line adds no duty error. The shortest pulse at ck over the wake bench's stops and restarts at ss and
-code 127 is 58.7 ps, against 37.5 ps allowed (Wake).
+rx_deskew is a line of 64 inverters of 3 fins, its second and third of 6 fins, each node loaded by switched
+capacitors behind balanced transmission gates. The logic decodes the code (overtia_deskew_lines) and drives the
+line's 36 switch lines, each with its complement. The upper code bits select a thermometer of 15 groups, each of
+four two-unit loads on four neighbouring nodes, and the lower bits switch one, two and four units on the first four
+nodes. Group 15 sits next to the binary loads and group 1 next to the output. Every bit loads a node that the rising
+output edge pulls up and one that it pulls down, and every gate passes both edges alike, so rising and falling
+delays grow together with code. Bits 0 and 1 each take two cells on the nodes behind the 6-fin stages, where a cell
+weighs about half, and bit 2 two two-unit cells of 0.45 fF on the first and fourth nodes. A skewed pair of stages at
+the input widens high pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded
+nodes wide enough to survive. The shortest pulse at ck over the wake bench's stops and restarts at ss and code 127
+is 58.7 ps, against 37.5 ps allowed (Wake).
 
 Slice ports
 -----------
@@ -439,9 +442,9 @@ of the group over one UI in 32 skews of 1.95 ps at each corner's line and eye wi
 line is straight at the corner's mean step (range over 127 codes), and the model's first-order edges are set to the
 corner's eye width at the threshold. A trained lane passes when its sampling point lies within two of the corner's
 largest steps of the centre of the eye that the rule takes on the model's noiseless eyes. The table gives the
-figures of the logic bench on the model. The line figures are those of the balanced rx_deskew from ``signoff sim
-signoff/overtia.toml deskew --corner X`` on commit b810c39, whose cell sweep does not hold the spine, and the eye
-widths are from the lane bench in the sign-off run of commit 5e93e73.
+figures of the logic bench on the model. The line figures are from ``signoff sim signoff/overtia.toml deskew
+--corner X`` on commit 605f9b6 (each code held), and the eye widths are from the lane bench in the sign-off run of
+commit 5e93e73.
 
 .. list-table::
    :header-rows: 1
@@ -451,13 +454,13 @@ widths are from the lane bench in the sign-off run of commit 5e93e73.
      - ss
      - ff
    * - range (ps), deskew bench
-     - 194.5
-     - 294.6
-     - 135.5
+     - 194.9
+     - 294.7
+     - 135.9
    * - largest step (ps), deskew bench
-     - 2.14
-     - 3.51
-     - 1.46
+     - 1.90
+     - 3.17
+     - 1.36
    * - eye width at the threshold (UI), lane bench
      - 0.899
      - 0.754
@@ -708,79 +711,68 @@ replicas' line copy follows, and its figures are of commit 7e1605b.
      - 30.9
      - ``demux``
    * - deskew delay at code 0, rising and falling output (ps)
-     - 238.05, 239.08
-     - 313.93, 315.84
-     - 193.58, 194.17
+     - 238.59, 238.95
+     - 314.51, 315.48
+     - 194.08, 194.22
      - ``deskew``
    * - deskew range over 128 codes, rising and falling output (ps)
-     - 194.47, 194.41
-     - 294.63, 295.87
-     - 135.46, 135.47
+     - 195.32, 194.87
+     - 294.73, 296.54
+     - 136.22, 135.87
      - ``deskew``
-   * - deskew largest step over 128 codes (ps)
-     - 2.14
-     - 3.51
-     - 1.46
+   * - deskew largest step over 128 codes, each held (ps)
+     - 1.90
+     - 3.17
+     - 1.36
      - ``deskew``
-   * - deskew smallest step over 128 codes (ps)
-     - 0.98
-     - 1.09
+   * - deskew smallest step over 128 codes, each held (ps)
      - 0.71
+     - 0.90
+     - 0.45
      - ``deskew``
    * - deskew range less two UI and two largest steps (ps)
-     - 65.1
-     - 162.6
-     - 7.6
+     - 66.1
+     - 163.4
+     - 8.2
      - ``deskew``
    * - clock pad to ck at deskew codes 0, 64, 127 (ps)
-     - 346.1, 443.0, 538.1
-     - 444.7, 592.4, 738.1
-     - 276.9, 345.2, 412.3
+     - 340.9, 437.8, 533.7
+     - 446.0, 594.4, 740.5
+     - 274.7, 343.4, 410.8
      - ``deskew``
    * - clock pad to ckb at deskew codes 0, 64, 127 (ps)
-     - 346.4, 442.8, 538.3
-     - 447.8, 595.5, 740.8
-     - 274.8, 342.9, 410.3
+     - 339.1, 435.3, 531.6
+     - 447.6, 595.0, 742.1
+     - 270.8, 338.9, 406.7
      - ``deskew``
    * - ck-to-ckb spacing error at deskew codes 0, 64, 127 (ps)
-     - 0.3, -0.1, 0.3
-     - 3.0, 3.1, 2.7
-     - -2.1, -2.3, -2.0
+     - -1.8, -2.5, -2.1
+     - 1.6, 0.6, 1.6
+     - -3.9, -4.5, -4.2
      - ``deskew``
    * - data pad to even slicer input (ps)
-     - 11.9
-     - 13.0
-     - 10.7
+     - 12.0
+     - 13.2
+     - 10.6
      - ``deskew``
 
-The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It steps rx_deskew
-through all 128 codes in one transient at 8 GHz, with the lane's clk_buf in front and clk_split, both slicers, the
-even rx_retime and the first clk_div2 behind it. The code steps every 1.5 periods at one phase of the clock. A
-code's delay is that of the rising and the falling edge that entered the line at that code and passed the binary
-loads before the next step, and, where that step switches a thermometer group in, passed that group too. The first
-one or two edges after a thermometer step are left out, so that every code counts its edges in the same order in
-each group. The largest step is the largest change between neighbouring codes of
-either output edge, and the range is the smaller of the two edges' ranges. The sweep range margin is the range
-less two UI and two largest steps, which the training sweep needs to find an eye with errors at both ends at any
-lane skew. One further run drives both interposer traces and times the receive pads against the slicer clock pins
-at codes 0, 64 and 127 and against the even slicer input, with every replica code at the mid level, at the time
-step of the model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from
-the falling clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period.
-The ss figures are from ``signoff sim signoff/overtia.toml deskew --corner ss`` on the design as built (commit
-aa31904), which took 578 CPU s on a shared machine (493 in the sweep, 83 in the anchor). The tt and ff figures are
-from the same command on commit b810c39, whose spine had twelve drivers, and took 572 and 578 CPU s. The cell sweep
-does not hold the spine, and at ss it gave the same figures behind twelve and behind 24 drivers. The anchor's
-delays and spacing errors depend on the spine: at ss the 24-buffer spine shortens the clock pad to ck delay by
-about 12 ps against twelve drivers and moves the spacing error from -0.1 to 0.2 ps to 2.7 to 3.1 ps, still nearly
-the same at every code. The tt and ff anchor rows are therefore of the twelve-driver spine. None of these is from
-a whole sign-off run.
-
-With the balanced rx_deskew behind twelve spine drivers (commit b810c39), ``signoff sim signoff/overtia.toml lane
---corner tt`` (schematic, seed 1) trained deskew code 48 and received 140 bits with 0 errors, an eye of 586.1 mV
-and 0.914 UI, 0.705 pJ/bit and 7.3% model agreement, and ``signoff sim signoff/overtia.toml latency --corner ss``
-on commit 6c4fb29, with the same line and spine, counted 3.89 word clocks from the transmit to the receive word
-register. The lane of the design as built has not been run, and the figures in the lane sections are from the
-earlier line unless they say otherwise.
+The deskew figures come from the deskew bench (``benches/deskew.py``, schematic, no mismatch). It runs rx_deskew at
+8 GHz with the lane's clk_buf in front and clk_split, both slicers, the even rx_retime and the first clk_div2 behind
+it, in one run for each thermometer group. Each run starts from the operating point at the group's first code and
+steps the binary bits through the others, each code held for 3.5 periods from 35 ps before a clock edge leaves the
+source. The first edge of each direction after a change is left out, because a load just switched in starts from
+its holder's vdd. The next two edges of each direction that enter at the code and pass the binary loads before the
+next change are timed from the buffered clock to the line output at half the supply, they must agree within
+0.05 ps (``settle_spread_ps`` prints the largest difference, 0.02 to 0.05 ps), and a code's delay is the later of
+them, the delay of the code held. The largest step is the largest change between neighbouring codes of either
+output edge, and the range is the smaller of the two edges' ranges. The sweep range margin is the range less two
+UI and two largest steps, which the training sweep needs to find an eye with errors at both ends at any lane skew.
+One further run drives both interposer traces and times the receive pads against the slicer clock pins at codes 0,
+64 and 127 and against the even slicer input, with every replica code at the mid level, at the time step of the
+model's delay deck and the lane (2 ps at tt and ss, 1 ps at ff). The spacing error is the delay from the falling
+clock pad edge to ckb less that from the rising edge to ck, the ck-to-ckb spacing less half a period. The figures
+are from ``signoff sim signoff/overtia.toml deskew --corner X`` on commit 605f9b6, which took 357, 333 and 379 CPU s
+at tt, ss and ff (of them 28, 25 and 47 in the anchor run).
 
 Crossed corners
 ---------------

@@ -380,7 +380,8 @@ The landed project was run again on a fresh clone, the cells were read with shor
 run, the timing budget was recomputed, the logic was trained at the slow and fast corners' steps, and the logic was
 synthesised by module and taken through the stock flow to detailed routing. The findings on the logic and its flow
 are listed here with R3-4 from the review before. DR-37 to DR-43, DR-46, DR-47, R4-1, R4-3 and R4-4, on the clock
-path, the wires, the front end and the documents, come with those parts.
+path, the wires, the front end and the documents, come with those parts. S-1 and S-2 were found later, in runs of
+the built lane.
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +434,14 @@ path, the wires, the front end and the documents, come with those parts.
      - A second pass over the same codes, started at the earliest dropped candidate, in the lanes where the first
        pass cannot tell.
      - Logic bench cases ``test_runs_16_19_21`` and ``test_runs_16_19_24``, and ``test_unequal_eyes``.
-   * - DR-46
+   * - S-1
      - At ss with rscale 0.8, 30 of 90 reference searches over 30 seeds ran out of the trim range.
      - serious
      - Each replica copies a quarter of the transmitter at mid and the trace.
      - Rows offset_search_range and offset_trimmed_spread at rscale 0.8 to 1.2.
+   * - S-2
+     - With the code held, rx_deskew stepped 4.29 ps at ss (code 125 to 126), as bits 0 and 1 each loaded one edge
+       polarity.
+     - moderate
+     - Every binary bit loads an odd and an even node.
+     - Row deskew_step, each code held.

@@ -571,6 +571,46 @@ Balanced deskew line behind a stronger spine (attempt 2)
    an early timing side of -3.28 ps (-0.105 UI) against -6.35 ps, with the clock jitter's early peak down from 7.1
    to 5.64 ps, so budget_timing is still missed at ss.
 
+Deskew step at ss with the code held
+   The deskew bench stepped the code inside one running transient and timed the first edges after each change. At ss
+   it read the odd codes up to 1 ps slow (0.40 ps on average on the rising output), because a load just switched in
+   starts from its holder's vdd and slows the first edge of each direction through it, and so read 3.61 ps as the
+   largest step where the line held at codes 125 and 126 steps 4.29 ps (rising output). The bench now runs each
+   thermometer group from its own operating point and holds each code for 3.5 periods, leaves out the first edge of
+   each direction and times the next two, which must agree within 0.05 ps. On the line as it was it read 4.28 ps at
+   ss (code 125 to 126), 2.09 ps at tt and 1.38 ps at ff.
+
+   The cause was where the binary loads sat: bit 0's on n1 and bit 1's on n2, nodes that carry opposite edges, so
+   each weight differed between the output edges. At ss and codes 0 to 2, bit 0 added 1.60 ps to the rising output
+   and 2.32 ps to the falling one, bit 1 4.41 and 3.57 ps. From 125 to 126 the rising output gained bit 1 on a
+   rising n2, the slow edge at ss, and lost bit 0 on a falling n1. Every bit now loads one odd and one even node.
+   A cell can be made no lighter than about three quarters of bit 0's (1.23 and 1.71 ps with no capacitor, its
+   switches and wire alone), so bits 0 and 1 sit on n2 and n3 behind stages of 6 fins, where a cell weighs about
+   half, and bit 2 on n1 and n4. Budget of the change: the same 64 stages and loads at code 64, so drift and range
+   unchanged; code-0 delay within about 1 ps (n1 drives twice the gate); 8 more devices and 2 more capacitors, about
+   1% more CPU in every deck holding the line. Variants, each at ss from held single-code decks of the bench unless
+   named:
+
+   * Bits 0 and 1 on n1 and n2 behind 6-fin stages: the falling output 2.4 ps later at code 0, because the input
+     skew pair's slow fall then drives twice the gate. With the skew pair doubled too, the falling output came
+     2.1 ps earlier against the rising one than before, a narrower high pulse, and the step into code 8 was 3.81 ps.
+   * Bits 0 and 1 on n2 and n3 at 6 fins and bit 2 on n1 and n4 at 0.37 fF: each bit within 0.15 ps of equal on the
+     two edges, but bit 2 light, with the step into code 8 3.86 ps. Stages of 5 and 4 fins made bits 0 and 1 so heavy
+     that the step into bit 2 fell to 0.0 and -2.0 ps.
+   * Bit 2 at 0.43, 0.45 and 0.47 fF (whole bench): largest step 3.34, 3.17 and 3.13 ps, the last with the step
+     into bit 2 the largest. 0.45 fF was taken.
+   * With 0.45 fF the model bench's budget_timing at ss fell from -0.0666 to -0.0752 UI (signoff sim), because the
+     binary loads now all lean slightly to the falling edge and n1 is heavier, which widened the high pulse at high
+     codes (spacing-error term 1.74 ps a side against 1.53). A seventh pmos fin in n3's stage gave -0.0672 UI but
+     made bits 0 and 1 lean to the rising edge (3.52 ps at code 123). A fourth fin on Nx1 in the output stage gave
+     -0.0551 UI at ss, 0.3028 UI at tt (0.3118 before) and 0.4052 UI at ff (0.4165) and keeps the bits balanced,
+     and was kept.
+
+   With the kept line the held-code bench gives a largest step of 1.90, 3.17 and 1.36 ps at tt, ss and ff, a range
+   of 194.9, 294.7 and 135.9 ps and a sweep range margin of 66.1, 163.4 and 8.2 ps (``signoff sim
+   signoff/overtia.toml deskew --corner X`` on commit 605f9b6). At ss the capture bench gave 25.5 ps setup and
+   56.6 ps hold and the wake bench 18 word clocks with every clock edge (signoff sim, the same line).
+
 Lane
 ----
 

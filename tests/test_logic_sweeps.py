@@ -31,9 +31,9 @@ def test_corner_lines_read_in_seconds():
 def test_project_lines_name_their_runs():
     lines = sweeps.read_lines()
     assert set(lines) == {"tt", "ss", "ff"}
-    assert lines["ff"].range == pytest.approx(135.45e-12)
-    assert lines["ss"].largest_step == pytest.approx(3.515e-12)
-    assert all("b810c39" in line.run and "5e93e73" in line.run for line in lines.values())
+    assert lines["ff"].range == pytest.approx(135.87e-12)
+    assert lines["ss"].largest_step == pytest.approx(3.166e-12)
+    assert all("605f9b6" in line.run and "5e93e73" in line.run for line in lines.values())
 
 
 @pytest.mark.parametrize("change, message", [
