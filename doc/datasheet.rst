@@ -52,7 +52,7 @@ delays grow together with code. Bits 0 and 1 each take two cells on the nodes be
 weighs about half, and bit 2 two two-unit cells of 0.45 fF on the first and fourth nodes. A skewed pair of stages at
 the input widens high pulses by about 10 ps and the output stages take it back, so a short pulse crosses the loaded
 nodes wide enough to survive. The shortest pulse at ck over the wake bench's stops and restarts at ss and code 127
-is 58.7 ps, against 37.5 ps allowed (Wake).
+is 57.6 ps, against 37.5 ps allowed (Wake).
 
 Slice ports
 -----------
@@ -592,7 +592,7 @@ parasitics).
 
 The routed design holds 21,033 instances after placement and 22,795 after routing, besides 30,733 fill cells, in
 which synthesis maps 4,698 registers without a reset or with a synchronous one onto DFFHQx4 and 209 with an
-asynchronous reset onto DFFASRHQNx1. The whole flow took 37.2 minutes at four threads and 8.2 GB of peak memory, 25.7 minutes of it in
+asynchronous reset onto DFFASRHQNx1. The whole flow took 21.9 minutes at four threads and 8.1 GB of peak memory, 15.1 minutes of it in
 detailed routing.
 
 Block figures
@@ -860,7 +860,7 @@ The lane bench first runs the model bench's block simulations at the corner, tra
 with the logic in Icarus, and takes lane 0's replica and deskew codes from the logic. It then runs the whole
 transistor slice with those codes and mismatch seed 1 through both interposer traces, with independent PRBS on the
 neighbours. The figures are from the lane bench in the sign-off run (``signoff run signoff/overtia.toml``) of
-commit 7e1605b (schematic, transistors). The eye width and the edge distances are taken at each slicer's own trip
+commit d783532 (schematic, transistors). The eye width and the edge distances are taken at each slicer's own trip
 point (Link budget), and the height is the inner opening at the best phase.
 
 .. list-table::
@@ -883,27 +883,27 @@ point (Link budget), and the height is the inner opening at the best phase.
      - 139, 0
      - 139, 0
    * - eye height (mV), width at the threshold (UI)
-     - 602.4, 0.921
-     - 529.6, 0.768
+     - 582.9, 0.921
+     - 531.4, 0.768
      - 576.6, 0.967
    * - ones above, zeros below the threshold (mV)
-     - 180.5, 388.1
-     - 222.0, 285.1
-     - 147.1, 393.2
+     - 175.2, 391.2
+     - 221.2, 285.5
+     - 148.5, 393.6
    * - sampling point to eye edges, left and right (ps)
-     - 27.2, 30.3
-     - 20.4, 24.0
-     - 28.0, 29.7
+     - 27.2, 29.6
+     - 21.0, 24.7
+     - 27.9, 29.2
    * - model error against the transistor eye (%)
-     - 12.1
-     - 10.7
+     - 15.8
+     - 10.5
      - 17.8
    * - energy (pJ/bit)
      - 0.772
      - 0.659
      - 1.041
 
-The eye is not centred on the reference. At tt the ones lie at +181 mV or more and the zeros at -388 mV or less at
+The eye is not centred on the reference. At tt the ones lie at +175 mV or more and the zeros at -391 mV or less at
 the slicer input, because the TIA is not linear between its two levels, so the voltage margin to the reference is
 the smaller side. Energy is held at tt. The ff lane draws 1.041 pJ/bit, because the class-A front end and the
 replicas' line copies take more current on the fast process.
@@ -917,23 +917,23 @@ sixteenth of each counts in the energy):
    * - group
      - power (mW)
    * - driver
-     - 1.394
+     - 1.393
    * - serialiser
      - 0.076
    * - receiver front end (TIA, replicas with their line copies, S2D)
-     - 9.664
+     - 9.651
    * - slicers
      - 0.018
    * - demux
      - 0.056
    * - lane clocking
-     - 0.317
+     - 0.322
    * - bias
      - 0.200
    * - clock driver (whole)
      - 1.903
    * - clock receiver and spine (whole)
-     - 8.159
+     - 8.149
 
 Each replica's line copy draws about 0.72 mA (0.50 mW) at tt, read from a DC operating point of rx_frontend with
 tx_driver and the trace's 10.5 ohm run by hand outside the benches (schematic).
@@ -1297,10 +1297,10 @@ settling and the clock run are transistor simulations, and the word counts come 
      - ss
      - ff
      - limit
-   * - settling from standby (ns), slowest node
-     - 2.93, pb
-     - 4.18, pb
-     - 2.10, pb
+   * - settling from standby (ns)
+     - 2.98
+     - 4.49
+     - 2.16
      -
    * - Settle written for the replay (word clocks)
      - 3
@@ -1308,9 +1308,9 @@ settling and the clock run are transistor simulations, and the word counts come 
      - 3
      -
    * - receive supply current in standby and active (mA)
-     - 2.95, 23.53
-     - 2.82, 20.60
-     - 3.77, 31.08
+     - 2.95, 25.67
+     - 2.80, 22.04
+     - 3.77, 34.05
      -
    * - clock cycles sent and received over 16 phases
      - 34, 34
@@ -1318,14 +1318,14 @@ settling and the clock run are transistor simulations, and the word counts come 
      - 34, 34
      - equal
    * - first edge after a restart late by (ps)
-     - 2.2
-     - 4.8
-     - 2.3
+     - 1.5
+     - 4.9
+     - 0.8
      -
    * - shortest pulse at the serializer output and ck (ps)
-     - 57.2
-     - 57.7
-     - 55.6
+     - 57.5
+     - 57.6
+     - 56.2
      - 37.5
    * - wake to first error-free word (word clocks)
      - 16
@@ -1452,9 +1452,8 @@ side and its late peak on the late side, with no Q), and 7.03 times the root-sum
 are an assumed 0.5 ps rms for each of the clock and data edges and the noise divided by the slope of the eye's edge
 on that side. The printed timing margin is twice the smaller side, the opening left around the sampling point.
 
-The design as built has been run by the model bench at ss only, with ``signoff sim signoff/overtia.toml model
---corner ss`` on commit aa31904 (model on schematic block decks, every deck simulated by the bench itself). CPU
-times are of this shared machine and vary by about a quarter from run to run.
+The ss column is the model bench in the sign-off run of commit d783532 (model on schematic block decks, every deck
+simulated by the bench itself). CPU times vary by up to 1.7 times between runs on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -1462,67 +1461,67 @@ times are of this shared machine and vary by about a quarter from run to run.
    * - term
      - ss
    * - ones side: worst-case ones above the trained threshold (mV)
-     - +138.3
+     - +150.7
    * - ones side: another lane's threshold, one step less r (mV)
-     - -0.7
+     - -1.7
    * - ones side: crosstalk pulling a one down (mV)
-     - -10.2
+     - -10.8
    * - ones side: margin (mV)
-     - +84.3
+     - +96.6
    * - zeros side: worst-case zeros below the trained threshold (mV)
-     - +270.2
+     - +271.2
    * - zeros side: another lane's threshold at its crossing, r (mV)
-     - -8.3
+     - -5.2
    * - zeros side: crosstalk pulling a zero up (mV)
-     - -12.5
+     - -13.1
    * - zeros side: margin (mV)
-     - +206.2
+     - +211.3
    * - either side: slicer sensitivity (mV)
      - -0.4
    * - either side: noise, 7.03 x rms (mV)
-     - -42.8
+     - -41.1
    * - voltage margin (mV)
-     - +84.3
+     - +96.6
    * - half the worst-case width at the trained thresholds (ps)
-     - +24.51
+     - +24.97
    * - either side: half a deskew step (ps)
-     - -1.17
+     - -1.20
    * - either side: clock-minus-data drift, 10 C and 1% supply (ps)
-     - -10.03
+     - -9.92
    * - either side: half the ck-to-ckb spacing error (ps)
-     - -1.34 (code 0)
+     - -1.09 (code 0)
    * - either side: half the assumed 5 ps aperture (ps)
      - -2.50
    * - early side: sweep centring error (ps)
-     - -0.69
+     - -0.61
    * - early side: clock jitter, early peak (ps)
-     - -5.21
+     - -5.44
    * - early side: random, 7.03 x rss (ps)
-     - -6.14
+     - -5.94
    * - early side: margin (ps)
-     - -2.58
+     - -1.72
    * - late side: sweep centring error (ps)
      - -0.00
    * - late side: clock jitter, late peak (ps)
-     - -6.05
+     - -5.76
    * - late side: random, 7.03 x rss (ps)
-     - -5.29
+     - -5.24
    * - late side: margin (ps)
-     - -1.88
+     - -0.73
    * - timing margin, twice the smaller side (UI)
-     - -0.0825
+     - -0.0551
    * - ck time-interval error in the jitter deck, peak to peak (ps)
-     - 11.22
+     - 10.67
    * - jitter deck, block decks (CPU s)
-     - 247, 793
+     - 80, 274
 
-At ss the timing margin is -0.0825 UI, so the budget_timing row (at least 0) is missed there, by 2.58 ps on the
-early side and 1.88 ps on the late side. From a half width of 24.5 ps each side loses 10.0 ps of clock-minus-data
-drift (3.60 ps for 10 C and 6.44 ps for 1% of supply), the early side 5.2 ps of clock jitter and 6.1 ps of random
-terms, and the late side 6.1 and 5.3 ps. Most of the jitter comes from the clock trace's neighbours (Sources of the
-clock jitter) and most of the drift from rx_deskew (Clock-minus-data drift). The ck-to-ckb spacing error costs 1.34
-ps a side, and on the balanced line it no longer grows with code. The model bench has not been run at tt
-and ff on this design. The figures there are of two other clock paths, given below.
+At ss the timing margin is -0.0551 UI, so the budget_timing row (at least 0) is missed there, by 1.72 ps on the
+early side and 0.73 ps on the late side. From a half width of 25.0 ps each side loses 9.9 ps of clock-minus-data
+drift (3.44 ps for 10 C and 6.47 ps for 1% of supply), the early side 5.4 ps of clock jitter and 5.9 ps of random
+terms, and the late side 5.8 and 5.2 ps. Most of the jitter comes from the clock trace's neighbours (Sources of the
+clock jitter) and most of the drift from rx_deskew (Clock-minus-data drift). The ck-to-ckb spacing error costs 1.09
+ps a side. The same run gave 0.3028 UI at tt and 0.4052 UI at ff. The figures below are of two earlier
+clock paths.
 
 With the balanced rx_deskew behind a spine of twelve drivers, ``signoff sim signoff/overtia.toml model --corner X``
 on commit 3e620e4 (model on schematic block decks) gave the figures below.

@@ -248,9 +248,8 @@ DR-13 to DR-23 are the findings.
      - serious
      - The model measures its own few deskew codes, the capture bench drives the slicers from bench sources, and
        the offset bench runs the logic's search on measured trip points (DC sweeps and one ramp a seed, 400 to 545
-       CPU s a corner for 30 seeds on a loaded machine). The deskew bench steps rx_deskew alone through all 128
-       codes in four transients and anchors the whole clock path at codes 0, 64 and 127 (1,400 to 1,570 CPU s a
-       corner, over its 360 s budget).
+       CPU s a corner for 30 seeds on a loaded machine). The deskew bench holds each of the 128 codes on rx_deskew
+       and its lane loads, one run a thermometer group, and anchors the whole clock path at codes 0, 64 and 127.
      - The offset and deskew benches at every corner; CI wall time in the README.
 
 Review of the logic, the model and the corners
@@ -323,7 +322,7 @@ the flow.
      - moderate
      - rx_retime and the lane's wires are in the delay path; the demux deck's rb, the capture deck's slicer inputs
        and clocks are driven through resistors, and word-register loads scale with cscale. The deskew bench's
-       cell-level sweep deck still lacks the clock gates (pending item deskew).
+       cell runs carry the even rx_retime behind clk_split.
      - model_agreement; the decks as read.
    * - DR-31
      - The spec group spent about 20,000 CPU s, most in capture, lane and deskew.

@@ -26,7 +26,7 @@ balanced transmission-gate loads switched by 36 lines that the logic decodes fro
 
 ## Results
 
-Every figure in this section comes from one whole `make check` (`bash .ci/run`) on a fresh clone of commit 7e1605b
+Every figure in this section comes from one whole `make check` (`bash .ci/run`) on a fresh clone of commit d783532
 (later commits change only documents) with an empty HOME on 8 cores: schematic transistor simulations in ngspice with
 mismatch seed 1 unless a row says otherwise, the logic in Icarus on the link model, and the logic's routed layout
 from the stock OpenROAD flow. The lane's replica and deskew codes are the ones that the logic (`rtl/`) found when it
@@ -38,22 +38,22 @@ block simulations of the same corner. The specification's limit is given where i
 | replica codes even, odd, clock and deskew code (trained on the model) | 25, 29, 33, 52 | 28, 31, 33, 16 | 25, 30, 35, 76 | |
 | PRBS7 bits compared at 16 Gb/s | 140 | 139 | 139 | at least 127 |
 | bit errors | 0 | 0 | 0 | 0 |
-| slicer-input eye height (mV, differential, inner opening) | 602.4 | 529.6 | 576.6 | 80 at ss |
+| slicer-input eye height (mV, differential, inner opening) | 582.9 | 531.4 | 576.6 | 80 at ss |
 | slicer-input eye width at the even slicer's trip point (UI) | 0.921 | 0.768 | 0.967 | 0.55 at ss |
 | even slicer's trip point, seed 1 (mV of S2D output) | -15.9 | -14.3 | -16.7 | |
-| slicer clock edge to its bit's crossings, early and late worst (ps) | 27.7, 29.7 | 20.1, 24.0 | 28.7, 29.9 | |
-| ck jitter against the data launches, early and late peak (ps) | 2.64, 1.71 | 5.46, 5.68 | 1.10, 1.18 | |
-| model eye against transistor eye, larger error (%) | 12.1 | 10.7 | 17.8 | 20 |
+| slicer clock edge to its bit's crossings, early and late worst (ps) | 28.0, 28.6 | 20.6, 24.6 | 28.5, 29.4 | |
+| ck jitter against the data launches, early and late peak (ps) | 2.56, 1.70 | 5.44, 5.76 | 1.08, 1.17 | |
+| model eye against transistor eye, larger error (%) | 15.8 | 10.5 | 17.8 | 20 |
 | energy (pJ/bit) | 0.772 | 0.659 | 1.041 | 1.0 at tt |
-| lane deck CPU time (CPU s a simulated bit) | 2.08 | 1.99 | 3.44 | |
+| lane deck CPU time (CPU s a simulated bit) | 1.47 | 1.18 | 2.19 | |
 | voltage margin at 1e-12, smaller side (mV, model estimate) | 174.2 | 96.6 | 153.5 | at least 0 |
-| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.312 | -0.067 | 0.417 | at least 0 |
+| timing margin at 1e-12, twice the smaller side (UI, model estimate) | 0.303 | -0.055 | 0.405 | at least 0 |
 
 Both margins are one-sided and count each term once, on the side it costs (datasheet, Link budget). The voltage
 margin is the ones side at every corner. The timing margin assumes 0.5 ps rms random jitter on each clock and data
 edge and removes the sampling edge's measured jitter peaks with no Q. It is missed at ss, where from a 25.0 ps half
-width each side loses 9.8 ps of clock-minus-data drift, the early side a 5.5 ps jitter peak that the clock trace's
-neighbours put on the forwarded clock, the late side a 5.7 ps peak (`signoff/pending`). The stretch row
+width each side loses 9.9 ps of clock-minus-data drift, the early side a 5.4 ps jitter peak that the clock trace's
+neighbours put on the forwarded clock, the late side a 5.8 ps peak (`signoff/pending`). The stretch row
 timing_margin_stretch (0.4 UI) is printed and gates nothing. It is met at ff and missed at tt and ss. Energy is
 held at tt, and the ff lane's 1.041 pJ/bit is above 1.0 because the class-A front end and the replicas' line copies
 draw more current on the fast process.
@@ -65,11 +65,11 @@ eye, a model error of 2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s). It was 
 
 | block bench | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 33.2, 43.3 | 26.4, 55.7 | 36.3, 39.8 | 15 each |
-| deskew (schematic, all 128 codes) | largest step, range (ps) | 2.07, 194.6 | 3.61, 295.9 | 1.37, 135.8 | 4, at least 70 |
-| deskew (schematic, all 128 codes) | range less two UI and two largest steps (ps) | 65.4 | 163.7 | 8.1 | at least 0 |
-| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | -1.0, -1.6, -1.5 | 2.5, 1.8, 2.0 | -3.3, -3.8, -3.5 | |
-| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.66, -4.05 | 3.39, -6.45 | 2.77, -2.94 | |
+| capture (schematic, seeds 1 to 10, 20 mV setup and largest-overdrive hold, both clock extremes at deskew codes 4 and 122) | worst setup, worst hold (ps) | 32.8, 43.0 | 25.5, 56.6 | 35.8, 39.3 | 15 each |
+| deskew (schematic, all 128 codes, each held) | largest step, range (ps) | 1.90, 194.9 | 3.17, 294.7 | 1.36, 135.9 | 4, at least 70 |
+| deskew (schematic, all 128 codes, each held) | range less two UI and two largest steps (ps) | 66.1 | 163.4 | 8.2 | at least 0 |
+| deskew (schematic) | ck-to-ckb spacing error at codes 0, 64 and 127 (ps) | -1.8, -2.5, -2.1 | 1.6, 0.6, 1.6 | -3.9, -4.5, -4.2 | |
+| model (model on schematic blocks) | clock-minus-data drift for 10 C and 1% supply (ps) | 3.63, -4.07 | 3.44, -6.47 | 2.76, -2.96 | |
 | offset (schematic, seeds 1 to 30, logic's search in Icarus) | worst pad-referred offset before, after the search (mV) | 15.8, 2.28 | 19.6, 3.12 | 17.6, 2.30 | 10 after |
 | offset (schematic, seeds 1 to 30, rscale 0.8 to 1.2) | worst offset after the search (mV), searches out of range of 90 | 2.80, 0 | 3.12, 0 | 2.30, 0 at rscale 0.8; 1.0 and 1.2 stop (`signoff/pending`) | 10, 0 |
 | latency (schematic delays, logic on the model) | transmit to receive word register (word clocks) | | 3.83 | | 5 at ss |
@@ -81,10 +81,10 @@ eye, a model error of 2.4% and 0.697 pJ/bit (schematic lane, 659 CPU s). It was 
 | slicer (schematic, 20 mV at 0.5 V common mode) | wrong decisions of 7, resolve time rising and falling (ps) | 0, 17.9, 28.6 | 0, 25.1, 41.6 | 0, 13.6, 21.1 | 0 wrong |
 | demux (schematic) | bit order found (1), lag of q0 (bits) | 1, 14 | 1, 14 | 1, 14 | order found |
 | logic (Icarus on the model) | cases, failures, listed misses, unknown outputs after reset | 24, 0, 0, 0 | | | |
-| logic (Icarus on the model) | phase sweep over one UI: skews trained of 32, worst chosen code from the eye centre (ps) | 32, 1.19 | 32, 1.68 | 32, 0.80 | |
+| logic (Icarus on the model) | phase sweep over one UI: skews trained of 32, worst chosen code from the eye centre (ps) | 32, 1.19 | 32, 1.62 | 32, 0.88 | |
 | wake (schematic settling and clock restart, logic on the model) | wake to first error-free word (word clocks), trainings | 16, 0 | 18, 0 | 16, 0 | 32, 0 |
 | wake (schematic) | clock cycles sent and received over 16 restart and stop phases | 34, 34 | 32, 32 | 34, 34 | equal |
-| wake (schematic) | runts, shortest pulse at ck (ps) | 0, 58.2 | 0, 58.2 | 0, 56.8 | 0, 37.5 |
+| wake (schematic) | runts, shortest pulse at ck (ps) | 0, 57.5 | 0, 57.6 | 0, 56.2 | 0, 37.5 |
 
 The logic's flow (`flow/`, the flow bench) takes `overtia_group` through the stock OpenROAD flow on ASAP7 at four
 threads, with synthesis at the slow corner, repair at the slow and fast corners and 10 ps of hold margin, and times
@@ -97,46 +97,46 @@ the detailed route with its extracted parasitics at each corner with a 5% derate
 | detailed-route violations | 0 | 0 |
 | derate read back from the timer, early and late (%) | 5.00 | at least 5 |
 | instances after placement, after routing (fill cells apart) | 21,033, 22,795 | about 20,000 (plan) |
-| peak memory of the flow's tools (GB) | 8.00 | |
+| peak memory of the flow's tools (GB) | 8.14 | |
 
 Every unmet row of the specification and every part not built yet is listed in `signoff/pending`.
 
 ## Sign-off time
 
-The run above (`bash .ci/run` on a fresh clone of commit 7e1605b, empty HOME, 8 cores, nothing else on the
-machine) took 3,710 s (61.8 minutes): 537 pytest cases in 8 s, the specification group in 3,135 s (40 of 44 items
-met, the four others on the pending list) and the faults group in 545 s (4 of 4 caught), with the verdict SIGNOFF
-OPEN. That is 1.8 minutes over the 60-minute ceiling (`signoff/pending`, ci-time). The flow bench closed the
-specification group: it started 13.4 minutes into the group, when one of signoff's eight run slots came free, and
-took 38.9 minutes, while every transistor bench, the offset bench's eight spread runs among them, had ended 32.2
-minutes into the group, the ff capture bench last. The faults group then ran the model bench at three corners for
-the planted rx_s2d slip, and the flow bench for its planted slip.
+The run above (`bash .ci/run` on a fresh clone of commit d783532, empty HOME, 8 cores, nothing else on the
+machine) took 2,171 s (36.2 minutes): 540 pytest cases in 4 s, the specification group in 1,854 s (40 of 44 items
+met, the four others on the pending list) and the faults group in 316 s (4 of 4 caught), with the verdict SIGNOFF
+OPEN. That is within the 60-minute ceiling and 6.2 minutes over the 30-minute aim (`signoff/pending`, ci-time). The
+flow bench closed the specification group: it started 9.0 minutes into the group, when one of signoff's eight run
+slots came free, and took 21.9 minutes, while every transistor bench, the offset bench's eight spread runs among
+them, had ended 19.3 minutes into the group, the ff capture bench last. The faults group then ran the model bench at
+three corners for the planted rx_s2d slip, and the flow bench for its planted slip.
 
 The flow bench's minutes by stage, from the same run (four threads, sharing the machine with the transistor benches
-for its first 18.8 minutes):
+for its first 10.3 minutes):
 
 | stage | synthesis | check of the synthesised netlist | floorplan | placement | clock tree | global route | detailed route | extraction | timing | whole flow |
 |---|---|---|---|---|---|---|---|---|---|---|
-| minutes | 1.40 | 0.21 | 0.71 | 2.60 | 0.70 | 5.41 | 27.22 | 0.13 | 0.43 | 38.87 |
+| minutes | 0.81 | 0.07 | 0.33 | 1.60 | 0.56 | 3.11 | 15.11 | 0.07 | 0.21 | 21.89 |
 
-The flow took 114.8 CPU minutes. Each transistor bench's CPU seconds in the same run (single-threaded ngspice
+The flow took 64.6 CPU minutes. Each transistor bench's CPU seconds in the same run (single-threaded ngspice
 workers, two at a time in the benches that run several decks):
 
 | bench | tt | ss | ff | budget a corner |
 |---|---|---|---|---|
-| capture | 708 | 689 | 1,051 | 800 |
-| deskew | 312 | 290 | 339 | 600 |
-| model, its block decks (of which the clock jitter deck) | 474 (147) | 444 (145) | 731 (237) | 600 |
-| lane, block decks and lane deck | 478 and 464 | 435 and 445 | 730 and 767 | |
-| offset, at the corner's rscale and at rscale 0.8, 1.0 and 1.2 | 215, 216, 214, 214 | 192, 194, 192, 191 | 287 (rscale 1.0 and 1.2 stop before printing) | |
-| wake | 224 | 218 | 307 | 480 |
-| latency, its own block decks | | 195 | | |
-| flow, four threads (no corner) | 6,887 | | | |
+| capture | 416 | 391 | 602 | 800 |
+| deskew | 381 | 350 | 409 | 600 |
+| model, its block decks (of which the clock jitter deck) | 258 (80) | 274 (80) | 428 (139) | 600 |
+| lane, block decks and lane deck | 262 and 328 | 270 and 263 | 425 and 488 | |
+| offset, at the corner's rscale and at rscale 0.8, 1.0 and 1.2 | 119, 123, 123, 123 | 108, 110, 110, 109 | 162 (rscale 1.0 and 1.2 stop before printing) | |
+| wake | 134 | 167 | 175 | 480 |
+| latency, its own block decks | | 136 | | |
+| flow, four threads (no corner) | 3,879 | | | |
 
-In this run the capture bench missed its 800 CPU s at ff and the model's block decks their 600 at ff
-(`signoff/pending`, bench-cpu), and the deskew and wake benches met theirs. Run alone on the machine, the capture bench took 678, 680 and 1,081 CPU s at tt, ss
-and ff and the model's block decks 413, 375 and 720 (`signoff sim`), so the spread between runs is as large as the
-budget. The logic bench prints no CPU time; it ran 6.2 minutes of wall time on two Icarus workers.
+In this run every bench met its budget. In the sign-off run of commit 7e1605b, where the same benches took about 1.7
+times the CPU time, the capture bench took 708, 689 and 1,051 CPU s and the model's block decks 474, 444 and 731, so
+both missed their budgets at ff (`signoff/pending`, bench-cpu). The logic bench prints no CPU time; it ran 2.4
+minutes of wall time on two Icarus workers.
 
 Halving the step moves the capture margins. With 1 ps instead of 2 ps at tt, seed 6's slicer-side runs at
 code4_short and code122_long (tt clock extremes) read up to 1.62 ps more rank 1 setup on the odd side and up to
@@ -172,7 +172,7 @@ mV below it.
 | `make lane CORNER=tt` | runs the block simulations and the link model, trains the group on the model with the logic, then runs the transistor lane on those codes at one corner (tt when CORNER is not given); it prints bits sent, compared and in error, the eye at the threshold, the energy, the model's error against the transistor eye and the other figures above, and names any row that is missed |
 | `make lane-seed2` | runs the lane bench with the transistor lane at tt with mismatch seed 2 and neighbour patterns drawn from seed 2, in `build/lane/tt-seed2` |
 | `make budget CORNER=ss` | runs the block simulations of one corner, writes the link model's parameters into the run folder and prints the voltage and timing budget as a table of terms (model estimates) |
-| `make deskew CORNER=ss` | runs the deskew bench at one corner: rx_deskew at every code behind the lane's spine buffer and in front of its clock loads, and the delays from the clock pad to the slicer clocks at codes 0, 64 and 127 and from the data pad to the slicer input |
+| `make deskew CORNER=ss` | runs the deskew bench at one corner: rx_deskew at every code, each held, behind the lane's spine buffer and in front of its clock loads, and the delays from the clock pad to the slicer clocks at codes 0, 64 and 127 and from the data pad to the slicer input |
 | `make offset CORNER=ss` | runs the offset bench at one corner: DC sweeps and a slicer ramp for each of mismatch seeds 1 to 30, then the logic's reference searches in Icarus on those trip points; it prints the worst pad-referred offset before and after the search, per slicer with its seed, the codes found and the searches out of range |
 | `make wake CORNER=ss` | runs the wake bench at one corner: settling from idle and the clock lane's stop and restart at 16 phases on transistors, then idle to data replayed by the logic on the model; it prints the settling time, the cycles sent and received, the word clocks from the wake to the first error-free word and the trainings in between |
 | `make logic` | runs the logic bench: every case of `overtia_group` in Icarus under cocotb, with the link model answering the receive ports, and prints failures, cases, the flagged out-of-range trim cases and the unknown outputs after reset |
