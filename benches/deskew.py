@@ -131,7 +131,7 @@ write {name}.raw v(buffered) v(delayed) v(xdeskew.n{BINARY_NODE})
 
 
 def read_group(data, vdd, codes):
-    """Held delay of each code and the spread of its timed edges, for each direction."""
+    """Held delay of each code and the largest spread of the edges timed at one code, for each direction."""
     segments, stop = group_plan(codes)
     time_points = data["time"]
     if time_points[-1] < stop * (1 - 1e-9):
@@ -291,7 +291,7 @@ def main(argv=None):
             found = read_group(setup.raw(folders[f"group{index}"] / f"group{index}.raw"), setup.vdd, codes)
             for edge in delays:
                 delays[edge] += found[edge][0]
-                spread = max(spread, *found[edge][1])
+                spread = max(spread, found[edge][1])
         codes = [code for part in parts for code in part]
         measured = {edge: deskew.steps(codes, delays[edge], f"{edge} delay") for edge in delays}
         anchors = read_anchor(setup.raw(folders["anchor"] / "anchor.raw"),

@@ -112,7 +112,7 @@ Xs63 n62 n63 vdd vss deskew_stage
 Xs64 n63 n64 vdd vss deskew_stage
 
 * output, narrows high pulses by the input skew
-Nx1 x n64 vdd vdd pmos_lvt l=20n nfin=4 $ fast rise; the fourth fin takes back the widening that the heavier n1 adds at ss
+Nx1 x n64 vdd vdd pmos_lvt l=20n nfin=4 $ fast rise; 4 fins take back the widening of the heavy n1
 Nx2 x n64 vss vss nmos_lvt l=20n nfin=1 $ slow fall, light load on the last node
 No1 out x vdd vdd pmos_lvt l=20n nfin=1 $ slow rise
 No2 out x vss vss nmos_lvt l=20n nfin=4 $ fast fall, drives clk_split and its wire

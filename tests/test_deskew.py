@@ -70,9 +70,9 @@ def delay_of(code):
 def test_held_delays_known_answer():
     codes = list(range(8, 16))
     segments = held_segments(codes)
-    found, spreads = deskew.held_delays(*held_edges(segments, delay_of), segments, "test")
+    found, spread = deskew.held_delays(*held_edges(segments, delay_of), segments, "test")
     assert np.allclose(found, [delay_of(code) for code in codes], rtol=0, atol=1e-16)
-    assert max(spreads) < 1e-16
+    assert spread < 1e-16
 
 
 def test_held_delays_refuses_a_code_that_has_not_settled():
@@ -81,7 +81,7 @@ def test_held_delays_refuses_a_code_that_has_not_settled():
         deskew.held_delays(*held_edges(segments, delay_of, drift=0.2e-12), segments, "test")
 
 
-def test_held_delays_leaves_out_the_first_edge_after_a_change():
+def test_held_delays_sees_a_slow_first_edge_that_is_not_left_out():
     segments = held_segments(list(range(8, 12)), skip=30e-12)
     with pytest.raises(MeasurementError, match="has not settled, its last edges differ by 2.400 ps"):
         deskew.held_delays(*held_edges(segments, delay_of), segments, "test")

@@ -48,8 +48,8 @@ class Segment:
 
 
 def held_delays(entered, left, binary_done, segments, what, settled=SETTLED):
-    """Delay of each held code, from the last edge that crossed the line at that code alone, and the spread of the
-    edges counted at each code.
+    """Delay of each held code, from the last edge that crossed the line at that code alone, and the largest spread
+    of the edges counted at one code.
 
     entered, left and binary_done are the times at which each edge of one direction entered the line, left it and
     passed the last node that carries binary loads. An edge counts for a segment when it entered the segment's
@@ -64,7 +64,7 @@ def held_delays(entered, left, binary_done, segments, what, settled=SETTLED):
     binary_done = binary_done[:count]
     if np.any(binary_done <= entered) or np.any(binary_done >= left):
         raise MeasurementError(f"{what}: an edge at the binary loads lies outside its crossing of the line")
-    result, spreads = [], []
+    result, largest = [], 0.0
     for segment in segments:
         chosen = delays[(entered >= segment.start + segment.settle) & (binary_done <= segment.end)]
         if len(chosen) < 2:
@@ -75,8 +75,8 @@ def held_delays(entered, left, binary_done, segments, what, settled=SETTLED):
             raise MeasurementError(f"{what}: code {segment.code} has not settled, its last edges differ by "
                                    f"{spread * 1e12:.3f} ps")
         result.append(float(chosen[-1]))
-        spreads.append(spread)
-    return result, spreads
+        largest = max(largest, spread)
+    return result, largest
 
 
 @dataclass
